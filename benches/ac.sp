@@ -1,0 +1,25 @@
+ramquad ac response at mid code
+.include cells/rq_afe.spice
+.include benches/afe_bench.inc
+
+.control
+set num_threads=1
+
+* SUPPLY CURRENT
+op
+let idd_ua = -i(vsupply)*1e6
+print idd_ua
+
+* RESPONSE
+ac dec 400 4k 400k
+meas ac peak max vdb(out)
+let edge = peak - 3
+meas ac low when vdb(out)=edge rise=1
+meas ac high when vdb(out)=edge fall=1
+let f0_khz = sqrt(low*high)/1e3
+let f0_err_pct = abs(f0_khz/40 - 1)*100
+let q = sqrt(low*high)/(high - low)
+let peak_gain_db = peak
+print f0_khz f0_err_pct q peak_gain_db
+.endc
+.end

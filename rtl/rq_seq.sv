@@ -1,0 +1,61 @@
+// Wake-up sequencer of the ramquad filter: bias, then precharge release, then READY.
+module rq_seq #(
+    parameter int N_PRE = 32,     // cycles of precharge after bias_en
+    parameter int N_SETTLE = 48   // cycles from precharge release to ready
+) (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic en,
+    output logic bias_en,
+    output logic pre_n,
+    output logic ready
+);
+
+  localparam int COUNT_END = N_PRE + N_SETTLE;
+  localparam int WIDTH = $clog2(COUNT_END + 1);
+
+  // RUN CONDITION
+  // Power-down (en or rst_n low) clears every flop at once and stops their clock, so a
+  // second ping starts from the same all-zero state as the first.
+  logic run;
+  assign run = en & rst_n;
+
+  // CLOCK GATE
+  logic clk_gated;
+  assign clk_gated = clk & run;
+
+  // EN SYNCHRONISER
+  logic sync_first, sync_second;
+  always_ff @(posedge clk_gated or negedge run) begin
+    if (!run) begin
+      sync_first  <= 1'b0;
+      sync_second <= 1'b0;
+    end else begin
+      sync_first  <= 1'b1;
+      sync_second <= sync_first;
+    end
+  end
+
+  // WAKE COUNTER
+  logic [WIDTH-1:0] count;
+  logic bias_q, pre_q, ready_q;
+  always_ff @(posedge clk_gated or negedge run) begin
+    if (!run) begin
+      count   <= '0;
+      bias_q  <= 1'b0;
+      pre_q   <= 1'b0;
+      ready_q <= 1'b0;
+    end else if (sync_second) begin
+      bias_q <= 1'b1;
+      if (count != WIDTH'(COUNT_END)) count <= count + 1'b1;
+      if (count == WIDTH'(N_PRE)) pre_q <= 1'b1;
+      if (count == WIDTH'(COUNT_END)) ready_q <= 1'b1;
+    end
+  end
+
+  // OUTPUTS
+  assign bias_en = run & bias_q;
+  assign pre_n   = run & pre_q;
+  assign ready   = run & ready_q;
+
+endmodule

@@ -1,0 +1,62 @@
+import math
+import sys
+
+from measure import first_crossing, read_columns, tone_amplitude
+from spice_run import ROOT, corner, run_deck
+from trim import search, set_code
+
+BURST_START = 150e-6
+BURST_CYCLES = 24
+BURST_HZ = 40e3
+AMPLITUDE = 0.025
+EN_RISE = 10e-6
+SETTLED_CYCLES = 12
+
+
+def echo_body(code, vdd):
+    circuit = (ROOT / "benches" / "top_bench.inc").read_text()
+    burst_end = BURST_START + BURST_CYCLES / BURST_HZ
+    return f"""{circuit}
+* ECHO BURST
+* 24 cycles of 40 kHz at 50 mVpp, gated by a pulse-shaped sine that starts at zero phase.
+bburst vin_source 0 v = {vdd / 2} + {AMPLITUDE} * sin(6.283185307179586 * {BURST_HZ} * (time - {BURST_START})) * (time > {BURST_START}) * (time < {burst_end})
+rvin vin_source vin 1k
+
+* CONTROLS
+vrst rst_source 0 {vdd}
+vclk clk_source 0 pulse(0 {vdd} 0.5u 10n 10n 490n 1u)
+ven en_source 0 pwl(0 0 {EN_RISE} 0 {EN_RISE + 10e-9} {vdd})
+
+.control
+set num_threads=1
+{set_code(code, vdd)}
+save v(vin) v(out) v(ready)
+tran 0.1u {burst_end + 20e-6} 0 0.1u
+set wr_singlescale
+set wr_vecnames
+wrdata echo.txt v(vin) v(out) v(ready)
+.endc
+"""
+
+
+def main():
+    conditions = corner()
+    folder = conditions["dir"]
+    code, _ = search(conditions, folder)
+    run_deck(folder, "echo", conditions["header"], conditions["netlist"], echo_body(code, conditions["vdd"]))
+    columns = read_columns(folder / "echo.txt", ["time", "v(vin)", "v(out)", "v(ready)"])
+    time = columns["time"]
+    ready = first_crossing(time, columns["v(ready)"], conditions["vdd"] / 2, after=EN_RISE)
+    if ready > BURST_START:
+        raise SystemExit(f"READY rose at {ready * 1e6:.1f} us, after the burst began")
+    start = BURST_START + (BURST_CYCLES - SETTLED_CYCLES) / BURST_HZ
+    gain = tone_amplitude(time, columns["v(out)"], BURST_HZ, start, SETTLED_CYCLES) / tone_amplitude(
+        time, columns["v(vin)"], BURST_HZ, start, SETTLED_CYCLES
+    )
+    print(f"code = {code}")
+    print(f"ready_us = {(ready - EN_RISE) * 1e6:.4g}")
+    print(f"gain_db = {20 * math.log10(gain):.4g}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,47 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from measure import parse_figures
+
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def corner():
+    keys = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+    missing = [key for key in keys if not os.environ.get(key)]
+    if missing:
+        raise SystemExit(f"not run by signoff: {', '.join(missing)} unset")
+    return {
+        "header": Path(os.environ["SIGNOFF_HEADER"]).read_text(),
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "dir": Path(os.environ["SIGNOFF_DIR"]),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+    }
+
+
+def at_trim_conditions(header, temp=27, vdd=1.8):
+    # The trim code is chosen at 27 C and 1.8 V on the corner's own process and mismatch draw.
+    header, temps = re.subn(r"(?m)^\.temp\s+\S+", f".temp {temp}", header)
+    header, vdds = re.subn(r"(?m)^\.param\s+vdd\s*=\s*\S+", f".param vdd={vdd}", header)
+    if temps != 1 or vdds != 1:
+        raise ValueError("header has no single .temp and .param vdd line")
+    return header
+
+
+def run_deck(folder, name, header, netlist, body):
+    deck = folder / f"{name}.sp"
+    includes = "\n".join(f".include {ROOT / 'cells' / cell}.spice" for cell in ("rq_afe", "ramquad"))
+    deck.write_text(f"* {name}\n{header}\n.include {netlist}\n{includes}\n{body}\n.end\n")
+    result = subprocess.run(
+        ["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=3000
+    )
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    errors = [line for line in log.splitlines() if re.search(r"\berror\b", line, re.I)]
+    if result.returncode != 0 or errors:
+        raise RuntimeError(f"{deck}: ngspice failed: {' / '.join(errors[:3]) or result.returncode}")
+    return parse_figures(log)
