@@ -33,6 +33,7 @@ set num_threads=1
 * CORNER F0
 op
 let half = v(mid)
+set level = $&half
 ac dec 400 4k 400k
 meas ac peak max vdb(out_ac)
 let edge = peak - 3
@@ -43,9 +44,8 @@ let f0_khz = f0_hz/1e3
 print f0_khz
 
 * SINE AT F0
-let level = half[0]
-let f0_value = f0_hz[0]
-alter @vsignal[sin] = [ $&level 0.025 $&f0_value 120u ]
+set f0_value = $&f0_hz
+alter @vsignal[sin] = [ $level 0.025 $f0_value 120u ]
 alter vbias_ac dc = 0
 save v(out) v(ready)
 tran 0.1u 950u 0 0.1u

@@ -14,7 +14,7 @@ SETTLED_CYCLES = 12
 
 
 def echo_body(code, vdd):
-    circuit = (ROOT / "benches" / "top_bench.inc").read_text()
+    circuit = (ROOT / "benches" / "top_bench.inc").read_text().replace("$ROOT", str(ROOT))
     burst_end = BURST_START + BURST_CYCLES / BURST_HZ
     return f"""{circuit}
 * ECHO BURST

@@ -41,7 +41,8 @@ def run_deck(folder, name, header, netlist, body):
     )
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    errors = [line for line in log.splitlines() if re.search(r"\berror\b", line, re.I)]
+    # d_cosim reports a library that will not load without the word error
+    errors = [line for line in log.splitlines() if re.search(r"\berror\b|failed|cannot open", line, re.I)]
     if result.returncode != 0 or errors:
         raise RuntimeError(f"{deck}: ngspice failed: {' / '.join(errors[:3]) or result.returncode}")
     return parse_figures(log)
