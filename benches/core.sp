@@ -24,8 +24,11 @@ Rpre high pre_n 1k
 
 Xcore vdda 0 vin vcm pre_n ib1 ib2 ib3 bp lp rq_core
 
-* BUFFER INPUT
-Cbuffer bp 0 0.1p
+* BUFFER INPUT AND WIRE LOADS
+* The same loads as in the analog top, so that C1 and C2 stay balanced here.
+Cbuffer bp 0 50f
+Cwirebp bp 0 40f
+Cwirelp lp 0 30f
 
 .control
 ac dec 400 1k 1Meg
@@ -37,8 +40,9 @@ meas ac f0_khz find kilohertz when slope=0
 let edge = peak_gain_db - 3.0103
 meas ac band_low_khz find kilohertz when response=edge rise=1
 meas ac band_high_khz find kilohertz when response=edge fall=1
-let q = f0_khz/(band_high_khz - band_low_khz)
-echo "q = $&q"
+* meas has no param form inside .control, so q is read off a flat vector
+let quality = kilohertz*0 + f0_khz/(band_high_khz - band_low_khz)
+meas ac q find quality at=40e3
 .endc
 
 .end

@@ -1,2 +1,177 @@
+.subckt rq_bias_sink drain gate switch vssa
+XBOTTOM bottom gate vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=20 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74  $ weak inversion, 160 um2 for 0.65% current mismatch
+XSWITCH top switch bottom vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTOP drain gate top vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74  $ self-cascode, lvt for a bottom drain above 4 kT/q
+.ends
+
+.subckt rq_bias_source drain gate vdda
+XBOTTOM bottom gate vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=20 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ 2 um fingers at long L, 80 um2 for 0.7% mismatch
+XTOP drain gate bottom vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ self-cascode, 40 x the bottom's W/L
+.ends
+
 .subckt rq_bias vdda vssa iref en trim0 trim1 trim2 trim3 trim4 ib1 ib2 ib3 ibuf
+
+* ENABLE INVERTER
+XENP enb en vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XENN enb en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* REFERENCE
+* The unit gates hold about 100 pF, which iref alone charges in 40 us. iref therefore reaches the
+* gate line through a resistor, and a diode and a follower across it return four times the part of
+* iref that the reference does not yet take. Both are off once the reference takes all of iref.
+* A follower above 4 x the diode runs away at ss_cold, because the reference drains couple the
+* rising gate line back onto iref.
+XRREF iref nref vssa sky130_fd_pr__res_high_po w=0.35 l=3300  $ about 3 MOhm, so the diode hands over near 0.1 uA short
+XCLAMPN iref iref nref vssa sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XHELPN vdda iref nref vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 4 x the diode
+
+* REFERENCE, 56 UNITS
+* No self-cascode here. In the model the gate line's slew pumps a floating middle node above vdda
+* and holds the reference off for microseconds.
+XREF1 iref nref vssa vssa sky130_fd_pr__nfet_01v8 w=64 l=20 nf=32 ad=9.28 as=9.86 pd=73.28 ps=77.86  $ 8 units
+XREF2 iref nref vssa vssa sky130_fd_pr__nfet_01v8 w=64 l=20 nf=32 ad=9.28 as=9.86 pd=73.28 ps=77.86  $ 8 units
+XREF3 iref nref vssa vssa sky130_fd_pr__nfet_01v8 w=64 l=20 nf=32 ad=9.28 as=9.86 pd=73.28 ps=77.86  $ 8 units
+XREF4 iref nref vssa vssa sky130_fd_pr__nfet_01v8 w=64 l=20 nf=32 ad=9.28 as=9.86 pd=73.28 ps=77.86  $ 8 units
+XREF5 iref nref vssa vssa sky130_fd_pr__nfet_01v8 w=64 l=20 nf=32 ad=9.28 as=9.86 pd=73.28 ps=77.86  $ 8 units
+XREF6 iref nref vssa vssa sky130_fd_pr__nfet_01v8 w=64 l=20 nf=32 ad=9.28 as=9.86 pd=73.28 ps=77.86  $ 8 units
+XREF7 iref nref vssa vssa sky130_fd_pr__nfet_01v8 w=64 l=20 nf=32 ad=9.28 as=9.86 pd=73.28 ps=77.86  $ 8 units
+
+* DAC, 40 UNITS ALWAYS ON
+XON1 sum nref en vssa rq_bias_sink
+XON2 sum nref en vssa rq_bias_sink
+XON3 sum nref en vssa rq_bias_sink
+XON4 sum nref en vssa rq_bias_sink
+XON5 sum nref en vssa rq_bias_sink
+XON6 sum nref en vssa rq_bias_sink
+XON7 sum nref en vssa rq_bias_sink
+XON8 sum nref en vssa rq_bias_sink
+XON9 sum nref en vssa rq_bias_sink
+XON10 sum nref en vssa rq_bias_sink
+XON11 sum nref en vssa rq_bias_sink
+XON12 sum nref en vssa rq_bias_sink
+XON13 sum nref en vssa rq_bias_sink
+XON14 sum nref en vssa rq_bias_sink
+XON15 sum nref en vssa rq_bias_sink
+XON16 sum nref en vssa rq_bias_sink
+XON17 sum nref en vssa rq_bias_sink
+XON18 sum nref en vssa rq_bias_sink
+XON19 sum nref en vssa rq_bias_sink
+XON20 sum nref en vssa rq_bias_sink
+XON21 sum nref en vssa rq_bias_sink
+XON22 sum nref en vssa rq_bias_sink
+XON23 sum nref en vssa rq_bias_sink
+XON24 sum nref en vssa rq_bias_sink
+XON25 sum nref en vssa rq_bias_sink
+XON26 sum nref en vssa rq_bias_sink
+XON27 sum nref en vssa rq_bias_sink
+XON28 sum nref en vssa rq_bias_sink
+XON29 sum nref en vssa rq_bias_sink
+XON30 sum nref en vssa rq_bias_sink
+XON31 sum nref en vssa rq_bias_sink
+XON32 sum nref en vssa rq_bias_sink
+XON33 sum nref en vssa rq_bias_sink
+XON34 sum nref en vssa rq_bias_sink
+XON35 sum nref en vssa rq_bias_sink
+XON36 sum nref en vssa rq_bias_sink
+XON37 sum nref en vssa rq_bias_sink
+XON38 sum nref en vssa rq_bias_sink
+XON39 sum nref en vssa rq_bias_sink
+XON40 sum nref en vssa rq_bias_sink
+
+* DAC, TRIM4
+XT4U1 sum nref trim4 vssa rq_bias_sink
+XT4U2 sum nref trim4 vssa rq_bias_sink
+XT4U3 sum nref trim4 vssa rq_bias_sink
+XT4U4 sum nref trim4 vssa rq_bias_sink
+XT4U5 sum nref trim4 vssa rq_bias_sink
+XT4U6 sum nref trim4 vssa rq_bias_sink
+XT4U7 sum nref trim4 vssa rq_bias_sink
+XT4U8 sum nref trim4 vssa rq_bias_sink
+XT4U9 sum nref trim4 vssa rq_bias_sink
+XT4U10 sum nref trim4 vssa rq_bias_sink
+XT4U11 sum nref trim4 vssa rq_bias_sink
+XT4U12 sum nref trim4 vssa rq_bias_sink
+XT4U13 sum nref trim4 vssa rq_bias_sink
+XT4U14 sum nref trim4 vssa rq_bias_sink
+XT4U15 sum nref trim4 vssa rq_bias_sink
+XT4U16 sum nref trim4 vssa rq_bias_sink
+
+* DAC, TRIM3
+XT3U1 sum nref trim3 vssa rq_bias_sink
+XT3U2 sum nref trim3 vssa rq_bias_sink
+XT3U3 sum nref trim3 vssa rq_bias_sink
+XT3U4 sum nref trim3 vssa rq_bias_sink
+XT3U5 sum nref trim3 vssa rq_bias_sink
+XT3U6 sum nref trim3 vssa rq_bias_sink
+XT3U7 sum nref trim3 vssa rq_bias_sink
+XT3U8 sum nref trim3 vssa rq_bias_sink
+
+* DAC, TRIM2
+XT2U1 sum nref trim2 vssa rq_bias_sink
+XT2U2 sum nref trim2 vssa rq_bias_sink
+XT2U3 sum nref trim2 vssa rq_bias_sink
+XT2U4 sum nref trim2 vssa rq_bias_sink
+
+* DAC, TRIM1
+XT1U1 sum nref trim1 vssa rq_bias_sink
+XT1U2 sum nref trim1 vssa rq_bias_sink
+
+* DAC, TRIM0
+XT0U1 sum nref trim0 vssa rq_bias_sink
+
+* SUM DIODE, 16 UNITS
+* The pfet gate line is driven from the sum node in the same way as the reference.
+XRSUM sum pdac vssa sky130_fd_pr__res_high_po w=0.35 l=1100  $ about 1 MOhm
+XCLAMPP sum sum pdac vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XHELPP vssa sum pdac vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 6 x the diode, the smaller line does not run away
+XSUM1 sum pdac vdda rq_bias_source
+XSUM2 sum pdac vdda rq_bias_source
+XSUM3 sum pdac vdda rq_bias_source
+XSUM4 sum pdac vdda rq_bias_source
+XSUM5 sum pdac vdda rq_bias_source
+XSUM6 sum pdac vdda rq_bias_source
+XSUM7 sum pdac vdda rq_bias_source
+XSUM8 sum pdac vdda rq_bias_source
+XSUM9 sum pdac vdda rq_bias_source
+XSUM10 sum pdac vdda rq_bias_source
+XSUM11 sum pdac vdda rq_bias_source
+XSUM12 sum pdac vdda rq_bias_source
+XSUM13 sum pdac vdda rq_bias_source
+XSUM14 sum pdac vdda rq_bias_source
+XSUM15 sum pdac vdda rq_bias_source
+XSUM16 sum pdac vdda rq_bias_source
+
+* OUTPUTS
+* ib1 and ib2 are 4 units each, so both carry a quarter of the trimmed current.
+XIB1U1 ib1 pdac vdda rq_bias_source
+XIB1U2 ib1 pdac vdda rq_bias_source
+XIB1U3 ib1 pdac vdda rq_bias_source
+XIB1U4 ib1 pdac vdda rq_bias_source
+XIB2U1 ib2 pdac vdda rq_bias_source
+XIB2U2 ib2 pdac vdda rq_bias_source
+XIB2U3 ib2 pdac vdda rq_bias_source
+XIB2U4 ib2 pdac vdda rq_bias_source
+* ib3 is one unit drawn wider, for 4% more than a quarter of ib1. The integrators' excess
+* phase raises Q by about 4%, and the extra I3 brings it back to 4.
+XIB3B ib3mid pdac vdda vdda sky130_fd_pr__pfet_01v8 w=4.44 l=20 nf=2 ad=0.6438 as=1.2876 pd=5.02 ps=10.04  $ 1.11 x the unit width gives 1.043 x its current
+XIB3T ib3 pdac ib3mid vdda sky130_fd_pr__pfet_01v8 w=4.44 l=0.5 nf=2 ad=0.6438 as=1.2876 pd=5.02 ps=10.04  $ self-cascode as in the unit
+
+* BUFFER BIAS
+XBUFN pbuf nref vssa vssa sky130_fd_pr__nfet_01v8 w=64 l=20 nf=32 ad=9.28 as=9.86 pd=73.28 ps=77.86  $ 8 units, 143 nA
+XPBUFB pbufmid pbuf vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ short L for a fast gate line, ratio only
+XPBUFT pbuf pbuf pbufmid vdda sky130_fd_pr__pfet_01v8 w=4 l=0.2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XIBUFB ibufmid pbuf vdda vdda sky130_fd_pr__pfet_01v8 w=14 l=4 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32  $ 7 x the diode, 1 uA
+XIBUFT ibuf pbuf ibufmid vdda sky130_fd_pr__pfet_01v8 w=28 l=0.2 nf=14 ad=4.06 as=4.64 pd=32.06 ps=36.64
+
+* POWER-DOWN SWITCHES
+XSIREF iref enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSNREF nref enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSIB1 ib1 enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSIB2 ib2 enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSIB3 ib3 enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSIBUF ibuf enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSSUM sum en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSPDAC pdac en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSPBUF pbuf en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 .ends

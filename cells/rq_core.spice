@@ -16,41 +16,52 @@ XOTA2C vdda vssa bp vcm lp ib2 rq_ota
 XOTA2D vdda vssa bp vcm lp ib2 rq_ota
 
 * C1
-XC1_1 bp vssa sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
-XC1_2 bp vssa sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
-XC1_3 bp vssa sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
-XC1_4 bp vssa sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
-XC1_5 bp vssa sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
-XC1_6 bp vssa sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
-XC1_7 bp vssa sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
-XC1_8 bp vssa sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
-XC1_9 bp vssa sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
-XC1_10 bp vssa sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
-XC1_11 bp vssa sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
-XC1_12 bp vssa sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
-XC1_13 bp vssa sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
-XC1_14 bp vssa sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
-XC1_15 bp vssa sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
-XC1_16 bp vssa sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
+* The unit count sets f0 with the bias bank's ib1, which runs 4% under a quarter of iref at
+* mid code. bp and lp each total about 16.5 pF with the gates, drains and wire loads.
+XC1_1 bp vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XC1_2 bp vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XC1_3 bp vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XC1_4 bp vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XC1_5 bp vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XC1_6 bp vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XC1_7 bp vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XC1_8 bp vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XC1_9 bp vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XC1_10 bp vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XC1_11 bp vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XC1_12 bp vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XC1_13 bp vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XC1_14 bp vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XC1_15 bp vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XC1_16 bp vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XC1_17 bp vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XC1_18 bp vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XC1_19 bp vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XC1_20 bp vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * C2
-XC2_1 lp vssa sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
-XC2_2 lp vssa sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
-XC2_3 lp vssa sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
-XC2_4 lp vssa sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
-XC2_5 lp vssa sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
-XC2_6 lp vssa sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
-XC2_7 lp vssa sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
-XC2_8 lp vssa sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
-XC2_9 lp vssa sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
-XC2_10 lp vssa sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
-XC2_11 lp vssa sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
-XC2_12 lp vssa sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
-XC2_13 lp vssa sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
-XC2_14 lp vssa sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
-XC2_15 lp vssa sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
-XC2_16 lp vssa sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
-XC2_TRIM lp vssa sky130_fd_pr__cap_mim_m3_1 w=8.3 l=8.3
+* bp carries one more OTA input and output, the buffer input and 10 fF more wire than lp, so the trim unit levels the totals.
+XC2_1 lp vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XC2_2 lp vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XC2_3 lp vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XC2_4 lp vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XC2_5 lp vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XC2_6 lp vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XC2_7 lp vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XC2_8 lp vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XC2_9 lp vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XC2_10 lp vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XC2_11 lp vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XC2_12 lp vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XC2_13 lp vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XC2_14 lp vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XC2_15 lp vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XC2_16 lp vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XC2_17 lp vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XC2_18 lp vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XC2_19 lp vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XC2_20 lp vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XC2_TRIM lp vssa sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1 $ 78 fF
 
 * PRECHARGE
 XMINVN pre pre_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

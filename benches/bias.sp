@@ -1,0 +1,104 @@
+ramquad bias start-up from power-down, with power-down and active supply current
+
+* SUPPLIES
+* The bias block has its own supply and ground sources, and the loads have theirs.
+vsupply vdda 0 {vdd}
+vground vssa 0 0
+vload vload 0 {vdd}
+vmid mid 0 {vdd/2}
+
+* ENABLE
+* Power-down to 10 us, active to 70 us, then power-down again.
+ven en_source 0 pwl(0 0 10u 0 10.01u {vdd} 70u {vdd} 70.01u 0)
+ren en_source en 1k
+
+* PTAT REFERENCE GATED BY THE ENABLE
+bref vdda iref i = 1u*(temper+273.15)/300.15 * min(max((v(en)-{0.3*vdd})/{0.4*vdd}, 0), 1)
+rref iref 0 100meg
+
+* TRIM PINS AT MID CODE
+vtrim0 trim0_source 0 0
+vtrim1 trim1_source 0 0
+vtrim2 trim2_source 0 0
+vtrim3 trim3_source 0 0
+vtrim4 trim4_source 0 {vdd}
+rtrim0 trim0_source trim0 1k
+rtrim1 trim1_source trim1 1k
+rtrim2 trim2_source trim2 1k
+rtrim3 trim3_source trim3 1k
+rtrim4 trim4_source trim4 1k
+
+* BIAS BLOCK
+xbias vdda vssa iref en trim0 trim1 trim2 trim3 trim4 ib1 ib2 ib3 ibuf rq_bias
+
+* OTA1 LOAD ON IB1
+vmeas1 ib1 load1 0
+xload1a vload 0 mid mid mid load1 rq_ota
+xload1b vload 0 mid mid mid load1 rq_ota
+xload1c vload 0 mid mid mid load1 rq_ota
+xload1d vload 0 mid mid mid load1 rq_ota
+
+* OTA2 LOAD ON IB2
+vmeas2 ib2 load2 0
+xload2a vload 0 mid mid mid load2 rq_ota
+xload2b vload 0 mid mid mid load2 rq_ota
+xload2c vload 0 mid mid mid load2 rq_ota
+xload2d vload 0 mid mid mid load2 rq_ota
+
+* OTA3 LOAD ON IB3
+vmeas3 ib3 load3 0
+xload3 vload 0 mid mid mid load3 rq_ota
+
+* BUFFER LOAD ON IBUF
+vmeasbuf ibuf loadbuf 0
+xbuffer vload 0 mid bufout bufout loadbuf en rq_buf
+cbuffer bufout 0 2p
+
+* Gear integration, because trapezoidal ringing on the load currents reads as a 4% error.
+.option method=gear
+
+.control
+set num_threads=1
+save i(vsupply) i(vground) i(vmeas1) i(vmeas2) i(vmeas3) i(vmeasbuf) v(en) v(mid)
+tran 10n 110u 0 50n
+
+* FINAL CURRENTS
+meas tran final1 avg i(vmeas1) from=60u to=70u
+meas tran final2 avg i(vmeas2) from=60u to=70u
+meas tran final3 avg i(vmeas3) from=60u to=70u
+meas tran finalbuf avg i(vmeasbuf) from=60u to=70u
+
+* START-UP
+* The error is zeroed from 69 us on, so that its last crossing of 2% lies in the active phase.
+let error1 = abs(i(vmeas1)/final1 - 1)
+let error2 = abs(i(vmeas2)/final2 - 1)
+let error3 = abs(i(vmeas3)/final3 - 1)
+let errorbuf = abs(i(vmeasbuf)/finalbuf - 1)
+let error12 = (error1 + error2 + abs(error1 - error2))/2
+let error3buf = (error3 + errorbuf + abs(error3 - errorbuf))/2
+let error = (error12 + error3buf + abs(error12 - error3buf))/2
+let error = error * (time lt 69u)
+meas tran settled when error=0.02 cross=last
+meas tran en_rise when v(en)=v(mid) rise=1
+let start_us = (settled - en_rise)*1e6
+
+* SUPPLY CURRENT
+meas tran idd_before avg i(vsupply) from=4u to=9u
+meas tran iss_before avg i(vground) from=4u to=9u
+* After en falls, the long pfet drains recharge for about 30 us, drawing tens of nA, so the
+* second window starts 30 us after the fall.
+meas tran idd_after avg i(vsupply) from=100u to=110u
+meas tran iss_after avg i(vground) from=100u to=110u
+meas tran idd_active avg i(vsupply) from=60u to=70u
+let pd_before = (abs(idd_before) + abs(iss_before) + abs(abs(idd_before) - abs(iss_before)))/2
+let pd_after = (abs(idd_after) + abs(iss_after) + abs(abs(idd_after) - abs(iss_after)))/2
+let pd_na = (pd_before + pd_after + abs(pd_before - pd_after))/2*1e9
+let active_ua = -idd_active*1e6
+let ib1_na = final1*1e9
+let ib2_na = final2*1e9
+let ib3_na = final3*1e9
+let ibuf_na = finalbuf*1e9
+print start_us pd_na active_ua ib1_na ib2_na ib3_na ibuf_na
+.endc
+
+.end
