@@ -1,7 +1,7 @@
 RTL := rtl/rq_seq.sv rtl/rq_seq_cosim.sv
 BUILD := build
 
-.PHONY: all cosim test echo clean
+.PHONY: all cosim test bins echo clean
 
 all: cosim
 
@@ -19,12 +19,16 @@ clean:
 	rm -rf $(BUILD)
 
 # TESTS
-# The measurement scripts' own tests, then the whole sign-off of every configuration.
+# The scripts' own tests, the kit bin check, then the whole sign-off of every configuration.
 test: cosim
 	python3 -m pytest -q tests
+	python3 scripts/check_bins.py
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || exit 1; \
 	done
+
+bins:
+	python3 scripts/check_bins.py
 
 # MAIN JOB
 echo: cosim

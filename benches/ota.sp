@@ -1,4 +1,4 @@
-ramquad OTA unit: transconductance, gain, mirror pole and supply current
+ramquad OTA unit: transconductance, gain, mirror pole, offset and supply current
 
 * SUPPLIES
 Vdd vdda 0 {vdd}
@@ -40,7 +40,16 @@ Xload2d vdda 0 outgain mid mid ibload2 rq_ota
 Xload3 vdda 0 mid outgain mid ibload3 rq_ota
 Cbp outgain 0 20p
 
+* SYSTEMATIC OFFSET
+* A unity-gain follower at mid-supply: its output sits one input offset from mid.
+Boffset vdda iboffset I = 62.5n*(temper+273.15)/300.15
+Roffset vdda iboffset 1.6G
+Xoffset vdda 0 mid outoffset outoffset iboffset rq_ota
+
 .control
+op
+let offset_mv = 1000*(v(outoffset)-v(mid))
+print offset_mv
 ac dec 50 0.1 100Meg
 meas ac gm_us find vr(gmus) at=100
 let openloop = mag(v(outgain)/(v(inpgain)-v(inngain)))

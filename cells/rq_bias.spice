@@ -5,7 +5,7 @@ XTOP drain gate top vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=4 ad=1.16 as=1
 .ends
 
 .subckt rq_bias_source drain gate vdda
-XBOTTOM bottom gate vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=20 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ 2 um fingers at long L, 80 um2 for 0.7% mismatch
+XBOTTOM bottom gate vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one finger, 80 um2 for 0.7% mismatch
 XTOP drain gate bottom vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ self-cascode, 40 x the bottom's W/L
 .ends
 
@@ -153,8 +153,8 @@ XIB2U3 ib2 pdac vdda rq_bias_source
 XIB2U4 ib2 pdac vdda rq_bias_source
 * ib3 is one unit drawn wider, for 4% more than a quarter of ib1. The integrators' excess
 * phase raises Q by about 4%, and the extra I3 brings it back to 4.
-XIB3B ib3mid pdac vdda vdda sky130_fd_pr__pfet_01v8 w=4.44 l=20 nf=2 ad=0.6438 as=1.2876 pd=5.02 ps=10.04  $ 1.11 x the unit width gives 1.043 x its current
-XIB3T ib3 pdac ib3mid vdda sky130_fd_pr__pfet_01v8 w=4.44 l=0.5 nf=2 ad=0.6438 as=1.2876 pd=5.02 ps=10.04  $ self-cascode as in the unit
+XIB3B ib3mid pdac vdda vdda sky130_fd_pr__pfet_01v8 w=4.3 l=20 nf=1 ad=1.247 as=1.247 pd=9.18 ps=9.18  $ 1.075 x the unit width gives 1.043 x its current
+XIB3T ib3 pdac ib3mid vdda sky130_fd_pr__pfet_01v8 w=4.3 l=0.5 nf=2 ad=0.6235 as=1.247 pd=4.88 ps=9.76  $ self-cascode as in the unit
 
 * BUFFER BIAS
 XBUFN pbuf nref vssa vssa sky130_fd_pr__nfet_01v8 w=64 l=20 nf=32 ad=9.28 as=9.86 pd=73.28 ps=77.86  $ 8 units, 143 nA

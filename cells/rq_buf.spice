@@ -10,8 +10,9 @@ XMT tail ib vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.
 XMBP pbias ib vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1 uA into the pfet diode
 
 * PFET BIAS
-* Every pfet current source uses 2 um fingers at L = 8 um. The kit's bin for
-* 1 um fingers at L >= 6 um has a negative Pclm at ss, which signoff does not check.
+* Every pfet current source is built of single 2 um fingers at L = 8 um. Several long pfet
+* geometries (1 um fingers, or w=4 nf=2) fall in bins with a negative Pclm that signoff's
+* settings hide, so scripts/check_bins.py loads every geometry without them.
 XMPB pbias pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1 uA unit
 
 * INPUT PAIR
@@ -19,8 +20,10 @@ XM1 fold1 inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 
 XM2 fold2 inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ weak inversion, 40 um2 for flicker
 
 * FOLDED CASCODE
-XMP1 fold1 pbias vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=8 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ 2 uA, low gm for noise
-XMP2 fold2 pbias vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=8 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ 2 uA, low gm for noise
+XMP1A fold1 pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1 uA, twice for 2 uA, low gm for noise
+XMP1B fold1 pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1 uA
+XMP2A fold2 pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1 uA, twice for 2 uA, low gm for noise
+XMP2B fold2 pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1 uA
 * The cascode gates sit at vssa. A pfet |Vgs| near 1 V then holds the fold nodes
 * 0.3 V or more below vdda at ss_cold, so no cascode bias line is needed.
 * Each cascode sits in its own well, tied to its source.

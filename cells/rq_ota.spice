@@ -17,7 +17,7 @@ XMTB2 tailbstack ib vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0
 * source side, which sets the gain. On mirror they have only twice it, because their drain and the
 * middle node's capacitance set the mirror pole.
 XMAW1 stackaw inp taila vssa sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74 $ 4 x narrow, same finger
-XMAW2 mirror inp stackaw vssa sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74 $ small, on the mirror node
+XMAW2 mirror inp stackaw vssa sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ small, on the mirror node
 XMAN1 stackan inn taila vssa sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ sets gm, IC about 0.02
 XMAN2 out inn stackan vssa sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode for the gain
 XMBN1 stackbn inp tailb vssa sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ sets gm, IC about 0.02
