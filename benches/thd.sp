@@ -4,8 +4,8 @@ ramquad distortion for 50 mVpp at the corner's own f0
 .include benches/top_bench.inc
 
 * INPUT SINE
-* Starts at 120 us, after READY; its frequency is set to the measured f0 below.
-vsignal vin_source 0 sin({vdd/2} 25m 40k 120u)
+* Starts at 150 us, after READY; its frequency is set to the measured f0 below.
+vsignal vin_source 0 sin({vdd/2} 25m 40k 150u)
 rvin vin_source vin 1k
 
 * CONTROLS
@@ -45,7 +45,7 @@ print f0_khz
 
 * SINE AT F0
 set f0_value = $&f0_hz
-alter @vsignal[sin] = [ $level 0.025 $f0_value 120u ]
+alter @vsignal[sin] = [ $level 0.025 $f0_value 150u ]
 alter vbias_ac dc = 0
 save v(out) v(ready)
 tran 0.1u 950u 0 0.1u

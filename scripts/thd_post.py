@@ -4,7 +4,7 @@ from pathlib import Path
 
 from measure import parse_figures, read_columns, thd_dbc
 
-SINE_START = 120e-6
+SINE_START = 150e-6
 ANALYSIS_START = 400e-6
 PERIODS = 16
 
