@@ -1,0 +1,63 @@
+import sys
+
+from measure import first_crossing, read_columns, thd_dbc
+from spice_run import ROOT, corner, run_deck
+from trim import F0_MEASURE, bench_body
+
+SINE_START = 150e-6
+ANALYSIS_START = 330e-6
+PERIODS = 8
+AMPLITUDE = 0.025
+EN_RISE = 10e-6
+
+
+def sine_body(frequency, vdd):
+    circuit = (ROOT / "benches" / "top_bench.inc").read_text().replace("$ROOT", str(ROOT))
+    stop = ANALYSIS_START + PERIODS / frequency + 5e-6
+    return f"""{circuit}
+* INPUT SINE
+* Starts after READY, at the corner's own f0 found by the AC run.
+vsignal vin_source 0 sin({vdd / 2} {AMPLITUDE} {frequency} {SINE_START})
+rvin vin_source vin 1k
+
+* CONTROLS
+vrst rst_source 0 {vdd}
+vclk clk_source 0 pulse(0 {vdd} 0.5u 10n 10n 490n 1u)
+ven en_source 0 pwl(0 0 {EN_RISE} 0 {EN_RISE + 10e-9} {vdd})
+
+.control
+set num_threads=1
+save v(out) v(ready)
+tran 0.1u {stop} 0 0.1u
+set wr_singlescale
+set wr_vecnames
+wrdata thd.txt v(out) v(ready)
+.endc
+"""
+
+
+def main():
+    conditions = corner()
+    folder = conditions["dir"]
+
+    # CORNER F0 AT MID CODE
+    figures = run_deck(
+        folder, "thd_f0", conditions["header"], conditions["netlist"],
+        bench_body(F0_MEASURE.format(name="f0_hz")),
+    )
+    if "f0_hz" not in figures:
+        raise RuntimeError("the AC run printed no f0")
+    frequency = figures["f0_hz"]
+
+    # SINE AT F0
+    run_deck(folder, "thd", conditions["header"], conditions["netlist"], sine_body(frequency, conditions["vdd"]))
+    columns = read_columns(folder / "thd.txt", ["time", "v(out)", "v(ready)"])
+    ready = first_crossing(columns["time"], columns["v(ready)"], conditions["vdd"] / 2, after=EN_RISE)
+    if ready > SINE_START:
+        raise SystemExit(f"READY rose at {ready * 1e6:.1f} us, after the sine began")
+    print(f"f0_khz = {frequency / 1e3:.5g}")
+    print(f"thd_dbc = {thd_dbc(columns['time'], columns['v(out)'], frequency, ANALYSIS_START, PERIODS):.4g}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

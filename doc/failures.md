@@ -1,22 +1,39 @@
 # Design failures
 
-Each entry is a failure that we met while building ramquad, with its cause and the fix that stands in the design now.
+Each entry is a failure that we met while building ramquad, with its cause and the fix that stands in the design now. Figures are from `signoff sim` on the schematic at the corner named.
+
+## OTA unit
+
+- **lvt Early voltage.** In weak inversion the kit's nfet_01v8_lvt shows an Early voltage of only 3 to 6 V at any length, so a single long input device cannot give a unit gain of 300. Each input is a self-cascode stack on one gate.
+- **Gain of 113 with a 2:1 self-cascode.** With the drain-side device at only twice the W/L of the gm device, the middle node sat near 20 mV and the drain-side device set the output conductance. The out-side drain devices now have 4 to 8 times the W/L of the gm device, and the pfet mirror is a self-cascode too. Gain is 480 at tt.
+- **Mirror pole below 3.6 MHz.** Longer gm devices (L = 4 um) or a single long pfet (L = 3 um) dropped the measured pole to 1.8 to 3.1 MHz, because the input stacks' middle nodes load it as well. The gm devices stay at L = 1 um, and the mirror uses a short pfet over the long one.
+- **Unit gm sigma of 10.8% and q_mc at 3.38 to 5.27.** Threshold mismatch inside each pair moves that pair along the slope of its tanh curve, and the pfet mirror's ratio error reaches gm at half its size. Larger gm devices, four times the tail area and a 3 um mirror bring the unit to 5.0%, and Q over 30 samples to 3.63 to 4.50 (ac bench).
+- **Systematic offset of 17 mV (open).** The drain-side devices have 8 times the gm device's W/L on out but only twice on mirror, for the pole. A self-cascode acts as one device of W/L times m/(m+1), so the two sides of each pair differ by a third and the doublet is unbalanced. bp sits 17 mV above vcm at tt. Equal stacks remove the offset but cost either the mirror pole or gm sigma (7.2%). We keep the present unit and let the wake sequence wait for the offset to ring out (see below).
+
+## Core
+
+- **f0 could not be centred with 23.2 um capacitor units.** One unit moved f0 by 6%. C1 and C2 are now 20 units of 20 um each, with a 78 fF trim unit on lp for the node balance.
+- **Q 4% high.** The integrators' excess phase (mirror pole and middle nodes) puts Q at 4.15 with I3 = I1 / 4. The ib3 source in rq_bias is drawn 7.5% wider than a unit, for 4.3% more current, which brings Q to 3.97 at tt. The ratio holds within 0.01% at ss_cold and ff_hot.
+
+## Bias bank
+
+- **Slow gate line.** The DAC's unit gates hold about 100 pF, which 1 uA of iref charges in about 40 us. iref now reaches the gate line through a poly resistor, and a diode and follower across it supply four times the part of iref that the reference does not yet take.
+- **Overshoot and runaway of the start-up follower.** A plain follower overshot by 60 mV, and a ratio of 6 ran away at ss_cold because the reference drains couple the rising gate line back onto iref. An lvt diode across the resistor and a ratio of 4 settle the bias in 18.6 us at tt.
+- **Self-cascoded reference held off.** The gate line's slew pumped the floating middle node of a self-cascoded reference above vdda. The reference devices are plain.
+- **ib1 4% low at mid code.** The reference sits at a higher drain voltage than the DAC units. We re-centred f0 by the capacitor unit count, so code 16 is nominal at tt.
 
 ## ADC buffer
 
 - **Plain two-stage opamp had no headroom.** An nfet pair with a pfet mirror load needed about 1.9 V at ss_cold, because the pfet |Vgs| is near 1 V at 1 uA. We folded the first stage (pfet cascodes with their gates at vssa into an nfet mirror) and kept the nfet common-source second stage with Miller compensation.
 - **Buffer port list.** The unity-gain connection needs the inverting input as a pin, so rq_buf has an `inn` port, tied to `out` in rq_afe.
 
-## OTA
-
-- **lvt Early voltage.** In weak inversion the kit's nfet_01v8_lvt shows an Early voltage of only 3 to 6 V at any length, so a single long input device cannot give a unit gain of 300. Each input is a self-cascode stack on one gate.
-
 ## Kit models
 
-- **Negative Pclm bin.** pfet_01v8 with 1 um fingers at L of 6 um or more falls in a bin with a negative Pclm at ss. signoff's ngspice init sets ng_nomodcheck, which hides the warning, so we found it with plain ngspice. Every long pfet uses fingers of 2 um or more.
+- **Negative Pclm bins.** Some geometries fall in bins whose Pclm is negative at every process: pfet_01v8 at w=4 nf=2 for L of 8 and 20 um (and 1 um fingers at long L), and nfet_01v8_lvt at w=6 l=0.5 nf=4. signoff's ngspice init sets ng_nomodcheck, which hides the fault, so these devices gave wrong output conductance without a message. The bias units, the buffer's current sources and one OTA device now use other finger counts, and `make test` runs scripts/check_bins.py, which loads every geometry in cells/ at tt, ss and ff without that setting.
 
 ## Sequencer and benches
 
+- **READY before the output settled.** With N_SETTLE = 48 the wake bench raised READY at 82 us while the output settled at 102 us after en, because the OTA offset rings out with the 32 us envelope time constant. N_SETTLE is now 76, so READY rises at 110 us at tt. The wake stretch rows (90 us) are missed.
 - **vlnggen output name.** With SystemVerilog sources only, vlnggen writes a library named `.so` in its folder. The Makefile renames it to build/rq_seq_cosim.so.
 - **Cosim library not found in command benches.** The echo script read benches/top_bench.inc as text, so `$ROOT` reached ngspice unexpanded and d_cosim loaded nothing. ngspice reports that without the word "error", so the run went on with the sequencer's outputs stuck at zero and READY never rose. The script now expands `$ROOT`, and every scripted run fails on "failed" or "cannot open" in the log too.
 - **Sequencer registers kept their state.** The flops' clock stops when en falls, so the registers kept their ones and a second wake would have skipped the precharge. Every flop, the synchroniser included, is now cleared asynchronously while en or rst_n is low, and the wake bench wakes twice.
