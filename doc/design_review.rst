@@ -27,8 +27,9 @@ its locked limits.
      - The mirror pole and the extra gate load on bp raise Q and the Bandpass II peak gain.
        A mirror at L = 8 to 10 um gives Q of 4.6 to 5.1 and +1.2 to +2.1 dB.
      - serious
-     - Mirror pole at or above 3.6 MHz, gain from the input length, node capacitances
-       balanced, I3 ratio fixed after all-corner runs.
+     - Mirror pole at or above 3.6 MHz, gain from self-cascoded inputs, node capacitances
+       balanced. The remaining excess phase is taken out by 4.3% more I3 (a wider ib3
+       source), fixed after the ac and echo benches ran at three corners.
      - ota bench with rows ``ota_pole`` (3.6 MHz) and ``ota_gain`` (300);
        ``ac.peak_gain_db`` printed; rows ``q``, ``function_tt``, ``function``
    * - R3
@@ -44,8 +45,8 @@ its locked limits.
      - serious
      - The flops' clock is the AND of clk, en and rst_n. The logic's 40 nA share is counted
        once the gate-level sequencer exists.
-     - clock gate in ``rtl/rq_seq.sv``; a pending row says that ``supply.pd_na`` does not
-       yet count the sequencer's cells
+     - clock gate in ``rtl/rq_seq.sv``; pending row ``sequencer_power`` says that
+       ``supply.pd_na`` does not yet count the sequencer's cells
    * - R5
      - With en high and rst_n low the block is powered down while a gated-by-en reference
        still drives 1 uA into it, and a live source with 100 MOhm floats iref.
@@ -58,7 +59,8 @@ its locked limits.
        reset value of 1 never gets it and the capacitors float.
      - serious
      - Power-down is the all-zero output vector, decoded combinationally from en and rst_n.
-     - wake bench with the clock stopped for the first 20 us of power-down
+     - wake bench with the clock stopped for the first 20 us of power-down; the Verilator
+       case with en low and no clock waits for the logic bench (pending row ``logic_bench``)
    * - m1
      - Precharge released after 24 cycles while the bias may take 30 us.
      - minor
@@ -101,7 +103,7 @@ its locked limits.
      - Every flop, the synchroniser included, is cleared asynchronously whenever en or
        rst_n is low.
      - wake bench wakes twice, the second time after en alone was low; row
-       ``wake_precharge`` holds both; the logic bench case is pending with the logic bench
+       ``wake_precharge`` holds both; the logic bench case is in pending row ``logic_bench``
    * - S2
      - The trim step row runs without mismatch. With 2% sigma on one unit the code 15 to 16
        step exceeds 2% in about one part in seven.

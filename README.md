@@ -14,9 +14,33 @@ The filter is Malvar's three-OTA two-integrator loop wired as Bandpass II, with 
  en, clk, rst_n --> rq_seq (d_cosim) --> bias_en, pre_n, ready  (bias_en also leaves as ref_en)
 ```
 
-## RESULTS
+## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/ramquad.toml` on commit 7301e45 (2026-12-25, verdict SIGNOFF OPEN, 24.5 min on 8 cores), copied from its spec/table.md. Every figure comes from the schematic with estimated wire loads. No block is drawn yet. Mismatch rows use 30 fixed seeds at tt.
+
+| row | limit | tt | ss_cold | ff_hot | 30 samples at tt | status |
+|---|---|---|---|---|---|---|
+| f0 after trim (%) | at most 4 | 0.44 | 3.30 | 2.55 | 0.002 to 0.85 | met |
+| f0 untrimmed (%), stretch | at most 20 | 0.44 | 18.4 | 21.2 | 0.15 to 4.35 | missed at ff_hot |
+| Q, untrimmed | 3.4 to 4.6 | 3.97 | 3.90 | 4.02 | 3.59 to 4.49 | met |
+| READY after power-down release (us) | at most 120 (stretch 90) | 110 | 110 | 110 | | met, stretch missed |
+| output settled within 3 mV (us) | at most 120 (stretch 90) | 102.1 | 98.1 | 90.4 | | met, stretch missed |
+| power-down current (nA) | at most 100 | 0.39 | 0.29 | 4.38 | | met |
+| active current (uA) | at most 45 at tt | 17.8 | | | | met |
+| THD at f0, 50 mVpp (dBc) | at most -40 | -57.7 | -62.6 | -55.8 | | met |
+| output noise, 10 to 100 kHz (uVrms) | at most 200 | 94.1 | 85.5 | 106.4 | | met |
+| trim range down (%) | at least 25 | 28.56 | 28.56 | 28.56 | | met |
+| trim range up (%) | at least 25 | 26.78 | 26.77 | 26.77 | | met |
+| largest trim step (%) | at most 2 | 1.785 | 1.785 | 1.785 | 1.790 to 1.927 | met |
+| echo gain at 40 kHz (dB) | -1 to 1 | 0.21 | -0.13 | 0.12 | | met |
+| buffer phase margin (deg) | at least 50 | 93.9 | 97.7 | 89.3 | | met |
+| bias start-up (us) | at most 30 | 18.4 | 18.8 | 17.1 | | met |
+| OTA mirror pole (MHz) | at least 3.6 | 4.14 | 4.05 | 4.27 | | met |
+| OTA unit gain | at least 300 | 480 | 476 | 458 | | met |
+| precharge after bias_en, both wakes (us) | at least 30 | 32 | 32 | 32 | | met |
+| model f0 agreement, logic bench, reset test, flow | | | | | | not built |
+
+The trim codes chosen were 16 at tt, 27 at ss_cold and 7 at ff_hot. The open items, with their reasons, are in signoff/pending.
 
 ## Blocks
 
@@ -49,7 +73,7 @@ rq_buf brings its inverting input out as `inn`, which rq_afe ties to `out` for u
 |---|---|---|
 | en synchroniser | 2 | bias_en rises, reference and bias start |
 | precharge held | 32 (N_PRE) | pre_n rises, capacitors released |
-| settling | N_SETTLE | ready rises |
+| settling | 76 (N_SETTLE) | ready rises |
 
 en or rst_n low clears every flop asynchronously and zeroes every output at once. The flops' clock is gated by en and rst_n, so the logic is idle in power-down.
 
