@@ -52,6 +52,7 @@ def model_faults(log):
 
 def check(geometry, process, folder):
     device, width, length, fingers = geometry
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
     deck = folder / f"bin_{process}.sp"
     deck.write_text(
         f"bin check\n{kit_header(process)}vd d 0 0.9\nvg g 0 0.6\n"
@@ -74,7 +75,6 @@ def main():
     failures = 0
     with tempfile.TemporaryDirectory() as scratch:
         folder = Path(scratch)
-        (folder / ".spiceinit").write_text("set num_threads=1\n")
         for geometry in found:
             for process in PROCESSES:
                 for fault in check(geometry, process, folder):

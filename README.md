@@ -96,6 +96,6 @@ Tests (the scripts' pytest tests, then `signoff run` on each configuration in si
 - cells/: one block a file, hand-written SPICE.
 - rtl/: the sequencer and its d_cosim wrapper.
 - benches/: ngspice decks, one for each bench of signoff/ramquad.toml.
-- scripts/: the trim search, the echo bench and the post steps of the wake and thd benches, with tests in tests/.
+- scripts/: the trim search, the echo and thd benches, the wake bench's post step and the kit bin check, with tests in tests/.
 - doc/design_review.rst: the design review table. doc/failures.md: design failures with cause and fix.
 - signoff/pending: what is not yet met or built, with the best figure.
