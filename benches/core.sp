@@ -40,9 +40,8 @@ meas ac f0_khz find kilohertz when slope=0
 let edge = peak_gain_db - 3.0103
 meas ac band_low_khz find kilohertz when response=edge rise=1
 meas ac band_high_khz find kilohertz when response=edge fall=1
-* meas has no param form inside .control, so q is read off a flat vector
-let quality = kilohertz*0 + f0_khz/(band_high_khz - band_low_khz)
-meas ac q find quality at=40e3
+let q = f0_khz/(band_high_khz - band_low_khz)
+print q
 .endc
 
 .end

@@ -2,7 +2,7 @@ import math
 import sys
 
 from measure import first_crossing, read_columns, tone_amplitude
-from spice_run import ROOT, corner, run_deck
+from spice_run import corner, run_deck, whole_circuit
 from trim import search, set_code
 
 BURST_START = 150e-6
@@ -14,18 +14,12 @@ SETTLED_CYCLES = 12
 
 
 def echo_body(code, vdd):
-    circuit = (ROOT / "benches" / "top_bench.inc").read_text().replace("$ROOT", str(ROOT))
     burst_end = BURST_START + BURST_CYCLES / BURST_HZ
-    return f"""{circuit}
+    return f"""{whole_circuit(vdd, EN_RISE)}
 * ECHO BURST
 * 24 cycles of 40 kHz at 50 mVpp, gated by a pulse-shaped sine that starts at zero phase.
 bburst vin_source 0 v = {vdd / 2} + {AMPLITUDE} * sin(6.283185307179586 * {BURST_HZ} * (time - {BURST_START})) * (time > {BURST_START}) * (time < {burst_end})
 rvin vin_source vin 1k
-
-* CONTROLS
-vrst rst_source 0 {vdd}
-vclk clk_source 0 pulse(0 {vdd} 0.5u 10n 10n 490n 1u)
-ven en_source 0 pwl(0 0 {EN_RISE} 0 {EN_RISE + 10e-9} {vdd})
 
 .control
 set num_threads=1

@@ -46,3 +46,14 @@ def run_deck(folder, name, header, netlist, body):
     if result.returncode != 0 or errors:
         raise RuntimeError(f"{deck}: ngspice failed: {' / '.join(errors[:3]) or result.returncode}")
     return parse_figures(log)
+
+
+def whole_circuit(vdd, en_rise):
+    # The cosim library's path is written out here, because only signoff's own decks get $ROOT.
+    circuit = (ROOT / "benches" / "top_bench.inc").read_text().replace("$ROOT", str(ROOT))
+    return f"""{circuit}
+* CONTROLS
+vrst rst_source 0 {vdd}
+vclk clk_source 0 pulse(0 {vdd} 0.5u 10n 10n 490n 1u)
+ven en_source 0 pwl(0 0 {en_rise} 0 {en_rise + 10e-9} {vdd})
+"""

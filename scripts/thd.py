@@ -1,7 +1,7 @@
 import sys
 
 from measure import first_crossing, read_columns, thd_dbc
-from spice_run import ROOT, corner, run_deck
+from spice_run import corner, run_deck, whole_circuit
 from trim import F0_MEASURE, bench_body
 
 SINE_START = 150e-6
@@ -12,18 +12,12 @@ EN_RISE = 10e-6
 
 
 def sine_body(frequency, vdd):
-    circuit = (ROOT / "benches" / "top_bench.inc").read_text().replace("$ROOT", str(ROOT))
     stop = ANALYSIS_START + PERIODS / frequency + 5e-6
-    return f"""{circuit}
+    return f"""{whole_circuit(vdd, EN_RISE)}
 * INPUT SINE
 * Starts after READY, at the corner's own f0 found by the AC run.
 vsignal vin_source 0 sin({vdd / 2} {AMPLITUDE} {frequency} {SINE_START})
 rvin vin_source vin 1k
-
-* CONTROLS
-vrst rst_source 0 {vdd}
-vclk clk_source 0 pulse(0 {vdd} 0.5u 10n 10n 490n 1u)
-ven en_source 0 pwl(0 0 {EN_RISE} 0 {EN_RISE + 10e-9} {vdd})
 
 .control
 set num_threads=1

@@ -62,3 +62,14 @@ def test_trim_conditions_replace_temperature_and_supply():
 def test_trim_conditions_garbled_header_fails():
     with pytest.raises(ValueError):
         at_trim_conditions("* no temperature here\n.param vdd=1.7\n")
+
+
+# WHOLE CIRCUIT TEXT
+def test_whole_circuit_expands_root_and_places_en_edge():
+    from spice_run import ROOT, whole_circuit
+
+    text = whole_circuit(1.7, 10e-6)
+    assert "$ROOT" not in text
+    assert f'simulation="{ROOT}/build/rq_seq_cosim.so"' in text
+    assert "ven en_source 0 pwl(0 0 1e-05 0 1.001e-05 1.7)" in text
+    assert "vrst rst_source 0 1.7" in text
