@@ -59,6 +59,7 @@ def main():
     print(f"f0_search_khz = {measured[code] / 1e3:.5g}")
     print(f"f0_khz = {f0 / 1e3:.5g}")
     print(f"f0_err_pct = {error_pct(f0, TARGET_HZ):.4g}")
+    print(f"drift_pct = {(f0 / measured[code] - 1) * 100:.4g}")
 
 
 if __name__ == "__main__":

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from spice_run import at_trim_conditions
-from wake_post import wake_figures
+from wake import wake_figures
 
 VDD = 1.8
 
@@ -36,6 +36,8 @@ def test_wake_figures_known_record():
     # 50 mV into 3 mV after 20 us * ln(50/3) = 56.3 us, from 34 us after en
     assert figures["settle1_us"] == pytest.approx(34 + 56.27, abs=0.1)
     assert figures["settle2_us"] == pytest.approx(0, abs=0.05)
+    # READY of the first wake rises 8.3 us before the output is within 3 mV
+    assert figures["ready_margin_us"] == pytest.approx(82 - (34 + 56.27), abs=0.1)
 
 
 def test_wake_second_precharge_skipped_shows():
