@@ -1,7 +1,7 @@
 RTL := rtl/rq_seq.sv rtl/rq_seq_cosim.sv
 BUILD := build
 
-.PHONY: all cosim test bins echo clean
+.PHONY: all cosim test bins echo clean mc crossings
 
 all: cosim
 
@@ -33,3 +33,37 @@ bins:
 # MAIN JOB
 echo: cosim
 	signoff sim signoff/ramquad.toml echo --corner tt --samples 0
+
+# SWEEPS OUTSIDE CI
+# Each sim's figures are collected before the next one empties its folder. A failed sim is
+# recorded with its status and the sweep goes on.
+SWEEP_RUN = run of $@ on commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d), netlists as the configuration gives them (see each rq_core layout key)
+MC_CASES = $(foreach corner,tt ss_cold ff_hot,ac:$(corner):f0_khz,q,peak_gain_db dac:$(corner):down_pct,up_pct,step_pct,step_local_pct) \
+  trim:ss_cold:code,f0_khz,f0_err_pct,drift_pct trim:ff_hot:code,f0_khz,f0_err_pct,drift_pct \
+  wake:tt:code,ready_us,settle_us,ready_margin_us
+CROSSING_CORNERS = ss_cold_high_supply ff_hot_low_supply ss_cold_passives_low ff_hot_passives_high
+CROSSING_BENCHES = ota:gm_us,gain,fp_mhz,offset_mv core:f0_khz,q dac:down_pct,up_pct,step_pct bias:start_us,ib1_na,ib3_na,ibuf_na buf:gbw_mhz,pm_deg ac:f0_khz,q,peak_gain_db trim:code,f0_err_pct,drift_pct
+
+mc: cosim
+	rm -rf $(BUILD)/sweeps && mkdir -p $(BUILD)/sweeps
+	for corner in tt ss_cold ff_hot; do for bench in ac dac; do \
+	  signoff sim signoff/ramquad.toml $$bench --corner $$corner --samples 300 --seed 1 > $(BUILD)/sweeps/$$bench-$$corner.log 2>&1; \
+	  python3 scripts/sweep_table.py collect ramquad $$bench $$corner $$?; \
+	done; done
+	for corner in ss_cold ff_hot; do \
+	  signoff sim signoff/ramquad.toml trim --corner $$corner --samples 30 --seed 1 > $(BUILD)/sweeps/trim-$$corner.log 2>&1; \
+	  python3 scripts/sweep_table.py collect ramquad trim $$corner $$?; \
+	done
+	signoff sim signoff/ramquad.toml wake --corner tt --samples 30 --seed 1 > $(BUILD)/sweeps/wake-tt.log 2>&1; \
+	python3 scripts/sweep_table.py collect ramquad wake tt $$?
+	python3 scripts/sweep_table.py write doc/mismatch.md "Mismatch sweeps" sweeps/mismatch.md.in "$(SWEEP_RUN)" $(MC_CASES)
+
+crossings: cosim
+	rm -rf $(BUILD)/sweeps && mkdir -p $(BUILD)/sweeps
+	for corner in $(CROSSING_CORNERS); do for entry in $(CROSSING_BENCHES); do \
+	  bench=$${entry%%:*}; \
+	  signoff sim sweeps/crossings.toml $$bench --corner $$corner --samples 0 > $(BUILD)/sweeps/$$bench-$$corner.log 2>&1; \
+	  python3 scripts/sweep_table.py collect crossings $$bench $$corner $$?; \
+	done; done
+	python3 scripts/sweep_table.py write doc/crossings.md "Crossings" sweeps/crossings.md.in "$(SWEEP_RUN)" \
+	  $(foreach corner,$(CROSSING_CORNERS),$(foreach entry,$(CROSSING_BENCHES),$(firstword $(subst :, ,$(entry))):$(corner):$(lastword $(subst :, ,$(entry)))))
