@@ -23,12 +23,12 @@ set track_open 11.35
 set track_strip 9.75
 set stub 2.0
 
-# Band above the top row: lp jumpers, bp bar, lp bar, trunks
+# Band above the top row: merge pieces, jumpers, two bars, trunks
 set y_rows_top [expr {$y_first + ($rows - 1) * $pitch_y + $bottom_half_y}]
 set y_merge [expr {$y_rows_top + 1.0}]
 set y_merge_top [expr {$y_rows_top + 1.7}]
-set y_bp_bar [expr {$y_rows_top + 2.0}]
-set y_lp_bar [expr {$y_rows_top + 3.3}]
+set y_bar_low [expr {$y_rows_top + 2.0}]
+set y_bar_high [expr {$y_rows_top + 3.3}]
 set bar 1.0
 set y_top [expr {$y_rows_top + 6.0}]
 set trunk 1.0
@@ -144,8 +144,7 @@ for {set c 0} {$c < $columns} {incr c} {
     foreach {xt edge served} $sides {
         set net [expr {([lindex $served 0] + $c) % 2 ? "lp" : "bp"}]
         set y_low [expr {$y_first + [lindex $served 0] * $pitch_y - $stub / 2.0}]
-        set y_high [expr {$net eq "bp" ? $y_bp_bar + $bar / 2.0 : $y_merge_top}]
-        rect m4 [expr {$xt - $track / 2.0}] $y_low [expr {$xt + $track / 2.0}] $y_high
+        rect m4 [expr {$xt - $track / 2.0}] $y_low [expr {$xt + $track / 2.0}] $y_merge_top
         foreach r $served {
             set y [expr {$y_first + $r * $pitch_y}]
             set inner [expr {$edge < $xt ? $edge - 0.2 : $edge + 0.2}]
@@ -170,41 +169,57 @@ foreach t [lsort -real -index 0 $tracks] {
 }
 
 # BAND
-# bp ends on the lower bar. Each lp group drops to met3 under the bp bar and rises to the upper bar.
-set bp_left $column_bp
-set bp_right 0
-set lp_left $column_lp
-set lp_right 0
+# Every group joins on a merge piece and climbs on met3 to its net's bar. bp has the lower bar in
+# the left half and the upper one in the right half, lp the reverse, so the band is a mirror image
+# with bp and lp exchanged. Each jumper runs under both bars.
+proc bar_y {net x} {
+    global centre y_bar_low y_bar_high
+    return [expr {($x < $centre) == ($net eq "bp") ? $y_bar_low : $y_bar_high}]
+}
+set y_jumper [expr {$y_bar_high + 0.55}]
+set reach(bp) 0
+set reach(lp) 0
 foreach g $groups {
     lassign $g g_left g_right net
     set x1 [expr {$g_left - $track / 2.0}]
     set x2 [expr {$g_right + $track / 2.0}]
     set middle [expr {($g_left + $g_right) / 2.0}]
-    if {$net eq "bp"} {
-        set bp_right [expr {max($bp_right, $x2)}]
-    } else {
-        set lp_right [expr {max($lp_right, $x2)}]
-        rect m4 $x1 $y_merge $x2 $y_merge_top
-        rect m3 [expr {$middle - 0.3}] [expr {$y_merge + 0.2}] [expr {$middle + 0.3}] [expr {$y_lp_bar + 0.55}]
-        via via3 $middle [expr {$y_merge + 0.41}]
-        via via3 $middle [expr {$y_lp_bar + 0.34}]
-    }
+    set reach($net) [expr {max($reach($net), $x2)}]
+    rect m4 $x1 $y_merge $x2 $y_merge_top
+    rect m3 [expr {$middle - 0.3}] [expr {$y_merge + 0.2}] [expr {$middle + 0.3}] $y_jumper
+    via via3 $middle [expr {$y_merge + 0.41}]
+    via via3 $middle [expr {[bar_y $net $middle] + $bar / 2.0}]
 }
-rect m4 [expr {$bp_left + 0.5}] $y_bp_bar $bp_right [expr {$y_bp_bar + $bar}]
-rect m4 [expr {$lp_left + 0.5}] $y_lp_bar $lp_right [expr {$y_lp_bar + $bar}]
+
+# Bars, and the crossing at the centre line: bp rises on met4, lp passes under it on met3.
+set y_low_middle [expr {$y_bar_low + $bar / 2.0}]
+set y_high_middle [expr {$y_bar_high + $bar / 2.0}]
+set x_rise [expr {$centre - 0.3}]
+set x_under_left [expr {$centre - 0.9}]
+set x_under_right [expr {$centre + 0.9}]
+rect m4 [expr {$column_bp + 0.5}] $y_bar_low [expr {$x_rise + 0.6}] [expr {$y_bar_low + $bar}]
+rect m4 $x_rise $y_bar_low [expr {$x_rise + 0.6}] [expr {$y_bar_high + $bar}]
+rect m4 $x_rise $y_bar_high $reach(bp) [expr {$y_bar_high + $bar}]
+rect m4 [expr {$column_lp + 0.5}] $y_bar_high [expr {$x_rise - 0.3}] [expr {$y_bar_high + $bar}]
+rect m4 [expr {$x_rise + 0.9}] $y_bar_low $reach(lp) [expr {$y_bar_low + $bar}]
+via via3 $x_under_left $y_high_middle
+rect m3 [expr {$x_under_left - 0.21}] [expr {$y_low_middle - 0.21}] [expr {$x_under_left + 0.21}] [expr {$y_high_middle + 0.21}]
+rect m3 [expr {$x_under_left - 0.21}] [expr {$y_low_middle - 0.21}] [expr {$x_under_right + 0.21}] [expr {$y_low_middle + 0.21}]
+via via3 $x_under_right $y_low_middle
 
 # TRUNKS
-# Mirror images about the centre line. bp passes under the lp bar on met3.
-set x_bp_trunk [expr {$centre - $pitch_x / 2.0}]
-set x_lp_trunk [expr {$centre + $pitch_x / 2.0}]
-set y_trunk [expr {$y_lp_bar + $bar + 0.3}]
-via via3 $x_bp_trunk [expr {$y_bp_bar + $bar / 2.0}]
-rect m3 [expr {$x_bp_trunk - 0.3}] [expr {$y_bp_bar + 0.2}] [expr {$x_bp_trunk + 0.3}] [expr {$y_trunk + 0.42}]
-via via3 $x_bp_trunk [expr {$y_trunk + 0.21}]
-rect m4 [expr {$x_bp_trunk - $trunk / 2.0}] $y_trunk [expr {$x_bp_trunk + $trunk / 2.0}] $y_top
-rect m4 [expr {$x_lp_trunk - $trunk / 2.0}] $y_lp_bar [expr {$x_lp_trunk + $trunk / 2.0}] $y_top
-pin bp 9 m4 [expr {$x_bp_trunk - $trunk / 2.0}] [expr {$y_top - 0.5}] [expr {$x_bp_trunk + $trunk / 2.0}] $y_top
-pin lp 10 m4 [expr {$x_lp_trunk - $trunk / 2.0}] [expr {$y_top - 0.5}] [expr {$x_lp_trunk + $trunk / 2.0}] $y_top
+# Mirror images about the centre line, each rising from its net's lower bar on met3 as the jumpers do.
+set x_trunk(bp) [expr {$centre - $pitch_x / 2.0}]
+set x_trunk(lp) [expr {$centre + $pitch_x / 2.0}]
+set y_trunk [expr {$y_bar_high + $bar + 0.3}]
+foreach {net index} {bp 9 lp 10} {
+    set x $x_trunk($net)
+    via via3 $x $y_low_middle
+    rect m3 [expr {$x - 0.3}] [expr {$y_bar_low + 0.2}] [expr {$x + 0.3}] [expr {$y_trunk + 0.42}]
+    via via3 $x [expr {$y_trunk + 0.21}]
+    rect m4 [expr {$x - $trunk / 2.0}] $y_trunk [expr {$x + $trunk / 2.0}] $y_top
+    pin $net $index m4 [expr {$x - $trunk / 2.0}] [expr {$y_top - 0.5}] [expr {$x + $trunk / 2.0}] $y_top
+}
 
 # VSSA STRAPS
 # Set in from the sheet's ends, clear of the outer lp jumper.
@@ -299,8 +314,8 @@ foreach column [list $column_lp $column_bp] {
 # Drops from the bars
 set x_lp_drop [expr {$column_lp + 0.8}]
 set x_bp_drop [expr {$column_bp + 0.8}]
-rect m4 [expr {$x_lp_drop - 0.3}] [expr {$y_pfet - 0.2}] [expr {$x_lp_drop + 0.3}] [expr {$y_lp_bar + $bar}]
-rect m4 [expr {$x_bp_drop - 0.3}] [expr {$y_pfet - 0.2}] [expr {$x_bp_drop + 0.3}] [expr {$y_bp_bar + $bar}]
+rect m4 [expr {$x_lp_drop - 0.3}] [expr {$y_pfet - 0.2}] [expr {$x_lp_drop + 0.3}] [expr {$y_bar_high + $bar}]
+rect m4 [expr {$x_bp_drop - 0.3}] [expr {$y_pfet - 0.2}] [expr {$x_bp_drop + 0.3}] [expr {$y_bar_low + $bar}]
 
 # Stubs to the top edge on met2
 set x_vssa 1.2
