@@ -12,7 +12,6 @@ set y_first 10.2
 # Unit MIM as the generator draws it, about its origin, unflipped (the bottom-plate contact strip on its right)
 set plate_left -10.535
 set plate_right 9.075
-set plate_half 9.805
 set bottom_half_x 10.93
 set bottom_half_y 10.2
 
@@ -82,6 +81,7 @@ proc place {name cell x y {orient {}}} {
     select clear
 }
 
+# Port numbers follow rq_core's port order.
 proc pin {name index layer x1 y1 x2 y2} {
     box [um $x1] [um $y1] [um $x2] [um $y2]
     label $name c $layer
