@@ -1,9 +1,9 @@
 RTL := rtl/rq_seq.sv rtl/rq_seq_cosim.sv
 BUILD := build
 
-.PHONY: all cosim test bins echo clean mc crossings
+.PHONY: all cosim layout test bins echo clean mc crossings
 
-all: cosim
+all: cosim layout
 
 # COSIM LIBRARY
 # vlnggen names its output after a .v source, so with .sv sources alone it writes
@@ -15,12 +15,27 @@ $(BUILD)/rq_seq_cosim.so: $(RTL)
 	cd $(BUILD)/cosim && ngspice -b vlnggen -- --top-module rq_seq_cosim -Wno-fatal $(addprefix $(CURDIR)/,$(RTL)) > vlnggen.log 2>&1
 	cp $(BUILD)/cosim/.so $@
 
+# LAYOUT
+# The unit first: the core's script loads it before generating its own devices. Magic's batch run
+# exits 0 after a script error, so the log decides.
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/layout/rq_core.gds
+
+$(BUILD)/layout/rq_core.gds: layout/rq_ota.tcl layout/rq_core.tcl
+	rm -rf $(BUILD)/layout && mkdir -p $(BUILD)/layout
+	for block in rq_ota rq_core; do \
+	  $(MAGIC) layout/$$block.tcl > $(BUILD)/layout/$$block.log 2>&1 < /dev/null || exit 1; \
+	  if grep -iE "error|must be at least|invalid|can't|unknown" $(BUILD)/layout/$$block.log; then exit 1; fi; \
+	  test -s $(BUILD)/layout/$$block.gds || { echo "no $$block.gds"; exit 1; }; \
+	done
+
 clean:
 	rm -rf $(BUILD)
 
 # TESTS
 # The scripts' own tests, the kit bin check, then the whole sign-off of every configuration.
-test: cosim
+test: cosim layout
 	python3 -m pytest -q tests
 	python3 scripts/check_bins.py
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \

@@ -88,10 +88,11 @@ proc pin {name index layer x1 y1 x2 y2} {
     port make $index
 }
 
-file mkdir build/layout
+# make layout draws rq_ota first into a fresh build/layout. Loading it before any device is
+# generated keeps the generator's new cell names clear of the unit's own subcells.
 cd build/layout
-file delete {*}[glob -nocomplain *.mag]
 drc off
+load rq_ota
 load rq_core
 catch {cellname delete (UNNAMED)}
 select top cell
@@ -343,6 +344,143 @@ stub vdda 1 $x_vdda [expr {$y_ntap + 0.085}]
 set y_ground [expr {$y_top - 0.9}]
 via via2 $x_vssa $y_ground
 rect m3 [expr {$x_vssa - 0.2}] [expr {$y_ground - 0.3}] [expr {$x_strap_left + $strap}] [expr {$y_ground + 0.3}]
+
+# OTA ROW
+# Nine units at one pitch, OTA1 OTA2 OTA1 OTA2 OTA3 OTA2 OTA1 OTA2 OTA1, so that the three OTAs
+# share one centroid. The row starts right of the switch stubs, which rise past it on met2.
+set unit_width 30.0
+set unit_height 60.0
+set unit_pitch 31.0
+set row_x0 16.0
+set pin_x [dict create inp 4.0 inn 10.0 out 16.0 ib 22.0]
+set order {OTA1A OTA2A OTA1B OTA2B OTA3 OTA2C OTA1C OTA2D OTA1D}
+set nets [dict create \
+    OTA1 [dict create inp vcm inn lp out bp ib ib1] \
+    OTA2 [dict create inp bp inn vcm out lp ib ib2] \
+    OTA3 [dict create inp vin inn bp out bp ib ib3]]
+
+# Channel between the array's band and the row, from the bottom: a free band for the trunks'
+# jogs on met4, the signal tracks on met3, then the bp and lp tracks on met4 under the row.
+set y_channel [expr {$y_top + 2.0}]
+set signal_track 0.6
+set signal_pitch 1.4
+set signals {vcm vin ib3 ib2 ib1}
+set y_signal_first [expr {$y_channel + 2.5}]
+foreach net $signals {
+    set y_track($net) [expr {$y_signal_first + [lsearch $signals $net] * $signal_pitch}]
+}
+set y_track(bp) [expr {$y_signal_first + [llength $signals] * $signal_pitch + 0.8}]
+set y_track(lp) [expr {$y_track(bp) + 2.0}]
+set plate_track 1.0
+set y_row [expr {$y_track(lp) + $plate_track / 2.0 + 2.0}]
+set row_x1 [expr {$row_x0 + ([llength $order] - 1) * $unit_pitch + $unit_width}]
+
+set column 0
+foreach name $order {
+    place X$name rq_ota [expr {$row_x0 + $column * $unit_pitch}] $y_row
+    incr column
+}
+
+# Rails across the gaps between units
+rect m1 $row_x0 $y_row $row_x1 [expr {$y_row + 1.2}]
+rect m1 $row_x0 [expr {$y_row + $unit_height - 1.2}] $row_x1 [expr {$y_row + $unit_height}]
+
+# SIGNAL AND PLATE TRACKS
+set x_track_left [expr {$x_vcm - 0.3}]
+set x_track_right [expr {$row_x1 - 0.5}]
+foreach net $signals {
+    set y $y_track($net)
+    rect m3 $x_track_left [expr {$y - $signal_track / 2.0}] $x_track_right [expr {$y + $signal_track / 2.0}]
+}
+foreach net {bp lp} {
+    set y $y_track($net)
+    rect m4 $row_x0 [expr {$y - $plate_track / 2.0}] $row_x1 [expr {$y + $plate_track / 2.0}]
+}
+
+# DROPS
+# Each unit pin continues down on met2 to its net's track. A plate net steps up to met4 through a
+# small met3 pad, which the signal tracks below never reach.
+set column 0
+foreach name $order {
+    set kind [string range $name 0 3]
+    set x0 [expr {$row_x0 + $column * $unit_pitch}]
+    dict for {port x} $pin_x {
+        set net [dict get $nets $kind $port]
+        set x [expr {$x0 + $x}]
+        set y $y_track($net)
+        rect m2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y_row + 0.5}]
+        via via2 $x $y
+        if {$net eq "bp" || $net eq "lp"} {
+            rect m3 [expr {$x - 0.3}] [expr {$y - 0.4}] [expr {$x + 0.3}] [expr {$y + 0.4}]
+            via via3 $x $y
+        }
+    }
+    incr column
+}
+
+# TRUNKS TO THE TRACKS
+# bp rises straight to its track. lp jogs on met4 in the free band to a point between pins, then
+# passes under bp's track on met3.
+proc clear_x {x_wanted} {
+    global row_x0 unit_pitch pin_x order
+    set pins {}
+    for {set column 0} {$column < [llength $order]} {incr column} {
+        dict for {port x} $pin_x {lappend pins [expr {$row_x0 + $column * $unit_pitch + $x}]}
+    }
+    set x $x_wanted
+    while {1} {
+        set near 0
+        foreach p $pins {if {abs($p - $x) < 1.5} {set near 1}}
+        if {!$near} {return $x}
+        set x [expr {$x + 0.5}]
+    }
+}
+set y_jog [expr {$y_channel + 0.8}]
+foreach net {bp lp} {
+    set x $x_trunk($net)
+    set x_up [clear_x $x]
+    rect m4 [expr {$x - $trunk / 2.0}] $y_top [expr {$x + $trunk / 2.0}] [expr {$y_jog + $trunk / 2.0}]
+    rect m4 [expr {min($x, $x_up) - $trunk / 2.0}] [expr {$y_jog - $trunk / 2.0}] [expr {max($x, $x_up) + $trunk / 2.0}] [expr {$y_jog + $trunk / 2.0}]
+    if {$net eq "bp"} {
+        rect m4 [expr {$x_up - $trunk / 2.0}] $y_jog [expr {$x_up + $trunk / 2.0}] $y_track(bp)
+    } else {
+        set y_under [expr {$y_track(bp) - $plate_track / 2.0 - 0.6}]
+        rect m4 [expr {$x_up - $trunk / 2.0}] $y_jog [expr {$x_up + $trunk / 2.0}] [expr {$y_under + 0.2}]
+        via via3 $x_up $y_under
+        rect m3 [expr {$x_up - 0.3}] [expr {$y_under - 0.3}] [expr {$x_up + 0.3}] [expr {$y_track(lp) + 0.3}]
+        via via3 $x_up $y_track(lp)
+    }
+}
+
+# SWITCH STUBS
+# vcm joins its track; vdda rises past the row's left end to the upper rail.
+rect m2 [expr {$x_vcm - 0.2}] $y_top [expr {$x_vcm + 0.2}] [expr {$y_track(vcm) + 0.3}]
+via via2 $x_vcm $y_track(vcm)
+set y_vdda_rail [expr {$y_row + $unit_height - 0.6}]
+rect m2 [expr {$x_vdda - 0.2}] $y_top [expr {$x_vdda + 0.2}] [expr {$y_vdda_rail + 0.3}]
+rect m1 [expr {$x_vdda - 0.3}] [expr {$y_vdda_rail - 0.6}] $row_x0 [expr {$y_vdda_rail + 0.6}]
+via via1 $x_vdda $y_vdda_rail
+
+# VSSA TO THE ROW
+# Each of the array's straps steps down to met2 under the channel and rises to the lower rail in
+# the nearest gap between units.
+set y_ground_jog [expr {$y_top + 0.9}]
+foreach x_strap [list [expr {$x_strap_left + $strap / 2.0}] [expr {$x_strap_right - $strap / 2.0}]] {
+    set gap [expr {round(($x_strap - $row_x0 - $unit_width) / $unit_pitch)}]
+    set gap [expr {max(0, min($gap, [llength $order] - 2))}]
+    set x_gap [expr {$row_x0 + $gap * $unit_pitch + ($unit_width + $unit_pitch) / 2.0}]
+    rect m3 [expr {$x_strap - 0.5}] [expr {$y_top - 0.5}] [expr {$x_strap + 0.5}] [expr {$y_ground_jog + 0.3}]
+    via via2 $x_strap $y_ground_jog
+    rect m2 [expr {min($x_strap, $x_gap) - 0.3}] [expr {$y_ground_jog - 0.3}] [expr {max($x_strap, $x_gap) + 0.3}] [expr {$y_ground_jog + 0.3}]
+    rect m2 [expr {$x_gap - 0.3}] [expr {$y_ground_jog - 0.3}] [expr {$x_gap + 0.3}] [expr {$y_row + 0.6}]
+    via via1 $x_gap [expr {$y_row + 0.6}]
+}
+
+# PORTS OF THE ROW
+foreach {net index} {vin 3 ib1 6 ib2 7 ib3 8} {
+    set y $y_track($net)
+    pin $net $index m3 $x_track_left [expr {$y - $signal_track / 2.0}] [expr {$x_track_left + 0.6}] [expr {$y + $signal_track / 2.0}]
+}
 
 # OUTPUT
 select top cell

@@ -8,7 +8,7 @@ Each entry is a failure that we met while building ramquad, with its cause and t
 - **Gain of 113 with a 2:1 self-cascode.** With the drain-side device at only twice the W/L of the gm device, the middle node sat near 20 mV and the drain-side device set the output conductance. The out-side drain devices now have 4 to 8 times the W/L of the gm device, and the pfet mirror is a self-cascode too. Gain is 480 at tt.
 - **Mirror pole below 3.6 MHz.** Longer gm devices (L = 4 um) or a single long pfet (L = 3 um) dropped the measured pole to 1.8 to 3.1 MHz, because the input stacks' middle nodes load it as well. The gm devices stay at L = 1 um, and the mirror uses a short pfet over the long one.
 - **Unit gm sigma of 10.8% and q_mc at 3.38 to 5.27.** Threshold mismatch inside each pair moves that pair along the slope of its tanh curve, and the pfet mirror's ratio error reaches gm at half its size. Larger gm devices, four times the tail area and a 3 um mirror bring the unit to 5.0%, and Q over 30 samples to 3.63 to 4.50 (ac bench).
-- **Systematic offset of 17 mV (open).** The drain-side devices have 8 times the gm device's W/L on out but only twice on mirror, for the pole. A self-cascode acts as one device of W/L times m/(m+1), so the two sides of each pair differ by a third and the doublet is unbalanced. bp sits 17 mV above vcm at tt. Equal stacks remove the offset but cost either the mirror pole or gm sigma (7.2%). We keep the present unit and let the wake sequence wait for the offset to ring out (see below).
+- **Systematic offset of 17 mV.** The drain-side devices had 8 times the gm device's W/L on out but only twice on mirror, for the pole. A self-cascode acts as one device of W/L times m/(m+1), so the two sides of each pair differed by a third and bp sat 17 mV above vcm at tt. Equal lvt stacks removed the offset but cost either the mirror pole or gm sigma (7.2%). The gm devices are now std-Vt (W/L 24 and 96 at L = 0.5 um) under lvt cascodes with the same width ratio on both sides; the lvt cascode carries the current at a far lower Vgs, so it stays small on the mirror node. The ota bench reads -0.25 mV offset, gain 480 and a 4.28 MHz pole at tt (`signoff sim signoff/ramquad.toml ota --corner tt`).
 
 ## Core
 
