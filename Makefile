@@ -55,7 +55,9 @@ echo: cosim
 SWEEP_RUN = run of $@ on commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d), netlists as the configuration gives them (see each rq_core layout key)
 MC_CASES = $(foreach corner,tt ss_cold ff_hot,ac:$(corner):f0_khz,q,peak_gain_db dac:$(corner):down_pct,up_pct,step_pct,step_local_pct) \
   trim:ss_cold:code,f0_khz,f0_err_pct,drift_pct trim:ff_hot:code,f0_khz,f0_err_pct,drift_pct \
-  wake:tt:code,ready_us,settle_us,ready_margin_us
+  wake:tt:code,ready_us,settle_us,ready_margin_us \
+  ota:tt:gm_us,offset_mv $(foreach group,$(GROUPS),ota:tt_$(group):gm_us,offset_mv ac:tt_$(group):q)
+GROUPS = quad tails mirror
 CROSSING_CORNERS = ss_cold_high_supply ff_hot_low_supply ss_cold_passives_low ff_hot_passives_high
 CROSSING_BENCHES = ota:gm_us,gain,fp_mhz,offset_mv core:f0_khz,q dac:down_pct,up_pct,step_pct bias:start_us,ib1_na,ib3_na,ibuf_na buf:gbw_mhz,pm_deg ac:f0_khz,q,peak_gain_db trim:code,f0_err_pct,drift_pct
 
@@ -71,6 +73,13 @@ mc: cosim
 	done
 	signoff sim signoff/ramquad.toml wake --corner tt --samples 30 --seed 1 > $(BUILD)/sweeps/wake-tt.log 2>&1; \
 	python3 scripts/sweep_table.py collect ramquad wake tt $$?
+	signoff sim signoff/ramquad.toml ota --corner tt --samples 300 --seed 1 > $(BUILD)/sweeps/ota-tt.log 2>&1; \
+	python3 scripts/sweep_table.py collect ramquad ota tt $$?
+	python3 scripts/mismatch_groups.py
+	for group in $(GROUPS); do for bench in ota ac; do \
+	  signoff sim build/groups/ota_$$group.toml $$bench --corner tt --samples 300 --seed 1 > $(BUILD)/sweeps/$$bench-$$group.log 2>&1; \
+	  python3 scripts/sweep_table.py collect ota_$$group $$bench tt_$$group $$?; \
+	done; done
 	python3 scripts/sweep_table.py write doc/mismatch.md "Mismatch sweeps" sweeps/mismatch.md.in "$(SWEEP_RUN)" $(MC_CASES)
 
 crossings: cosim
