@@ -25,11 +25,10 @@ Rpre high pre_n 1k
 
 Xcore vdda 0 vin vcm pre_n ib1 ib2 ib3 bp lp rq_core
 
-* BUFFER INPUT AND WIRE LOADS
-* The same loads as in the analog top, so that C1 and C2 stay balanced here.
+* BUFFER INPUT AND ROUTE
+* The loads that the analog top adds to the core's bp port.
 Cbuffer bp 0 50f
-Cwirebp bp 0 40f
-Cwirelp lp 0 30f
+Cwirebp bp 0 15f
 
 .control
 ac dec 400 1k 1Meg

@@ -7,9 +7,9 @@ xcore vdda vssa vin vcm pre_n ib1 ib2 ib3 bp lp rq_core
 xbuf vdda vssa bp out out ibuf bias_en rq_buf
 
 * ESTIMATED WIRE LOADS
-* Route estimates for a 300 um x 250 um floor plan at about 0.1 fF/um, until the core is extracted.
-cwire_bp bp vssa 40f
-cwire_lp lp vssa 30f
+* Routes between the blocks at about 0.1 fF/um. The core's own wiring comes from its extraction;
+* bp keeps the route from the core's bp port to the buffer, and lp stays inside the core.
+cwire_bp bp vssa 15f
 cwire_out out vssa 30f
 cwire_vin vin vssa 20f
 cwire_vcm vcm vssa 40f

@@ -1,9 +1,9 @@
 // Wake-up sequencer of the ramquad filter: bias, then precharge release, then READY.
 module rq_seq #(
     parameter int N_PRE = 32,     // cycles of precharge after bias_en
-    // The wake bench's output settles within 3 mV 68 us after precharge release at tt, while
-    // the OTAs' 17 mV systematic offset rings out, so READY follows 8 us after that.
-    parameter int N_SETTLE = 76   // cycles from precharge release to ready
+    // READY at 88 us after en leaves the wake stretch rows 2 us and the slowest corner's
+    // settling (code three under the searched one) its margin.
+    parameter int N_SETTLE = 54   // cycles from precharge release to ready
 ) (
     input  logic clk,
     input  logic rst_n,

@@ -1,3 +1,4 @@
+import os
 import sys
 
 from measure import first_crossing, read_columns, settle_time
@@ -73,6 +74,9 @@ def main():
     conditions = corner()
     folder = conditions["dir"]
     code, _ = search(conditions, folder)
+    # CODE OFFSET
+    # A row's `at` may move the code off the searched one, to the codes that the corner's samples need.
+    code = min(31, max(0, code + int(os.environ.get("SIGNOFF_CODE_OFFSET", "0"))))
     run_deck(folder, "wake", conditions["header"], conditions["netlist"], wake_body(code, conditions["vdd"]))
     print(f"code = {code}")
     for name, value in wake_figures(read_columns(folder / "wake.txt", NAMES), conditions["vdd"]).items():

@@ -73,7 +73,7 @@ rq_buf brings its inverting input out as `inn`, which rq_afe ties to `out` for u
 |---|---|---|
 | en synchroniser | 2 | bias_en rises, reference and bias start |
 | precharge held | 32 (N_PRE) | pre_n rises, capacitors released |
-| settling | 76 (N_SETTLE) | ready rises |
+| settling | 54 (N_SETTLE) | ready rises |
 
 en or rst_n low clears every flop asynchronously and zeroes every output at once. The flops' clock is gated by en and rst_n, so the logic is idle in power-down.
 
