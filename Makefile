@@ -34,10 +34,11 @@ clean:
 	rm -rf $(BUILD)
 
 # TESTS
-# The scripts' own tests, the kit bin check, then the whole sign-off of every configuration.
+# The scripts' own tests, the kit bin check, the core's width, then the whole sign-off of every configuration.
 test: cosim layout
 	python3 -m pytest -q tests
 	python3 scripts/check_bins.py
+	python3 scripts/floorplan.py
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || exit 1; \
 	done

@@ -50,6 +50,12 @@ Xoffset vdda 0 mid outoffset outoffset iboffset rq_ota
 op
 let offset_mv = 1000*(v(outoffset)-v(mid))
 print offset_mv
+
+* supply current of the unit and its bias
+* From the operating point: a transient on the extracted unit stopped at 6 ns with "timestep
+* too small" at tt, from the 1e12 H loop inductor, and the unit holds no dynamic current.
+let idd_ua = -i(Vunit)*1e6
+print idd_ua
 ac dec 50 0.1 100Meg
 meas ac gm_us find vr(gmus) at=100
 let openloop = mag(v(outgain)/(v(inpgain)-v(inngain)))
@@ -61,10 +67,6 @@ let lag = -180/pi*cph(response)
 let megahertz = real(frequency)/1e6
 meas ac fp_mhz find megahertz when lag=45
 
-* supply current of the unit and its bias
-tran 1u 60u
-let supply = -i(Vunit)*1e6
-meas tran idd_ua avg supply from=20u to=60u
 .endc
 
 .end

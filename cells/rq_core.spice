@@ -40,7 +40,9 @@ XC1_19 bp vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XC1_20 bp vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * C2
-* bp carries one more OTA input and output, the buffer input and 10 fF more wire than lp, so the trim unit levels the totals.
+* bp carries one more OTA input and output (about 18 fF), the buffer input and its route (65 fF)
+* and, in the extracted core, 28 fF more wire than lp (1172 against 1144 fF). The trim unit
+* leaves bp about 33 fF, 0.2% of the node, heavier, which moves Q by about 0.1%.
 XC2_1 lp vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XC2_2 lp vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XC2_3 lp vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20
