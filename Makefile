@@ -1,7 +1,7 @@
 RTL := rtl/rq_seq.sv rtl/rq_seq_cosim.sv
 BUILD := build
 
-.PHONY: all cosim layout test bins echo clean mc crossings
+.PHONY: all cosim layout figures test bins echo clean mc crossings
 
 all: cosim layout
 
@@ -29,6 +29,11 @@ $(BUILD)/layout/rq_core.gds: layout/rq_ota.tcl layout/rq_core.tcl
 	  if grep -iE "error|must be at least|invalid|can't|unknown" $(BUILD)/layout/$$block.log; then exit 1; fi; \
 	  test -s $(BUILD)/layout/$$block.gds || { echo "no $$block.gds"; exit 1; }; \
 	done
+
+# FIGURES
+# The committed picture of the drawn core, made from the layout just built.
+figures: layout
+	python3 scripts/layout_png.py $(BUILD)/layout/rq_core.gds doc/figures/rq_core_layout.png
 
 clean:
 	rm -rf $(BUILD)

@@ -37,7 +37,8 @@ Xload2a vdda 0 outgain mid mid ibload2 rq_ota
 Xload2b vdda 0 outgain mid mid ibload2 rq_ota
 Xload2c vdda 0 outgain mid mid ibload2 rq_ota
 Xload2d vdda 0 outgain mid mid ibload2 rq_ota
-Xload3 vdda 0 mid outgain mid ibload3 rq_ota
+Xload3a vdda 0 mid outgain mid ibload3 rq_ota
+Xload3b vdda 0 mid outgain mid ibload3 rq_ota
 Cbp outgain 0 20p
 
 * SYSTEMATIC OFFSET

@@ -1,7 +1,12 @@
 .subckt rq_core vdda vssa vin vcm pre_n ib1 ib2 ib3 bp lp
 
 * OTA3
-XOTA3 vdda vssa vin bp bp ib3 rq_ota
+* Two units sharing I3, each at half the density of the integrators' units. A single unit's gm
+* mismatch set most of Q's spread; two halve its variance. The lower density raises gm over I by
+* about 1%, which the bias bank's ib3 takes back. Their mirror pole near 2 MHz only adds about
+* -0.02 pF on bp, because OTA3 damps the loop rather than integrating.
+XOTA3A vdda vssa vin bp bp ib3 rq_ota
+XOTA3B vdda vssa vin bp bp ib3 rq_ota
 
 * OTA1
 XOTA1A vdda vssa vcm lp bp ib1 rq_ota

@@ -346,14 +346,14 @@ via via2 $x_vssa $y_ground
 rect m3 [expr {$x_vssa - 0.2}] [expr {$y_ground - 0.3}] [expr {$x_strap_left + $strap}] [expr {$y_ground + 0.3}]
 
 # OTA ROW
-# Nine units at one pitch, OTA1 OTA2 OTA1 OTA2 OTA3 OTA2 OTA1 OTA2 OTA1, so that the three OTAs
-# share one centroid. The row starts right of the switch stubs, which rise past it on met2.
+# Ten units at one pitch, OTA1 OTA2 OTA1 OTA2 OTA3 OTA3 OTA2 OTA1 OTA2 OTA1, so that the three
+# OTAs share one centroid. The row starts right of the switch stubs, which rise past it on met2.
 set unit_width 25.6
 set unit_height 43.7
 set unit_pitch 26.6
 set row_x0 20.3
 set pin_x [dict create inp 9.75 inn 13.61 out 24.6 ib 11.6]
-set order {OTA1A OTA2A OTA1B OTA2B OTA3 OTA2C OTA1C OTA2D OTA1D}
+set order {OTA1A OTA2A OTA1B OTA2B OTA3A OTA3B OTA2C OTA1C OTA2D OTA1D}
 set nets [dict create \
     OTA1 [dict create inp vcm inn lp out bp ib ib1] \
     OTA2 [dict create inp bp inn vcm out lp ib ib2] \
