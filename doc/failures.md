@@ -10,10 +10,20 @@ Each entry is a failure that we met while building ramquad, with its cause and t
 - **Unit gm sigma of 10.8% and q_mc at 3.38 to 5.27.** Threshold mismatch inside each pair moves that pair along the slope of its tanh curve, and the pfet mirror's ratio error reaches gm at half its size. Larger gm devices, four times the tail area and a 3 um mirror bring the unit to 5.0%, and Q over 30 samples to 3.63 to 4.50 (ac bench).
 - **Systematic offset of 17 mV.** The drain-side devices had 8 times the gm device's W/L on out but only twice on mirror, for the pole. A self-cascode acts as one device of W/L times m/(m+1), so the two sides of each pair differed by a third and bp sat 17 mV above vcm at tt. Equal lvt stacks removed the offset but cost either the mirror pole or gm sigma (7.2%). The gm devices are now std-Vt (W/L 24 and 96 at L = 0.5 um) under lvt cascodes with the same width ratio on both sides; the lvt cascode carries the current at a far lower Vgs, so it stays small on the mirror node. The ota bench reads -0.25 mV offset, gain 480 and a 4.28 MHz pole at tt (`signoff sim signoff/ramquad.toml ota --corner tt`).
 
+- **Q sigma of 4.1% against the 4% budget.** Over 100 samples at tt (seed 1, schematic) the unit's gm sigma was 3.0% and Q's 4.1%, with the pfet mirror the largest share (2.6% of gm, 3.35% of Q), then the quad (1.9%, 2.7%) and the tails with the bias bank (0.84%, 1.36%). Three sizings at the cause did not help: a mirror at L = 6 um gave gm sigma 2.65% but a 3.32 MHz pole, L = 8 um a 2.55 MHz pole, and gm devices of twice the width a gain of 243 and a 3.66 MHz pole with no better Q sigma. The mirror's pole pins its size.
+- **OTA3's single unit.** Q follows gm1 over gm3, and OTA1 and OTA2 average four units each, so OTA3's one unit carried most of the spread. OTA3 is now two units sharing I3; on the extracted core Q's sigma over 30 samples fell from 0.168 to 0.147 at tt, and q_mc_3sigma at ss_cold went from 3.363 to 3.391 (`signoff sim signoff/ramquad.toml ac`). Their lower density lowered Q by 1.2%, which ib3 takes back.
+
 ## Core
 
 - **f0 could not be centred with 23.2 um capacitor units.** One unit moved f0 by 6%. C1 and C2 are now 20 units of 20 um each, with a 78 fF trim unit on lp for the node balance.
 - **Q 4% high.** The integrators' excess phase (mirror pole and middle nodes) puts Q at 4.15 with I3 = I1 / 4. The ib3 source in rq_bias is drawn 7.5% wider than a unit, for 4.3% more current, which brings Q to 3.97 at tt. The ratio holds within 0.01% at ss_cold and ff_hot.
+
+- **Extracted f0 6% under the schematic.** The drawn core's untrimmed f0 at tt read 37.30 kHz against 39.72 kHz on the schematic (`signoff sim signoff/ramquad.toml ac --corner tt`, before OTA3's split). Magic puts 940 fF from bp to vssa beside the 20 MIM devices (about 47 fF a unit, from the plates' edges and the met4 plate tracks over the bottom-plate sheet), and bp and lp carry 1172 and 1144 fF of wire in all (`signoff extract signoff/rq_core.toml rq_core`). The trim codes would have moved up by about four, out of their margin at ss_cold.
+
+## Layout
+
+- **Mirror pole under 3.6 MHz on the drawn unit.** The mirror node carried 5.5 fF of metal, and ota.fp_mhz at ss_cold read 3.53 MHz on the extracted unit. The mirror-side cascodes now join their drains on li under the diode device, and the pfet pair's gates meet through a poly bridge with one contact each at the outer ends. The node holds 3.70 fF, and the pole reads 3.67 MHz at ss_cold (`signoff sim` ota on the extracted unit).
+- **ota bench stopped on the extracted unit.** The transient for the supply current stopped at 6 ns with "timestep too small" at tt, from the 1e12 H loop inductor. The unit holds no dynamic current, so the bench reads idd_ua from the operating point: 0.1889, 0.1713 and 0.2166 uA at tt, ss_cold and ff_hot, as the transient read where it ran.
 
 ## Bias bank
 
