@@ -24,19 +24,77 @@ XENN enb en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1
 XRREF iref nref vssa sky130_fd_pr__res_high_po w=0.35 l=3300  $ about 3 MOhm, so the diode hands over near 0.1 uA short
 XCLAMPN iref iref nref vssa sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XHELPN vdda iref nref vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 4 x the diode
+XRETURNN nref nref iref vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 8 x the diode, see below
 
 * REFERENCE, 56 UNITS
-* No self-cascode here. In the model the gate line's slew pumps a floating middle node above vdda
-* and holds the reference off for microseconds.
-XREF1 iref nref vssa vssa sky130_fd_pr__nfet_01v8 w=64 l=20 nf=32 ad=9.28 as=9.86 pd=73.28 ps=77.86  $ 8 units
-XREF2 iref nref vssa vssa sky130_fd_pr__nfet_01v8 w=64 l=20 nf=32 ad=9.28 as=9.86 pd=73.28 ps=77.86  $ 8 units
-XREF3 iref nref vssa vssa sky130_fd_pr__nfet_01v8 w=64 l=20 nf=32 ad=9.28 as=9.86 pd=73.28 ps=77.86  $ 8 units
-XREF4 iref nref vssa vssa sky130_fd_pr__nfet_01v8 w=64 l=20 nf=32 ad=9.28 as=9.86 pd=73.28 ps=77.86  $ 8 units
-XREF5 iref nref vssa vssa sky130_fd_pr__nfet_01v8 w=64 l=20 nf=32 ad=9.28 as=9.86 pd=73.28 ps=77.86  $ 8 units
-XREF6 iref nref vssa vssa sky130_fd_pr__nfet_01v8 w=64 l=20 nf=32 ad=9.28 as=9.86 pd=73.28 ps=77.86  $ 8 units
-XREF7 iref nref vssa vssa sky130_fd_pr__nfet_01v8 w=64 l=20 nf=32 ad=9.28 as=9.86 pd=73.28 ps=77.86  $ 8 units
+* The reference is built of the DAC's own unit, self-cascode and switch included, so that the
+* DAC's sum over iref holds its ratio over temperature and supply. A plain diode against the
+* self-cascoded units moved I1 by -0.8% cold and +0.7% hot.
+* In the model the gate line's slew pumps each unit's node between switch and bottom device
+* above vdda, so the reference takes no current for about 2 us while the follower drives the
+* gate line on. The gate line overshoots and the reference pulls iref near vssa. The return
+* diode discharges the overshoot into iref, which the resistor alone does slowly.
+XREF1 iref nref en vssa rq_bias_sink
+XREF2 iref nref en vssa rq_bias_sink
+XREF3 iref nref en vssa rq_bias_sink
+XREF4 iref nref en vssa rq_bias_sink
+XREF5 iref nref en vssa rq_bias_sink
+XREF6 iref nref en vssa rq_bias_sink
+XREF7 iref nref en vssa rq_bias_sink
+XREF8 iref nref en vssa rq_bias_sink
+XREF9 iref nref en vssa rq_bias_sink
+XREF10 iref nref en vssa rq_bias_sink
+XREF11 iref nref en vssa rq_bias_sink
+XREF12 iref nref en vssa rq_bias_sink
+XREF13 iref nref en vssa rq_bias_sink
+XREF14 iref nref en vssa rq_bias_sink
+XREF15 iref nref en vssa rq_bias_sink
+XREF16 iref nref en vssa rq_bias_sink
+XREF17 iref nref en vssa rq_bias_sink
+XREF18 iref nref en vssa rq_bias_sink
+XREF19 iref nref en vssa rq_bias_sink
+XREF20 iref nref en vssa rq_bias_sink
+XREF21 iref nref en vssa rq_bias_sink
+XREF22 iref nref en vssa rq_bias_sink
+XREF23 iref nref en vssa rq_bias_sink
+XREF24 iref nref en vssa rq_bias_sink
+XREF25 iref nref en vssa rq_bias_sink
+XREF26 iref nref en vssa rq_bias_sink
+XREF27 iref nref en vssa rq_bias_sink
+XREF28 iref nref en vssa rq_bias_sink
+XREF29 iref nref en vssa rq_bias_sink
+XREF30 iref nref en vssa rq_bias_sink
+XREF31 iref nref en vssa rq_bias_sink
+XREF32 iref nref en vssa rq_bias_sink
+XREF33 iref nref en vssa rq_bias_sink
+XREF34 iref nref en vssa rq_bias_sink
+XREF35 iref nref en vssa rq_bias_sink
+XREF36 iref nref en vssa rq_bias_sink
+XREF37 iref nref en vssa rq_bias_sink
+XREF38 iref nref en vssa rq_bias_sink
+XREF39 iref nref en vssa rq_bias_sink
+XREF40 iref nref en vssa rq_bias_sink
+XREF41 iref nref en vssa rq_bias_sink
+XREF42 iref nref en vssa rq_bias_sink
+XREF43 iref nref en vssa rq_bias_sink
+XREF44 iref nref en vssa rq_bias_sink
+XREF45 iref nref en vssa rq_bias_sink
+XREF46 iref nref en vssa rq_bias_sink
+XREF47 iref nref en vssa rq_bias_sink
+XREF48 iref nref en vssa rq_bias_sink
+XREF49 iref nref en vssa rq_bias_sink
+XREF50 iref nref en vssa rq_bias_sink
+XREF51 iref nref en vssa rq_bias_sink
+XREF52 iref nref en vssa rq_bias_sink
+XREF53 iref nref en vssa rq_bias_sink
+XREF54 iref nref en vssa rq_bias_sink
+XREF55 iref nref en vssa rq_bias_sink
+XREF56 iref nref en vssa rq_bias_sink
 
-* DAC, 40 UNITS ALWAYS ON
+* DAC, 41 UNITS ALWAYS ON
+* I1 = Iu (41 + code) against a 56-unit reference puts the codes that the trim search picks
+* at ss and ff about one code below the middle of the range, since the drawn core's lower f0
+* moves them up by one.
 XON1 sum nref en vssa rq_bias_sink
 XON2 sum nref en vssa rq_bias_sink
 XON3 sum nref en vssa rq_bias_sink
@@ -77,6 +135,7 @@ XON37 sum nref en vssa rq_bias_sink
 XON38 sum nref en vssa rq_bias_sink
 XON39 sum nref en vssa rq_bias_sink
 XON40 sum nref en vssa rq_bias_sink
+XON41 sum nref en vssa rq_bias_sink
 
 * DAC, TRIM4
 XT4U1 sum nref trim4 vssa rq_bias_sink
@@ -157,7 +216,15 @@ XIB3B ib3mid pdac vdda vdda sky130_fd_pr__pfet_01v8 w=4.3 l=20 nf=1 ad=1.247 as=
 XIB3T ib3 pdac ib3mid vdda sky130_fd_pr__pfet_01v8 w=4.3 l=0.5 nf=2 ad=0.6235 as=1.247 pd=4.88 ps=9.76  $ self-cascode as in the unit
 
 * BUFFER BIAS
-XBUFN pbuf nref vssa vssa sky130_fd_pr__nfet_01v8 w=64 l=20 nf=32 ad=9.28 as=9.86 pd=73.28 ps=77.86  $ 8 units, 143 nA
+* 8 units, 143 nA
+XBUFN1 pbuf nref en vssa rq_bias_sink
+XBUFN2 pbuf nref en vssa rq_bias_sink
+XBUFN3 pbuf nref en vssa rq_bias_sink
+XBUFN4 pbuf nref en vssa rq_bias_sink
+XBUFN5 pbuf nref en vssa rq_bias_sink
+XBUFN6 pbuf nref en vssa rq_bias_sink
+XBUFN7 pbuf nref en vssa rq_bias_sink
+XBUFN8 pbuf nref en vssa rq_bias_sink
 XPBUFB pbufmid pbuf vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ short L for a fast gate line, ratio only
 XPBUFT pbuf pbuf pbufmid vdda sky130_fd_pr__pfet_01v8 w=4 l=0.2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XIBUFB ibufmid pbuf vdda vdda sky130_fd_pr__pfet_01v8 w=14 l=4 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32  $ 7 x the diode, 1 uA
