@@ -13,7 +13,8 @@ ven en_source 0 pwl(0 0 10u 0 10.01u {vdd} 70u {vdd} 70.01u 0)
 ren en_source en 1k
 
 * PTAT REFERENCE GATED BY THE ENABLE
-bref vdda iref i = 1u*(temper+273.15)/300.15 * min(max((v(en)-{0.3*vdd})/{0.4*vdd}, 0), 1)
+bref vdda irefsource i = 1u*(temper+273.15)/300.15 * min(max((v(en)-{0.3*vdd})/{0.4*vdd}, 0), 1)
+vmeasref irefsource iref 0
 rref iref 0 100meg
 
 * TRIM PINS AT MID CODE
@@ -59,7 +60,7 @@ cbuffer bufout 0 2p
 
 .control
 set num_threads=1
-save i(vsupply) i(vground) i(vmeas1) i(vmeas2) i(vmeas3) i(vmeasbuf) v(en) v(mid)
+save i(vsupply) i(vground) i(vmeas1) i(vmeas2) i(vmeas3) i(vmeasbuf) i(vmeasref) v(en) v(mid)
 tran 10n 110u 0 50n
 
 * FINAL CURRENTS
@@ -67,6 +68,7 @@ meas tran final1 avg i(vmeas1) from=60u to=70u
 meas tran final2 avg i(vmeas2) from=60u to=70u
 meas tran final3 avg i(vmeas3) from=60u to=70u
 meas tran finalbuf avg i(vmeasbuf) from=60u to=70u
+meas tran finalref avg i(vmeasref) from=60u to=70u
 
 * START-UP
 * The error is zeroed from 69 us on, so that its last crossing of 2% lies in the active phase.
@@ -98,7 +100,10 @@ let ib1_na = final1*1e9
 let ib2_na = final2*1e9
 let ib3_na = final3*1e9
 let ibuf_na = finalbuf*1e9
-print start_us pd_na active_ua ib1_na ib2_na ib3_na ibuf_na
+* ib1 over its ideal share of the PTAT source, (40 + 16) / 56 / 4 at code 16, so the bias
+* chain's own drift over temperature and supply reads directly.
+let ib1_share = final1/finalref*4
+print start_us pd_na active_ua ib1_na ib2_na ib3_na ibuf_na ib1_share
 .endc
 
 .end

@@ -91,8 +91,8 @@ XREF54 iref nref en vssa rq_bias_sink
 XREF55 iref nref en vssa rq_bias_sink
 XREF56 iref nref en vssa rq_bias_sink
 
-* DAC, 41 UNITS ALWAYS ON
-* I1 = Iu (41 + code) against a 56-unit reference puts the codes that the trim search picks
+* DAC, 40 UNITS ALWAYS ON
+* I1 = Iu (40 + code) against a 56-unit reference puts the codes that the trim search picks
 * at ss and ff about one code below the middle of the range, since the drawn core's lower f0
 * moves them up by one.
 XON1 sum nref en vssa rq_bias_sink
@@ -135,7 +135,6 @@ XON37 sum nref en vssa rq_bias_sink
 XON38 sum nref en vssa rq_bias_sink
 XON39 sum nref en vssa rq_bias_sink
 XON40 sum nref en vssa rq_bias_sink
-XON41 sum nref en vssa rq_bias_sink
 
 * DAC, TRIM4
 XT4U1 sum nref trim4 vssa rq_bias_sink
