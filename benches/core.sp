@@ -11,9 +11,9 @@ B1 vdda ib1 I = 250n*(temper+273.15)/300.15
 R1 vdda ib1 400Meg
 B2 vdda ib2 I = 250n*(temper+273.15)/300.15
 R2 vdda ib2 400Meg
-* I3 in the bias bank's ratio: ib3 is 1.043 times a quarter of ib1, as the bias bench prints.
-B3 vdda ib3 I = 65.2n*(temper+273.15)/300.15
-R3 vdda ib3 1.53G
+* I3 in the bias bank's ratio: ib3 is 1.023 times a quarter of ib1, as the bias bench prints.
+B3 vdda ib3 I = 63.9n*(temper+273.15)/300.15
+R3 vdda ib3 1.565G
 
 * COMMON MODE AND INPUT
 Rvcm mid vcm 10k

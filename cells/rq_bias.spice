@@ -91,10 +91,9 @@ XREF54 iref nref en vssa rq_bias_sink
 XREF55 iref nref en vssa rq_bias_sink
 XREF56 iref nref en vssa rq_bias_sink
 
-* DAC, 40 UNITS ALWAYS ON
-* I1 = Iu (40 + code) against a 56-unit reference puts the codes that the trim search picks
-* at ss and ff about one code below the middle of the range, since the drawn core's lower f0
-* moves them up by one.
+* DAC, 42 UNITS ALWAYS ON
+* I1 = Iu (42 + code) against a 56-unit reference centres the codes that the trim search
+* picks at ss_cold and ff_hot on the drawn core, whose f0 sits 6% under the schematic's.
 XON1 sum nref en vssa rq_bias_sink
 XON2 sum nref en vssa rq_bias_sink
 XON3 sum nref en vssa rq_bias_sink
@@ -135,6 +134,8 @@ XON37 sum nref en vssa rq_bias_sink
 XON38 sum nref en vssa rq_bias_sink
 XON39 sum nref en vssa rq_bias_sink
 XON40 sum nref en vssa rq_bias_sink
+XON41 sum nref en vssa rq_bias_sink
+XON42 sum nref en vssa rq_bias_sink
 
 * DAC, TRIM4
 XT4U1 sum nref trim4 vssa rq_bias_sink
@@ -209,10 +210,10 @@ XIB2U1 ib2 pdac vdda rq_bias_source
 XIB2U2 ib2 pdac vdda rq_bias_source
 XIB2U3 ib2 pdac vdda rq_bias_source
 XIB2U4 ib2 pdac vdda rq_bias_source
-* ib3 is one unit drawn wider, for 4% more than a quarter of ib1. The integrators' excess
-* phase raises Q by about 4%, and the extra I3 brings it back to 4.
-XIB3B ib3mid pdac vdda vdda sky130_fd_pr__pfet_01v8 w=4.3 l=20 nf=1 ad=1.247 as=1.247 pd=9.18 ps=9.18  $ 1.075 x the unit width gives 1.043 x its current
-XIB3T ib3 pdac ib3mid vdda sky130_fd_pr__pfet_01v8 w=4.3 l=0.5 nf=2 ad=0.6235 as=1.247 pd=4.88 ps=9.76  $ self-cascode as in the unit
+* ib3 is one unit drawn wider, for 2% more than a quarter of ib1. The integrators' excess
+* phase raises Q by about 4%, and OTA3's two half-density units lower it by about 2%.
+XIB3B ib3mid pdac vdda vdda sky130_fd_pr__pfet_01v8 w=4.16 l=20 nf=1 ad=1.2064 as=1.2064 pd=8.9 ps=8.9  $ 1.04 x the unit width for about 1.022 x its current
+XIB3T ib3 pdac ib3mid vdda sky130_fd_pr__pfet_01v8 w=4.16 l=0.5 nf=2 ad=0.6032 as=1.2064 pd=4.74 ps=9.48  $ self-cascode as in the unit
 
 * BUFFER BIAS
 * 8 units, 143 nA

@@ -29,8 +29,10 @@ Each entry is a failure that we met while building ramquad, with its cause and t
 
 - **Slow gate line.** The DAC's unit gates hold about 100 pF, which 1 uA of iref charges in about 40 us. iref now reaches the gate line through a poly resistor, and a diode and follower across it supply four times the part of iref that the reference does not yet take.
 - **Overshoot and runaway of the start-up follower.** A plain follower overshot by 60 mV, and a ratio of 6 ran away at ss_cold because the reference drains couple the rising gate line back onto iref. An lvt diode across the resistor and a ratio of 4 settle the bias in 18.6 us at tt.
-- **Self-cascoded reference held off.** The gate line's slew pumped the floating middle node of a self-cascoded reference above vdda. The reference devices are plain.
-- **ib1 4% low at mid code.** The reference sits at a higher drain voltage than the DAC units. We re-centred f0 by the capacitor unit count, so code 16 is nominal at tt.
+- **Self-cascoded reference held off.** The gate line's slew pumped the floating middle node of a self-cascoded reference above vdda, so it took no current for about 2 us, and the gate line overshot. The reference was first made of plain devices; now that it is built of the DAC's unit again (below), a return diode from the gate line to iref discharges the overshoot.
+- **f0 drift of 2.16% from the bias chain.** A plain reference against self-cascoded DAC units put the DAC's sum over iref at 0.9466, 0.9537 and 0.9629 at 0, 27 and 70 C, and over 30 samples the trimmed parts drifted -2.16% at ss_cold and +2.16% at ff_hot. The reference and the buffer's sink are now 56 and 8 of the DAC's own units, and ib1 over its share of the PTAT source reads 0.9947, 0.9961 and 0.9974 at ss_cold, tt and ff_hot (bias bench). Over 30 samples the drift reads -1.72 to -1.24% at ss_cold and +1.17 to +1.94% at ff_hot on the schematic (trim bench, seed 1). The rest is the unit's gm over temperature (-0.80% at ss, 0 C; +1.00% at ff, 70 C) and f0's supply dependence (about 0.6% per 0.1 V).
+- **ib1 4% low at mid code.** The plain reference sat at a higher drain voltage than the DAC units. We re-centred f0 by the capacitor unit count, so code 16 was nominal at tt.
+- **Trim codes off centre.** The DAC-unit reference raised the current by about 4.4%, and with 41 always-on units the codes sat at 19 to 23 over 30 samples at ss_cold on the schematic. On the drawn core f0 is 6% lower, which moves them up by about three and a half. 42 always-on units centre the codes on the drawn core.
 
 ## ADC buffer
 
