@@ -110,3 +110,122 @@ its locked limits.
      - serious
      - DAC units sized for a small current mismatch sigma.
      - row ``trim_step_mc`` (dac bench over 30 mismatch samples)
+
+Layout of the core
+------------------
+
+A review of the plan for the drawn core added L1, L2 and l1 to l8. Each is taken into the
+layout scripts and the sign-off configurations as below. Items of ``signoff/rq_core.toml``
+are named by check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - L1
+     - With taps only around the OTA row, the six l = 20 um tail and diode devices sit 20 to
+       100 um from a p-tap, and Magic's full rules report LU.2.
+     - serious
+     - A vssa p-tap strip inside every unit. Tails and diode are short separate diffusions in
+       a common-centroid group. The unit pitch is one constant of layout/rq_core.tcl.
+     - drc items of rq_ota and rq_core; the goal on the core's width has no figure in
+       signoff (pending row ``rq_core:goals:rq_core.width_um``), so ``make test`` runs
+       scripts/floorplan.py on the GDS
+   * - L2
+     - End dummies with gate on vssa and diffusions on a tail net extract as real devices,
+       and 18 extra devices fail LVS.
+     - serious
+     - Every dummy has gate, drain and source on one net, and quad rows end on taila or
+       tailb.
+     - lvs items of rq_ota and rq_core
+   * - l1
+     - cells/rq_core.spice uses rq_ota without defining it, and the ota rows never see the
+       drawn unit.
+     - minor
+     - The LVS reference lists cells/rq_ota.spice. signoff/ramquad.toml gives rq_ota its
+       layout, so the ota bench runs on the extracted unit.
+     - lvs of rq_core.toml; rows ``ota_pole`` and ``ota_gain`` on the extracted unit
+   * - l2
+     - The 78 fF C2 trim unit is under LVS's 1% tolerance.
+     - minor
+     - Sized from the extracted node totals (bp 1172 fF, lp 1144 fF of wire, plus the buffer,
+       its route and OTA3's pins on bp): the unit stays, and bp is about 33 fF (0.2%) heavier.
+       The layout fault is elsewhere.
+     - ``rq_core.wiring_fF``; ``ac.q`` at three corners
+   * - l3
+     - The core bench ran I3 = I1 / 4 while the bias bank sets more.
+     - minor
+     - The core bench's I3 is in the bias bank's ratio.
+     - ``core.q`` beside ``ac.q`` at each corner
+   * - l4
+     - Removing bp's wire load also removes the route to the buffer.
+     - minor
+     - bp keeps 15 fF for that route; lp's estimate is gone, as the core bench's.
+     - cells/rq_afe.spice and benches/core.sp, read
+   * - l5
+     - The trimmed f0 at ss_cold implies a drift of at least 2.4% from 27 C and 1.8 V.
+     - minor (serious under mismatch)
+     - The bias chain's share is removed at its cause (see D2 below).
+     - row ``trim_drift``; trim over mismatch in ``make mc``
+   * - l6
+     - The plan's C and gm1 were out of date, and the noise budget with them.
+     - minor
+     - Budget updated.
+     - row ``noise``
+   * - l7
+     - CI took 24.5 min before any drawn block, and extraction adds devices to every
+       whole-filter bench.
+     - minor
+     - The CI time is recorded after the first run on the extracted core.
+     - README results
+   * - l8
+     - The plan cited layout findings that were not yet written.
+     - minor
+     - This table.
+     - none needed
+
+Measured on the landed design
+-----------------------------
+
+Runs of the review on the schematic before the core was drawn found four more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - D1
+     - Q over 300 samples spans 3.19 to 4.74 (sigma 5.5 to 6.2%), and 5 to 8 parts in 300
+       fall outside 3.4 to 4.6 at each corner.
+     - serious
+     - The unit's gm mismatch was split by device group (doc/mismatch.md) and sized at the
+       cause. OTA3 is two units sharing I3.
+     - row ``q_mc_3sigma`` at three corners; ``make mc``
+   * - D2
+     - f0 drifts -2.7% from 27 C to 0 C at ss, and slow samples run out of trim range at code 31.
+     - serious
+     - The bias reference and the buffer's sink are built of the DAC's own unit, so the DAC's
+       ratio holds over temperature and supply; the always-on units centre the codes.
+     - rows ``trim_drift``, ``f0_mc``, ``trim_step_mc``; trim over mismatch in ``make mc``
+   * - D3
+     - READY at a fixed 110 us came before the output settled in 3 of 30 samples and at ss,
+       1.7 V, 70 C, from the unit's 17 mV systematic offset.
+     - serious
+     - The offset is removed at its cause (std-Vt gm devices under lvt cascodes of equal
+       width ratio), and N_SETTLE is 54, for READY at 88 us.
+     - rows ``wake_order`` and the wake stretch rows; wake over mismatch in ``make mc``
+   * - D4
+     - The wake bench held the mid code, while a part wakes at its trimmed code.
+     - serious
+     - The wake bench takes the code that the corner's trim search picks, and a second row
+       runs three codes under it.
+     - rows ``wake_order`` and ``wake_order_low_code``
