@@ -67,7 +67,7 @@ GROUPS = quad tails mirror
 CROSSING_CORNERS = ss_cold_high_supply ff_hot_low_supply ss_cold_passives_low ff_hot_passives_high
 CROSSING_BENCHES = ota:gm_us,gain,fp_mhz,offset_mv core:f0_khz,q dac:down_pct,up_pct,step_pct bias:start_us,ib1_na,ib3_na,ibuf_na buf:gbw_mhz,pm_deg ac:f0_khz,q,peak_gain_db trim:code,f0_err_pct,drift_pct
 
-mc: cosim
+mc: cosim layout
 	rm -rf $(BUILD)/sweeps && mkdir -p $(BUILD)/sweeps
 	for corner in tt ss_cold ff_hot; do for bench in ac dac; do \
 	  signoff sim signoff/ramquad.toml $$bench --corner $$corner --samples 300 --seed 1 > $(BUILD)/sweeps/$$bench-$$corner.log 2>&1; \
@@ -88,7 +88,7 @@ mc: cosim
 	done; done
 	python3 scripts/sweep_table.py write doc/mismatch.md "Mismatch sweeps" sweeps/mismatch.md.in "$(SWEEP_RUN)" $(MC_CASES)
 
-crossings: cosim
+crossings: cosim layout
 	rm -rf $(BUILD)/sweeps && mkdir -p $(BUILD)/sweeps
 	for corner in $(CROSSING_CORNERS); do for entry in $(CROSSING_BENCHES); do \
 	  bench=$${entry%%:*}; \
