@@ -2,7 +2,7 @@
 
 ramquad is a 40 kHz, Q = 4 gm-C bandpass biquad on SKY130 for the receive channel of a duty-cycled ultrasonic ranging sensor. The front end is powered down between pings, so the filter wakes, settles and passes the echo within a small part of the ping period.
 
-The filter is Malvar's three-OTA two-integrator loop wired as Bandpass II, with unity gain at resonance. f0 is set by I1 = I2 through a 5-bit linear trim, and the bandwidth by I3, which is taken from the trimmed current. Every OTA is built from one multi-tanh doublet unit (two cross-coupled nfet_01v8_lvt pairs of 4:1 width in weak inversion), so gm follows its tail current and Q = I1 / I3 holds by geometry. A SystemVerilog sequencer, run in ngspice through d_cosim and Verilator, starts the bias, holds the capacitors at mid-supply, releases them and raises READY.
+The filter is Malvar's three-OTA two-integrator loop wired as Bandpass II, with unity gain at resonance. f0 is set by I1 = I2 through a 5-bit linear trim, and the bandwidth by I3, which is taken from the trimmed current. Every OTA is built from one multi-tanh doublet unit (two cross-coupled pairs of 4:1 width in weak inversion, std-Vt gm devices under lvt cascodes), so gm follows its tail current and Q = I1 / I3 holds by geometry. OTA1 and OTA2 are four units each, and OTA3 is two units sharing I3. A SystemVerilog sequencer, run in ngspice through d_cosim and Verilator, starts the bias, holds the capacitors at mid-supply, releases them and raises READY.
 
 ```
  vin --[OTA3 gm3]--+-- bp --+--[rq_buf x1]-- out --|| 2 pF ADC sample load
@@ -79,15 +79,25 @@ en or rst_n low clears every flop asynchronously and zeroes every output at once
 
 ## Setting up
 
-The machine needs ngspice 45 with d_cosim, Verilator, Python 3 and the sky130A PDK under $PDK_ROOT, and `signoff`, the project's sign-off command. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list in signoff/pending.
+The machine needs ngspice 45 with d_cosim, Verilator, Magic, Python 3 (with the packages in requirements.txt) and the sky130A PDK under $PDK_ROOT, and `signoff`, the project's sign-off command. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list in signoff/pending.
 
 Main job, the echo bench at tt (wake, trim search, a 40 kHz 50 mVpp burst; prints the wake time and the gain):
 
     make echo
 
-Tests (the scripts' pytest tests, then `signoff run` on each configuration in signoff/):
+Layout of the drawn cells (Magic, on the kit's device generators, into build/layout/), and the committed picture of the core, doc/figures/rq_core_layout.png:
+
+    make layout
+    make figures
+
+Tests (the scripts' pytest tests, the kit bin check, the core's width, then `signoff run` on each configuration in signoff/):
 
     make test
+
+Sweeps outside CI, whose results are committed in doc/mismatch.md and doc/crossings.md:
+
+    make mc
+    make crossings
 
 `bash .ci/run` installs what the tests use and runs `make` and `make test` as CI does.
 
@@ -97,5 +107,8 @@ Tests (the scripts' pytest tests, then `signoff run` on each configuration in si
 - rtl/: the sequencer and its d_cosim wrapper.
 - benches/: ngspice decks, one for each bench of signoff/ramquad.toml.
 - scripts/: the trim search, the echo and thd benches, the wake bench's post step and the kit bin check, with tests in tests/.
-- doc/design_review.rst: the design review table. doc/failures.md: design failures with cause and fix.
+- layout/: one Magic script for each drawn cell, rq_ota and rq_core.
+- sweeps/: the crossing corners and the text of the sweep results.
+- tests/faults/: planted faults, each a patch that signoff applies to a copy.
+- doc/design_review.rst: the design review tables. doc/failures.md: design failures with cause and fix. doc/mismatch.md and doc/crossings.md: sweep results. doc/figures/: pictures, made by `make figures`.
 - signoff/pending: what is not yet met or built, with the best figure.
