@@ -21,8 +21,9 @@ XOTA2C vdda vssa bp vcm lp ib2 rq_ota
 XOTA2D vdda vssa bp vcm lp ib2 rq_ota
 
 * C1
-* The unit count sets f0 with the bias bank's ib1, which runs 4% under a quarter of iref at
-* mid code. bp and lp each total about 16.5 pF with the gates, drains and wire loads.
+* The unit count sets f0 with the bias bank's ib1, which runs 3% over a quarter of iref at mid
+* code. The drawn core adds about 1.2 pF of wiring to each node, so bp and lp each total about
+* 17.7 pF.
 XC1_1 bp vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XC1_2 bp vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XC1_3 bp vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20

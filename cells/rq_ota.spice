@@ -13,8 +13,8 @@ XMTBL tailbstack ib vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0
 * INPUT PAIRS
 * Each input is a std-Vt gm device under an lvt cascode on the same gate. The lvt device carries about
 * 25 times the current of a std-Vt one of equal size, so the gm device's drain sits 60 mV or more above
-* its source and the cascode can stay small on the mirror node. All four stacks have the same drain-side
-* device per finger of gm device, so the 4:1 ratio holds on both sides and the doublet has no
+* its source and the cascode can stay small on the mirror node. All four stacks have a cascode of one
+* sixth of the gm device's width, so the 4:1 ratio holds on both sides and the doublet has no
 * systematic offset. std-Vt, not lvt, for the gm devices: an lvt pair of this W/L would need a cascode
 * eight times as wide to reach the gain.
 XMAW1 stackaw inp taila vssa sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=32 ad=6.96 as=7.395 pd=57.28 ps=60.86 $ 4 x narrow, same finger
@@ -29,9 +29,9 @@ XMBW2 out inn stackbw vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=4 ad=1.16 as
 * MIRROR LOAD
 * Self-cascoded for the gain. The mirror's ratio error reaches gm at half its size, so the lower devices
 * are as long as the pole allows: at w=0.42 a longer L moves them towards strong inversion.
-XMPD1 pstackd mirror vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L for matching, pole at 4.2 MHz
+XMPD1 pstackd mirror vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L for matching; pole 4.28 MHz on the schematic, 3.80 MHz drawn, at tt
 XMPD2 mirror mirror pstackd vdda sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small gate on the mirror node
-XMPO1 pstacko mirror vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L for matching, pole at 4.2 MHz
+XMPO1 pstacko mirror vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L for matching; pole 4.28 MHz on the schematic, 3.80 MHz drawn, at tt
 XMPO2 out mirror pstacko vdda sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small gate on the mirror node
 
 .ends
