@@ -56,6 +56,7 @@ echo: cosim
 	signoff sim signoff/ramquad.toml echo --corner tt --samples 0
 
 # SWEEPS OUTSIDE CI
+# Each run holds about 1.1 GB with the drawn core, so run one sweep at a time on a 24 GB machine.
 # Each sim's figures are collected before the next one empties its folder. A failed sim is
 # recorded with its status and the sweep goes on.
 SWEEP_RUN = run of $@ on commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d), netlists as the configuration gives them (see each rq_core layout key)

@@ -13,6 +13,7 @@ meas ac low when vdb(out)=edge rise=1
 meas ac high when vdb(out)=edge fall=1
 let {name} = sqrt(low*high)
 print {name}
+destroy all
 """
 
 
@@ -22,7 +23,9 @@ def set_code(code, vdd):
 
 def bench_body(control):
     circuit = (ROOT / "benches" / "afe_bench.inc").read_text()
-    return f"{circuit}\n.control\nset num_threads=1\n{control}\n.endc\n"
+    # Only out is kept, and each code's plot is dropped once measured: with every node of the
+    # drawn core saved, the 32 plots of a search held nearly 4 GB.
+    return f"{circuit}\n.control\nset num_threads=1\nsave v(out)\n{control}\n.endc\n"
 
 
 def search(conditions, folder):
