@@ -16,31 +16,33 @@ The filter is Malvar's three-OTA two-integrator loop wired as Bandpass II, with 
 
 ## Results
 
-Figures from `signoff run signoff/ramquad.toml` on commit 7301e45 (2026-12-25, verdict SIGNOFF OPEN, 24.5 min on 8 cores), copied from its spec/table.md. Every figure comes from the schematic with estimated wire loads. No block is drawn yet. Mismatch rows use 30 fixed seeds at tt.
+The rq_core and rq_ota rows are judged on the extracted layout (signoff/ramquad.toml gives both their layout, so every bench that holds the core simulates its extraction); rq_bias and rq_buf are not drawn yet and run as schematics. The source column says which. Figures are from `signoff sim signoff/ramquad.toml BENCH --corner C` on the design as at commit deb23a1 (2026-12-25), except where the row names the CI run of commit 1edd470, which has the same design; mismatch rows use 30 fixed seeds. CI_RESULT
 
-| row | limit | tt | ss_cold | ff_hot | 30 samples at tt | status |
-|---|---|---|---|---|---|---|
-| f0 after trim (%) | at most 4 | 0.44 | 3.30 | 2.55 | 0.002 to 0.85 | met |
-| f0 untrimmed (%), stretch | at most 20 | 0.44 | 18.4 | 21.2 | 0.15 to 4.35 | missed at ff_hot |
-| Q, untrimmed | 3.4 to 4.6 | 3.97 | 3.90 | 4.02 | 3.59 to 4.49 | met |
-| READY after power-down release (us) | at most 120 (stretch 90) | 110 | 110 | 110 | | met, stretch missed |
-| output settled within 3 mV (us) | at most 120 (stretch 90) | 102.1 | 98.1 | 90.4 | | met, stretch missed |
-| power-down current (nA) | at most 100 | 0.39 | 0.29 | 4.38 | | met |
-| active current (uA) | at most 45 at tt | 17.8 | | | | met |
-| THD at f0, 50 mVpp (dBc) | at most -40 | -57.7 | -62.6 | -55.8 | | met |
-| output noise, 10 to 100 kHz (uVrms) | at most 200 | 94.1 | 85.5 | 106.4 | | met |
-| trim range down (%) | at least 25 | 28.56 | 28.56 | 28.56 | | met |
-| trim range up (%) | at least 25 | 26.78 | 26.77 | 26.77 | | met |
-| largest trim step (%) | at most 2 | 1.785 | 1.785 | 1.785 | 1.790 to 1.927 | met |
-| echo gain at 40 kHz (dB) | -1 to 1 | 0.21 | -0.13 | 0.12 | | met |
-| buffer phase margin (deg) | at least 50 | 93.9 | 97.7 | 89.3 | | met |
-| bias start-up (us) | at most 30 | 18.4 | 18.8 | 17.1 | | met |
-| OTA mirror pole (MHz) | at least 3.6 | 4.14 | 4.05 | 4.27 | | met |
-| OTA unit gain | at least 300 | 480 | 476 | 458 | | met |
-| precharge after bias_en, both wakes (us) | at least 30 | 32 | 32 | 32 | | met |
-| model f0 agreement, logic bench, reset test, flow | | | | | | not built |
+| row | limit | tt | ss_cold | ff_hot | 30 samples | source | status |
+|---|---|---|---|---|---|---|---|
+| f0 after trim (%) | at most 4 | 0.39 | 1.77 | 2.05 | | extracted core | met |
+| f0 drift from 27 C, 1.8 V at the searched code (%) | -2 to 2 | 0 | -1.47 | +1.51 | | extracted core | met |
+| trim code picked | 2 to 29 over samples | 16 | 23 | 10 | | extracted core | met at the corners; samples not run |
+| f0 untrimmed (%), stretch | at most 20 | 0.39 | 12.09 | 13.54 | | extracted core | met |
+| Q, untrimmed | 3.4 to 4.6 | 3.984 | 3.942 | 4.006 | | extracted core | met |
+| Q mean minus and plus 3 sigma | 3.4 to 4.6 | 3.469 to 4.466 | 3.405 to 4.442 | 3.531 to 4.446 | each corner | extracted core | met |
+| READY after en (us) | at most 120 (stretch 90) | 88.0 | 88.0 | 88.0 | | schematic core | met |
+| output settled within 3 mV (us) | at most 120 (stretch 90) | 20.4 | 23.6 | 17.5 | | schematic core | met |
+| READY minus settle, searched code and three under (us) | at least 0 | 67.6 | 64.4 / 63.6 | 70.5 / 69.9 | | schematic core | met |
+| power-down current (nA) | at most 100 | 1.66 | 1.36 | 6.12 | | extracted core, CI run | met |
+| active current (uA) | at most 45 at tt | 17.69 | | | | extracted core, CI run | met |
+| THD at f0, 50 mVpp (dBc) | at most -40 | -56.8 | -55.3 | -57.4 | | extracted core, CI run | met |
+| output noise, 10 to 100 kHz (uVrms) | at most 200 | 92.4 | 83.1 | 104.5 | | extracted core, CI run | met |
+| trim range down / up (%) | at least 25 | 27.58 / 25.85 | 27.58 / 25.85 | 27.58 / 25.85 | | schematic bias | met |
+| largest trim step (%) | at most 2 | 1.724 | 1.724 | 1.724 | | schematic bias | met |
+| OTA mirror pole (MHz) | at least 3.6 | 3.80 | 3.67 | 3.91 | | extracted unit | met |
+| OTA unit gain | at least 300 | 480 | 490 | 377 | | extracted unit | met |
+| buffer phase margin (deg) | at least 50 | 93.9 | 97.7 | 89.3 | | schematic | met |
+| bias start-up (us) | at most 30 | 20.3 | | | | schematic | met |
+| Q of the core alone (rq_core.toml) | 3.4 to 4.6 | q_core met at three corners | | | | extracted core | met |
+| model f0 agreement, logic bench, reset test, flow | | | | | | | not built |
 
-The trim codes chosen were 16 at tt, 27 at ss_cold and 7 at ff_hot. The open items, with their reasons, are in signoff/pending.
+The wake rows come from runs on the schematic core before the layout keys (commit f384b05, N_SETTLE 54) at ss_cold and ff_hot; at tt the settle time is from the run with N_SETTLE 76, READY is the sequencer's count and the margin follows from the two. The CI run judges them on the extracted core. The open items, with their reasons, are in signoff/pending. The drawn core is 284.7 um by 151.7 um (doc/figures/rq_core_layout.png, from `make figures`).
 
 ## Blocks
 

@@ -10,8 +10,17 @@ Each entry is a failure that we met while building ramquad, with its cause and t
 - **Unit gm sigma of 10.8% and q_mc at 3.38 to 5.27.** Threshold mismatch inside each pair moves that pair along the slope of its tanh curve, and the pfet mirror's ratio error reaches gm at half its size. Larger gm devices, four times the tail area and a 3 um mirror bring the unit to 5.0%, and Q over 30 samples to 3.63 to 4.50 (ac bench).
 - **Systematic offset of 17 mV.** The drain-side devices had 8 times the gm device's W/L on out but only twice on mirror, for the pole. A self-cascode acts as one device of W/L times m/(m+1), so the two sides of each pair differed by a third and bp sat 17 mV above vcm at tt. Equal lvt stacks removed the offset but cost either the mirror pole or gm sigma (7.2%). The gm devices are now std-Vt (W/L 24 and 96 at L = 0.5 um) under lvt cascodes with the same width ratio on both sides; the lvt cascode carries the current at a far lower Vgs, so it stays small on the mirror node. The ota bench reads -0.25 mV offset, gain 480 and a 4.28 MHz pole at tt (`signoff sim signoff/ramquad.toml ota --corner tt`).
 
-- **Q sigma of 4.1% against the 4% budget.** Over 100 samples at tt (seed 1, schematic) the unit's gm sigma was 3.0% and Q's 4.1%, with the pfet mirror the largest share (2.6% of gm, 3.35% of Q), then the quad (1.9%, 2.7%) and the tails with the bias bank (0.84%, 1.36%). Three sizings at the cause did not help: a mirror at L = 6 um gave gm sigma 2.65% but a 3.32 MHz pole, L = 8 um a 2.55 MHz pole, and gm devices of twice the width a gain of 243 and a 3.66 MHz pole with no better Q sigma. The mirror's pole pins its size.
-- **OTA3's single unit.** Q follows gm1 over gm3, and OTA1 and OTA2 average four units each, so OTA3's one unit carried most of the spread. OTA3 is now two units sharing I3; on the extracted core Q's sigma over 30 samples fell from 0.168 to 0.147 at tt, and q_mc_3sigma at ss_cold went from 3.363 to 3.391 (`signoff sim signoff/ramquad.toml ac`). Their lower density lowered Q by 1.2%, which ib3 takes back.
+- **Q sigma of 4.1% against the 4% budget.** Over 100 samples at tt (seed 1, schematic) the unit's gm sigma was 3.0% and Q's 4.1%, with the pfet mirror the largest share (2.6% of gm, 3.35% of Q), then the quad (1.9%, 2.7%) and the tails with the bias bank (0.84%, 1.36%). Three sizings at the cause did not help: a mirror at L = 6 um gave gm sigma 2.65% but a 3.32 MHz pole, L = 8 um a 2.55 MHz pole, and gm devices of twice the width a gain of 243 and a 3.66 MHz pole with no better Q sigma. The mirror's pole pins its size. The group runs (`make mc`'s group commands at 100 samples, seed 1, tt, on commit 874cf62's unit, which the design keeps; schematic, with OTA3 still one unit):
+
+  | group | unit gm sigma | offset sigma | Q sigma |
+  |---|---|---|---|
+  | all devices | 3.0% | 4.45 mV | 4.1% |
+  | pfet mirror | 2.6% | 4.43 mV | 3.35% |
+  | quad | 1.9% | 1.12 mV | 2.7% |
+  | tails, with the bias bank | 0.84% | 0.35 mV | 1.36% |
+
+  At 300 samples the quad alone reads 1.95% gm sigma and 1.25 mV offset sigma (doc/mismatch.md).
+- **OTA3's single unit.** Q follows gm1 over gm3, and OTA1 and OTA2 average four units each, so OTA3's one unit carried most of the spread. OTA3 is now two units sharing I3; on the extracted core Q's sigma over 30 samples fell from 0.168 to 0.147 at tt, and q_mc_3sigma at ss_cold went from 3.363 to 3.391 (`signoff sim signoff/ramquad.toml ac`). Their lower density lowered Q by 1.2%, which ib3 takes back. With ib3 at 1.023 times a quarter of ib1, Q over 300 samples at tt on the drawn core reads 3.986 with sigma 0.148 (3.70%), mean plus and minus three sigma 3.543 to 4.429 (doc/mismatch.md); the 300-sample runs at ss_cold and ff_hot were not made.
 
 ## Core
 
