@@ -16,7 +16,7 @@ The filter is Malvar's three-OTA two-integrator loop wired as Bandpass II, with 
 
 ## Results
 
-The rq_core and rq_ota rows are judged on the extracted layout (signoff/ramquad.toml gives both their layout, so every bench that holds the core simulates its extraction); rq_bias and rq_buf are not drawn yet and run as schematics. The source column says which. Figures are from `signoff sim signoff/ramquad.toml BENCH --corner C` on the design as at commit deb23a1 (2026-12-25), except where the row names the CI run of commit 1edd470, which has the same design; mismatch rows use 30 fixed seeds. CI_RESULT
+The rq_core and rq_ota rows are judged on the extracted layout (signoff/ramquad.toml gives both their layout, so every bench that holds the core simulates its extraction); rq_bias and rq_buf are not drawn yet and run as schematics. The source column says which. Figures are from `signoff sim signoff/ramquad.toml BENCH --corner C` on the design as at commit deb23a1 (2026-12-25), except where the row names the CI run of commit 1edd470, which has the same design; mismatch rows use 30 fixed seeds. A clean-clone CI run (`bash .ci/run`, empty HOME) of commit deb23a1, the design as committed, started at 16:23 on 2026-12-25 and had not ended when this table was written at 17:16: it had run the trim, ac, noise, supply, thd, ota, bias and buf benches and was in the echo runs and the dac mismatch samples. Two earlier CI runs were stopped after their ngspice runs were killed for memory (doc/failures.md). The CI time is not known yet; the last whole run before any drawn block took 24.5 min.
 
 | row | limit | tt | ss_cold | ff_hot | 30 samples | source | status |
 |---|---|---|---|---|---|---|---|
