@@ -100,9 +100,9 @@ let ib1_na = final1*1e9
 let ib2_na = final2*1e9
 let ib3_na = final3*1e9
 let ibuf_na = finalbuf*1e9
-* ib1 over its ideal share of the PTAT source, (40 + 16) / 56 / 4 at code 16, so the bias
+* ib1 over its ideal share of the PTAT source, (42 + 16) / 56 / 4 at code 16, so the bias
 * chain's own drift over temperature and supply reads directly.
-let ib1_share = final1/finalref*4
+let ib1_share = final1/finalref*4*56/58
 print start_us pd_na active_ua ib1_na ib2_na ib3_na ibuf_na ib1_share
 .endc
 
