@@ -1,7 +1,7 @@
 RTL := rtl/rq_seq.sv rtl/rq_seq_cosim.sv
 BUILD := build
 
-.PHONY: all cosim layout figures test bins echo clean mc crossings
+.PHONY: all cosim layout figures test bins echo clean mc crossings sweeps-clean
 
 all: cosim layout
 
@@ -57,9 +57,16 @@ echo: cosim
 
 # SWEEPS OUTSIDE CI
 # Each run holds about 1.1 GB with the drawn core, so run one sweep at a time on a 24 GB machine.
-# Each sim's figures are collected before the next one empties its folder. A failed sim is
-# recorded with its status and the sweep goes on.
-SWEEP_RUN = run of $@ on commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d), netlists as the configuration gives them (see each rq_core layout key)
+# Each sim's figures are collected before the next one empties its folder. Cases run in the
+# order below, the long dac runs and the group ac runs last. Each case names its own commit, and
+# the document is written again after each case, so a stopped sweep leaves the cases it ran.
+SWEEP_RUN = Made by make $@; netlists as the configuration gives them (see each rq_core layout key).
+MC_RUNS = $(foreach corner,tt ss_cold ff_hot,signoff/ramquad.toml:ac:$(corner):300:$(corner)) \
+  $(foreach corner,ss_cold ff_hot,signoff/ramquad.toml:trim:$(corner):30:$(corner)) \
+  signoff/ramquad.toml:wake:tt:30:tt signoff/ramquad.toml:ota:tt:300:tt \
+  $(foreach group,$(GROUPS),build/groups/ota_$(group).toml:ota:tt:300:tt_$(group)) \
+  $(foreach corner,tt ss_cold ff_hot,signoff/ramquad.toml:dac:$(corner):300:$(corner)) \
+  $(foreach group,$(GROUPS),build/groups/ota_$(group).toml:ac:tt:300:tt_$(group))
 MC_CASES = $(foreach corner,tt ss_cold ff_hot,ac:$(corner):f0_khz,q,peak_gain_db dac:$(corner):down_pct,up_pct,step_pct,step_local_pct) \
   trim:ss_cold:code,f0_khz,f0_err_pct,drift_pct trim:ff_hot:code,f0_khz,f0_err_pct,drift_pct \
   wake:tt:code,ready_us,settle_us,ready_margin_us \
@@ -67,34 +74,21 @@ MC_CASES = $(foreach corner,tt ss_cold ff_hot,ac:$(corner):f0_khz,q,peak_gain_db
 GROUPS = quad tails mirror
 CROSSING_CORNERS = ss_cold_high_supply ff_hot_low_supply ss_cold_passives_low ff_hot_passives_high
 CROSSING_BENCHES = ota:gm_us,gain,fp_mhz,offset_mv core:f0_khz,q dac:down_pct,up_pct,step_pct bias:start_us,ib1_na,ib3_na,ibuf_na buf:gbw_mhz,pm_deg ac:f0_khz,q,peak_gain_db trim:code,f0_err_pct,drift_pct
+CROSSING_CASES = $(foreach corner,$(CROSSING_CORNERS),$(foreach entry,$(CROSSING_BENCHES),$(firstword $(subst :, ,$(entry))):$(corner):$(lastword $(subst :, ,$(entry)))))
 
 mc: cosim layout
-	rm -rf $(BUILD)/sweeps && mkdir -p $(BUILD)/sweeps
-	for corner in tt ss_cold ff_hot; do for bench in ac dac; do \
-	  signoff sim signoff/ramquad.toml $$bench --corner $$corner --samples 300 --seed 1 > $(BUILD)/sweeps/$$bench-$$corner.log 2>&1; \
-	  python3 scripts/sweep_table.py collect ramquad $$bench $$corner $$?; \
-	done; done
-	for corner in ss_cold ff_hot; do \
-	  signoff sim signoff/ramquad.toml trim --corner $$corner --samples 30 --seed 1 > $(BUILD)/sweeps/trim-$$corner.log 2>&1; \
-	  python3 scripts/sweep_table.py collect ramquad trim $$corner $$?; \
-	done
-	signoff sim signoff/ramquad.toml wake --corner tt --samples 30 --seed 1 > $(BUILD)/sweeps/wake-tt.log 2>&1; \
-	python3 scripts/sweep_table.py collect ramquad wake tt $$?
-	signoff sim signoff/ramquad.toml ota --corner tt --samples 300 --seed 1 > $(BUILD)/sweeps/ota-tt.log 2>&1; \
-	python3 scripts/sweep_table.py collect ramquad ota tt $$?
 	python3 scripts/mismatch_groups.py
-	for group in $(GROUPS); do for bench in ota ac; do \
-	  signoff sim build/groups/ota_$$group.toml $$bench --corner tt --samples 300 --seed 1 > $(BUILD)/sweeps/$$bench-$$group.log 2>&1; \
-	  python3 scripts/sweep_table.py collect ota_$$group $$bench tt_$$group $$?; \
-	done; done
-	python3 scripts/sweep_table.py write doc/mismatch.md "Mismatch sweeps" sweeps/mismatch.md.in "$(SWEEP_RUN)" $(MC_CASES)
+	for entry in $(MC_RUNS); do \
+	  bash scripts/sweep_case.sh mc $$(echo $$entry | tr : ' '); \
+	  python3 scripts/sweep_table.py write mc doc/mismatch.md "Mismatch sweeps" sweeps/mismatch.md.in "$(SWEEP_RUN)" $(MC_CASES); \
+	done
 
 crossings: cosim layout
-	rm -rf $(BUILD)/sweeps && mkdir -p $(BUILD)/sweeps
 	for corner in $(CROSSING_CORNERS); do for entry in $(CROSSING_BENCHES); do \
-	  bench=$${entry%%:*}; \
-	  signoff sim sweeps/crossings.toml $$bench --corner $$corner --samples 0 > $(BUILD)/sweeps/$$bench-$$corner.log 2>&1; \
-	  python3 scripts/sweep_table.py collect crossings $$bench $$corner $$?; \
+	  bash scripts/sweep_case.sh crossings sweeps/crossings.toml $${entry%%:*} $$corner 0 $$corner; \
+	  python3 scripts/sweep_table.py write crossings doc/crossings.md "Crossings" sweeps/crossings.md.in "$(SWEEP_RUN)" $(CROSSING_CASES); \
 	done; done
-	python3 scripts/sweep_table.py write doc/crossings.md "Crossings" sweeps/crossings.md.in "$(SWEEP_RUN)" \
-	  $(foreach corner,$(CROSSING_CORNERS),$(foreach entry,$(CROSSING_BENCHES),$(firstword $(subst :, ,$(entry))):$(corner):$(lastword $(subst :, ,$(entry)))))
+
+# Records stay in build/sweeps across runs, so that a stopped sweep resumes; empty them after a design change.
+sweeps-clean:
+	rm -rf $(BUILD)/sweeps

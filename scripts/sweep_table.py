@@ -1,19 +1,21 @@
+import datetime
 import json
 import math
 import re
+import subprocess
 import sys
 from pathlib import Path
 
 from measure import parse_figures
 
 ROOT = Path(__file__).resolve().parent.parent
-STORE = ROOT / "build" / "sweeps"
+STORE_ROOT = ROOT / "build" / "sweeps"
 LOGS = ("run.log", "command.log")
 CASE_FOLDER = re.compile(r"^(?P<corner>.+?)(?:_sample_(?P<sample>\d+))?$")
 
 
 # COLLECT ONE SIM
-def collect(config, bench, case, status):
+def collect(store, config, bench, case, status):
     # One sim's run folders; a folder without figures counts as a failed run.
     runs = ROOT / "build" / "signoff" / f"{config}.sim.{bench}" / "spec" / bench
     samples = []
@@ -23,9 +25,12 @@ def collect(config, bench, case, status):
         logs = [folder / name for name in LOGS if (folder / name).exists()]
         figures = parse_figures("\n".join(log.read_text(errors="replace") for log in logs))
         samples.append({"run": folder.name, "figures": figures})
-    STORE.mkdir(parents=True, exist_ok=True)
-    record = {"bench": bench, "case": case, "status": int(status), "samples": samples}
-    (STORE / f"{bench}_{case}.json").write_text(json.dumps(record, indent=1))
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+    date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
+    record = {"bench": bench, "case": case, "status": int(status), "commit": commit, "date": date, "samples": samples}
+    folder = STORE_ROOT / store
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{bench}_{case}.json").write_text(json.dumps(record, indent=1))
 
 
 # TABLES
@@ -59,29 +64,32 @@ def case_table(record, names):
     return "\n".join(rows + ([""] + notes if notes else []))
 
 
-def write(output, title, preamble, run, cases):
+def write(store, output, title, preamble, run, cases):
     parts = [f"# {title}", "", preamble.strip(), "", run.strip(), ""]
     for entry in cases:
         bench, case, names = entry.split(":")
-        path = STORE / f"{bench}_{case}.json"
+        path = STORE_ROOT / store / f"{bench}_{case}.json"
         parts.append(f"## {bench} at {case}")
         parts.append("")
         if not path.exists():
             parts.append("Not run: no record was collected.")
         else:
-            parts.append(case_table(json.loads(path.read_text()), names.split(",")))
+            record = json.loads(path.read_text())
+            parts.append(f"Run on commit {record.get('commit', 'not recorded')}, {record.get('date', 'date not recorded')}.")
+            parts.append("")
+            parts.append(case_table(record, names.split(",")))
         parts.append("")
     Path(output).write_text("\n".join(parts))
 
 
 def main():
     if sys.argv[1] == "collect":
-        collect(*sys.argv[2:6])
+        collect(*sys.argv[2:7])
     elif sys.argv[1] == "write":
-        output, title, preamble_file, run = sys.argv[2:6]
-        write(output, title, Path(preamble_file).read_text(), run, sys.argv[6:])
+        store, output, title, preamble_file, run = sys.argv[2:7]
+        write(store, output, title, Path(preamble_file).read_text(), run, sys.argv[7:])
     else:
-        raise SystemExit("usage: sweep_table.py collect CONFIG BENCH CASE STATUS | write OUTPUT TITLE PREAMBLE RUN BENCH:CASE:FIGURES...")
+        raise SystemExit("usage: sweep_table.py collect STORE CONFIG BENCH CASE STATUS | write STORE OUTPUT TITLE PREAMBLE RUN BENCH:CASE:FIGURES...")
 
 
 if __name__ == "__main__":
