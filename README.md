@@ -16,33 +16,37 @@ The filter is Malvar's three-OTA two-integrator loop wired as Bandpass II, with 
 
 ## Results
 
-The rq_core and rq_ota rows are judged on the extracted layout (signoff/ramquad.toml gives both their layout, so every bench that holds the core simulates its extraction); rq_bias and rq_buf are not drawn yet and run as schematics. The source column says which. Figures are from `signoff sim signoff/ramquad.toml BENCH --corner C` on the design as at commit deb23a1 (2026-12-25), except where the row names the CI run of commit 1edd470, which has the same design; mismatch rows use 30 fixed seeds. A clean-clone CI run (`bash .ci/run`, empty HOME) of commit deb23a1, the design as committed, started at 16:23 on 2026-12-25 and had not ended when this table was written at 17:16: it had run the trim, ac, noise, supply, thd, ota, bias and buf benches and was in the echo runs and the dac mismatch samples. Two earlier CI runs were stopped after their ngspice runs were killed for memory (doc/failures.md). The CI time is not known yet; the last whole run before any drawn block took 24.5 min.
+Every figure below is from one clean-clone CI run (`bash .ci/run` with an empty HOME) of commit e6996ca on 2026-12-25, which took 71.4 min (4284 s) and ended in SIGNOFF OPEN for both configurations, every failing item being on the pending list. The spec table of that run is build/signoff/ramquad/spec/table.md. The rq_core and rq_ota rows are judged on the extracted layout (signoff/ramquad.toml gives both their layout, so every bench that holds the core simulates its extraction). rq_bias and rq_buf are not drawn and run as schematics, so signoff labels every row that holds them "on the schematic". The source column says which blocks are drawn. Mismatch rows use 30 fixed seeds.
 
-| row | limit | tt | ss_cold | ff_hot | 30 samples | source | status |
+| row | limit | tt | ss_cold | ff_hot | 30 samples at tt | source | status |
 |---|---|---|---|---|---|---|---|
-| f0 after trim (%) | at most 4 | 0.39 | 1.77 | 2.05 | | extracted core | met |
+| f0 after trim (%) | at most 4 | 0.39 | 1.77 | 2.05 | 0.83 at worst | extracted core | met |
 | f0 drift from 27 C, 1.8 V at the searched code (%) | -2 to 2 | 0 | -1.47 | +1.51 | | extracted core | met |
-| trim code picked | 2 to 29 over samples | 16 | 23 | 10 | | extracted core | met at the corners; samples not run |
-| f0 untrimmed (%), stretch | at most 20 | 0.39 | 12.09 | 13.54 | | extracted core | met |
-| Q, untrimmed | 3.4 to 4.6 | 3.984 | 3.942 | 4.006 | | extracted core | met |
-| Q mean minus and plus 3 sigma | 3.4 to 4.6 | 3.469 to 4.466 | 3.405 to 4.442 | 3.531 to 4.446 | each corner | extracted core | met |
-| READY after en (us) | at most 120 (stretch 90) | 88.0 | 88.0 | 88.0 | | schematic core | met |
-| output settled within 3 mV (us) | at most 120 (stretch 90) | 20.4 | 23.6 | 17.5 | | schematic core | met |
-| READY minus settle, searched code and three under (us) | at least 0 | 67.6 | 64.4 / 63.6 | 70.5 / 69.9 | | schematic core | met |
-| power-down current (nA) | at most 100 | 1.66 | 1.36 | 6.12 | | extracted core, CI run | met |
-| active current (uA) | at most 45 at tt | 17.69 | | | | extracted core, CI run | met |
-| THD at f0, 50 mVpp (dBc) | at most -40 | -56.8 | -55.3 | -57.4 | | extracted core, CI run | met |
-| output noise, 10 to 100 kHz (uVrms) | at most 200 | 92.4 | 83.1 | 104.5 | | extracted core, CI run | met |
+| trim code picked | | 16 | 23 | 10 | | extracted core | |
+| f0 untrimmed (%), stretch | at most 20 | 0.39 | 12.09 | 13.54 | 3.76 at worst | extracted core | met |
+| Q, untrimmed | 3.4 to 4.6 | 3.984 | 3.942 | 4.006 | 3.551 to 4.311 | extracted core | met |
+| Q mean minus and plus 3 sigma, 30 samples at each corner | 3.4 to 4.6 | 3.469 to 4.466 | 3.405 to 4.442 | 3.531 to 4.446 | | extracted core | met |
+| READY after en (us) | at most 120 (stretch 90) | 88.01 | 88.01 | 88.01 | | extracted core | met |
+| output settled within 3 mV (us) | at most 120 (stretch 90) | 17.04 | 20.18 | 15.15 | | extracted core | met |
+| READY minus settle, searched code (us) | at least 0 | 70.97 | 67.83 | 72.86 | | extracted core | met |
+| the same, three codes under the searched one (us) | at least 0 | 70.51 | 67.52 | 72.40 | | extracted core | met |
+| echo gain at 40 kHz after wake and trim (dB) | -1 to 1 | 0.230 | 0.090 | 0.130 | | extracted core | met |
+| power-down current (nA) | at most 100 | 1.66 | 1.36 | 6.12 | | extracted core | met, sequencer not counted (pending) |
+| active current (uA) | at most 45 at tt | 17.69 | | | | extracted core | met |
+| THD at f0, 50 mVpp (dBc) | at most -40 | -56.84 | -55.31 | -57.44 | | extracted core | met |
+| output noise, 10 to 100 kHz (uVrms) | at most 200 | 92.4 | 83.1 | 104.5 | | extracted core | met |
 | trim range down / up (%) | at least 25 | 27.58 / 25.85 | 27.58 / 25.85 | 27.58 / 25.85 | | schematic bias | met |
-| largest trim step (%) | at most 2 | 1.724 | 1.724 | 1.724 | | schematic bias | met |
+| largest trim step (%) | at most 2 | 1.724 | 1.724 | 1.724 | 1.871 at worst | schematic bias | met |
 | OTA mirror pole (MHz) | at least 3.6 | 3.80 | 3.67 | 3.91 | | extracted unit | met |
 | OTA unit gain | at least 300 | 480 | 490 | 377 | | extracted unit | met |
 | buffer phase margin (deg) | at least 50 | 93.9 | 97.7 | 89.3 | | schematic | met |
-| bias start-up (us) | at most 30 | 20.3 | | | | schematic | met |
-| Q of the core alone (rq_core.toml) | 3.4 to 4.6 | q_core met at three corners | | | | extracted core | met |
+| bias start-up (us) | at most 30 | 20.26 | 23.89 | 17.69 | | schematic | met |
+| Q of the core alone (signoff/rq_core.toml) | 3.4 to 4.6 | 3.973 | 3.932 | 3.993 | | extracted core | met, with DRC clean and LVS matched |
 | model f0 agreement, logic bench, reset test, flow | | | | | | | not built |
 
-The wake rows come from runs on the schematic core before the layout keys (commit f384b05, N_SETTLE 54) at ss_cold and ff_hot; at tt the settle time is from the run with N_SETTLE 76, READY is the sequencer's count and the margin follows from the two. The CI run judges them on the extracted core. The open items, with their reasons, are in signoff/pending. The drawn core is 284.7 um by 151.7 um (doc/figures/rq_core_layout.png, from `make figures`).
+Outside CI, `make crossings` ran every block's shortest bench and the ac and trim benches at the four crossings (doc/crossings.md, commit 9fb57e4), and every row was met there. The thinnest margins were the OTA gain of 324.6 at ff, 1.7 V, 70 C, the mirror pole of 3.67 MHz at ss, 1.7 V, 0 C with the passives low, and a drift of +1.49% at ff, 1.9 V, 70 C with the passives high. `make mc` results are in doc/mismatch.md, as far as they have run. The open items, with their reasons, are in signoff/pending. The drawn core is 284.7 um by 151.7 um (doc/figures/rq_core_layout.png, from `make figures`).
+
+CI takes about 71 min on this 8-core machine, against the 30 min that the ramquad specification's Check aims at. The trim searches and the transients of the whole filter on the drawn core take most of it.
 
 ## Blocks
 
@@ -96,7 +100,7 @@ Tests (the scripts' pytest tests, the kit bin check, the core's width, then `sig
 
     make test
 
-Sweeps outside CI, whose results are committed in doc/mismatch.md and doc/crossings.md:
+Sweeps outside CI, whose results are committed in doc/mismatch.md and doc/crossings.md. Each case keeps its record in build/sweeps, so a stopped sweep resumes where it stopped; `make sweeps-clean` empties the records after a design change. `make mc` takes about 8 h on this machine, most of it in the dac cases.
 
     make mc
     make crossings
