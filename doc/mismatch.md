@@ -58,7 +58,14 @@ Not run: no record was collected.
 
 ## trim at ss_cold
 
-Not run: no record was collected.
+Run on commit 4d08394, 2026-12-25.
+
+| figure | runs | mean | sigma | mean - 3 sigma | mean + 3 sigma | least | greatest |
+|---|---|---|---|---|---|---|---|
+| code | 30 | 23.37 | 0.928 | 20.58 | 26.15 | 21 | 25 |
+| f0_khz | 30 | 39.44 | 0.15 | 38.99 | 39.88 | 39.09 | 39.66 |
+| f0_err_pct | 30 | 1.412 | 0.374 | 0.2893 | 2.536 | 0.8504 | 2.268 |
+| drift_pct | 30 | -1.485 | 0.137 | -1.896 | -1.074 | -1.809 | -1.208 |
 
 ## trim at ff_hot
 
