@@ -22,7 +22,7 @@ Every figure below is from one clean-clone CI run (`bash .ci/run` with an empty 
 |---|---|---|---|---|---|---|---|
 | f0 after trim (%) | at most 4 | 0.39 | 1.77 | 2.05 | 0.83 at worst | extracted core | met |
 | f0 drift from 27 C, 1.8 V at the searched code (%) | -2 to 2 | 0 | -1.47 | +1.51 | | extracted core | met |
-| trim code picked | | 16 | 23 | 10 | | extracted core | |
+| trim code picked | 2 to 29 | 16 | 23 | 10 | | extracted core | met; over 30 samples at ss_cold (`make mc`) 21 to 25 |
 | f0 untrimmed (%), stretch | at most 20 | 0.39 | 12.09 | 13.54 | 3.76 at worst | extracted core | met |
 | Q, untrimmed | 3.4 to 4.6 | 3.984 | 3.942 | 4.006 | 3.551 to 4.311 | extracted core | met |
 | Q mean minus and plus 3 sigma, 30 samples at each corner | 3.4 to 4.6 | 3.469 to 4.466 | 3.405 to 4.442 | 3.531 to 4.446 | | extracted core | met |
