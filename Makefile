@@ -1,7 +1,7 @@
 RTL := rtl/rq_seq.sv rtl/rq_seq_cosim.sv
 BUILD := build
 
-.PHONY: all cosim layout figures test bins echo clean mc crossings sweeps-clean
+.PHONY: all cosim layout figures test bins echo clean mc crossings sweeps-clean model-trim model-ping model-thd
 
 all: cosim layout
 
@@ -54,6 +54,12 @@ bins:
 # MAIN JOB
 echo: cosim
 	signoff sim signoff/ramquad.toml echo --corner tt --samples 0
+
+# MODEL RECORDS
+# The model bench at tt, then a record that is too long for CI, each written to its own
+# section of doc/model.md.
+model-trim model-ping model-thd: cosim layout
+	MODEL_RECORD=$@ signoff sim signoff/ramquad.toml model --corner tt --samples 0
 
 # SWEEPS OUTSIDE CI
 # Each run holds about 1.1 GB with the drawn core, so run one sweep at a time on a 24 GB machine.

@@ -1,0 +1,65 @@
+// Real-number model of ramquad: sequencer, bias bank and biquad, the buffer taken as ideal.
+module rq_ramquad #(
+    parameter int UNITS_ON = 0,
+    parameter int CODE_MID = 0,
+    parameter real START_S = 0.0,
+    parameter real GM1 = 0.0,
+    parameter real GM2 = 0.0,
+    parameter real GM3 = 0.0,
+    parameter real GM_EXPONENT = 0.0,
+    parameter real IMAX1 = 0.0,
+    parameter real IMAX2 = 0.0,
+    parameter real IMAX3 = 0.0,
+    parameter real TAU1 = 0.0,
+    parameter real TAU2 = 0.0,
+    parameter real C1 = 0.0,
+    parameter real C2 = 0.0,
+    parameter real G1 = 0.0,
+    parameter real G2 = 0.0,
+    parameter real VOS = 0.0,
+    parameter real STEP_S = 0.0
+) (
+    input  logic       step,
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       en,
+    input  logic [4:0] trim,
+    input  real        vin,
+    input  real        vcm,
+    output real        out,
+    output logic       ready
+);
+
+  logic bias_en, pre_n;
+  real current, bp, lp;
+
+  // SEQUENCER
+  rq_seq sequencer (
+      .clk(clk),
+      .rst_n(rst_n),
+      .en(en),
+      .bias_en(bias_en),
+      .pre_n(pre_n),
+      .ready(ready)
+  );
+
+  // BIAS BANK
+  rq_bias #(
+      .UNITS_ON(UNITS_ON), .CODE_MID(CODE_MID), .START_S(START_S), .STEP_S(STEP_S)
+  ) bias (
+      .step(step), .bias_en(bias_en), .trim(trim), .current(current)
+  );
+
+  // BIQUAD
+  rq_filter #(
+      .GM1(GM1), .GM2(GM2), .GM3(GM3), .GM_EXPONENT(GM_EXPONENT),
+      .IMAX1(IMAX1), .IMAX2(IMAX2), .IMAX3(IMAX3), .TAU1(TAU1), .TAU2(TAU2),
+      .C1(C1), .C2(C2), .G1(G1), .G2(G2), .VOS(VOS), .STEP_S(STEP_S)
+  ) filter (
+      .step(step), .vin(vin), .vcm(vcm), .current(current), .pre_n(pre_n), .bp(bp), .lp(lp)
+  );
+
+  // BUFFER
+  assign out = bp;
+
+endmodule

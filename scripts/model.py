@@ -1,0 +1,495 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure import error_pct, read_columns, thd_dbc, tone_amplitude
+from spice_run import ROOT, corner, run_deck
+from trim import F0_MEASURE, bench_body, set_code
+
+CODE_MID = 16
+PROBE_HZ = 40e3
+STEP_S = 5e-9
+CLOCK_S = 1e-6
+EN_RISE_S = 10e-6
+IMPULSE_S = 150e-6
+IMPULSE_END_S = 1.2e-3
+# Small enough that OTA3's tanh stays within 1e-4 of linear.
+IMPULSE_V = 1e-4
+LARGE_SIGNAL_V = 0.3
+MODEL_SOURCES = ["model/rq_bias.sv", "model/rq_filter.sv", "model/rq_ramquad.sv",
+                 "model/rq_model_bench.sv", "rtl/rq_seq.sv"]
+PARAMETER_NAMES = ["UNITS_ON", "CODE_MID", "START_S", "GM1", "GM2", "GM3", "GM_EXPONENT",
+                   "IMAX1", "IMAX2", "IMAX3", "TAU1", "TAU2", "C1", "C2", "G1", "G2", "VOS",
+                   "STEP_S", "CLOCK_S", "EN_RISE_S", "VCM"]
+INTEGER_PARAMETERS = {"UNITS_ON", "CODE_MID"}
+
+
+# CELL COUNTS
+def count_instances(path, pattern):
+    count = sum(1 for line in Path(path).read_text().splitlines() if re.match(pattern, line))
+    if count == 0:
+        raise ValueError(f"{path}: no instance matches {pattern}")
+    return count
+
+
+def unit_counts():
+    core = ROOT / "cells" / "rq_core.spice"
+    return {ota: count_instances(core, rf"X{ota}[A-Z]\s") for ota in ("OTA1", "OTA2", "OTA3")}
+
+
+def units_on():
+    return count_instances(ROOT / "cells" / "rq_bias.spice", r"XON\d+\s")
+
+
+def code_current(code, on):
+    # DAC current over the mid code's: I1 = Iu (units on + code).
+    return (on + code) / (on + CODE_MID)
+
+
+# REUSED BENCHES
+def deck_body(name):
+    # A project deck without its title, its .end and the cells that run_deck includes.
+    lines = (ROOT / "benches" / name).read_text().splitlines()[1:]
+    body = []
+    for line in lines:
+        if line.strip().lower() == ".end" or line.startswith(".include cells/"):
+            continue
+        body.append(line.replace(".include benches/", f".include {ROOT / 'benches'}/"))
+    return "\n".join(body)
+
+
+def need(figures, names, deck):
+    missing = [name for name in names if name not in figures or not math.isfinite(figures[name])]
+    if missing:
+        raise RuntimeError(f"{deck} printed no {', '.join(missing)}")
+    return [figures[name] for name in names]
+
+
+# UNIT BENCH
+def unit_body(vdd, currents):
+    # One unit for each current, output held at mid-supply: small-signal gm, then the output
+    # current at +- LARGE_SIGNAL_V, and a follower for the offset.
+    lines = [f"vdd vdda 0 {vdd}", f"vmid mid 0 {vdd / 2}"]
+    control = []
+    for name, current in currents.items():
+        lines += [
+            f"i{name} vdda ib{name} dc {current}",
+            f"vsig{name} sig{name} 0 dc {vdd / 2} ac 1",
+            f"x{name} vdda 0 sig{name} mid out{name} ib{name} rq_ota",
+            f"vshort{name} out{name} mid 0",
+            f"ihigh{name} vdda ibhigh{name} dc {current}",
+            f"x{name}high vdda 0 high mid outhigh{name} ibhigh{name} rq_ota",
+            f"vshorthigh{name} outhigh{name} mid 0",
+            f"ilow{name} vdda iblow{name} dc {current}",
+            f"x{name}low vdda 0 low mid outlow{name} iblow{name} rq_ota",
+            f"vshortlow{name} outlow{name} mid 0",
+            f"ifollow{name} vdda ibfollow{name} dc {current}",
+            f"x{name}follow vdda 0 mid follow{name} follow{name} ibfollow{name} rq_ota",
+        ]
+        control += [
+            f"let imax_{name} = (i(vshorthigh{name}) - i(vshortlow{name}))/2",
+            f"let offset_{name} = v(follow{name}) - v(mid)",
+            f"print imax_{name}",
+            f"print offset_{name}",
+        ]
+    lines += [f"vhigh high 0 {vdd / 2 + LARGE_SIGNAL_V}", f"vlow low 0 {vdd / 2 - LARGE_SIGNAL_V}"]
+    ac = ["ac lin 1 100 100"] + [
+        f"let gm_{name} = real(i(vshort{name}))\nprint gm_{name}" for name in currents
+    ]
+    return "\n".join(lines + [".control", "set num_threads=1", "op"] + control + ac + [".endc"])
+
+
+# CORE ADMITTANCES
+def probe_body(vdd):
+    # The analog top with bp and lp brought out, each held at mid-supply by a source, at mid code.
+    afe = (ROOT / "cells" / "rq_afe.spice").read_text()
+    afe, renamed = re.subn(r"(?m)^\.subckt rq_afe (.*)$", r".subckt rq_afe_probe \1 bp lp", afe)
+    bench = (ROOT / "benches" / "afe_bench.inc").read_text()
+    bench, placed = re.subn(r"(?m)^(xdut .* out) rq_afe$", r"\1 bp lp rq_afe_probe", bench)
+    if renamed != 1 or placed != 1:
+        raise ValueError("rq_afe or its bench no longer has the expected instance lines")
+    measures = []
+    for drive, names in (("vinput", ["vbp"]), ("vbp", ["vbp", "vlp"]), ("vlp", ["vbp", "vlp"])):
+        measures.append(f"alter {drive} acmag=1\nac lin 1 {PROBE_HZ} {PROBE_HZ}")
+        node = {"vinput": "vin", "vbp": "bp", "vlp": "lp"}[drive]
+        for name in names:
+            # current into the circuit at the held node, over the driven voltage
+            measures.append(f"let y = -i({name})/v({node})")
+            key = f"y_{name[1:]}_{node}"
+            measures.append(f"let {key}_re = real(y)\nlet {key}_im = imag(y)\nprint {key}_re\nprint {key}_im")
+        measures.append(f"alter {drive} acmag=0")
+    return f"""{afe}
+{bench}
+vbp bp 0 dc {vdd / 2} ac 0
+vlp lp 0 dc {vdd / 2} ac 0
+.control
+set num_threads=1
+alter vinput acmag=0
+{chr(10).join(measures)}
+.endc
+"""
+
+
+def core_parameters(admittances, frequency, gm3):
+    # admittances: current into the core at the held bp or lp over the driven node's voltage.
+    # The bp node's real part holds OTA3's gm and the losses; the cross terms carry each
+    # integrator's gm with its excess phase, taken as a delay (negative for a lead).
+    omega = 2 * math.pi * frequency
+    y_bp_bp, y_lp_lp = admittances["bp_bp"], admittances["lp_lp"]
+    y_lp_bp, y_bp_lp = admittances["lp_bp"], admittances["bp_lp"]
+    for name, value in admittances.items():
+        if not np.isfinite(value) or value == 0:
+            raise ValueError(f"admittance {name} is {value}")
+    gm2, gm1 = -y_lp_bp, y_bp_lp
+    if gm2.real <= 0 or gm1.real <= 0:
+        raise ValueError("integrator gm of the wrong sign: bp must drive lp up, lp must pull bp down")
+    c1, c2 = y_bp_bp.imag / omega, y_lp_lp.imag / omega
+    if c1 <= 0 or c2 <= 0:
+        raise ValueError("bp or lp is not capacitive")
+    lag1, lag2 = -np.angle(gm1), -np.angle(gm2)
+    return {
+        "C1": c1,
+        "C2": c2,
+        "G1": y_bp_bp.real - gm3,
+        "G2": y_lp_lp.real,
+        "TAU1": math.tan(lag1) / omega,
+        "TAU2": math.tan(lag2) / omega,
+        "GM1_CORE": abs(gm1),
+        "GM2_CORE": abs(gm2),
+        "GM3_CORE": -admittances["bp_vin"].real,
+    }
+
+
+# MODEL RUN
+def write_parameters(path, parameters):
+    missing = [name for name in PARAMETER_NAMES if name not in parameters]
+    if missing:
+        raise ValueError(f"no model parameter {', '.join(missing)}")
+    lines = []
+    for name in PARAMETER_NAMES:
+        value = parameters[name]
+        if not math.isfinite(value):
+            raise ValueError(f"model parameter {name} is {value}")
+        if name in INTEGER_PARAMETERS:
+            lines.append(f"localparam int {name} = {int(value)};")
+        else:
+            lines.append(f"localparam real {name} = {value:.9e};")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def build_model(folder):
+    # Verilator at -O2 with the compiler's own defaults; never -march=native.
+    command = ["verilator", "--binary", "--timing", "-O2", "-Wno-fatal", "-Wno-lint",
+               "-Wno-TIMESCALEMOD", "--top-module", "rq_model_bench", "-CFLAGS", "-O2",
+               f"+incdir+{folder}", "-Mdir", str(folder / "model_obj")]
+    command += [str(ROOT / source) for source in MODEL_SOURCES]
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=900)
+    (folder / "model_build.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise RuntimeError(f"model build failed, see {folder / 'model_build.log'}")
+    return folder / "model_obj" / "Vrq_model_bench"
+
+
+def run_model(binary, folder, name, **settings):
+    work = folder / name
+    work.mkdir(exist_ok=True)
+    arguments = [str(binary)] + [f"+{key}={value}" for key, value in settings.items()]
+    result = subprocess.run(arguments, cwd=work, capture_output=True, text=True, timeout=900)
+    (work / "model.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "$finish" not in result.stdout + result.stderr:
+        raise RuntimeError(f"model run {name} failed, see {work / 'model.log'}")
+    return read_columns(work / "model_wave.txt", ["time", "vin", "out", "ready"])
+
+
+# RESPONSE
+def response_at(time, impulse, frequency):
+    step = time[1] - time[0]
+    return np.sum(impulse * np.exp(-2j * math.pi * frequency * time)) * step
+
+
+def impulse_band(time, response, area):
+    # f0 and Q from an impulse response as benches/ac.sp takes them: the peak, the two
+    # -3 dB points, f0 their geometric mean and Q f0 over their distance.
+    time = np.asarray(time, dtype=float)
+    response = np.asarray(response, dtype=float)
+    if len(time) < 100 or len(time) != len(response) or not area:
+        raise ValueError("no impulse response to measure")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(response))):
+        raise ValueError("impulse response is not finite")
+    if np.any(np.abs(np.diff(time) / (time[1] - time[0]) - 1) > 1e-3):
+        raise ValueError("impulse response is not evenly sampled")
+    impulse = response / area
+    if not np.any(impulse):
+        raise ValueError("impulse response is zero")
+    grid = np.logspace(np.log10(4e3), np.log10(400e3), 801)
+    gains = np.array([abs(response_at(time, impulse, f)) for f in grid])
+    top = int(np.argmax(gains))
+    if top in (0, len(grid) - 1):
+        raise ValueError("no peak inside 4 kHz to 400 kHz")
+    low, high = grid[max(top - 1, 0)], grid[top + 1]
+    for _ in range(60):
+        left, right = low + (high - low) / 3, high - (high - low) / 3
+        if abs(response_at(time, impulse, left)) < abs(response_at(time, impulse, right)):
+            low = left
+        else:
+            high = right
+    peak = abs(response_at(time, impulse, (low + high) / 2))
+    edge = peak / math.sqrt(2)
+
+    def crossing(inside, outside):
+        for _ in range(60):
+            middle = math.sqrt(inside * outside)
+            if abs(response_at(time, impulse, middle)) > edge:
+                inside = middle
+            else:
+                outside = middle
+        return math.sqrt(inside * outside)
+
+    below = np.nonzero(gains[:top] < edge)[0]
+    above = np.nonzero(gains[top:] < edge)[0]
+    if len(below) == 0 or len(above) == 0:
+        raise ValueError("no -3 dB point on one side of the peak")
+    band_low = crossing(grid[top], grid[below[-1]])
+    band_high = crossing(grid[top], grid[top + above[0]])
+    f0 = math.sqrt(band_low * band_high)
+    return f0, f0 / (band_high - band_low)
+
+
+def model_band(binary, folder, code):
+    # The same run with and without the impulse, so that the settling from precharge and offset
+    # drops out of the difference.
+    runs = {}
+    for name, amplitude in (("quiet", 0.0), ("impulse", IMPULSE_V)):
+        runs[name] = run_model(binary, folder, f"{name}_{code}", code=code, kind=0,
+                               amplitude=amplitude, start=IMPULSE_S, end=IMPULSE_END_S)
+    time = runs["impulse"]["time"]
+    ready = time[np.nonzero(runs["impulse"]["ready"] > 0.5)[0]]
+    if len(ready) == 0 or ready[0] >= IMPULSE_S:
+        raise RuntimeError("model READY did not rise before the impulse")
+    window = time > IMPULSE_S
+    response = runs["impulse"]["out"][window] - runs["quiet"]["out"][window]
+    return impulse_band(time[window], response, IMPULSE_V * STEP_S)
+
+
+# BLOCK MEASUREMENTS
+def measure_blocks(conditions):
+    folder, header, netlist, vdd = conditions["dir"], conditions["header"], conditions["netlist"], conditions["vdd"]
+    counts = unit_counts()
+    on = units_on()
+
+    # BIAS BANK
+    # benches/bias.sp: start-up and the final currents into OTA loads at mid code.
+    bias = run_deck(folder, "model_bias", header, netlist, deck_body("bias.sp"))
+    start_us, ib1_na, ib2_na, ib3_na = need(bias, ["start_us", "ib1_na", "ib2_na", "ib3_na"], "bias bench")
+    if min(start_us, ib1_na, ib2_na, ib3_na) <= 0:
+        raise RuntimeError("bias bench printed a current or start time that is not positive")
+
+    # OTA UNITS
+    # Each unit of a group takes its share of the group's bias current.
+    unit_currents = {
+        "one": ib1_na * 1e-9 / counts["OTA1"],
+        "two": ib2_na * 1e-9 / counts["OTA2"],
+        "three": ib3_na * 1e-9 / counts["OTA3"],
+        "codelow": ib1_na * 1e-9 / counts["OTA1"] * code_current(0, on),
+        "codehigh": ib1_na * 1e-9 / counts["OTA1"] * code_current(31, on),
+    }
+    units = run_deck(folder, "model_unit", header, netlist, unit_body(vdd, unit_currents))
+    gm = dict(zip(unit_currents, need(units, [f"gm_{name}" for name in unit_currents], "unit bench")))
+    imax = dict(zip(unit_currents, need(units, [f"imax_{name}" for name in unit_currents], "unit bench")))
+    (offset,) = need(units, ["offset_one"], "unit bench")
+    if min(gm.values()) <= 0 or min(imax.values()) <= 0:
+        raise RuntimeError("unit bench printed a gm or output current that is not positive")
+    parameters = {
+        "UNITS_ON": on,
+        "CODE_MID": CODE_MID,
+        "START_S": start_us * 1e-6,
+        "GM1": counts["OTA1"] * gm["one"],
+        "GM2": counts["OTA2"] * gm["two"],
+        "GM3": counts["OTA3"] * gm["three"],
+        "GM_EXPONENT": math.log(gm["codehigh"] / gm["codelow"])
+        / math.log(unit_currents["codehigh"] / unit_currents["codelow"]),
+        "IMAX1": counts["OTA1"] * imax["one"],
+        "IMAX2": counts["OTA2"] * imax["two"],
+        "IMAX3": counts["OTA3"] * imax["three"],
+        "VOS": offset,
+        "STEP_S": STEP_S,
+        "CLOCK_S": CLOCK_S,
+        "EN_RISE_S": EN_RISE_S,
+        "VCM": vdd / 2,
+    }
+
+    # CORE NODES
+    probe = run_deck(folder, "model_core", header, netlist, probe_body(vdd))
+    admittances = {}
+    for key in ("bp_vin", "bp_bp", "lp_bp", "bp_lp", "lp_lp"):
+        real, imag = need(probe, [f"y_{key}_re", f"y_{key}_im"], "core probe")
+        admittances[key] = complex(real, imag)
+    parameters.update(core_parameters(admittances, PROBE_HZ, parameters["GM3"]))
+    return parameters
+
+
+def transistor_band(conditions):
+    # benches/ac.sp at the corner and the mid code.
+    figures = run_deck(conditions["dir"], "model_ac", conditions["header"], conditions["netlist"],
+                       deck_body("ac.sp"))
+    f0_khz, q, idd_ua = need(figures, ["f0_khz", "q", "idd_ua"], "ac bench")
+    if idd_ua < 10:
+        raise RuntimeError(f"ac bench's filter draws {idd_ua} uA: not powered up")
+    return f0_khz * 1e3, q
+
+
+# RECORDS
+# Longer than CI allows; run by make model-trim, model-ping and model-thd, each of which
+# writes its own section of doc/model.md.
+BURST_HZ = 40e3
+BURST_CYCLES = 24
+BURST_V = 0.025
+SETTLED_CYCLES = 12
+THD_TARGET_DBC = -40
+THD_CYCLES = 40
+THD_LEVELS_V = [0.01, 0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8]
+DOC = ROOT / "doc" / "model.md"
+
+
+def write_section(title, text):
+    # Replaces the section of that title, or adds it at the end.
+    document = DOC.read_text() if DOC.exists() else ""
+    pattern = re.compile(rf"(?ms)^## {re.escape(title)}\n.*?(?=^## |\Z)")
+    section = f"## {title}\n\n{text.strip()}\n\n"
+    document = pattern.sub(lambda _: section, document) if pattern.search(document) else document + section
+    DOC.write_text(document)
+
+
+def run_name(conditions, commit):
+    return (f"Made by make {os.environ['MODEL_RECORD']} at {os.environ.get('SIGNOFF_CORNER', '?')} "
+            f"({conditions['temp']:g} C, {conditions['vdd']:g} V) on commit {commit}, with the model's "
+            f"parameters from the block benches at that corner.")
+
+
+def commit_name():
+    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    return result.stdout.strip() + (" with changes" if dirty else "")
+
+
+def transistor_codes(conditions):
+    # The trim search's deck at the corner itself, with Q.
+    steps = []
+    for code in range(32):
+        measure = F0_MEASURE.format(name=f"f0_code_{code}").replace(
+            "destroy all", f"let q_code_{code} = sqrt(low*high)/(high - low)\nprint q_code_{code}\ndestroy all")
+        steps.append(f"{set_code(code, conditions['vdd'])}\n{measure}")
+    figures = run_deck(conditions["dir"], "model_codes", conditions["header"], conditions["netlist"],
+                       bench_body("\n".join(steps)))
+    return {code: need(figures, [f"f0_code_{code}", f"q_code_{code}"], "code sweep") for code in range(32)}
+
+
+def record_trim(conditions, binary, commit):
+    transistors = transistor_codes(conditions)
+    rows = ["| code | model f0 (kHz) | transistors f0 (kHz) | f0 error (%) | model Q | transistors Q | Q error (%) |",
+            "|---|---|---|---|---|---|---|"]
+    worst = 0.0
+    for code in range(32):
+        f0, q = model_band(binary, conditions["dir"], code)
+        f0_t, q_t = transistors[code]
+        worst = max(worst, error_pct(f0, f0_t))
+        rows.append(f"| {code} | {f0 / 1e3:.3f} | {f0_t / 1e3:.3f} | {error_pct(f0, f0_t):.2f} | {q:.3f} | {q_t:.3f} "
+                    f"| {error_pct(q, q_t):.2f} |")
+    print(f"trim_worst_f0_err_pct = {worst:.4g}")
+    write_section("Trim record", f"{run_name(conditions, commit)}\n\nThe model takes gm at each code from the "
+                  f"mid code's gm and the DAC's unit count, as a power law of the current.\n\n" + "\n".join(rows))
+
+
+def record_ping(conditions, binary, commit):
+    burst_end = IMPULSE_S + BURST_CYCLES / BURST_HZ
+    stop = burst_end + 20e-6
+    wave = run_model(binary, conditions["dir"], "ping", code=CODE_MID, kind=1, amplitude=BURST_V,
+                     frequency=BURST_HZ, cycles=BURST_CYCLES, start=IMPULSE_S, stop=stop, end=stop + 30e-6)
+    time, ready = wave["time"], wave["ready"]
+    rises = np.nonzero(np.diff(ready) > 0.5)[0]
+    falls = np.nonzero(np.diff(ready) < -0.5)[0]
+    if len(rises) != 1 or len(falls) != 1:
+        raise RuntimeError("model READY did not rise and fall once in the ping")
+    ready_s = time[rises[0] + 1] - EN_RISE_S
+    start = IMPULSE_S + (BURST_CYCLES - SETTLED_CYCLES) / BURST_HZ
+    gain = tone_amplitude(time, wave["out"], BURST_HZ, start, SETTLED_CYCLES) / tone_amplitude(
+        time, wave["vin"], BURST_HZ, start, SETTLED_CYCLES)
+    held = np.max(np.abs(wave["out"][time > stop + 2 * CLOCK_S]))
+    print(f"ping_ready_us = {ready_s * 1e6:.4g}")
+    print(f"ping_gain_db = {20 * math.log10(gain):.4g}")
+    print(f"ping_down_mv = {held * 1e3:.4g}")
+    rows = ["| figure | value |", "|---|---|",
+            f"| en to READY | {ready_s * 1e6:.1f} us |",
+            f"| burst gain over the last {SETTLED_CYCLES} cycles | {20 * math.log10(gain):.2f} dB |",
+            f"| READY falls after en | {(time[falls[0] + 1] - stop) * 1e6:.2f} us |",
+            f"| largest out - vcm after power-down | {held * 1e3:.3f} mV |"]
+    write_section("Ping record", f"{run_name(conditions, commit)}\n\nen rises at {EN_RISE_S * 1e6:g} us, a "
+                  f"{BURST_CYCLES}-cycle {BURST_HZ / 1e3:g} kHz burst of {2 * BURST_V * 1e3:g} mVpp starts at "
+                  f"{IMPULSE_S * 1e6:g} us, and en falls 20 us after it.\n\n" + "\n".join(rows))
+
+
+def record_thd(conditions, binary, commit):
+    rows = ["| input (mVpp) | THD (dBc) |", "|---|---|"]
+    levels = []
+    for level in THD_LEVELS_V:
+        wave = run_model(binary, conditions["dir"], f"thd_{level}", code=CODE_MID, kind=1, amplitude=level / 2,
+                         frequency=BURST_HZ, cycles=THD_CYCLES, start=IMPULSE_S,
+                         end=IMPULSE_S + THD_CYCLES / BURST_HZ)
+        start = IMPULSE_S + (THD_CYCLES - SETTLED_CYCLES) / BURST_HZ
+        thd = thd_dbc(wave["time"], wave["out"], BURST_HZ, start, SETTLED_CYCLES)
+        levels.append((level, thd))
+        rows.append(f"| {level * 1e3:g} | {thd:.1f} |")
+    crossing = None
+    for (low, thd_low), (high, thd_high) in zip(levels, levels[1:]):
+        if thd_low < THD_TARGET_DBC <= thd_high:
+            crossing = low + (THD_TARGET_DBC - thd_low) / (thd_high - thd_low) * (high - low)
+            break
+    if crossing is None:
+        note = f"THD does not reach {THD_TARGET_DBC} dBc between the levels run."
+    else:
+        print(f"thd_level_mvpp = {crossing * 1e3:.4g}")
+        note = f"THD reaches {THD_TARGET_DBC} dBc at about {crossing * 1e3:.0f} mVpp in, read between the levels run."
+    write_section("THD record", f"{run_name(conditions, commit)}\n\nEach OTA is a single tanh limited to the "
+                  f"output current that the unit bench reads at +- {LARGE_SIGNAL_V:g} V; the doublet is flatter than "
+                  f"a tanh, so the model's THD is pessimistic. {note}\n\n" + "\n".join(rows))
+
+
+RECORDS = {"model-trim": record_trim, "model-ping": record_ping, "model-thd": record_thd}
+
+
+def main():
+    conditions = corner()
+    folder = conditions["dir"]
+    parameters = measure_blocks(conditions)
+    write_parameters(folder / "rq_model_parameters.svh", parameters)
+    binary = build_model(folder)
+    f0_model, q_model = model_band(binary, folder, CODE_MID)
+    f0_transistors, q_transistors = transistor_band(conditions)
+    print(f"gm1_us = {parameters['GM1'] * 1e6:.5g}")
+    print(f"gm1_core_us = {parameters['GM1_CORE'] * 1e6:.5g}")
+    print(f"gm3_us = {parameters['GM3'] * 1e6:.5g}")
+    print(f"c1_pf = {parameters['C1'] * 1e12:.5g}")
+    print(f"c2_pf = {parameters['C2'] * 1e12:.5g}")
+    print(f"tau1_ns = {parameters['TAU1'] * 1e9:.4g}")
+    print(f"tau2_ns = {parameters['TAU2'] * 1e9:.4g}")
+    print(f"start_us = {parameters['START_S'] * 1e6:.4g}")
+    print(f"offset_mv = {parameters['VOS'] * 1e3:.4g}")
+    print(f"gm_exponent = {parameters['GM_EXPONENT']:.4g}")
+    print(f"f0_khz = {f0_model / 1e3:.5g}")
+    print(f"q = {q_model:.4g}")
+    print(f"f0_transistors_khz = {f0_transistors / 1e3:.5g}")
+    print(f"q_transistors = {q_transistors:.4g}")
+    print(f"f0_err_pct = {error_pct(f0_model, f0_transistors):.4g}")
+    print(f"q_err_pct = {error_pct(q_model, q_transistors):.4g}")
+    record = os.environ.get("MODEL_RECORD")
+    if record:
+        RECORDS[record](conditions, binary, commit_name())
+
+
+if __name__ == "__main__":
+    sys.exit(main())
