@@ -33,3 +33,36 @@ The model's f0 and Q come from its impulse response at mid code (a run with the 
 run without), read as benches/ac.sp reads them: the -3 dB points, f0 their geometric mean. The
 transistors' f0 and Q come from benches/ac.sp at the same corner.
 
+## Ping record
+
+Made by make model-ping at tt (27 C, 1.8 V) on commit 37d01ab, with the model's parameters from the block benches at that corner.
+
+en rises at 10 us, a 24-cycle 40 kHz burst of 50 mVpp starts at 150 us, and en falls 20 us after it.
+
+| figure | value |
+|---|---|
+| en to READY | 88.5 us |
+| burst gain over the last 12 cycles | 0.15 dB |
+| READY falls after en | 0.01 us |
+| largest out - vcm after power-down | 0.000 mV |
+
+## THD record
+
+Made by make model-thd at tt (27 C, 1.8 V) on commit 37d01ab with changes, with the model's parameters from the block benches at that corner.
+
+Each OTA is a single tanh limited to the output current that the unit bench reads at +- 0.3 V; the doublet is flatter than a tanh, so the model's THD is pessimistic. THD reaches -40 dBc at about 263 mVpp in, read between the levels run.
+
+| input (mVpp) | THD (dBc) |
+|---|---|
+| 10 | -87.1 |
+| 20 | -75.7 |
+| 50 | -60.5 |
+| 100 | -50.8 |
+| 200 | -43.2 |
+| 300 | -38.2 |
+| 400 | -34.7 |
+| 500 | -32.4 |
+| 600 | -30.9 |
+| 700 | -29.9 |
+| 800 | -29.2 |
+
