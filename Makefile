@@ -1,7 +1,7 @@
 RTL := rtl/rq_seq.sv rtl/rq_seq_cosim.sv
 BUILD := build
 
-.PHONY: all cosim layout figures test bins echo clean mc crossings sweeps-clean
+.PHONY: all cosim layout figures test bins echo logic clean mc crossings sweeps-clean
 
 all: cosim layout
 
@@ -50,6 +50,11 @@ test: cosim layout
 
 bins:
 	python3 scripts/check_bins.py
+
+# LOGIC
+# The sequencer's Verilator bench and Icarus reset test, as the logic bench runs them.
+logic:
+	python3 scripts/logic.py
 
 # MAIN JOB
 echo: cosim

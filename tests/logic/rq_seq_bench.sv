@@ -1,0 +1,304 @@
+// Self-checking bench of the wake-up sequencer and the filter's output, run in Verilator.
+`timescale 1ns / 1ps
+module rq_seq_bench;
+
+  localparam realtime PERIOD = 1000ns;   // the specification's 1 MHz bench clock
+  localparam int N_PRE = 32;             // rq_seq's defaults
+  localparam int N_SETTLE = 54;
+  localparam int BIAS_EDGE = 2;          // two-flop synchroniser
+  localparam int PRE_EDGE = BIAS_EDGE + N_PRE;
+  localparam int READY_EDGE = PRE_EDGE + N_SETTLE;
+  localparam int SETTLE_EDGES = 150;     // about five ring-down time constants 2Q/w0 after READY
+  localparam real TOLERANCE_V = 3.0e-3;  // the specification's settling band
+  localparam realtime SAMPLE = 100ns;    // output record step
+
+  logic clk = 1'b0;
+  logic rst_n = 1'b1;
+  logic en = 1'b0;
+  logic clock_on = 1'b0;
+  logic bias_en, pre_n, ready;
+  real out;
+
+  int failures = 0;
+  int edges = 0;
+  int output_rises = 0;
+  bit recording = 1'b0;
+  real record_time[$];
+  real record_value[$];
+  realtime ready_rise = 0;
+  real worst_margin_us = 1.0e9;
+  int settled_wakes = 0;
+  string settle_reasons = "";
+
+  // DESIGN
+  rq_seq #(.N_PRE(N_PRE), .N_SETTLE(N_SETTLE)) sequencer (
+      .clk(clk),
+      .rst_n(rst_n),
+      .en(en),
+      .bias_en(bias_en),
+      .pre_n(pre_n),
+      .ready(ready)
+  );
+
+  rq_output_standin filter (
+      .bias_en(bias_en),
+      .pre_n(pre_n),
+      .out(out)
+  );
+
+  // BENCH CLOCK
+  // The first rising edge comes half a period after clock_on rises. Clearing clock_on at a
+  // falling edge stops the clock low with no further edge.
+  always begin
+    wait (clock_on);
+    #(PERIOD / 2);
+    if (clock_on) clk = 1'b1;
+    #(PERIOD / 2);
+    clk = 1'b0;
+  end
+
+  // MONITORS
+  always @(posedge clk) edges++;
+  always @(posedge bias_en or posedge pre_n or posedge ready) output_rises++;
+  always @(posedge ready) ready_rise = $realtime;
+
+  always begin
+    #(SAMPLE);
+    if (recording) begin
+      record_time.push_back($realtime);
+      record_value.push_back(out);
+    end
+  end
+
+  // HELPERS
+  function automatic bit outputs_low();
+    return !bias_en && !pre_n && !ready;
+  endfunction
+
+  function automatic void report(string name, string reason);
+    if (reason == "") $display("case %s: pass", name);
+    else begin
+      $display("case %s: fail (%s)", name, reason);
+      failures++;
+    end
+  endfunction
+
+  function automatic string add(string reasons, string reason);
+    return reasons == "" ? reason : {reasons, "; ", reason};
+  endfunction
+
+  // Inputs move in the clock's low phase, 700 ns after a rising edge, away from both edges.
+  task automatic low_phase();
+    @(negedge clk);
+    #200ns;
+  endtask
+
+  task automatic hold_low(int cycles, inout string reason);
+    repeat (cycles) begin
+      @(posedge clk);
+      #1ns;
+      if (!outputs_low()) reason = add(reason, $sformatf("output high at %0t", $realtime));
+    end
+  endtask
+
+  // Counts edges from the first one after the rising input (edge 0) and notes the edge at which
+  // each output is first high, or -1. An output that falls again is a reason.
+  task automatic watch(int count, output int bias_at, output int pre_at, output int ready_at,
+                       inout string reason);
+    bias_at = -1;
+    pre_at = -1;
+    ready_at = -1;
+    for (int edge_number = 0; edge_number < count; edge_number++) begin
+      @(posedge clk);
+      #1ns;
+      if (bias_en && bias_at < 0) bias_at = edge_number;
+      if (pre_n && pre_at < 0) pre_at = edge_number;
+      if (ready && ready_at < 0) ready_at = edge_number;
+      if ((bias_at >= 0 && !bias_en) || (pre_at >= 0 && !pre_n) || (ready_at >= 0 && !ready))
+        reason = add(reason, $sformatf("output fell at edge %0d", edge_number));
+    end
+  endtask
+
+  function automatic string timing(string wake, int bias_at, int pre_at, int ready_at);
+    string reason = "";
+    if (bias_at != BIAS_EDGE) reason = add(reason, $sformatf("%s bias_en at edge %0d, not %0d", wake, bias_at, BIAS_EDGE));
+    if (pre_at != PRE_EDGE) reason = add(reason, $sformatf("%s pre_n at edge %0d, not %0d", wake, pre_at, PRE_EDGE));
+    if (ready_at != READY_EDGE) reason = add(reason, $sformatf("%s ready at edge %0d, not %0d", wake, ready_at, READY_EDGE));
+    return reason;
+  endfunction
+
+  // The output's final value is its last sample, SETTLE_EDGES after READY with en still high.
+  function automatic void settle_check(string wake, realtime start);
+    real final_value = record_value[record_value.size() - 1];
+    real settled = start;
+    real margin_us;
+    foreach (record_value[index])
+      if (record_value[index] - final_value > TOLERANCE_V || final_value - record_value[index] > TOLERANCE_V)
+        settled = record_time[index];
+    margin_us = (ready_rise - settled) * 1.0e-3;
+    settled_wakes++;
+    if (margin_us < worst_margin_us) worst_margin_us = margin_us;
+    if (margin_us < 0)
+      settle_reasons = add(settle_reasons, $sformatf("%s READY %.2f us before the output is within 3 mV", wake, -margin_us));
+  endfunction
+
+  // A full wake from the rising of en or rst_n, timed and checked against the output's settling.
+  task automatic wake(string name, inout string reason);
+    int bias_at, pre_at, ready_at;
+    realtime start = $realtime;
+    record_time.delete();
+    record_value.delete();
+    recording = 1'b1;
+    watch(READY_EDGE + SETTLE_EDGES, bias_at, pre_at, ready_at, reason);
+    recording = 1'b0;
+    reason = add(reason, timing(name, bias_at, pre_at, ready_at));
+    if (ready_at >= 0) settle_check(name, start);
+    else settle_reasons = add(settle_reasons, $sformatf("%s has no READY", name));
+  endtask
+
+  task automatic stopped_clock_power_up(inout string reason);
+    repeat (20) begin
+      #(PERIOD);
+      if (!outputs_low()) reason = add(reason, $sformatf("output high at %0t with the clock stopped", $realtime));
+    end
+    if (edges != 0) reason = add(reason, $sformatf("%0d clock edges at power-up", edges));
+  endtask
+
+  // CASES
+  initial begin
+    string reason;
+    int bias_at, pre_at, ready_at, rises;
+
+    $timeformat(-9, 0, " ns", 0);
+
+    // STOPPED CLOCK AT POWER-UP
+    // Design-review case R6: en low and no clock edge at all. Verilator starts every flop at zero
+    // and fires no clear, so the outputs must be low as they start.
+    reason = "";
+    stopped_clock_power_up(reason);
+
+    // FIRST WAKE
+    clock_on = 1'b1;
+    begin
+      automatic string first = "";
+      hold_low(5, first);
+      low_phase();
+      en = 1'b1;
+      wake("first wake", first);
+      report("first_wake", first);
+    end
+
+    // SECOND WAKE
+    // en alone falls, rst_n stays high; the synchroniser must start again from zero.
+    begin
+      automatic string second = "";
+      low_phase();
+      en = 1'b0;
+      #1ns;
+      if (!outputs_low()) second = add(second, "outputs high after en fell");
+      hold_low(10, second);
+      low_phase();
+      en = 1'b1;
+      wake("second wake", second);
+      report("second_wake", second);
+    end
+
+    // STOPPED CLOCK AT POWER-DOWN
+    // en falls while the clock is stopped, awake and READY; the outputs must fall with no edge.
+    @(negedge clk);
+    clock_on = 1'b0;
+    #(2 * PERIOD);
+    begin
+      automatic int edges_before = edges;
+      en = 1'b0;
+      #1ns;
+      if (!outputs_low()) reason = add(reason, "outputs high 1 ns after en fell with the clock stopped");
+      repeat (20) begin
+        #(PERIOD);
+        if (!outputs_low()) reason = add(reason, $sformatf("output high at %0t with the clock stopped", $realtime));
+      end
+      if (edges != edges_before) reason = add(reason, "clock edges while stopped");
+    end
+    report("stopped_clock", reason);
+    clock_on = 1'b1;
+
+    // RESET WITH EN HIGH
+    reason = "";
+    hold_low(5, reason);
+    low_phase();
+    en = 1'b1;
+    watch(READY_EDGE + 5, bias_at, pre_at, ready_at, reason);
+    reason = add(reason, timing("wake before reset", bias_at, pre_at, ready_at));
+    low_phase();
+    rst_n = 1'b0;
+    #1ns;
+    if (!outputs_low()) reason = add(reason, "outputs high 1 ns after rst_n fell");
+    hold_low(10, reason);
+    low_phase();
+    rst_n = 1'b1;
+    wake("wake after reset", reason);
+    report("reset_with_en_high", reason);
+
+    // SHORT EN PULSES
+    // Each pulse is shorter than a period: inside the low phase, across a rising edge, and inside
+    // the high phase. None may raise an output, and the next wake starts from zero.
+    reason = "";
+    low_phase();
+    en = 1'b0;
+    hold_low(5, reason);
+    rises = output_rises;
+    low_phase();
+    en = 1'b1;
+    #200ns;
+    en = 1'b0;
+    hold_low(10, reason);
+    low_phase();
+    en = 1'b1;
+    #600ns;
+    en = 1'b0;
+    hold_low(10, reason);
+    @(posedge clk);
+    #100ns;
+    en = 1'b1;
+    #300ns;
+    en = 1'b0;
+    hold_low(100, reason);
+    if (output_rises != rises) reason = add(reason, $sformatf("%0d output rises after short pulses", output_rises - rises));
+    low_phase();
+    en = 1'b1;
+    wake("wake after short pulses", reason);
+    report("short_en_pulse", reason);
+
+    // EN DROPPED DURING PRECHARGE
+    reason = "";
+    low_phase();
+    en = 1'b0;
+    hold_low(5, reason);
+    low_phase();
+    en = 1'b1;
+    rises = output_rises;
+    watch(BIAS_EDGE + N_PRE / 2, bias_at, pre_at, ready_at, reason);
+    if (bias_at != BIAS_EDGE || pre_at >= 0 || ready_at >= 0)
+      reason = add(reason, $sformatf("before the drop bias_en at edge %0d, pre_n %0d, ready %0d", bias_at, pre_at, ready_at));
+    low_phase();
+    en = 1'b0;
+    #1ns;
+    if (!outputs_low()) reason = add(reason, "outputs high 1 ns after en fell");
+    hold_low(N_PRE + N_SETTLE, reason);
+    if (output_rises != rises + 1) reason = add(reason, "pre_n or ready rose after the drop");
+    low_phase();
+    en = 1'b1;
+    wake("wake after the drop", reason);
+    report("en_dropped_in_precharge", reason);
+
+    // READY AFTER SETTLING
+    // Every full wake above: READY rises no earlier than the output's last sample outside 3 mV.
+    if (settled_wakes == 0) settle_reasons = add(settle_reasons, "no wake measured");
+    report("ready_after_settle", settle_reasons);
+    $display("logic.ready_margin_us = %.2f", worst_margin_us);
+
+    $display("logic.failures = %0d", failures);
+    $finish(0);
+  end
+
+endmodule

@@ -1,0 +1,49 @@
+import pytest
+
+from logic import BENCH_CASES, LogicError, figures
+
+FINISH = "- tests/logic/rq_seq_bench.sv:306: Verilog $finish"
+
+
+def bench_output(failed=(), failures=None):
+    lines = [f"case {name}: fail (ready at edge 86, not 88)" if name in failed else f"case {name}: pass"
+             for name in BENCH_CASES]
+    count = len(failed) if failures is None else failures
+    return "\n".join(lines + ["logic.ready_margin_us = 39.50", f"logic.failures = {count}", FINISH])
+
+
+RESET = "case reset_wake: pass\nlogic.reset_samples = 600\nlogic.reset_unknowns = 0\n"
+
+
+# KNOWN OUTPUT
+def test_clean_output():
+    lines = figures(bench_output(), RESET)
+    assert lines[-2:] == ["failures = 0", "reset_unknowns = 0"]
+
+
+def test_failed_cases_counted():
+    lines = figures(bench_output(failed=("second_wake", "short_en_pulse")),
+                    RESET.replace("pass", "fail (READY in cycle -1, not 88)").replace("= 0", "= 969"))
+    assert "case second_wake: fail (ready at edge 86, not 88)" in lines
+    assert lines[-2:] == ["failures = 3", "reset_unknowns = 969"]
+
+
+# GARBLED OUTPUT
+def test_unknown_line_fails():
+    with pytest.raises(LogicError, match="not understood"):
+        figures(bench_output() + "\n%Error: something", RESET)
+
+
+def test_missing_case_fails():
+    with pytest.raises(LogicError, match="missing"):
+        figures(bench_output().replace("case first_wake: pass\n", ""), RESET)
+
+
+def test_count_disagreeing_with_cases_fails():
+    with pytest.raises(LogicError, match="counts"):
+        figures(bench_output(failed=("first_wake",), failures=0), RESET)
+
+
+def test_missing_figure_fails():
+    with pytest.raises(LogicError, match="reset_unknowns"):
+        figures(bench_output(), "case reset_wake: pass\nlogic.reset_samples = 600\n")
