@@ -1,0 +1,44 @@
+# Sequencer logic bench
+
+rq_seq (rtl/rq_seq.sv) wakes the filter on a 1 MHz clock: a two-flop synchroniser on en, bias_en two edges after the first edge that samples en high, pre_n N_PRE = 32 edges later, READY N_SETTLE = 54 edges after that. en or rst_n low clears every flop asynchronously and zeroes every output combinationally (design-review R6).
+
+| port | direction | meaning |
+|---|---|---|
+| clk | in | 1 MHz bench clock |
+| rst_n | in | reset, low clears everything |
+| en | in | wake request, low is power-down |
+| bias_en | out | bias on, also the reference enable |
+| pre_n | out | precharge released |
+| ready | out | output settled |
+
+## Benches
+
+`make logic` (or `python3 scripts/logic.py`) builds and runs both benches below, and is the command bench `logic` of signoff/ramquad.toml. It fails when a build or run fails, or when a line of their output is not understood, and prints `failures` (failed cases of both) and `reset_unknowns`.
+
+- tests/logic/rq_seq_bench.sv runs in Verilator (--binary --timing, default -Os). Inputs move in the clock's low phase, so edge 0 is the first edge that samples them.
+- Verilator starts every flop at zero, as in the d_cosim library. We tried a run with every flop at one (+verilator+rand+reset+1) to show the outputs' gating alone: it proves nothing, because Verilator settles run from its initial one to zero at time zero and so fires the asynchronous clear before any check.
+- tests/logic/rq_seq_reset.sv runs in Icarus: every flop unknown, rst_n and en low from time zero, reset released, a wake, then power-down. Each output is sampled four times a cycle, clear of the clock edges, and each X or Z counts.
+- The output model is a stand-in (tests/cases/rq_output_standin.sv): a Bandpass II biquad at 40 kHz and Q = 4, its bias ramped over 20 us, held at mid-supply while pre_n is low, settling to a 5 mV offset. The real-number model in model/ takes its place once it lands.
+
+| case | what is checked |
+|---|---|
+| stopped_clock | en low with the clock stopped at power-up, and en falling with the clock stopped after a wake: outputs low with no clock edge |
+| first_wake | bias_en at edge 2, pre_n at 34, READY at 88 |
+| second_wake | en alone low for 10 cycles, then the same edges: no READY before 2 + 32 + 54 |
+| reset_with_en_high | rst_n low with en high: outputs low at once and for 10 cycles, then a full wake from rst_n |
+| short_en_pulse | en high for 200 ns in the low phase, 600 ns across a rising edge, 300 ns in the high phase: no output rises, and the next wake has full timing |
+| en_dropped_in_precharge | en low after edge 17, halfway through the precharge count: outputs low at once, pre_n and READY never rise, and the next wake has full timing |
+| ready_after_settle | at each of the five full wakes (first, second, after reset, after the pulses, after the drop), READY no earlier than the output's last sample outside 3 mV of its final value (150 cycles after READY) |
+| reset_wake | Icarus: READY at edge 88 after reset, so the flops did leave reset |
+
+## Results
+
+Verilator 5.046, Icarus 13.0, on the stand-in output model.
+
+| figure | value | limit |
+|---|---|---|
+| logic.failures | 0 | at most 0 |
+| logic.reset_unknowns | 0 of 600 points of three outputs | at most 0 |
+| READY minus settling, worst wake | 39.50 us (stand-in) | at least 0 |
+
+The planted fault tests/faults/seq_sync_clear_dropped.patch drops the synchroniser's asynchronous clear. The bench fails 4 cases on it (second_wake, reset_with_en_high, short_en_pulse, en_dropped_in_precharge: bias_en at edge 0 and READY at 86), and the reset test still passes.
