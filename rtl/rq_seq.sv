@@ -23,8 +23,23 @@ module rq_seq #(
   assign run = en & rst_n;
 
   // CLOCK GATE
+  // The enable is latched while clk is low, so en rising or falling while clk is high
+  // cannot cut a pulse. The flow defines OPENROAD_CLKGATE and maps the gate to the
+  // library's dlclkp. The simulators take the same latch and AND written out.
   logic clk_gated;
-  assign clk_gated = clk & run;
+`ifdef OPENROAD_CLKGATE
+  OPENROAD_CLKGATE clock_gate (
+      .CK (clk),
+      .E  (run),
+      .GCK(clk_gated)
+  );
+`else
+  logic run_latched;
+  always_latch begin
+    if (!clk) run_latched = run;
+  end
+  assign clk_gated = clk & run_latched;
+`endif
 
   // EN SYNCHRONISER
   logic sync_first, sync_second;
