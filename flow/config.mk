@@ -1,0 +1,24 @@
+FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+# DESIGN
+export DESIGN_NAME = rq_seq
+export DESIGN_NICKNAME = rq_seq
+export PLATFORM = sky130hd
+export VERILOG_FILES = $(FLOW_DIR)/../rtl/rq_seq.sv
+export SDC_FILE = $(FLOW_DIR)/constraint.sdc
+
+# The define selects the OPENROAD_CLKGATE instance in the RTL, which the platform maps to dlclkp.
+export VERILOG_DEFINES = -DOPENROAD_CLKGATE
+
+# CORNERS
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+
+# FLOORPLAN
+# About 30 cells. The die is kept wide enough for two met4 and met5 straps of the stock grid.
+export DIE_AREA = 0 0 60 60
+export CORE_AREA = 5.52 5.44 54.28 54.4
+export PLACE_DENSITY = 0.5
