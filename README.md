@@ -109,8 +109,9 @@ Sweeps outside CI, whose results are committed in doc/mismatch.md and doc/crossi
 
 ## Layout of the project
 
-- cells/: one block a file, hand-written SPICE.
+- cells/: one block a file, hand-written SPICE, except rq_seq_gates.spice, which flow/run.sh writes from the routed sequencer. ramquad_gates.spice is the top with those cells in place of d_cosim, and only the supply bench uses it.
 - rtl/: the sequencer and its d_cosim wrapper.
+- flow/: the stock OpenROAD flow for rq_seq on sky130hd (`bash flow/run.sh`, output in build/flow).
 - benches/: ngspice decks, one for each bench of signoff/ramquad.toml.
 - scripts/: the trim search, the echo and thd benches, the wake bench's post step and the kit bin check, with tests in tests/.
 - layout/: one Magic script for each drawn cell, rq_ota and rq_core.
