@@ -61,8 +61,5 @@ Each entry is a failure that we met while building ramquad, with its cause and t
 - **vlnggen output name.** With SystemVerilog sources only, vlnggen writes a library named `.so` in its folder. The Makefile renames it to build/rq_seq_cosim.so.
 - **Cosim library not found in command benches.** The echo script read benches/top_bench.inc as text, so `$ROOT` reached ngspice unexpanded and d_cosim loaded nothing. ngspice reports that without the word "error", so the run went on with the sequencer's outputs stuck at zero and READY never rose. The script now expands `$ROOT`, and every scripted run fails on "failed" or "cannot open" in the log too.
 - **Sequencer registers kept their state.** The flops' clock stops when en falls, so the registers kept their ones and a second wake would have skipped the precharge. Every flop, the synchroniser included, is now cleared asynchronously while en or rst_n is low, and the wake bench wakes twice.
-
-## Sequencer
-
 - **Clock current of the dlclkp gate in power-down.** The glitch-free gate maps to sky130_fd_sc_hd__dlclkp_1, whose CLK input drives inverters directly, so the 1 MHz clock still switches them with en or rst_n low. With the bench's 10 ns edges their crowbar current is about 105 fC a cycle. The routed sequencer alone at ff, 70 C and 1.9 V (the kit's ngspice ff corner, not signoff's models) drew 130 nA with en low, against 22.8 nA when the gate was replaced by or2b_1 (clk or not run) into the GATE_N of a dlrtn_1 reset by run, then and2_1. In that form the enable cuts the stack of every gate that the clock reaches. The supply bench's figure with dlclkp was not read yet.
 - **Clock edges stepped over.** With a pulse clock and a 0.2 us step limit the same run read 49 nA, because no time point falls inside most 10 ns edges. The supply bench draws the edges as a repeated PWL with a corner every 1 ns, which read 130 nA, as a 0.2 ns step limit did (122 nA).
