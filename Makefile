@@ -1,7 +1,7 @@
 RTL := rtl/rq_seq.sv rtl/rq_seq_cosim.sv
 BUILD := build
 
-.PHONY: all cosim layout figures test bins echo logic clean mc crossings sweeps-clean model-trim model-ping model-thd
+.PHONY: all cosim layout figures test bins echo logic clean mc crossings sweeps-clean model-trim model-ping model-thd model-parameters
 
 all: cosim layout
 
@@ -63,7 +63,7 @@ echo: cosim
 # MODEL RECORDS
 # The model bench at tt, then a record that is too long for CI, each written to its own
 # section of doc/model.md.
-model-trim model-ping model-thd: cosim layout
+model-trim model-ping model-thd model-parameters: cosim layout
 	MODEL_RECORD=$@ signoff sim signoff/ramquad.toml model --corner tt --samples 0
 
 # SWEEPS OUTSIDE CI

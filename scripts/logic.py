@@ -8,8 +8,9 @@ ROOT = Path(__file__).resolve().parent.parent
 SEQUENCER = ROOT / "rtl" / "rq_seq.sv"
 BENCH = ROOT / "tests" / "logic" / "rq_seq_bench.sv"
 RESET_TEST = ROOT / "tests" / "logic" / "rq_seq_reset.sv"
-# The filter model in model/ has not landed; until it does, the bench's output is this stand-in.
-OUTPUT_MODEL = ROOT / "tests" / "cases" / "rq_output_standin.sv"
+MODEL = [ROOT / "model" / "rq_bias.sv", ROOT / "model" / "rq_filter.sv"]
+# The model bench's parameters at tt, which make model-parameters writes.
+MODEL_PARAMETERS = ROOT / "tests" / "cases"
 
 BENCH_CASES = [
     "first_wake", "second_wake", "stopped_clock", "reset_with_en_high",
@@ -58,9 +59,9 @@ def simulate(folder):
     # VERILATOR BENCH
     # Verilator's default C++ optimisation (-Os) and one make job; no -march=native. Flops start
     # at zero, as in the d_cosim library.
-    sources = [str(BENCH), str(OUTPUT_MODEL), str(SEQUENCER)]
+    sources = [str(BENCH), *map(str, MODEL), str(SEQUENCER)]
     run(["verilator", "--binary", "--timing", "--top-module", "rq_seq_bench", "-Mdir", "verilator", "-j", "1",
-         *sources], folder, "verilator_build.log")
+         f"+incdir+{MODEL_PARAMETERS}", *sources], folder, "verilator_build.log")
     bench = run([str(folder / "verilator" / "Vrq_seq_bench"), "+verilator+quiet"], folder, "bench.log")
 
     # ICARUS RESET TEST
@@ -90,7 +91,7 @@ def figures(bench_text, reset_text):
         if "ready_margin_us" in values:
             margin = values["ready_margin_us"]
             lines.append(f"note: READY after the output settled within 3 mV by {margin:.2f} us at the worst wake, "
-                         f"on the stand-in output model {OUTPUT_MODEL.relative_to(ROOT)}")
+                         "on the model with its tt parameters")
         if "reset_unknowns" in values:
             unknowns = int(values["reset_unknowns"])
             lines.append(f"note: {unknowns} unknown outputs in {values['reset_samples']:.0f} points of three outputs")

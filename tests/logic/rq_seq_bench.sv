@@ -40,10 +40,26 @@ module rq_seq_bench;
       .ready(ready)
   );
 
-  rq_output_standin filter (
-      .bias_en(bias_en),
-      .pre_n(pre_n),
-      .out(out)
+  // MODEL AT TT
+  // The model's bias bank and biquad at the mid code, with the parameters that the model
+  // bench measured at tt; the buffer is ideal, so out is bp.
+  `include "rq_model_tt.svh"
+  logic step = 1'b0;
+  real current, lowpass;
+  always #(STEP_S * 1.0e9 / 2) step = ~step;
+
+  rq_bias #(
+      .UNITS_ON(UNITS_ON), .CODE_MID(CODE_MID), .START_S(START_S), .STEP_S(STEP_S)
+  ) bias (
+      .step(step), .bias_en(bias_en), .trim(5'(CODE_MID)), .current(current)
+  );
+
+  rq_filter #(
+      .GM1(GM1), .GM2(GM2), .GM3(GM3), .GM_EXPONENT(GM_EXPONENT),
+      .IMAX1(IMAX1), .IMAX2(IMAX2), .IMAX3(IMAX3), .TAU1(TAU1), .TAU2(TAU2),
+      .C1(C1), .C2(C2), .G1(G1), .G2(G2), .VOS(VOS), .STEP_S(STEP_S)
+  ) filter (
+      .step(step), .vin(VCM), .vcm(VCM), .current(current), .pre_n(pre_n), .bp(out), .lp(lowpass)
   );
 
   // BENCH CLOCK

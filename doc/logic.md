@@ -18,7 +18,8 @@ rq_seq (rtl/rq_seq.sv) wakes the filter on a 1 MHz clock: a two-flop synchronise
 - tests/logic/rq_seq_bench.sv runs in Verilator (--binary --timing, default -Os). Inputs move in the clock's low phase, so edge 0 is the first edge that samples them.
 - Verilator starts every flop at zero, as in the d_cosim library. We tried a run with every flop at one (+verilator+rand+reset+1) to show the outputs' gating alone: it proves nothing, because Verilator settles run from its initial one to zero at time zero and so fires the asynchronous clear before any check.
 - tests/logic/rq_seq_reset.sv runs in Icarus: every flop unknown, rst_n and en low from time zero, reset released, a wake, then power-down. Each output is sampled four times a cycle, clear of the clock edges, and each X or Z counts.
-- The output model is a stand-in (tests/cases/rq_output_standin.sv): a Bandpass II biquad at 40 kHz and Q = 4, its bias ramped over 20 us, held at mid-supply while pre_n is low, settling to a 5 mV offset. The real-number model in model/ takes its place once it lands.
+- The output is the real-number model's bias bank and biquad (model/rq_bias.sv, model/rq_filter.sv) at the mid code, with the parameters that the model bench measured at tt (tests/cases/rq_model_tt.svh, written by `make model-parameters`; the model bench at tt counts the parameters that differ from it, row model_snapshot). The buffer is ideal, so the output is bp.
+- The model holds bp and lp at vcm during the precharge, and its unit offset at tt is -0.25 mV, so its output is within 3 mV from the release of the precharge on. The transistors settle about 17 us after the wake (wake bench at tt), from effects that the model does not hold (the precharge switches' charge, the OTAs' own start); the wake bench, not this one, judges READY against the transistors' settling.
 
 | case | what is checked |
 |---|---|
@@ -33,12 +34,12 @@ rq_seq (rtl/rq_seq.sv) wakes the filter on a 1 MHz clock: a two-flop synchronise
 
 ## Results
 
-Verilator 5.046, Icarus 13.0, on the stand-in output model.
+Verilator 5.046, Icarus 13.0, on the model with its tt parameters; `python3 scripts/logic.py` on the issue 7 integration branch.
 
 | figure | value | limit |
 |---|---|---|
 | logic.failures | 0 | at most 0 |
 | logic.reset_unknowns | 0 of 600 points of three outputs | at most 0 |
-| READY minus settling, worst wake | 39.50 us (stand-in) | at least 0 |
+| READY minus settling, worst wake | 88.30 us (model: its output never leaves 3 mV after the precharge) | at least 0 |
 
 The planted fault tests/faults/seq_sync_clear_dropped.patch drops the synchroniser's asynchronous clear. The bench fails 4 cases on it (second_wake, reset_with_en_high, short_en_pulse, en_dropped_in_precharge: bias_en at edge 0 and READY at 86), and the reset test still passes.
