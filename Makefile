@@ -1,7 +1,7 @@
 RTL := rtl/rq_seq.sv rtl/rq_seq_cosim.sv
 BUILD := build
 
-.PHONY: all cosim layout figures test bins echo logic clean mc crossings sweeps-clean model-trim model-ping model-thd model-parameters
+.PHONY: all cosim layout figures test bins echo logic clean mc crossings error-split sweeps-clean model-trim model-ping model-thd model-parameters
 
 all: cosim layout
 
@@ -99,6 +99,15 @@ crossings: cosim layout
 	  bash scripts/sweep_case.sh crossings sweeps/crossings.toml $${entry%%:*} $$corner 0 $$corner; \
 	  python3 scripts/sweep_table.py write crossings doc/crossings.md "Crossings" sweeps/crossings.md.in "$(SWEEP_RUN)" $(CROSSING_CASES); \
 	done; done
+
+ERROR_SPLIT_CORNERS = tt ss_cold_passives_typical ff_hot_passives_typical tt_passives_low tt_passives_high
+ERROR_SPLIT_CASES = $(foreach corner,$(ERROR_SPLIT_CORNERS),ac:$(corner):f0_khz,f0_err_pct,q)
+
+error-split: cosim layout
+	for corner in $(ERROR_SPLIT_CORNERS); do \
+	  bash scripts/sweep_case.sh split sweeps/error_split.toml ac $$corner 0 $$corner; \
+	  python3 scripts/sweep_table.py write split doc/error_split.md "Error split" sweeps/error_split.md.in "$(SWEEP_RUN)" $(ERROR_SPLIT_CASES); \
+	done
 
 # Records stay in build/sweeps across runs, so that a stopped sweep resumes; empty them after a design change.
 sweeps-clean:
