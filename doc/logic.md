@@ -34,7 +34,7 @@ rq_seq (rtl/rq_seq.sv) wakes the filter on a 1 MHz clock: a two-flop synchronise
 
 ## Results
 
-Verilator 5.046, Icarus 13.0, on the model with its tt parameters; `python3 scripts/logic.py` on the issue 7 integration branch.
+Verilator 5.046, Icarus 13.0, on the model with its tt parameters; `python3 scripts/logic.py` on commit ba515bf.
 
 | figure | value | limit |
 |---|---|---|
