@@ -1,7 +1,7 @@
 RTL := rtl/rq_seq.sv rtl/rq_seq_cosim.sv
 BUILD := build
 
-.PHONY: all cosim layout figures test bins echo logic clean mc crossings sweeps-clean model-trim model-ping model-thd model-parameters
+.PHONY: all cosim layout figures plots test bins echo logic clean mc crossings sweeps-clean model-trim model-ping model-thd model-parameters
 
 all: cosim layout
 
@@ -34,6 +34,13 @@ $(BUILD)/layout/rq_core.gds: layout/rq_ota.tcl layout/rq_core.tcl
 # The committed picture of the drawn core, made from the layout just built.
 figures: layout
 	python3 scripts/layout_png.py $(BUILD)/layout/rq_core.gds doc/figures/rq_core_layout.png
+
+# PLOTS
+# The datasheet's plots from a signoff run folder and doc/model.md's trim record. COMMIT names
+# the run's commit, by default the checkout's.
+RUN ?= $(BUILD)/signoff/ramquad
+plots:
+	python3 scripts/plots.py $(RUN) $(if $(COMMIT),"$(COMMIT)")
 
 clean:
 	rm -rf $(BUILD)

@@ -21,5 +21,11 @@ let f0_err_pct = abs(f0_khz/40 - 1)*100
 let q = sqrt(low*high)/(high - low)
 let peak_gain_db = peak
 print f0_khz f0_err_pct q peak_gain_db
+
+* RESPONSE RECORD
+* Read by scripts/plots.py.
+set wr_singlescale
+set wr_vecnames
+wrdata ac_response.txt vdb(out)
 .endc
 .end

@@ -105,6 +105,10 @@ Sweeps outside CI, whose results are committed in doc/mismatch.md and doc/crossi
     make mc
     make crossings
 
+The datasheet's plots in doc/figures/ (response, wake, echo and trim curve), from a signoff run folder and the trim record that `make model-trim` writes; COMMIT names the run's commit:
+
+    make plots RUN=build/signoff/ramquad COMMIT=e6996ca
+
 `bash .ci/run` installs what the tests use and runs `make` and `make test` as CI does.
 
 ## Layout of the project
@@ -113,9 +117,9 @@ Sweeps outside CI, whose results are committed in doc/mismatch.md and doc/crossi
 - rtl/: the sequencer and its d_cosim wrapper.
 - flow/: the stock OpenROAD flow for rq_seq on sky130hd (`bash flow/run.sh`, output in build/flow).
 - benches/: ngspice decks, one for each bench of signoff/ramquad.toml.
-- scripts/: the trim search, the echo and thd benches, the wake bench's post step and the kit bin check, with tests in tests/.
+- scripts/: the trim search, the echo and thd benches, the wake bench's post step, the kit bin check and the datasheet's plots, with tests in tests/.
 - layout/: one Magic script for each drawn cell, rq_ota and rq_core.
 - sweeps/: the crossing corners and the text of the sweep results.
 - tests/faults/: planted faults, each a patch that signoff applies to a copy.
-- doc/design_review.rst: the design review tables. doc/failures.md: design failures with cause and fix. doc/mismatch.md and doc/crossings.md: sweep results. doc/figures/: pictures, made by `make figures`.
+- doc/design_review.rst: the design review tables. doc/failures.md: design failures with cause and fix. doc/mismatch.md and doc/crossings.md: sweep results. doc/figures/: pictures, made by `make figures` and `make plots`.
 - signoff/pending: what is not yet met or built, with the best figure.
