@@ -1,9 +1,9 @@
 RTL := rtl/rq_seq.sv rtl/rq_seq_cosim.sv
 BUILD := build
 
-.PHONY: all cosim layout figures test bins echo logic clean mc crossings sweeps-clean model-trim model-ping model-thd model-parameters
+.PHONY: all cosim layout gates figures test bins echo logic clean mc crossings sweeps-clean model-trim model-ping model-thd model-parameters
 
-all: cosim layout
+all: cosim layout gates
 
 # COSIM LIBRARY
 # vlnggen names its output after a .v source, so with .sv sources alone it writes
@@ -14,6 +14,14 @@ $(BUILD)/rq_seq_cosim.so: $(RTL)
 	rm -rf $(BUILD)/cosim && mkdir -p $(BUILD)/cosim
 	cd $(BUILD)/cosim && ngspice -b vlnggen -- --top-module rq_seq_cosim -Wno-fatal $(addprefix $(CURDIR)/,$(RTL)) > vlnggen.log 2>&1
 	cp $(BUILD)/cosim/.so $@
+
+# KIT CELLS OF THE GATE-LEVEL SEQUENCER
+# The supply bench runs cells/rq_seq_gates.spice on the kit's own cell netlists, which are read
+# from the kit here rather than copied into the project.
+gates: $(BUILD)/cells/rq_seq_kit_cells.spice
+
+$(BUILD)/cells/rq_seq_kit_cells.spice: cells/rq_seq_gates.spice scripts/gate_netlist.py
+	python3 scripts/gate_netlist.py cells $< $@
 
 # LAYOUT
 # The unit first: the core's script loads it before generating its own devices. Magic's batch run

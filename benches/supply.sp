@@ -2,6 +2,7 @@ ramquad supply current with the gate-level sequencer, in both power-down states 
 .include cells/rq_afe.spice
 .include cells/rq_seq_gates.spice
 .include cells/ramquad_gates.spice
+.include build/cells/rq_seq_kit_cells.spice
 .include benches/top_bench.inc
 
 * INPUT AT MID-SUPPLY

@@ -8,8 +8,13 @@ export PLATFORM = sky130hd
 export VERILOG_FILES = $(FLOW_DIR)/../rtl/rq_seq.sv
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 
-# The define selects the OPENROAD_CLKGATE instance in the RTL, which the platform maps to dlclkp.
-export VERILOG_DEFINES = -DOPENROAD_CLKGATE
+# The define selects the clock gate's kit cells in the RTL.
+export VERILOG_DEFINES = -DKIT_CELLS
+
+# CLOCK TREE
+# The tree starts behind the clock gate. A tree on clk itself would keep its buffers switching
+# in power-down, when only the gate's two inputs may see the clock.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets clk_gated
 
 # CORNERS
 export CORNERS = slow fast

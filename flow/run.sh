@@ -35,7 +35,7 @@ write_cdl -masters $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc
 EOF
 openroad -exit -no_init -threads 1 -no_splash "$work/report.tcl" > "$work/report.log" 2>&1 \
   || { tail -20 "$work/report.log"; echo "timing report failed"; exit 1; }
-python3 scripts/gate_netlist.py "$work/rq_seq.cdl" "$work/rq_seq_gates.spice"
+python3 scripts/gate_netlist.py top "$work/rq_seq.cdl" "$work/rq_seq_gates.spice"
 
 # FIGURES
 # A missing report or a line that does not parse stops the script before it prints.
@@ -53,7 +53,9 @@ for corner in slow fast; do
   figure "setup_$corner" "$work/slack_$corner.rpt" '^setup (-?[0-9.]+)$'
   figure "hold_$corner" "$work/slack_$corner.rpt" '^hold (-?[0-9.]+)$'
 done
-grep -q "sky130_fd_sc_hd__dlclkp" "$results/6_final.v" || { echo "clock gate not mapped to dlclkp"; exit 1; }
+for cell in or2b dlrtn; do
+  grep -q "sky130_fd_sc_hd__${cell}_" "$results/6_final.v" || { echo "clock gate: no $cell cell in the netlist"; exit 1; }
+done
 
 echo "drc_violations = $drc"
 echo "antenna_violations = $((antenna_nets + antenna_pins))"

@@ -23,20 +23,33 @@ module rq_seq #(
   assign run = en & rst_n;
 
   // CLOCK GATE
-  // The enable is latched while clk is low, so en rising or falling while clk is high
-  // cannot cut a pulse. The flow defines OPENROAD_CLKGATE and maps the gate to the
-  // library's dlclkp. The simulators take the same latch and AND written out.
-  logic clk_gated;
-`ifdef OPENROAD_CLKGATE
-  OPENROAD_CLKGATE clock_gate (
-      .CK (clk),
-      .E  (run),
-      .GCK(clk_gated)
+  // A latch open while clk is low passes run to the AND, so en changing while clk is high
+  // cannot cut a pulse. The latch's gate is clk | ~run and run resets it, so in power-down
+  // the clock stops at the first gate. An integrated gate (dlclkp) keeps its clock inverters
+  // switching there, about 105 fC a cycle. The flow defines KIT_CELLS and takes these cells.
+  logic clk_gated, latch_gate_n, run_latched;
+`ifdef KIT_CELLS
+  sky130_fd_sc_hd__or2b_1 latch_gate (
+      .A  (clk),
+      .B_N(run),
+      .X  (latch_gate_n)
+  );
+  sky130_fd_sc_hd__dlrtn_1 run_latch (
+      .D      (run),
+      .GATE_N (latch_gate_n),
+      .RESET_B(run),
+      .Q      (run_latched)
+  );
+  sky130_fd_sc_hd__and2_1 clock_and (
+      .A(clk),
+      .B(run_latched),
+      .X(clk_gated)
   );
 `else
-  logic run_latched;
+  assign latch_gate_n = clk | ~run;
   always_latch begin
-    if (!clk) run_latched = run;
+    if (!run) run_latched = 1'b0;
+    else if (!latch_gate_n) run_latched = run;
   end
   assign clk_gated = clk & run_latched;
 `endif

@@ -72,21 +72,40 @@ def kit_cells(masters):
     return [cells[name] for name in sorted(cells)]
 
 
-def main(cdl_path, out_path):
-    instances, masters = top_circuit(Path(cdl_path).read_text())
+def write_top(cdl_path, out_path):
+    instances, _ = top_circuit(Path(cdl_path).read_text())
     lines = [
-        "* Made by flow/run.sh through scripts/gate_netlist.py from the routed rq_seq (write_cdl);",
-        "* cells copied from the kit's sky130_fd_sc_hd.spice (Apache-2.0) with junctions added. Do not edit.",
+        "* Made by flow/run.sh through scripts/gate_netlist.py from the routed rq_seq (write_cdl). Do not edit.",
+        "* make gates writes the kit's cells that it uses, with junctions, to build/cells/rq_seq_kit_cells.spice.",
         "",
         f".subckt rq_seq_gates {' '.join(PORTS)}",
         *instances,
         ".ends",
         "",
     ]
-    for cell in kit_cells(masters):
-        lines += cell + [""]
     Path(out_path).write_text("\n".join(lines))
 
 
+def write_cells(top_path, out_path):
+    masters = {line.split()[-1] for line in joined_lines(Path(top_path).read_text())
+               if line.split() and line.split()[0].upper().startswith("X")}
+    if not masters:
+        raise SystemExit(f"no cell instances in {top_path}")
+    lines = ["* Written by make gates from the kit's sky130_fd_sc_hd.spice, with junctions added.", ""]
+    for cell in kit_cells(masters):
+        lines += cell + [""]
+    Path(out_path).parent.mkdir(parents=True, exist_ok=True)
+    Path(out_path).write_text("\n".join(lines))
+
+
+def main():
+    if len(sys.argv) == 4 and sys.argv[1] == "top":
+        write_top(*sys.argv[2:])
+    elif len(sys.argv) == 4 and sys.argv[1] == "cells":
+        write_cells(*sys.argv[2:])
+    else:
+        raise SystemExit("usage: gate_netlist.py top CDL OUT | cells TOP_NETLIST OUT")
+
+
 if __name__ == "__main__":
-    main(*sys.argv[1:])
+    main()
