@@ -32,9 +32,10 @@ def at_trim_conditions(header, temp=27, vdd=1.8):
     return header
 
 
-def run_deck(folder, name, header, netlist, body):
+def run_deck(folder, name, header, netlist, body, cells=("rq_afe", "ramquad"), files=()):
     deck = folder / f"{name}.sp"
-    includes = "\n".join(f".include {ROOT / 'cells' / cell}.spice" for cell in ("rq_afe", "ramquad"))
+    paths = [ROOT / "cells" / f"{cell}.spice" for cell in cells] + [Path(path) for path in files]
+    includes = "\n".join(f".include {path}" for path in paths)
     deck.write_text(f"* {name}\n{header}\n.include {netlist}\n{includes}\n{body}\n.end\n")
     result = subprocess.run(
         ["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=3000
