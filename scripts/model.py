@@ -518,10 +518,12 @@ def main():
     print(f"f0_err_pct = {error_pct(f0_model, f0_transistors):.4g}")
     print(f"q_err_pct = {error_pct(q_model, q_transistors):.4g}")
     record = os.environ.get("MODEL_RECORD")
+    if record == "model-parameters":
+        record_parameters(conditions, binary, commit_name())
     nominal = "MC_MM_SWITCH=0" in conditions["header"].replace(" ", "")
-    if os.environ.get("SIGNOFF_CORNER") == "tt" and nominal and record != "model-parameters":
+    if os.environ.get("SIGNOFF_CORNER") == "tt" and nominal:
         print(f"snapshot_changes = {snapshot_changes(folder / 'rq_model_parameters.svh')}")
-    if record:
+    if record and record != "model-parameters":
         RECORDS[record](conditions, binary, commit_name())
 
 

@@ -61,5 +61,7 @@ Each entry is a failure that we met while building ramquad, with its cause and t
 - **vlnggen output name.** With SystemVerilog sources only, vlnggen writes a library named `.so` in its folder. The Makefile renames it to build/rq_seq_cosim.so.
 - **Cosim library not found in command benches.** The echo script read benches/top_bench.inc as text, so `$ROOT` reached ngspice unexpanded and d_cosim loaded nothing. ngspice reports that without the word "error", so the run went on with the sequencer's outputs stuck at zero and READY never rose. The script now expands `$ROOT`, and every scripted run fails on "failed" or "cannot open" in the log too.
 - **Sequencer registers kept their state.** The flops' clock stops when en falls, so the registers kept their ones and a second wake would have skipped the precharge. Every flop, the synchroniser included, is now cleared asynchronously while en or rst_n is low, and the wake bench wakes twice.
-- **Clock current of the dlclkp gate in power-down.** The glitch-free gate maps to sky130_fd_sc_hd__dlclkp_1, whose CLK input drives inverters directly, so the 1 MHz clock still switches them with en or rst_n low. With the bench's 10 ns edges their crowbar current is about 105 fC a cycle. The routed sequencer alone at ff, 70 C and 1.9 V (the kit's ngspice ff corner, not signoff's models) drew 130 nA with en low, against 22.8 nA when the gate was replaced by or2b_1 (clk or not run) into the GATE_N of a dlrtn_1 reset by run, then and2_1. In that form the enable cuts the stack of every gate that the clock reaches. The supply bench's figure with dlclkp was not read yet.
+- **Clock current of the dlclkp gate in power-down.** The glitch-free gate first mapped to sky130_fd_sc_hd__dlclkp_1, whose CLK input drives inverters directly, so the 1 MHz clock still switched them with en or rst_n low. With the bench's 10 ns edges their crowbar current is about 105 fC a cycle. The routed sequencer alone at ff, 70 C and 1.9 V (the kit's ngspice ff corner, not signoff's models) drew 130 nA with en low, against the 40 nA that the budget gives the logic. The gate is now three kit cells: or2b_1 (clk or not run) into the GATE_N of a dlrtn_1 reset by run, then and2_1 with clk. In power-down the or2b output and the latch are held, so the clock stops at the two gates' inputs.
+- **Clock tree ahead of the gate.** With the kit-cell gate the stock CTS built its tree on clk itself, balancing the latch's gate pin against the flops. Its root and delay buffers (clkbuf_8) sat on clk and would switch in power-down. The flow now gives CTS the gated net alone as its root (CTS_ARGS with -clk_nets clk_gated), and clk reaches only the or2b and the and2.
 - **Clock edges stepped over.** With a pulse clock and a 0.2 us step limit the same run read 49 nA, because no time point falls inside most 10 ns edges. The supply bench draws the edges as a repeated PWL with a corner every 1 ns, which read 130 nA, as a 0.2 ns step limit did (122 nA).
+- **Supply bench too slow with the cells in the whole filter.** The top with the gate-level sequencer in place of d_cosim had not finished after 30 minutes at ff_hot (signoff sim, one core shared with another run), because every 1 ns clock corner drags the drawn core's matrix through small steps. The bench now makes two runs at each corner: the filter with the d_cosim sequencer (6.7 min at ff_hot) and the routed sequencer alone on its own supply, whose averages over the same windows are added. Its outputs are static in every window, so the split loses nothing there.
