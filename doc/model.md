@@ -35,7 +35,7 @@ transistors' f0 and Q come from benches/ac.sp at the same corner.
 
 ## Ping record
 
-Made by make model-ping at tt (27 C, 1.8 V) on commit 37d01ab, with the model's parameters from the block benches at that corner.
+Made by make model-ping at tt (27 C, 1.8 V) on commit 365bef4, with the model's parameters from the block benches at that corner.
 
 en rises at 10 us, a 24-cycle 40 kHz burst of 50 mVpp starts at 150 us, and en falls 20 us after it.
 
