@@ -48,7 +48,7 @@ en rises at 10 us, a 24-cycle 40 kHz burst of 50 mVpp starts at 150 us, and en f
 
 ## THD record
 
-Made by make model-thd at tt (27 C, 1.8 V) on commit 37d01ab with changes, with the model's parameters from the block benches at that corner.
+Made by make model-thd at tt (27 C, 1.8 V) on commit e364de1, with the model's parameters from the block benches at that corner.
 
 Each OTA is a single tanh limited to the output current that the unit bench reads at +- 0.3 V; the doublet is flatter than a tanh, so the model's THD is pessimistic. THD reaches -40 dBc at about 263 mVpp in, read between the levels run.
 
