@@ -8,15 +8,15 @@ X_43_ net1 net2 bias_q VSS VSS VDD VDD net3 sky130_fd_sc_hd__and3_1
 X_44_ net1 net2 pre_q VSS VSS VDD VDD net4 sky130_fd_sc_hd__and3_1
 X_45_ net1 net2 ready_q VSS VSS VDD VDD net5 sky130_fd_sc_hd__and3_1
 Xinput2 en VSS VSS VDD VDD net1 sky130_fd_sc_hd__clkdlybuf4s15_1
-X_47_ net11 sync_second VSS VSS VDD VDD _08_ sky130_fd_sc_hd__or2_2
+X_47_ net10 sync_second VSS VSS VDD VDD _08_ sky130_fd_sc_hd__or2_2
 X_48_ count_3_ VSS VSS VDD VDD _19_ sky130_fd_sc_hd__inv_1
 X_49_ count_2_ count_1_ count_4_ sync_second VSS VSS VDD VDD _20_ sky130_fd_sc_hd__nor4b_1
 X_50_ count_6_ count_0_ VSS VSS VDD VDD _21_ sky130_fd_sc_hd__nor2_1
-X_51_ _19_ count_5_ _20_ _21_ net12 VSS VSS VDD VDD _09_ sky130_fd_sc_hd__a41o_1
+X_51_ _19_ count_5_ _20_ _21_ net11 VSS VSS VDD VDD _09_ sky130_fd_sc_hd__a41o_1
 X_52_ count_4_ _06_ VSS VSS VDD VDD _22_ sky130_fd_sc_hd__nand2_1
 X_53_ count_3_ count_5_ count_2_ count_6_ VSS VSS VDD VDD _23_ sky130_fd_sc_hd__nand4bb_4
 X_54_ _22_ _23_ VSS VSS VDD VDD _24_ sky130_fd_sc_hd__nor2_1
-X_55_ sync_second _24_ net10 VSS VSS VDD VDD _10_ sky130_fd_sc_hd__a21o_1
+X_55_ sync_second _24_ net9 VSS VSS VDD VDD _10_ sky130_fd_sc_hd__a21o_1
 X_56_ _22_ _23_ VSS VSS VDD VDD _25_ sky130_fd_sc_hd__or2_4
 X_57_ count_6_ _00_ sync_second VSS VSS VDD VDD _26_ sky130_fd_sc_hd__and3_2
 X_58_ _00_ sync_second count_6_ VSS VSS VDD VDD _27_ sky130_fd_sc_hd__a21oi_1
@@ -42,7 +42,7 @@ X_77_ _05_ count_1_ VSS VSS VDD VDD _06_ _07_ sky130_fd_sc_hd__ha_1
 X_78_ count_0_ count_1_ VSS VSS VDD VDD _38_ _39_ sky130_fd_sc_hd__ha_1
 XTAP_TAPCELL_ROW_0_0 VSS VDD sky130_fd_sc_hd__tapvpwrvgnd_1
 Xbias_q__DFFE_PN0P_ clknet_1_0__leaf_clk_gated _08_ net7 VSS VSS VDD VDD bias_q sky130_fd_sc_hd__dfrtp_1
-Xclock_and clk net9 VSS VSS VDD VDD clk_gated sky130_fd_sc_hd__and2_1
+Xclock_and clk run_latched VSS VSS VDD VDD clk_gated sky130_fd_sc_hd__and2_1
 Xcount_0___DFFE_PN0P_ clknet_1_0__leaf_clk_gated _12_ net7 VSS VSS VDD VDD count_0_ sky130_fd_sc_hd__dfrtp_1
 Xcount_1___DFFE_PN0P_ clknet_1_0__leaf_clk_gated _17_ net7 VSS VSS VDD VDD count_1_ sky130_fd_sc_hd__dfrtp_1
 Xcount_2___DFFE_PN0P_ clknet_1_0__leaf_clk_gated _16_ net7 VSS VSS VDD VDD count_2_ sky130_fd_sc_hd__dfrtp_1
@@ -96,8 +96,7 @@ Xclkbuf_1_0__f_clk_gated clknet_0_clk_gated VSS VSS VDD VDD clknet_1_0__leaf_clk
 Xclkbuf_1_1__f_clk_gated clknet_0_clk_gated VSS VSS VDD VDD clknet_1_1__leaf_clk_gated sky130_fd_sc_hd__clkbuf_8
 Xclkload0 clknet_1_1__leaf_clk_gated VSS VSS VDD VDD _unconnected_1 sky130_fd_sc_hd__clkinv_1
 Xhold9 sync_first VSS VSS VDD VDD net8 sky130_fd_sc_hd__dlygate4sd3_1
-Xhold10 run_latched VSS VSS VDD VDD net9 sky130_fd_sc_hd__dlygate4sd3_1
-Xhold11 ready_q VSS VSS VDD VDD net10 sky130_fd_sc_hd__dlygate4sd3_1
-Xhold12 bias_q VSS VSS VDD VDD net11 sky130_fd_sc_hd__dlygate4sd3_1
-Xhold13 pre_q VSS VSS VDD VDD net12 sky130_fd_sc_hd__dlygate4sd3_1
+Xhold10 ready_q VSS VSS VDD VDD net9 sky130_fd_sc_hd__dlygate4sd3_1
+Xhold11 bias_q VSS VSS VDD VDD net10 sky130_fd_sc_hd__dlygate4sd3_1
+Xhold12 pre_q VSS VSS VDD VDD net11 sky130_fd_sc_hd__dlygate4sd3_1
 .ends

@@ -43,10 +43,13 @@ its locked limits.
      - A sequencer clocked at 1 MHz in power-down draws 250 to 310 nA in its flops, which
        d_cosim does not show.
      - serious
-     - The flops' clock is the AND of clk, en and rst_n. The logic's 40 nA share is counted
-       once the gate-level sequencer exists.
-     - clock gate in ``rtl/rq_seq.sv``; pending row ``sequencer_power`` says that
-       ``supply.pd_na`` does not yet count the sequencer's cells
+     - The flops' clock passes a glitch-free gate of kit cells (or2b, a latch reset by en
+       and rst_n, and2) that holds the clock at its first gate in power-down, with the clock
+       tree behind the gate only. The logic's budget is 40 nA.
+     - supply bench: the routed sequencer from ``flow/run.sh`` at transistor level, added
+       to ``supply.pd_na`` at every corner (4.2 nA at ff_hot with en low, ``signoff sim``
+       on commit fbd798b); its miscount at transistor level is open in the
+       pending list
    * - R5
      - With en high and rst_n low the block is powered down while a gated-by-en reference
        still drives 1 uA into it, and a live source with 100 MOhm floats iref.
@@ -59,8 +62,9 @@ its locked limits.
        reset value of 1 never gets it and the capacitors float.
      - serious
      - Power-down is the all-zero output vector, decoded combinationally from en and rst_n.
-     - wake bench with the clock stopped for the first 20 us of power-down; the Verilator
-       case with en low and no clock waits for the logic bench (pending row ``logic_bench``)
+     - wake bench with the clock stopped for the first 20 us of power-down; logic bench
+       case ``stopped_clock`` in Verilator (en low with no clock edge at power-up and after a
+       wake, outputs low), row ``logic_bench``
    * - m1
      - Precharge released after 24 cycles while the bias may take 30 us.
      - minor

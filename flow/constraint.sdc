@@ -10,7 +10,12 @@ set_clock_uncertainty 0.2 [get_clocks clk]
 # that drives en from elsewhere.
 set_input_delay [expr {0.2 * $period}] -clock clk [list [get_ports en] [get_ports rst_n]]
 set_output_delay [expr {0.2 * $period}] -clock clk [all_outputs]
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [list [get_ports en] [get_ports rst_n]]
+
+# CLOCK EDGE
+# The clock arrives with 10 ns edges through 1 kOhm, as the benches drive it. A slow edge at
+# the gate widens the skew between the tree's leaves, which a buffered edge would hide.
+set_input_transition 8.0 [get_ports clk]
 set_load 0.02 [all_outputs]
 
 # DERATE
