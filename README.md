@@ -81,11 +81,11 @@ rq_buf brings its inverting input out as `inn`, which rq_afe ties to `out` for u
 | precharge held | 32 (N_PRE) | pre_n rises, capacitors released |
 | settling | 54 (N_SETTLE) | ready rises |
 
-en or rst_n low clears every flop asynchronously and zeroes every output at once. The flops' clock is gated by en and rst_n, so the logic is idle in power-down.
+en or rst_n low clears every flop asynchronously and zeroes every output at once. The flops' clock passes a glitch-free gate (or2b, a latch reset by en and rst_n, and2), which holds the clock at its first gate in power-down, so no cell behind it switches.
 
 ## Setting up
 
-The machine needs ngspice 45 with d_cosim, Verilator, Magic, Python 3 (with the packages in requirements.txt) and the sky130A PDK under $PDK_ROOT, and `signoff`, the project's sign-off command. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list in signoff/pending.
+The machine needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Magic, OpenROAD with Yosys and the OpenROAD flow scripts under $FLOW_HOME, Python 3 (with the packages in requirements.txt) and the sky130A PDK under $PDK_ROOT, and `signoff`, the project's sign-off command. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list in signoff/pending.
 
 Main job, the echo bench at tt (wake, trim search, a 40 kHz 50 mVpp burst; prints the wake time and the gain):
 
@@ -96,14 +96,27 @@ Layout of the drawn cells (Magic, on the kit's device generators, into build/lay
     make layout
     make figures
 
+Sequencer: the Verilator bench and Icarus reset test (doc/logic.md), and the stock OpenROAD flow on sky130hd at its slow and fast corners, which also writes the gate-level netlist that the supply bench runs (output in build/flow):
+
+    make logic
+    bash flow/run.sh
+
 Tests (the scripts' pytest tests, the kit bin check, the core's width, then `signoff run` on each configuration in signoff/):
 
     make test
 
-Sweeps outside CI, whose results are committed in doc/mismatch.md and doc/crossings.md. Each case keeps its record in build/sweeps, so a stopped sweep resumes where it stopped; `make sweeps-clean` empties the records after a design change. `make mc` takes about 8 h on this machine, most of it in the dac cases.
+Sweeps outside CI, whose results are committed in doc/mismatch.md, doc/crossings.md and doc/error_split.md. Each case keeps its record in build/sweeps, so a stopped sweep resumes where it stopped; `make sweeps-clean` empties the records after a design change. `make mc` takes about 8 h on this machine, most of it in the dac cases.
 
     make mc
     make crossings
+    make error-split
+
+Records on the real-number model at tt, written to doc/model.md (trim curve, a ping, THD against level), and the tt parameters that the logic bench runs (tests/cases/rq_model_tt.svh):
+
+    make model-trim
+    make model-ping
+    make model-thd
+    make model-parameters
 
 The datasheet's plots in doc/figures/ (response, wake, echo and trim curve), from a signoff run folder and the trim record that `make model-trim` writes; COMMIT names the run's commit:
 
@@ -113,13 +126,15 @@ The datasheet's plots in doc/figures/ (response, wake, echo and trim curve), fro
 
 ## Layout of the project
 
-- cells/: one block a file, hand-written SPICE, except rq_seq_gates.spice, which flow/run.sh writes from the routed sequencer. ramquad_gates.spice is the top with those cells in place of d_cosim, and only the supply bench uses it.
+- cells/: one block a file, hand-written SPICE, except rq_seq_gates.spice, which flow/run.sh writes from the routed sequencer. `make gates` reads the kit's cells that it uses from the kit into build/cells/, with junctions.
 - rtl/: the sequencer and its d_cosim wrapper.
+- model/: the real-number SystemVerilog model of the filter (doc/model.md); scripts/model.py is the model bench.
 - flow/: the stock OpenROAD flow for rq_seq on sky130hd (`bash flow/run.sh`, output in build/flow).
-- benches/: ngspice decks, one for each bench of signoff/ramquad.toml.
-- scripts/: the trim search, the echo and thd benches, the wake bench's post step, the kit bin check and the datasheet's plots, with tests in tests/.
+- benches/: ngspice decks of the deck benches of signoff/ramquad.toml.
+- scripts/: the command benches (trim search, wake, echo, thd, supply, model, logic), the kit bin check, the gate netlist and the datasheet's plots, with tests in tests/.
+- tests/logic/: the sequencer's Verilator bench and Icarus reset test.
 - layout/: one Magic script for each drawn cell, rq_ota and rq_core.
-- sweeps/: the crossing corners and the text of the sweep results.
+- sweeps/: the crossing and error-split corners and the text of the sweep results.
 - tests/faults/: planted faults, each a patch that signoff applies to a copy.
-- doc/design_review.rst: the design review tables. doc/failures.md: design failures with cause and fix. doc/mismatch.md and doc/crossings.md: sweep results. doc/figures/: pictures, made by `make figures` and `make plots`.
+- doc/design_review.rst: the design review tables. doc/failures.md: design failures with cause and fix. doc/mismatch.md, doc/crossings.md and doc/error_split.md: sweep results. doc/model.md and doc/logic.md: the model and the logic bench. doc/datasheet.md: the datasheet. doc/figures/: pictures, made by `make figures` and `make plots`.
 - signoff/pending: what is not yet met or built, with the best figure.
