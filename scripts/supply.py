@@ -8,6 +8,9 @@ EN_LOW = (20e-6, 40e-6)
 RESET = (65e-6, 85e-6)
 ACTIVE = (340e-6, 400e-6)
 STOP = 400e-6
+# The logic is steady once READY is up at 178.5 us, so its run stops earlier.
+LOGIC_ACTIVE = (200e-6, 260e-6)
+LOGIC_STOP = 260e-6
 KIT_CELLS = ROOT / "build" / "cells" / "rq_seq_kit_cells.spice"
 
 
@@ -19,9 +22,9 @@ vrst rst_source 0 pwl(0 {vdd} 44u {vdd} 44.01u 0 90u 0 90.01u {vdd})
 """
 
 
-def averages(current, scale):
+def averages(current, scale, active=ACTIVE):
     lines = []
-    for name, (start, end) in (("en_low", EN_LOW), ("reset", RESET), ("active", ACTIVE)):
+    for name, (start, end) in (("en_low", EN_LOW), ("reset", RESET), ("active", active)):
         lines.append(f"meas tran {name} avg {current} from={start} to={end}")
         lines.append(f"let {name}_{scale[0]} = -{name}*{scale[1]}")
     lines.append(f"print en_low_{scale[0]} reset_{scale[0]} active_{scale[0]}")
@@ -53,6 +56,8 @@ def logic_body(vdd):
     # outputs are static in every window, so their loads only shape the edges between them.
     # The clock's 10 ns edges are drawn in 1 ns steps, so that every edge gets time points and
     # the cells' crowbar current is counted. A pulse edge is stepped over and reads less than half.
+    # Steps are held to 2 ns: the kit's cell netlists carry no wiring capacitance, and a longer
+    # step let a latch flip, so the counter took extra or missed edges.
     rise = " ".join(f"{500 + step}n {step / 10 * vdd:.6g}" for step in range(1, 11))
     fall = " ".join(f"{1000 + step}n {(10 - step) / 10 * vdd:.6g}" for step in range(1, 11))
     clock = f"pwl(0 0 500n 0 {rise} {fall} 1500n 0) r=500n"
@@ -77,8 +82,8 @@ cready ready 0 20f
 .control
 set num_threads=1
 save i(vlogic) v(ready)
-tran 0.1u {STOP} 0 0.2u
-{averages("i(vlogic)", ("logic_na", 1e9))}
+tran 1n {LOGIC_STOP} 0 2n
+{averages("i(vlogic)", ("logic_na", 1e9), LOGIC_ACTIVE)}
 meas tran logic_ready_at when v(ready)={vdd / 2} rise=1
 let logic_ready_us = logic_ready_at*1e6
 print logic_ready_us
@@ -119,6 +124,9 @@ def main():
                       need(logic, ["en_low_logic_na", "reset_logic_na", "active_logic_na"], "supply_logic"))
     figures["ready_us"], = need(analog, ["ready_us"], "supply_analog")
     figures["logic_ready_us"], = need(logic, ["logic_ready_us"], "supply_logic")
+    # READY GAP
+    # The cells must count as the RTL in d_cosim does, or the logic run is not the sequencer.
+    figures["ready_gap_us"] = abs(figures["logic_ready_us"] - figures["ready_us"])
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -53,17 +53,37 @@ ELECTRICAL_TABLE
 
 ## Error of f0 and Q by cause
 
-ERROR_SPLIT
+Untrimmed f0 and Q at mid code, from the ac bench on the extracted core. The gm spread is the locked extremes' process, supply and temperature with typical passives; the capacitor spread is typical transistors with the kit's passive corners (the kit moves res and cap together, and no resistor sets a current that f0 or Q follows). Runs: `make error-split` on commit 94362a6 (doc/error_split.md) and `make mc`'s ac cases, 300 samples a corner on commit d40d2b7 (doc/mismatch.md).
+
+| cause | cases | f0 (kHz) | f0 error (%) | Q |
+|---|---|---|---|---|
+| none | tt | 39.85 | -0.39 | 3.984 |
+| gm spread | ss, 1.7 V, 0 C and ff, 1.9 V, 70 C, typical passives | 39.19 to 40.51 | -2.02 to +1.27 | 3.961 to 3.978 |
+| capacitor spread | tt with passives high and low | 35.75 to 44.67 | -10.63 to +11.68 | 3.962 to 4.011 |
+| mismatch, one sigma | 300 samples at tt, ss_cold, ff_hot | 0.48 to 0.53 | 1.16 to 1.36 | 3.37 to 3.93% |
+| all together | ss_cold and ff_hot | 35.17 to 45.42 | -12.1 to +13.5 | 3.942 to 4.006 |
+
+The capacitors set most of the untrimmed f0 error, which the trim takes out at 27 C and 1.8 V. The gm spread is small because the PTAT current keeps gm/C's temperature term out, and what is left of it is the drift that the trim cannot take out (at most 2.02% here). Q follows the gm ratio of identical units, so process, temperature and capacitors move it by under 1%, and mismatch sets its spread.
 
 ## Figures from the model
 
 The real-number model (model/) takes its parameters from block benches at each corner (the OTA unit, the core's admittances, the bias bank's currents and start-up) and is held against the transistors' ac response at the same corner and code (bench model, rows model_f0 and model_q). The records below run on the model, because they are too long for transistors.
 
-MODEL_TABLE
+Runs: `make model-ping` on commit 365bef4, `make model-thd` on e364de1 and `make model-trim` on 42dc217, each at tt (doc/model.md); the model's f0 and Q at each corner from the CI run.
+
+| record | figure | source |
+|---|---|---|
+| trim curve, 32 codes at tt | f0 29.07 to 49.90 kHz; model against transistors within 0.062% in f0 and 1.62% in Q at every code | model, against the transistors' ac at each code |
+| ping at tt, 24 cycles of 50 mVpp at 40 kHz | READY 88.5 us after en; gain 0.15 dB over the last 12 cycles; output back at vcm after power-down | model |
+| THD against input level at tt | -60.5 dBc at 50 mVpp; -40 dBc near 263 mVpp | model, each OTA a tanh, pessimistic against the doublet |
+
+MODEL_ROWS
 
 ## Logic and flow
 
-LOGIC_TABLE
+The sequencer (rtl/rq_seq.sv) is synthesised and routed by the stock OpenROAD flow on sky130hd (`bash flow/run.sh`), and checked in Verilator and Icarus around the model (doc/logic.md). Figures from the CI run.
+
+LOGIC_ROWS
 
 ## Plots
 
