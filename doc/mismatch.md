@@ -69,7 +69,14 @@ Run on commit 4d08394, 2026-12-25.
 
 ## trim at ff_hot
 
-Not run: no record was collected.
+Run on commit 2698d53, 2026-12-26.
+
+| figure | runs | mean | sigma | mean - 3 sigma | mean + 3 sigma | least | greatest |
+|---|---|---|---|---|---|---|---|
+| code | 30 | 9.7 | 0.837 | 7.19 | 12.21 | 8 | 12 |
+| f0_khz | 30 | 40.54 | 0.244 | 39.81 | 41.28 | 40.15 | 41.1 |
+| f0_err_pct | 30 | 1.358 | 0.611 | -0.4746 | 3.19 | 0.3678 | 2.764 |
+| drift_pct | 30 | 1.517 | 0.205 | 0.9029 | 2.131 | 1.115 | 2.015 |
 
 ## wake at tt
 
