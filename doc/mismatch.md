@@ -80,15 +80,32 @@ Run on commit 2698d53, 2026-12-26.
 
 ## wake at tt
 
-Not run: no record was collected.
+Run on commit ac02bec, 2026-12-26.
+
+| figure | runs | mean | sigma | mean - 3 sigma | mean + 3 sigma | least | greatest |
+|---|---|---|---|---|---|---|---|
+| code | 30 | 16.4 | 0.855 | 13.83 | 18.97 | 15 | 18 |
+| ready_us | 30 | 88.01 | 4.34e-14 | 88.01 | 88.01 | 88.01 | 88.01 |
+| settle_us | 30 | 24.61 | 11.8 | -10.91 | 60.12 | 11.75 | 47 |
+| ready_margin_us | 30 | 63.4 | 11.8 | 27.88 | 98.93 | 41 | 76.26 |
 
 ## ota at tt
 
-Not run: no record was collected.
+Run on commit ac02bec, 2026-12-26.
+
+| figure | runs | mean | sigma | mean - 3 sigma | mean + 3 sigma | least | greatest |
+|---|---|---|---|---|---|---|---|
+| gm_us | 300 | 1.094 | 0.0376 | 0.9816 | 1.207 | 0.9989 | 1.2 |
+| offset_mv | 300 | -0.3868 | 4.7 | -14.48 | 13.71 | -18.58 | 15.86 |
 
 ## ota at tt_quad
 
-Not run: no record was collected.
+Run on commit ac02bec, 2026-12-26.
+
+| figure | runs | mean | sigma | mean - 3 sigma | mean + 3 sigma | least | greatest |
+|---|---|---|---|---|---|---|---|
+| gm_us | 300 | 1.094 | 0.0213 | 1.03 | 1.158 | 1.039 | 1.15 |
+| offset_mv | 300 | -0.2407 | 1.25 | -3.978 | 3.497 | -3.076 | 3.418 |
 
 ## ac at tt_quad
 
@@ -96,7 +113,12 @@ Not run: no record was collected.
 
 ## ota at tt_tails
 
-Not run: no record was collected.
+Run on commit ac02bec, 2026-12-26.
+
+| figure | runs | mean | sigma | mean - 3 sigma | mean + 3 sigma | least | greatest |
+|---|---|---|---|---|---|---|---|
+| gm_us | 300 | 1.094 | 0.00991 | 1.064 | 1.124 | 1.065 | 1.128 |
+| offset_mv | 300 | -0.2605 | 0.375 | -1.385 | 0.8642 | -1.225 | 0.7231 |
 
 ## ac at tt_tails
 
@@ -104,7 +126,12 @@ Not run: no record was collected.
 
 ## ota at tt_mirror
 
-Not run: no record was collected.
+Run on commit ac02bec, 2026-12-26.
+
+| figure | runs | mean | sigma | mean - 3 sigma | mean + 3 sigma | least | greatest |
+|---|---|---|---|---|---|---|---|
+| gm_us | 300 | 1.095 | 0.0313 | 1.001 | 1.189 | 0.9877 | 1.183 |
+| offset_mv | 300 | -0.4574 | 4.42 | -13.73 | 12.81 | -11.46 | 14.35 |
 
 ## ac at tt_mirror
 
