@@ -216,6 +216,8 @@ Runs of the review on the schematic before the core was drawn found four more ca
      - The bias reference and the buffer's sink are built of the DAC's own unit, so the DAC's
        ratio holds over temperature and supply; the always-on units centre the codes.
      - rows ``trim_drift``, ``f0_mc``, ``trim_step_mc``; trim over mismatch in ``make mc``
+       (30 samples at ss_cold and at ff_hot: codes 21 to 25 and 8 to 12; drift at ff_hot
+       reaches +2.015% in one sample, open in the pending list)
    * - D3
      - READY at a fixed 110 us came before the output settled in 3 of 30 samples and at ss,
        1.7 V, 70 C, from the unit's 17 mV systematic offset.
@@ -223,6 +225,7 @@ Runs of the review on the schematic before the core was drawn found four more ca
      - The offset is removed at its cause (std-Vt gm devices under lvt cascodes of equal
        width ratio), and N_SETTLE is 54, for READY at 88 us.
      - rows ``wake_order`` and the wake stretch rows; wake over mismatch in ``make mc``
+       (30 samples at tt, each at its searched code: READY after settling by 41 us or more)
    * - D4
      - The wake bench held the mid code, while a part wakes at its trimmed code.
      - serious
