@@ -29,6 +29,8 @@ extracted core and unit, and writes them as a generated include:
 | TAU1, TAU2 | the phase of the core's lp to bp and bp to lp transadmittances at 40 kHz |
 | UNITS_ON | the always-on DAC units in cells/rq_bias.spice |
 
+At tt the bench also counts the parameters that differ from tests/cases/rq_model_tt.svh, which `make model-parameters` writes and the logic bench runs (row model_snapshot). The bench prints the model's Q too, held to the q row's limits at each corner (row model_q), which the planted fault ib3_source_half_width breaks through the bias bench's ib3.
+
 The model's f0 and Q come from its impulse response at mid code (a run with the impulse less a
 run without), read as benches/ac.sp reads them: the -3 dB points, f0 their geometric mean. The
 transistors' f0 and Q come from benches/ac.sp at the same corner.
