@@ -7,7 +7,7 @@ X_42_ net1 net2 VSS VSS VDD VDD run sky130_fd_sc_hd__and2_1
 X_43_ net1 net2 bias_q VSS VSS VDD VDD net3 sky130_fd_sc_hd__and3_1
 X_44_ net1 net2 pre_q VSS VSS VDD VDD net4 sky130_fd_sc_hd__and3_1
 X_45_ net1 net2 ready_q VSS VSS VDD VDD net5 sky130_fd_sc_hd__and3_1
-Xinput2 en VSS VSS VDD VDD net1 sky130_fd_sc_hd__clkdlybuf4s15_1
+Xinput2 en VSS VSS VDD VDD net1 sky130_fd_sc_hd__clkdlybuf4s25_1
 X_47_ net10 sync_second VSS VSS VDD VDD _08_ sky130_fd_sc_hd__or2_2
 X_48_ count_3_ VSS VSS VDD VDD _19_ sky130_fd_sc_hd__inv_1
 X_49_ count_2_ count_1_ count_4_ sync_second VSS VSS VDD VDD _20_ sky130_fd_sc_hd__nor4b_1
@@ -41,18 +41,18 @@ X_76_ count_2_ _38_ VSS VSS VDD VDD _37_ _04_ sky130_fd_sc_hd__ha_1
 X_77_ _05_ count_1_ VSS VSS VDD VDD _06_ _07_ sky130_fd_sc_hd__ha_1
 X_78_ count_0_ count_1_ VSS VSS VDD VDD _38_ _39_ sky130_fd_sc_hd__ha_1
 XTAP_TAPCELL_ROW_0_0 VSS VDD sky130_fd_sc_hd__tapvpwrvgnd_1
-Xbias_q__DFFE_PN0P_ clknet_1_0__leaf_clk_gated _08_ net7 VSS VSS VDD VDD bias_q sky130_fd_sc_hd__dfrtp_1
+Xbias_q__DFFE_PN0P_ clknet_1_1__leaf_clk_gated _08_ net7 VSS VSS VDD VDD bias_q sky130_fd_sc_hd__dfrtp_1
 Xclock_and clk run_latched VSS VSS VDD VDD clk_gated sky130_fd_sc_hd__and2_1
 Xcount_0___DFFE_PN0P_ clknet_1_0__leaf_clk_gated _12_ net7 VSS VSS VDD VDD count_0_ sky130_fd_sc_hd__dfrtp_1
 Xcount_1___DFFE_PN0P_ clknet_1_0__leaf_clk_gated _17_ net7 VSS VSS VDD VDD count_1_ sky130_fd_sc_hd__dfrtp_1
 Xcount_2___DFFE_PN0P_ clknet_1_0__leaf_clk_gated _16_ net7 VSS VSS VDD VDD count_2_ sky130_fd_sc_hd__dfrtp_1
-Xcount_3___DFFE_PN0P_ clknet_1_1__leaf_clk_gated _15_ net7 VSS VSS VDD VDD count_3_ sky130_fd_sc_hd__dfrtp_1
-Xcount_4___DFFE_PN0P_ clknet_1_1__leaf_clk_gated _14_ net7 VSS VSS VDD VDD count_4_ sky130_fd_sc_hd__dfrtp_1
+Xcount_3___DFFE_PN0P_ clknet_1_0__leaf_clk_gated _15_ net7 VSS VSS VDD VDD count_3_ sky130_fd_sc_hd__dfrtp_1
+Xcount_4___DFFE_PN0P_ clknet_1_0__leaf_clk_gated _14_ net7 VSS VSS VDD VDD count_4_ sky130_fd_sc_hd__dfrtp_1
 Xcount_5___DFFE_PN0P_ clknet_1_1__leaf_clk_gated _13_ net7 VSS VSS VDD VDD count_5_ sky130_fd_sc_hd__dfrtp_1
 Xcount_6___DFFE_PN0P_ clknet_1_1__leaf_clk_gated _11_ net7 VSS VSS VDD VDD count_6_ sky130_fd_sc_hd__dfrtp_1
 Xlatch_gate clk net7 VSS VSS VDD VDD latch_gate_n sky130_fd_sc_hd__or2b_1
 Xpre_q__DFFE_PN0P_ clknet_1_1__leaf_clk_gated _09_ net7 VSS VSS VDD VDD pre_q sky130_fd_sc_hd__dfrtp_1
-Xready_q__DFFE_PN0P_ clknet_1_0__leaf_clk_gated _10_ net7 VSS VSS VDD VDD ready_q sky130_fd_sc_hd__dfrtp_1
+Xready_q__DFFE_PN0P_ clknet_1_1__leaf_clk_gated _10_ net7 VSS VSS VDD VDD ready_q sky130_fd_sc_hd__dfrtp_1
 Xrun_latch net7 latch_gate_n net7 VSS VSS VDD VDD run_latched sky130_fd_sc_hd__dlrtn_1
 Xsync_first__DFF_PN0_ clknet_1_0__leaf_clk_gated net net7 VSS VSS VDD VDD sync_first sky130_fd_sc_hd__dfrtp_1
 Xsync_second__DFF_PN0_ clknet_1_0__leaf_clk_gated net8 net7 VSS VSS VDD VDD sync_second sky130_fd_sc_hd__dfrtp_1
@@ -86,17 +86,17 @@ XTAP_TAPCELL_ROW_16_26 VSS VDD sky130_fd_sc_hd__tapvpwrvgnd_1
 XTAP_TAPCELL_ROW_17_27 VSS VDD sky130_fd_sc_hd__tapvpwrvgnd_1
 XTAP_TAPCELL_ROW_17_28 VSS VDD sky130_fd_sc_hd__tapvpwrvgnd_1
 XTAP_TAPCELL_ROW_17_29 VSS VDD sky130_fd_sc_hd__tapvpwrvgnd_1
-Xinput3 rst_n VSS VSS VDD VDD net2 sky130_fd_sc_hd__clkdlybuf4s15_1
-Xoutput4 net3 VSS VSS VDD VDD bias_en sky130_fd_sc_hd__clkdlybuf4s15_1
-Xoutput5 net4 VSS VSS VDD VDD pre_n sky130_fd_sc_hd__clkdlybuf4s15_1
-Xoutput6 net5 VSS VSS VDD VDD ready sky130_fd_sc_hd__clkdlybuf4s15_1
+Xinput3 rst_n VSS VSS VDD VDD net2 sky130_fd_sc_hd__clkdlybuf4s25_1
+Xoutput4 net3 VSS VSS VDD VDD bias_en sky130_fd_sc_hd__clkdlybuf4s25_1
+Xoutput5 net4 VSS VSS VDD VDD pre_n sky130_fd_sc_hd__clkdlybuf4s25_1
+Xoutput6 net5 VSS VSS VDD VDD ready sky130_fd_sc_hd__clkdlybuf4s25_1
 Xclkbuf_0_clk_gated clk_gated VSS VSS VDD VDD clknet_0_clk_gated sky130_fd_sc_hd__clkbuf_8
 Xplace8 run VSS VSS VDD VDD net7 sky130_fd_sc_hd__buf_2
 Xclkbuf_1_0__f_clk_gated clknet_0_clk_gated VSS VSS VDD VDD clknet_1_0__leaf_clk_gated sky130_fd_sc_hd__clkbuf_8
 Xclkbuf_1_1__f_clk_gated clknet_0_clk_gated VSS VSS VDD VDD clknet_1_1__leaf_clk_gated sky130_fd_sc_hd__clkbuf_8
 Xclkload0 clknet_1_1__leaf_clk_gated VSS VSS VDD VDD _unconnected_1 sky130_fd_sc_hd__clkinv_1
-Xhold9 sync_first VSS VSS VDD VDD net8 sky130_fd_sc_hd__dlygate4sd3_1
-Xhold10 ready_q VSS VSS VDD VDD net9 sky130_fd_sc_hd__dlygate4sd3_1
-Xhold11 bias_q VSS VSS VDD VDD net10 sky130_fd_sc_hd__dlygate4sd3_1
-Xhold12 pre_q VSS VSS VDD VDD net11 sky130_fd_sc_hd__dlygate4sd3_1
+Xhold9 sync_first VSS VSS VDD VDD net8 sky130_fd_sc_hd__clkdlybuf4s50_1
+Xhold10 ready_q VSS VSS VDD VDD net9 sky130_fd_sc_hd__clkdlybuf4s50_1
+Xhold11 bias_q VSS VSS VDD VDD net10 sky130_fd_sc_hd__clkdlybuf4s50_1
+Xhold12 pre_q VSS VSS VDD VDD net11 sky130_fd_sc_hd__clkdlybuf4s50_1
 .ends

@@ -16,6 +16,11 @@ export VERILOG_DEFINES = -DKIT_CELLS
 # in power-down, when only the gate's two inputs may see the clock.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets clk_gated
 
+# HOLD BUFFERS
+# The dlygate4sd cells hold an internal node between the rails at ss, 1.7 V, 0 C in the kit's
+# transistor netlists, 145 nA each in power-down, so hold repair must use plain buffers.
+export DONT_USE_CELLS += sky130_fd_sc_hd__dlygate4sd1_1 sky130_fd_sc_hd__dlygate4sd2_1 sky130_fd_sc_hd__dlygate4sd3_1
+
 # CORNERS
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib

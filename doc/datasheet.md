@@ -37,19 +37,49 @@ Clock edges count from the first rising edge of clk that samples en high. The ti
 | event | edge | time after en (us) | note |
 |---|---|---|---|
 | bias_en and ref_en rise | 2 | 2 | after the two-flop synchroniser on en |
-| bias within 2% | | WAKE_BIAS | bias bench, schematic |
-| pre_n rises, capacitors released | 34 (N_PRE = 32 later) | 34 | |
-| output within 3 mV of its final value | | WAKE_SETTLE | wake bench |
+| output within 3 mV of its final value, for good | | 17.04 / 20.18 / 15.15 (tt / ss_cold / ff_hot) | wake bench; the buffer settles while the capacitors are still held |
+| every bias current within 2% | | 20.26 / 23.89 / 17.69 | bias bench, schematic |
+| pre_n rises, capacitors released | 34 (N_PRE = 32 later) | 34 | the output stays within 3 mV |
 | READY rises | 88 (N_SETTLE = 54 later) | 88.01 | at every corner |
 | en or rst_n falls | | 0 | every output low at once, every flop cleared |
 
-READY never rises before the output is within 3 mV. The margin is WAKE_MARGIN us at the searched code and WAKE_LOW_MARGIN us three codes under it (wake_order rows). In power-down the sequencer's clock stops at the first gate of its clock gate (a latch reset by en and rst_n, and an AND), so no cell behind it switches.
+READY never rises before the output is within 3 mV. The margin is 70.97 / 67.83 / 72.86 us at the searched code and 70.51 / 67.52 / 72.40 us three codes under it (wake_order rows). In power-down the sequencer's clock stops at the first gate of its clock gate (a latch reset by en and rst_n, and an AND), so no cell behind it switches.
 
 ## Electrical characteristics
 
 Each figure names where it comes from: the extracted core (with the bias bank and the buffer as schematics), the schematic, or the model. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, passives high) and ff_hot (ff, 1.9 V, 70 C, passives low). Min and max run over the three corners, the four crossings (doc/crossings.md) and the mismatch runs (30 samples in CI, 300 in doc/mismatch.md) where the row says so.
 
-ELECTRICAL_TABLE
+Runs: CI is the clean-clone CI run of commit CI_COMMIT (`signoff run`, three corners, 30 samples at seed 1 where a row says so); crossings are `make crossings` on commit 9fb57e4 (doc/crossings.md); mc is `make mc` (doc/mismatch.md, 300 samples of ac and ota, 30 of trim and wake, seed 1). Typical is tt in CI.
+
+| parameter | conditions | min | typ | max | limit | unit | source | runs |
+|---|---|---|---|---|---|---|---|---|
+| f0, untrimmed | mid code 16 | 33.78 | 39.85 | 46.80 | | kHz | extracted core | CI, crossings, mc |
+| f0 error after trim | code searched at 27 C, 1.8 V, then held | | 0.39 | 2.76 | at most 4 | % | extracted core | CI 0.39 / 1.77 / 2.05; crossings 0.52 to 1.54; mc trim at ss_cold and ff_hot |
+| f0 drift from 27 C, 1.8 V at the searched code | | -1.81 | 0 | +2.015 | -2 to 2 | % | extracted core | CI -1.47 / +1.51; crossings -1.46 to +1.49; mc (one sample at ff_hot over 2) |
+| trim code picked | | 8 | 16 | 25 | 2 to 29 | | extracted core | CI 16 / 23 / 10; mc 21 to 25 at ss_cold, 8 to 12 at ff_hot |
+| trim range, code 0 / code 31 against code 16 | | -27.58 | | +25.85 | at least 25 each | % | schematic bias | CI, three corners |
+| trim step, largest, of the mid-code current | | | 1.724 | 1.871 | at most 2 | % | schematic bias | CI, 30 samples at tt |
+| Q, untrimmed | mid code | 3.546 | 3.984 | 4.418 | 3.4 to 4.6 | | extracted core | CI 3.984 / 3.942 / 4.006; crossings 3.955 to 3.986; mc 300 samples |
+| Q, mean minus and plus three sigma | 300 samples a corner | 3.480 | | 4.429 | 3.4 to 4.6 | | extracted core | mc |
+| gain at f0 | mid code | 0.08 | 0.23 | 0.33 | | dB | extracted core | CI, mc |
+| echo gain at 40 kHz after wake and trim | 50 mVpp burst | 0.090 | 0.230 | 0.230 | -1 to 1 | dB | extracted core, d_cosim sequencer | CI |
+| en to READY | input at mid-supply | 88.01 | 88.01 | 88.01 | at most 120 (stretch 90) | us | extracted core, d_cosim sequencer | CI, mc |
+| en to output within 3 mV | at the searched code | 11.75 | 17.04 | 47.0 | at most 120 (stretch 90) | us | extracted core, d_cosim sequencer | CI 17.04 / 20.18 / 15.15; mc 30 samples at tt |
+| READY minus output settled | searched code and three under it | 41.0 | 70.97 | | at least 0 | us | extracted core, d_cosim sequencer | CI, mc |
+| bias start-up, en to every current within 2% | | 17.49 | 20.26 | 23.89 | at most 30 | us | schematic | CI, crossings |
+| power-down current, worse of en low and rst_n low | | PD_MIN | PD_TT | PD_MAX | at most 100 at ff_hot | nA | extracted core, routed sequencer's cells | CI |
+| of it the sequencer's cells | | LOGIC_MIN | LOGIC_TT | LOGIC_MAX | 40 budgeted | nA | routed sequencer's cells | CI |
+| active current | after READY | ACT_MIN | ACT_TT | ACT_MAX | at most 45 at tt | uA | extracted core, routed sequencer's cells | CI |
+| THD at f0 | 50 mVpp in | -57.44 | -56.84 | -55.31 | at most -40 | dBc | extracted core | CI |
+| output noise, 10 to 100 kHz | from .noise | 83.1 | 92.4 | 104.5 | at most 200 | uVrms | extracted core | CI |
+| buffer phase margin | unity gain, 2 pF | 84.2 | 93.9 | 104.5 | at least 50 | deg | schematic | CI, crossings |
+| buffer unity-gain bandwidth | 2 pF | 1.46 | 1.65 | 1.88 | | MHz | schematic | CI, crossings |
+| OTA unit gm | at its tt share of I3 | 0.999 | 1.095 | 1.200 | | uS | extracted unit | CI, crossings, mc 300 samples |
+| OTA unit gain | | 324.6 | 480 | 585 | at least 300 | | extracted unit | CI, crossings, mc |
+| OTA mirror pole | | 3.64 | 3.80 | 3.96 | at least 3.6 | MHz | extracted unit | CI, crossings, mc |
+| OTA unit offset | | -18.6 | -0.25 | +15.9 | | mV | extracted unit | CI, mc (sigma 4.7 mV) |
+
+The noise figure is from .noise on the filter awake at its operating point. ngspice has no periodic noise analysis and its devices are silent in transient, so the precharge switches' and the sequencer's share is not in it.
 
 ## Error of f0 and Q by cause
 
@@ -97,4 +127,10 @@ Each plot names its run in its caption. `make plots` and `make figures` make the
 
 ## Not met or not run
 
-NOT_MET
+- f0 drift over mismatch: one of 30 samples at ff_hot drifts +2.015% from its trim point, against the 2% that the design holds itself to (`make mc`, doc/failures.md). Every corner and crossing without mismatch stays within 1.51%.
+- `make mc` has not run the dac bench over 300 samples at the three corners, nor the ac bench for the OTA unit's three device groups. The trim step over mismatch stands on CI's 30 samples at tt (1.871% at worst).
+- The core's width goal of 300 um has no figure from signoff; the drawn core is 284.7 um wide (scripts/floorplan.py in `make test`).
+- CI takes CI_MINUTES min on this machine, against the 30 min that the ramquad specification aims at.
+- The noise figure leaves out the switches' and the sequencer's noise, as above.
+
+signoff/pending lists the open items with their figures.
