@@ -68,3 +68,4 @@ Each entry is a failure that we met while building ramquad, with its cause and t
 - **Clock edges stepped over.** With a pulse clock and a 0.2 us step limit the same run read 49 nA, because no time point falls inside most 10 ns edges. The supply bench draws the edges as a repeated PWL with a corner every 1 ns, which read 130 nA, as a 0.2 ns step limit did (122 nA).
 - **Supply bench too slow with the cells in the whole filter.** The top with the gate-level sequencer in place of d_cosim had not finished after 30 minutes at ff_hot (signoff sim, one core shared with another run), because every 1 ns clock corner drags the drawn core's matrix through small steps. The bench now makes two runs at each corner: the filter with the d_cosim sequencer (6.7 min at ff_hot) and the routed sequencer alone on its own supply, whose averages over the same windows are added. Its outputs are static in every window, so the split loses nothing there.
 - **Gate-level sequencer miscounts at transistor level.** In the supply bench's logic run at ff_hot the routed sequencer raised READY at 170.5 us, against 178.5 us for the RTL in d_cosim. A plain ngspice rerun saving the counter showed count_0 rising about 2 ns before its leaf clock at the first counting edge, and the clock gate's latch output dropping as the latch closed, so one edge counted twice; pre_n came at edge 30 and READY at edge 82 (RTL: 34 and 88). With `.option method=gear` it counted further off, with `.option cshunt=0.5f` it came at 33 and 83, and the netlist after the next flow run missed edges instead (38 and 92). The same routed netlist on the kit's Verilog cell models counts right in Icarus. The kit's cell netlists carry no wiring capacitance, so a time step of a few ns that lands inside a clock edge let a latch settle into its other state. With steps held to 2 ns the cells count as the RTL does (edges 2, 34 and 88), and the supply bench's logic run now holds that limit and checks READY against the RTL's (row gate_level_ready: 0.0095 us at ff_hot, `signoff sim` on commit 3667d97, with pd_na 10.19 nA of which the logic's 4.07 nA). Its logic run takes 20 min of the bench's 26 at ff_hot.
+- **Hold buffers drawing current at ss_cold.** The clean-clone CI run of commit bb2b84f read 582 nA of power-down current at ss_cold from the sequencer's cells, and READY from the cells 1 us early there. An operating point of that deck in signoff's ngspice settings (HSPICE compatibility, which applies the kit's scale to the cells) put 145 nA through each of the four dlygate4sd3_1 hold buffers; plain ngspice settings read 0.7 nA. The flow now leaves the dlygate4sd cells out, hold repair takes clkdlybuf4s cells, and the same operating point reads 0.72 nA at ss_cold, 0.91 nA at tt and 3.9 nA at ff_hot. Our earlier plain-ngspice checks of the cells had missed it, because they ran without signoff's settings.
