@@ -47,8 +47,8 @@ its locked limits.
        and rst_n, and2) that holds the clock at its first gate in power-down, with the clock
        tree behind the gate only. The logic's budget is 40 nA.
      - supply bench: the routed sequencer from ``flow/run.sh`` at transistor level, added
-       to ``supply.pd_na`` at every corner (4.07 nA of 10.19 nA at ff_hot, ``signoff sim``
-       on commit 3667d97); row ``gate_level_ready`` holds the cells' READY to the RTL's
+       to ``supply.pd_na`` at every corner (3.93 nA of 10.05 nA at ff_hot, ``signoff sim``
+       on commit 19978bf); row ``gate_level_ready`` holds the cells' READY to the RTL's
    * - R5
      - With en high and rst_n low the block is powered down while a gated-by-en reference
        still drives 1 uA into it, and a live source with 100 MOhm floats iref.

@@ -16,23 +16,25 @@ The filter is Malvar's three-OTA two-integrator loop wired as Bandpass II, with 
 
 ## Results
 
-Every figure below is from one clean-clone CI run (`bash .ci/run` with an empty HOME) of commit e6996ca on 2026-12-25, which took 71.4 min (4284 s) and ended in SIGNOFF OPEN for both configurations, every failing item being on the pending list. The spec table of that run is build/signoff/ramquad/spec/table.md. The rq_core and rq_ota rows are judged on the extracted layout (signoff/ramquad.toml gives both their layout, so every bench that holds the core simulates its extraction). rq_bias and rq_buf are not drawn and run as schematics, so signoff labels every row that holds them "on the schematic". The source column says which blocks are drawn. Mismatch rows use 30 fixed seeds.
+The figures below come from the clean-clone CI run (`bash .ci/run` with an empty HOME) of commit bb2b84f on 2026-12-26, which took 84 min (5050 s) and ended in SIGNOFF FAIL for ramquad: 38 of 40 spec rows and all three planted faults passed, and the two failures were the supply bench's rows pd_current (583 nA) and gate_level_ready (1.01 us) at ss_cold, where the first gate-level sequencer's hold buffers (dlygate4sd3) drew 582 nA (doc/failures.md). make test stops at the first failing configuration, so signoff/rq_core.toml was not run in it; it passed in the previous clean-clone run (commit e6996ca). The flow now leaves those cells out, and the supply rows below are from `signoff sim signoff/ramquad.toml supply` at each corner on commit 19978bf, which does so; that commit has not had a whole CI run. The analog design is the same in both. The rq_core and rq_ota rows are judged on the extracted layout (signoff/ramquad.toml gives both their layout, so every bench that holds the core simulates its extraction). rq_bias and rq_buf are not drawn and run as schematics, so signoff labels every row that holds them "on the schematic". The source column says which blocks are drawn. Mismatch rows use 30 fixed seeds. The wake bench's en rises while the clock is high, so the latch gate passes its first full edge a cycle later than the earlier AND gate did, and READY moved from 88.01 to 89.01 us; `make mc`'s wake samples ran with the AND gate. doc/datasheet.md gathers these with the crossings, the mismatch sweeps and the model's records.
 
 | row | limit | tt | ss_cold | ff_hot | 30 samples at tt | source | status |
 |---|---|---|---|---|---|---|---|
 | f0 after trim (%) | at most 4 | 0.39 | 1.77 | 2.05 | 0.83 at worst | extracted core | met |
-| f0 drift from 27 C, 1.8 V at the searched code (%) | -2 to 2 | 0 | -1.47 | +1.51 | | extracted core | met |
-| trim code picked | 2 to 29 | 16 | 23 | 10 | | extracted core | met; over 30 samples at ss_cold (`make mc`) 21 to 25 |
+| f0 drift from 27 C, 1.8 V at the searched code (%) | -2 to 2 | 0 | -1.47 | +1.51 | | extracted core | met; over 30 samples at ff_hot (`make mc`) up to +2.015 |
+| trim code picked | 2 to 29 | 16 | 23 | 10 | | extracted core | met; over 30 samples (`make mc`) 21 to 25 at ss_cold, 8 to 12 at ff_hot |
 | f0 untrimmed (%), stretch | at most 20 | 0.39 | 12.09 | 13.54 | 3.76 at worst | extracted core | met |
 | Q, untrimmed | 3.4 to 4.6 | 3.984 | 3.942 | 4.006 | 3.551 to 4.311 | extracted core | met |
 | Q mean minus and plus 3 sigma, 30 samples at each corner | 3.4 to 4.6 | 3.469 to 4.466 | 3.405 to 4.442 | 3.531 to 4.446 | | extracted core | met |
-| READY after en (us) | at most 120 (stretch 90) | 88.01 | 88.01 | 88.01 | | extracted core | met |
-| output settled within 3 mV (us) | at most 120 (stretch 90) | 17.04 | 20.18 | 15.15 | | extracted core | met |
-| READY minus settle, searched code (us) | at least 0 | 70.97 | 67.83 | 72.86 | | extracted core | met |
-| the same, three codes under the searched one (us) | at least 0 | 70.51 | 67.52 | 72.40 | | extracted core | met |
+| READY after en (us) | at most 120 (stretch 90) | 89.01 | 89.01 | 89.01 | | extracted core | met |
+| output settled within 3 mV (us) | at most 120 (stretch 90) | 18.03 | 21.26 | 16.14 | 11.75 to 47 (`make mc`, AND gate) | extracted core | met |
+| READY minus settle, searched code (us) | at least 0 | 70.98 | 67.75 | 72.87 | 41 at worst (`make mc`, AND gate) | extracted core | met |
+| the same, three codes under the searched one (us) | at least 0 | 70.51 | 67.51 | 72.29 | | extracted core | met |
 | echo gain at 40 kHz after wake and trim (dB) | -1 to 1 | 0.230 | 0.090 | 0.130 | | extracted core | met |
-| power-down current (nA) | at most 100 | 1.66 | 1.36 | 6.12 | | extracted core | met, sequencer not counted (pending) |
-| active current (uA) | at most 45 at tt | 17.69 | | | | extracted core | met |
+| power-down current (nA) | at most 100 | 2.60 | 2.10 | 10.05 | | extracted core, sequencer's cells | met |
+| of it the sequencer's cells (nA) | | 0.93 | 0.75 | 3.93 | | routed cells at transistor level | |
+| active current (uA) | at most 45 at tt | 18.08 | 16.51 | 20.69 | | extracted core, sequencer's cells | met |
+| READY of the cells against the RTL's (us) | at most 0.5 | 0.009 | 0.008 | 0.010 | | routed cells at transistor level | met |
 | THD at f0, 50 mVpp (dBc) | at most -40 | -56.84 | -55.31 | -57.44 | | extracted core | met |
 | output noise, 10 to 100 kHz (uVrms) | at most 200 | 92.4 | 83.1 | 104.5 | | extracted core | met |
 | trim range down / up (%) | at least 25 | 27.58 / 25.85 | 27.58 / 25.85 | 27.58 / 25.85 | | schematic bias | met |
@@ -41,12 +43,18 @@ Every figure below is from one clean-clone CI run (`bash .ci/run` with an empty 
 | OTA unit gain | at least 300 | 480 | 490 | 377 | | extracted unit | met |
 | buffer phase margin (deg) | at least 50 | 93.9 | 97.7 | 89.3 | | schematic | met |
 | bias start-up (us) | at most 30 | 20.26 | 23.89 | 17.69 | | schematic | met |
+| model f0 against the transistors (%) | at most 2 | 0.011 | 0.012 | 0.008 | | model, extracted core | met |
+| model Q | 3.4 to 4.6 | 3.976 | 3.937 | 3.995 | | model | met |
+| logic bench failures, reset test unknowns | 0, 0 | 0, 0 | | | | RTL in Verilator and Icarus | met |
+| flow: routing and antenna violations | 0, 0 | 0, 0 | | | | routed rq_seq | met |
+| flow: setup / hold slack, slow and fast (ns) | at least 0 | slow 298.6 / 0.871, fast 299.4 / 0.137 | | | | routed rq_seq | met |
 | Q of the core alone (signoff/rq_core.toml) | 3.4 to 4.6 | 3.973 | 3.932 | 3.993 | | extracted core | met, with DRC clean and LVS matched |
-| model f0 agreement, logic bench, reset test, flow | | | | | | | not built |
 
-Outside CI, `make crossings` ran every block's shortest bench and the ac and trim benches at the four crossings (doc/crossings.md, commit 9fb57e4), and every row was met there. The thinnest margins were the OTA gain of 324.6 at ff, 1.7 V, 70 C, the mirror pole of 3.67 MHz at ss, 1.7 V, 0 C with the passives low, and a drift of +1.49% at ff, 1.9 V, 70 C with the passives high. `make mc` results are in doc/mismatch.md, as far as they have run. The open items, with their reasons, are in signoff/pending. The drawn core is 284.7 um by 151.7 um (doc/figures/rq_core_layout.png, from `make figures`).
+The flow figures are from the CI run, before the hold buffers changed; the flow run of the commit without dlygate cells reads setup 298.4 / 299.3 ns and hold 0.840 / 0.129 ns at slow / fast, with no routing or antenna violation.
 
-CI takes about 71 min on this 8-core machine, against the 30 min that the ramquad specification's Check aims at. The trim searches and the transients of the whole filter on the drawn core take most of it.
+Outside CI, `make crossings` ran every block's shortest bench and the ac and trim benches at the four crossings (doc/crossings.md, commit 9fb57e4), and every row was met there. The thinnest margins were the OTA gain of 324.6 at ff, 1.7 V, 70 C, the mirror pole of 3.67 MHz at ss, 1.7 V, 0 C with the passives low, and a drift of +1.49% at ff, 1.9 V, 70 C with the passives high. `make mc` results are in doc/mismatch.md, as far as they have run, and `make error-split` in doc/error_split.md. The open items, with their reasons, are in signoff/pending. The drawn core is 284.7 um by 151.7 um (doc/figures/rq_core_layout.png, from `make figures`).
+
+CI takes about 84 min on this 8-core machine, against the 30 min that the ramquad specification's Check aims at. The trim searches, the transients of the whole filter on the drawn core and the sequencer's cells at transistor level take most of it.
 
 ## Blocks
 
