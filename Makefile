@@ -91,8 +91,8 @@ MC_RUNS = $(foreach corner,tt ss_cold ff_hot,signoff/ramquad.toml:ac:$(corner):3
   $(foreach corner,ss_cold ff_hot,signoff/ramquad.toml:trim:$(corner):30:$(corner)) \
   signoff/ramquad.toml:wake:tt:30:tt signoff/ramquad.toml:ota:tt:300:tt \
   $(foreach group,$(GROUPS),build/groups/ota_$(group).toml:ota:tt:300:tt_$(group)) \
-  $(foreach corner,tt ss_cold ff_hot,signoff/ramquad.toml:dac:$(corner):300:$(corner)) \
-  $(foreach group,$(GROUPS),build/groups/ota_$(group).toml:ac:tt:300:tt_$(group))
+  $(foreach group,$(GROUPS),build/groups/ota_$(group).toml:ac:tt:300:tt_$(group)) \
+  $(foreach corner,tt ss_cold ff_hot,signoff/ramquad.toml:dac:$(corner):300:$(corner))
 MC_CASES = $(foreach corner,tt ss_cold ff_hot,ac:$(corner):f0_khz,q,peak_gain_db dac:$(corner):down_pct,up_pct,step_pct,step_local_pct) \
   trim:ss_cold:code,f0_khz,f0_err_pct,drift_pct trim:ff_hot:code,f0_khz,f0_err_pct,drift_pct \
   wake:tt:code,ready_us,settle_us,ready_margin_us \
