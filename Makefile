@@ -84,7 +84,7 @@ model-trim model-ping model-thd model-parameters: cosim layout
 # SWEEPS OUTSIDE CI
 # Each run holds about 1.1 GB with the drawn core, so run one sweep at a time on a 24 GB machine.
 # Each sim's figures are collected before the next one empties its folder. Cases run in the
-# order below, the long dac runs and the group ac runs last. Each case names its own commit, and
+# order below, the long dac runs last. Each case names its own commit, and
 # the document is written again after each case, so a stopped sweep leaves the cases it ran.
 SWEEP_RUN = Made by make $@; netlists as the configuration gives them (see each rq_core layout key).
 MC_RUNS = $(foreach corner,tt ss_cold ff_hot,signoff/ramquad.toml:ac:$(corner):300:$(corner)) \
