@@ -58,7 +58,7 @@ Each entry is a failure that we met while building ramquad, with its cause and t
 
 - **READY before the output settled.** With N_SETTLE = 48 the wake bench raised READY at 82 us while the output settled at 102 us after en, because the OTA offset rings out with the 32 us envelope time constant. N_SETTLE is now 76, so READY rises at 110 us at tt. The wake stretch rows (90 us) are missed. With the offset removed at its cause (OTA unit above), the output is within 3 mV by 20.4 us at tt (`signoff sim signoff/ramquad.toml wake --corner tt`), and N_SETTLE is 54, for READY at 88 us.
 - **Runs killed for memory.** Each ngspice run with the kit's mismatch models and the extracted core holds about 1.1 GB. With `make mc`, `make crossings` and CI side by side, up to 17 runs at once filled the 24 GB machine, and the kernel killed runs ("ngspice failed: -9"), which signoff counts as failures. The trim search was the worst: it kept every node of the drawn core for all 32 codes and grew to nearly 4 GB, so eight searches in one CI run could not fit even alone. It now saves only the output and drops each code's plot once measured, and holds 1.19 GB with the same code and f0 at tt (`signoff sim signoff/ramquad.toml trim --corner tt`). We run the sweeps alone, or beside CI on one core each.
-- **DAC bench too slow for 300 samples.** Each of the dac bench's 33 operating points needs dynamic gmin stepping, about 2.7 s a point on one core, so a sample takes about 90 s alone and 2.3 min with eight at once, and 300 samples at three corners would take about 4.4 h. A dc sweep of one code source decoded into the five pins, which carries each solution into the next code, gave the same figures at tt (8 samples, seed 1: down 27.58%, up 25.85%, step 1.724%) but no speed-up: Newton fails to converge even from the previous code's solution, and from the same code's solution, so every point still steps gmin. Skipping the direct iteration for the transient operating point gave wrong currents (step 14.1%). The bench keeps its per-code op. `make mc` now keeps one record a case and runs the dac cases after the others, so it resumes across sessions; the cause of the failed direct iteration is not found. With `.option noopiter` (gmin stepping at once, no direct iteration) one op takes about 3 s in place of 5.7 s, and the whole bench at tt gave the same four figures to seven digits (plain ngspice on the tt run folder of the dac bench, one core); the bench does not use it yet. Loading the netlist takes 53 s of each run.
+- **DAC bench too slow for 300 samples.** Each of the dac bench's 33 operating points needs dynamic gmin stepping, about 2.7 s a point on one core, so a sample takes about 90 s alone and 2.3 min with eight at once, and 300 samples at three corners would take about 4.4 h. A dc sweep of one code source decoded into the five pins, which carries each solution into the next code, gave the same figures at tt (8 samples, seed 1: down 27.58%, up 25.85%, step 1.724%) but no speed-up: Newton fails to converge even from the previous code's solution, and from the same code's solution, so every point still steps gmin. Skipping the direct iteration for the transient operating point gave wrong currents (step 14.1%). The bench keeps its per-code op. `make mc` now keeps one record a case and runs the dac cases after the others, so a stopped sweep resumes; the cause of the failed direct iteration is not found. With `.option noopiter` (gmin stepping at once, no direct iteration) one op takes about 3 s in place of 5.7 s, and the whole bench at tt gave the same four figures to seven digits (plain ngspice on the tt run folder of the dac bench, one core); the bench does not use it yet. Loading the netlist takes 53 s of each run.
 - **Echo bench timed out in CI.** In a clean-clone CI run of commit bc5755b (empty HOME, with one `make crossings` run beside it on one core), the echo command at tt and at ff_hot had not finished after its 20 minutes, so function and function_tt gave no value and CI failed. Its trim search took 6.6 min and the 770 us transient of the drawn core with the 1 MHz clock 13 min or more; the wake runs took 18 to 19 min. The wake and echo benches, each a trim search and then a transient, now get 30 min; thd (12 min at worst) and supply keep 20.
 - **vlnggen output name.** With SystemVerilog sources only, vlnggen writes a library named `.so` in its folder. The Makefile renames it to build/rq_seq_cosim.so.
 - **Cosim library not found in command benches.** The echo script read benches/top_bench.inc as text, so `$ROOT` reached ngspice unexpanded and d_cosim loaded nothing. ngspice reports that without the word "error", so the run went on with the sequencer's outputs stuck at zero and READY never rose. The script now expands `$ROOT`, and every scripted run fails on "failed" or "cannot open" in the log too.
