@@ -143,7 +143,7 @@ Each plot names its run in its caption. `make plots` and `make figures` make the
 ## Not met or not run
 
 - f0 drift over mismatch: one of 30 samples at ff_hot drifts +2.015% from its trim point, against the 2% that the design holds itself to (`make mc`, doc/failures.md). Every corner and crossing without mismatch stays within 1.51%.
-- `make mc` has not run the dac bench over 300 samples at the three corners, nor the ac bench for the OTA unit's three device groups. The trim step over mismatch stands on CI's 30 samples at tt (1.871% at worst).
+- `make mc` has not run the dac bench over 300 samples at the three corners. The trim step over mismatch stands on CI's 30 samples at tt (1.871% at worst).
 - The core's width goal of 300 um has no figure from signoff; the drawn core is 284.7 um wide (scripts/floorplan.py in `make test`).
 - CI takes 84 min on this machine, against the 30 min that the ramquad specification aims at.
 - The noise figure leaves out the switches' and the sequencer's noise, as above.

@@ -109,7 +109,11 @@ Run on commit ac02bec, 2026-12-26.
 
 ## ac at tt_quad
 
-Not run: no record was collected.
+Run on commit a8d6754, 2026-12-26.
+
+| figure | runs | mean | sigma | mean - 3 sigma | mean + 3 sigma | least | greatest |
+|---|---|---|---|---|---|---|---|
+| q | 300 | 4.047 | 0.0827 | 3.799 | 4.295 | 3.807 | 4.308 |
 
 ## ota at tt_tails
 
@@ -122,7 +126,11 @@ Run on commit ac02bec, 2026-12-26.
 
 ## ac at tt_tails
 
-Not run: no record was collected.
+Run on commit a8d6754, 2026-12-26.
+
+| figure | runs | mean | sigma | mean - 3 sigma | mean + 3 sigma | least | greatest |
+|---|---|---|---|---|---|---|---|
+| q | 300 | 4.05 | 0.0556 | 3.884 | 4.217 | 3.878 | 4.252 |
 
 ## ota at tt_mirror
 
@@ -135,4 +143,8 @@ Run on commit ac02bec, 2026-12-26.
 
 ## ac at tt_mirror
 
-Not run: no record was collected.
+Run on commit a8d6754, 2026-12-26.
+
+| figure | runs | mean | sigma | mean - 3 sigma | mean + 3 sigma | least | greatest |
+|---|---|---|---|---|---|---|---|
+| q | 300 | 4.065 | 0.118 | 3.711 | 4.419 | 3.775 | 4.372 |
