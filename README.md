@@ -16,7 +16,7 @@ The filter is Malvar's three-OTA two-integrator loop wired as Bandpass II, with 
 
 ## Results
 
-The figures below come from the clean-clone CI run (`bash .ci/run` with an empty HOME) of commit bb2b84f on 2026-12-26, which took 84 min (5050 s) and ended in SIGNOFF FAIL for ramquad: 38 of 40 spec rows and all three planted faults passed, and the two failures were the supply bench's rows pd_current (583 nA) and gate_level_ready (1.01 us) at ss_cold, where the first gate-level sequencer's hold buffers (dlygate4sd3) drew 582 nA (doc/failures.md). make test stops at the first failing configuration, so signoff/rq_core.toml was not run in it; it passed in the previous clean-clone run (commit e6996ca). The flow now leaves those cells out, and the supply rows below are from `signoff sim signoff/ramquad.toml supply` at each corner on commit 19978bf, which does so; that commit has not had a whole CI run. The analog design is the same in both. The rq_core and rq_ota rows are judged on the extracted layout (signoff/ramquad.toml gives both their layout, so every bench that holds the core simulates its extraction). rq_bias and rq_buf are not drawn and run as schematics, so signoff labels every row that holds them "on the schematic". The source column says which blocks are drawn. Mismatch rows use 30 fixed seeds. The wake bench's en rises while the clock is high, so the latch gate passes its first full edge a cycle later than the earlier AND gate did, and READY moved from 88.01 to 89.01 us; `make mc`'s wake samples ran with the AND gate. doc/datasheet.md gathers these with the crossings, the mismatch sweeps and the model's records.
+The figures below come from the clean-clone CI run (`bash .ci/run` with an empty HOME) of commit bb2b84f on 2026-12-26, which took 84 min (5050 s) and ended in SIGNOFF FAIL for ramquad: 38 of 40 spec rows and all three planted faults passed, and the two failures were the supply bench's rows pd_current (583 nA) and gate_level_ready (1.01 us) at ss_cold, where the first gate-level sequencer's hold buffers (dlygate4sd3) drew 582 nA (doc/failures.md). make test stops at the first failing configuration, so signoff/rq_core.toml was not run in it; on a clean clone of commit 6bfef52 it ended in SIGNOFF OPEN with only its width goal's tool row open, as in the previous clean-clone CI run (commit e6996ca). The flow now leaves those cells out, and the supply rows below are from `signoff sim signoff/ramquad.toml supply` at each corner on commit 19978bf, which does so; that commit has not had a whole CI run. The analog design is the same in both. The rq_core and rq_ota rows are judged on the extracted layout (signoff/ramquad.toml gives both their layout, so every bench that holds the core simulates its extraction). rq_bias and rq_buf are not drawn and run as schematics, so signoff labels every row that holds them "on the schematic". The source column says which blocks are drawn. Mismatch rows use 30 fixed seeds. The wake bench's en rises while the clock is high, so the latch gate passes its first full edge a cycle later than the earlier AND gate did, and READY moved from 88.01 to 89.01 us; `make mc`'s wake samples ran with the AND gate. doc/datasheet.md gathers these with the crossings, the mismatch sweeps and the model's records.
 
 | row | limit | tt | ss_cold | ff_hot | 30 samples at tt | source | status |
 |---|---|---|---|---|---|---|---|
