@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import error_pct, read_columns, thd_dbc, tone_amplitude
-from spice_run import ROOT, corner, run_deck
+from spice_run import ROOT, corner, need, run_deck
 from trim import F0_MEASURE, bench_body, set_code
 
 CODE_MID = 16
@@ -61,13 +61,6 @@ def deck_body(name):
             continue
         body.append(line.replace(".include benches/", f".include {ROOT / 'benches'}/"))
     return "\n".join(body)
-
-
-def need(figures, names, deck):
-    missing = [name for name in names if name not in figures or not math.isfinite(figures[name])]
-    if missing:
-        raise RuntimeError(f"{deck} printed no {', '.join(missing)}")
-    return [figures[name] for name in names]
 
 
 # UNIT BENCH

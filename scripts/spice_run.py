@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -32,6 +33,18 @@ def at_trim_conditions(header, temp=27, vdd=1.8):
     return header
 
 
+def need(figures, names, deck):
+    missing = [name for name in names if name not in figures or not math.isfinite(figures[name])]
+    if missing:
+        raise RuntimeError(f"{deck} printed no {', '.join(missing)}")
+    return [figures[name] for name in names]
+
+
+def top_bench():
+    # The cosim library's path is written out here, because only signoff's own decks get $ROOT.
+    return (ROOT / "benches" / "top_bench.inc").read_text().replace("$ROOT", str(ROOT))
+
+
 def run_deck(folder, name, header, netlist, body, cells=("rq_afe", "ramquad"), files=()):
     deck = folder / f"{name}.sp"
     paths = [ROOT / "cells" / f"{cell}.spice" for cell in cells] + [Path(path) for path in files]
@@ -50,9 +63,7 @@ def run_deck(folder, name, header, netlist, body, cells=("rq_afe", "ramquad"), f
 
 
 def whole_circuit(vdd, en_rise):
-    # The cosim library's path is written out here, because only signoff's own decks get $ROOT.
-    circuit = (ROOT / "benches" / "top_bench.inc").read_text().replace("$ROOT", str(ROOT))
-    return f"""{circuit}
+    return f"""{top_bench()}
 * CONTROLS
 vrst rst_source 0 {vdd}
 vclk clk_source 0 pulse(0 {vdd} 0.5u 10n 10n 490n 1u)

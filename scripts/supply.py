@@ -1,6 +1,6 @@
 import sys
 
-from spice_run import ROOT, corner, run_deck
+from spice_run import ROOT, corner, need, run_deck, top_bench
 
 # WINDOWS
 # 0 to 40 us: en low, rst_n high. 44 to 90 us: rst_n low, en high. Then a wake and active.
@@ -22,19 +22,19 @@ vrst rst_source 0 pwl(0 {vdd} 44u {vdd} 44.01u 0 90u 0 90.01u {vdd})
 """
 
 
-def averages(current, scale, active=ACTIVE):
+def averages(current, suffix, active=ACTIVE):
+    # Each window's mean current into the circuit, in nA.
     lines = []
     for name, (start, end) in (("en_low", EN_LOW), ("reset", RESET), ("active", active)):
         lines.append(f"meas tran {name} avg {current} from={start} to={end}")
-        lines.append(f"let {name}_{scale[0]} = -{name}*{scale[1]}")
-    lines.append(f"print en_low_{scale[0]} reset_{scale[0]} active_{scale[0]}")
+        lines.append(f"let {name}_{suffix} = -{name}*1e9")
+    lines.append(f"print en_low_{suffix} reset_{suffix} active_{suffix}")
     return "\n".join(lines)
 
 
 def analog_body(vdd):
     # The whole filter with the sequencer in d_cosim, which draws no current of its own.
-    circuit = (ROOT / "benches" / "top_bench.inc").read_text().replace("$ROOT", str(ROOT))
-    return f"""{circuit}
+    return f"""{top_bench()}
 * INPUT AT MID-SUPPLY
 rvin mid vin 1k
 
@@ -43,7 +43,7 @@ rvin mid vin 1k
 set num_threads=1
 save i(vsupply) v(ready) v(mid)
 tran 0.1u {STOP} 0 0.2u
-{averages("i(vsupply)", ("na", 1e9))}
+{averages("i(vsupply)", "na")}
 meas tran ready_at when v(ready)=v(mid) rise=1
 let ready_us = ready_at*1e6
 print ready_us
@@ -83,19 +83,12 @@ cready ready 0 20f
 set num_threads=1
 save i(vlogic) v(ready)
 tran 1n {LOGIC_STOP} 0 2n
-{averages("i(vlogic)", ("logic_na", 1e9), LOGIC_ACTIVE)}
+{averages("i(vlogic)", "logic_na", LOGIC_ACTIVE)}
 meas tran logic_ready_at when v(ready)={vdd / 2} rise=1
 let logic_ready_us = logic_ready_at*1e6
 print logic_ready_us
 .endc
 """
-
-
-def need(figures, names, deck):
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise RuntimeError(f"{deck}: no {', '.join(missing)} in the log")
-    return [figures[name] for name in names]
 
 
 def combine(analog, logic):

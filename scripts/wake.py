@@ -2,7 +2,7 @@ import os
 import sys
 
 from measure import first_crossing, read_columns, settle_time
-from spice_run import ROOT, corner, run_deck
+from spice_run import corner, run_deck, top_bench
 from trim import search, set_code
 
 # WAKE WINDOWS
@@ -13,9 +13,7 @@ NAMES = ["time", "v(en)", "v(ref_en)", "v(xdut.pre_n)", "v(ready)", "v(out)"]
 
 
 def wake_body(code, vdd):
-    # The cosim library's path is written out here, because only signoff's own decks get $ROOT.
-    circuit = (ROOT / "benches" / "top_bench.inc").read_text().replace("$ROOT", str(ROOT))
-    return f"""{circuit}
+    return f"""{top_bench()}
 * INPUT AT MID-SUPPLY
 rvin mid vin 1k
 
