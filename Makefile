@@ -54,14 +54,24 @@ clean:
 	rm -rf $(BUILD)
 
 # TESTS
-# The scripts' own tests, the kit bin check, the core's width, then the whole sign-off of every configuration.
+# The scripts' own tests, the kit bin check, then the whole sign-off of every configuration, side
+# by side. ramquad's benches take nearly all of the time, so it gets every core; each drawn block's
+# own configuration needs about a minute on one core, and runs beside it on one more worker.
+CORES := $(shell nproc)
+CONFIGS = $(filter-out %.limits.toml signoff/ramquad.toml,$(wildcard signoff/*.toml))
+
 test: cosim layout gates
 	python3 -m pytest -q tests
 	python3 scripts/check_bins.py
-	python3 scripts/floorplan.py
-	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  signoff run $$config || exit 1; \
-	done
+	mkdir -p $(BUILD)/test
+	status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  signoff run -j 1 $$config > $(BUILD)/test/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	signoff run -j $(CORES) signoff/ramquad.toml || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat $(BUILD)/test/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 bins:
 	python3 scripts/check_bins.py

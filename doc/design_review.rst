@@ -136,9 +136,7 @@ are named by check.
      - serious
      - A vssa p-tap strip inside every unit. Tails and diode are short separate diffusions in
        a common-centroid group. The unit pitch is one constant of layout/rq_core.tcl.
-     - drc items of rq_ota and rq_core; the goal on the core's width has no figure in
-       signoff (pending row ``rq_core:goals:rq_core.width_um``), so ``make test`` runs
-       scripts/floorplan.py on the GDS
+     - drc items of rq_ota and rq_core; the core's goal on its area (V6 below)
    * - L2
      - End dummies with gate on vssa and diffusions on a tail net extract as real devices,
        and 18 extra devices fail LVS.
@@ -235,3 +233,66 @@ Runs of the review on the schematic before the core was drawn found four more ca
      - The wake bench takes the code that the corner's trim search picks, and a second row
        runs three codes under it.
      - rows ``wake_order`` and ``wake_order_low_code``
+
+Review of the landed design
+---------------------------
+
+A review of the landed design (every binding row met on the extracted core) read the cells,
+benches, model, datasheet and README. The rows below are those taken up so far. V1 to V5, V7,
+V8 and V11 are open and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - V6
+     - The core's goal on its width has no figure in signoff, so a tool row and a stand-in
+       script carried it.
+     - minor
+     - The goal is on ``rq_core.area_um2``, at most 45,000 um2, which signoff measures. The
+       width goal, its pending row and scripts/floorplan.py are gone.
+     - goals item of ``signoff/rq_core.toml`` (43,189 um2)
+   * - V9
+     - CI took 69 to 84 min on a clean clone, about 445 core-minutes, against the 30-minute
+       aim.
+     - serious
+     - Bisection in every trim search, shorter transients where the rows allow, the supply
+       bench's logic run reordered, noopiter in the dac bench, and the configurations side
+       by side in ``make test``.
+     - CI time and the table of each bench's time and runs in the README
+   * - V10
+     - Plot captions carried a machine path. The datasheet said nine OTA units and gave the
+       unit's gm at I3's share. Two documents gave an ib3 ratio that the netlist does not. A
+       fault patch applied only by offset. The trim step against each code's own current was
+       not stated.
+     - minor
+     - Captions name the run folder relative to the project and its commit. The text is
+       mended, the patches are made again against the files, and the datasheet gives the
+       step both ways.
+     - tests of ``run_name`` in tests/test_plots.py; reading the documents
+   * - E1
+     - Letting the clock's breakpoints replace the supply bench's 2 ns step limit makes the
+       gate-level cells count wrong or under-read their crowbar current.
+     - serious
+     - The logic run keeps its 1 ns PWL edges and 2 ns limit and is reordered instead: a
+       short reset, the wake, a short active window, then both power-down states.
+     - rows ``gate_level_ready`` and ``pd_current`` at three corners; the supply bench's
+       time in the README's table
+   * - E2
+     - Bisection does not act on thd, and leaves echo and wake at 13 to 15 min a run.
+     - serious
+     - The transients are cut to what their rows need (burst after READY, fewer cycles,
+       clock stopped after READY), each change stated in its bench.
+     - the README's bench table
+   * - E3
+     - After the levers the runs still sum to about 290 core-minutes, and the configurations
+       run one after another.
+     - serious
+     - A table of each bench's time and runs first, configurations side by side, and the
+       CI time in ``signoff/pending`` while it exceeds 30 min.
+     - CI time in the README

@@ -184,8 +184,17 @@ def finish(figure, title, caption, path):
     return size
 
 
+def run_name(run):
+    # The run's folder relative to the project that made it, which may be a clean clone elsewhere.
+    folder = Path(run).resolve()
+    for project in folder.parents:
+        if (project / "signoff" / "ramquad.toml").is_file():
+            return folder.relative_to(project).as_posix()
+    raise ValueError(f"{run}: not inside a ramquad project")
+
+
 def run_caption(run, commit, sources):
-    return f"Run {run}, commit {commit}. Transistors: {describe_sources(sources)}."
+    return f"Run {run_name(run)}, commit {commit}. Transistors: {describe_sources(sources)}."
 
 
 def plot_ac(corners, sources, run, commit, path):
@@ -292,6 +301,7 @@ def main():
     commit = sys.argv[2] if len(sys.argv) == 3 else checkout_name()
     # Every input is read before any picture is written, so a failure leaves no mixed set.
     try:
+        run_name(run)
         ac = read_ac(run)
         wake = read_wake(run)
         echo = read_echo(run)

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from plots import block_sources, read_ac, read_response, read_trim_record
+from plots import block_sources, read_ac, read_response, read_trim_record, run_name
 
 CASES = Path(__file__).resolve().parent / "cases"
 RESPONSE = CASES / "ac_response.txt"
@@ -124,3 +124,20 @@ def test_read_trim_record_short_line_fails(tmp_path):
     path.write_text(TRIM.read_text().replace("| 31 | 50.400 | 50.200 | 0.40 |", "| 31 | 50.400 | 50.200 |"))
     with pytest.raises(ValueError, match="cells"):
         read_trim_record(path)
+
+
+# RUN NAME
+def test_run_name_is_relative_to_its_project(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "ramquad.toml").write_text("")
+    run = tmp_path / "build" / "signoff" / "ramquad"
+    run.mkdir(parents=True)
+    assert run_name(run) == "build/signoff/ramquad"
+    assert str(tmp_path) not in run_name(run)
+
+
+def test_run_name_outside_a_project_fails(tmp_path):
+    run = tmp_path / "build" / "signoff" / "ramquad"
+    run.mkdir(parents=True)
+    with pytest.raises(ValueError, match="not inside"):
+        run_name(run)

@@ -2,7 +2,7 @@
 
 ramquad is a 40 kHz, Q = 4 bandpass filter for the receive channel of a duty-cycled ultrasonic ranging sensor on SKY130 (sky130A, 1.7 to 1.9 V, 0 to 70 C). It is powered down between pings. On en it starts its bias, holds its capacitors at mid-supply, releases them and raises READY within 90 us, and it then passes the echo with unity gain at f0 to a 2 pF ADC sampling load.
 
-The filter is Malvar's three-OTA two-integrator loop wired as Bandpass II. Each OTA is built from one weak-inversion multi-tanh doublet unit, so gm follows the tail current. f0 is set by I1 = I2 through a 5-bit linear trim of a PTAT-fed mirror bank, and the bandwidth by I3, a fixed share of the trimmed current, so Q holds by geometry. The biquad core (nine OTA units, C1 and C2 of MIM, the precharge gates) is drawn; the bias bank and the buffer are schematics. A SystemVerilog sequencer on a 1 MHz clock runs the wake-up.
+The filter is Malvar's three-OTA two-integrator loop wired as Bandpass II. Each OTA is built from one weak-inversion multi-tanh doublet unit, so gm follows the tail current. f0 is set by I1 = I2 through a 5-bit linear trim of a PTAT-fed mirror bank, and the bandwidth by I3, a fixed share of the trimmed current, so Q holds by geometry. The biquad core (ten OTA units, C1 and C2 of MIM, the precharge gates) is drawn; the bias bank and the buffer are schematics. A SystemVerilog sequencer on a 1 MHz clock runs the wake-up.
 
 ```
  vin --[OTA3 gm3]--+-- bp --+--[rq_buf x1]-- out --|| 2 pF ADC sample load
@@ -74,7 +74,7 @@ Runs: CI is the clean-clone CI run of commit bb2b84f (`signoff run`, three corne
 | output noise, 10 to 100 kHz | from .noise | 83.1 | 92.4 | 104.5 | at most 200 | uVrms | extracted core | CI |
 | buffer phase margin | unity gain, 2 pF | 84.2 | 93.9 | 104.5 | at least 50 | deg | schematic | CI, crossings |
 | buffer unity-gain bandwidth | 2 pF | 1.46 | 1.65 | 1.88 | | MHz | schematic | CI, crossings |
-| OTA unit gm | at its tt share of I3 | 0.999 | 1.095 | 1.200 | | uS | extracted unit | CI, crossings, mc 300 samples |
+| OTA unit gm | one unit at 62.5 nA at 27 C (PTAT), an OTA1 or OTA2 unit's share of I1 at mid code | 0.999 | 1.095 | 1.200 | | uS | extracted unit | CI, crossings, mc 300 samples |
 | OTA unit gain | | 324.6 | 480 | 585 | at least 300 | | extracted unit | CI, crossings, mc |
 | OTA mirror pole | | 3.64 | 3.80 | 3.96 | at least 3.6 | MHz | extracted unit | CI, crossings, mc |
 | OTA unit offset | | -18.6 | -0.25 | +15.9 | | mV | extracted unit | CI, mc (sigma 4.7 mV) |
