@@ -2,6 +2,11 @@ ramquad ac response at mid code
 .include cells/rq_afe.spice
 .include benches/afe_bench.inc
 
+* SOLVER
+* KLU takes about a third off the extracted core's run with the same figures. .noise cannot use
+* it, so the noise decks keep ngspice's default solver.
+.option klu
+
 .control
 set num_threads=1
 

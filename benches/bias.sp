@@ -56,7 +56,7 @@ xbuffer vload 0 mid bufout bufout loadbuf en rq_buf
 cbuffer bufout 0 2p
 
 * Gear integration, because trapezoidal ringing on the load currents reads as a 4% error.
-.option method=gear
+.option method=gear klu
 
 .control
 set num_threads=1

@@ -30,6 +30,9 @@ Xcore vdda 0 vin vcm pre_n ib1 ib2 ib3 bp lp rq_core
 Cbuffer bp 0 50f
 Cwirebp bp 0 15f
 
+* SOLVER
+.option klu
+
 .control
 ac dec 400 1k 1Meg
 let response = db(v(bp)/v(vin))

@@ -47,6 +47,9 @@ Boffset vdda iboffset I = 62.5n*(temper+273.15)/300.15
 Roffset vdda iboffset 1.6G
 Xoffset vdda 0 mid outoffset outoffset iboffset rq_ota
 
+* SOLVER
+.option klu
+
 .control
 op
 let offset_mv = 1000*(v(outoffset)-v(mid))
