@@ -59,9 +59,17 @@ def main():
     run = Path(sys.argv[1])
     try:
         spec = collect(run / "spec")
+        # Each planted fault reruns its row's bench in a copy of the project, after the spec stage.
+        faults = {}
+        for fault in sorted(path for path in (run / "faults").glob("*") if path.is_dir()):
+            for bench, runs in collect(fault / "run" / "spec").items():
+                faults[f"{bench} ({fault.name})"] = runs
     except (OSError, ValueError) as error:
         raise SystemExit(f"bench_times: {error}") from None
     print(table(spec, CORNERS))
+    if faults:
+        print()
+        print(table(faults, CORNERS))
 
 
 if __name__ == "__main__":
