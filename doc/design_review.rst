@@ -28,8 +28,9 @@ its locked limits.
        A mirror at L = 8 to 10 um gives Q of 4.6 to 5.1 and +1.2 to +2.1 dB.
      - serious
      - Mirror pole at or above 3.6 MHz, gain from self-cascoded inputs, node capacitances
-       balanced. The remaining excess phase is taken out by 4.3% more I3 (a wider ib3
-       source), fixed after the ac and echo benches ran at three corners.
+       balanced. The remaining excess phase is taken out by 2.3% more I3 than a quarter of
+       I1 (an ib3 source 4% wider than a unit, beside OTA3's two half-density units), fixed
+       after the ac and echo benches ran at three corners.
      - ota bench with rows ``ota_pole`` (3.6 MHz) and ``ota_gain`` (300);
        ``ac.peak_gain_db`` printed; rows ``q``, ``function_tt``, ``function``
    * - R3

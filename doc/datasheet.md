@@ -59,6 +59,7 @@ Runs: CI is the clean-clone CI run of commit bb2b84f (`signoff run`, three corne
 | trim code picked | | 8 | 16 | 25 | 2 to 29 | | extracted core | CI 16 / 23 / 10; mc 21 to 25 at ss_cold, 8 to 12 at ff_hot |
 | trim range, code 0 / code 31 against code 16 | | -27.58 | | +25.85 | at least 25 each | % | schematic bias | CI, three corners |
 | trim step, largest, of the mid-code current | | | 1.724 | 1.871 | at most 2 | % | schematic bias | CI, 30 samples at tt |
+| trim step, largest, of its own code's current | | | 2.380 | 2.414 | | % | schematic bias | CI, 30 samples at tt; largest at code 0 |
 | Q, untrimmed | mid code | 3.546 | 3.984 | 4.418 | 3.4 to 4.6 | | extracted core | CI 3.984 / 3.942 / 4.006; crossings 3.955 to 3.986; mc 300 samples |
 | Q, mean minus and plus three sigma | 300 samples a corner | 3.480 | | 4.429 | 3.4 to 4.6 | | extracted core | mc |
 | gain at f0 | mid code | 0.08 | 0.23 | 0.33 | | dB | extracted core | CI, mc |

@@ -25,7 +25,7 @@ Each entry is a failure that we met while building ramquad, with its cause and t
 ## Core
 
 - **f0 could not be centred with 23.2 um capacitor units.** One unit moved f0 by 6%. C1 and C2 are now 20 units of 20 um each, with a 78 fF trim unit on lp for the node balance.
-- **Q 4% high.** The integrators' excess phase (mirror pole and middle nodes) puts Q at 4.15 with I3 = I1 / 4. The ib3 source in rq_bias is drawn 7.5% wider than a unit, for 4.3% more current, which brings Q to 3.97 at tt. The ratio holds within 0.01% at ss_cold and ff_hot.
+- **Q 4% high.** The integrators' excess phase (mirror pole and middle nodes) puts Q at 4.15 with I3 = I1 / 4. The ib3 source in rq_bias was first drawn 7.5% wider than a unit, for 4.3% more current. Since OTA3 became two units at half density (above), which lower Q by about 2% themselves, the source is 4% wider than a unit, and the bias bench reads ib3 at 1.023 times a quarter of ib1 at tt (65.958 nA against 257.9 nA, `signoff sim signoff/ramquad.toml bias --corner tt` on commit f264218), for Q of 3.984 on the extracted core. The ratio holds within 0.01% at ss_cold and ff_hot.
 
 - **Extracted f0 6% under the schematic.** The drawn core's untrimmed f0 at tt read 37.30 kHz against 39.72 kHz on the schematic (`signoff sim signoff/ramquad.toml ac --corner tt`, before OTA3's split). Magic puts 940 fF from bp to vssa beside the 20 MIM devices (about 47 fF a unit, from the plates' edges and the met4 plate tracks over the bottom-plate sheet), and bp and lp carry 1172 and 1144 fF of wire in all (`signoff extract signoff/rq_core.toml rq_core`). The trim codes would have moved up by about four, out of their margin at ss_cold.
 
