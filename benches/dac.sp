@@ -48,6 +48,10 @@ vmeasbuf ibuf loadbuf 0
 xbuffer vdda 0 mid bufout bufout loadbuf en rq_buf
 cbuffer bufout 0 2p
 
+* OPTIONS
+* Every operating point needs gmin stepping, so its direct Newton iteration is skipped.
+.option noopiter
+
 .control
 set num_threads=1
 op
