@@ -44,9 +44,11 @@ vmeas3 ib3 load3 0
 xload3 vdda 0 mid mid mid load3 rq_ota
 
 * BUFFER LOAD ON IBUF
+* The buffer's bias input alone, a copy of rq_buf's diode XMB. ibuf is a mirror branch of its
+* own, so I1 does not depend on its load, and the whole buffer's unity-gain loop took 900 of the
+* 1090 Newton iterations of every operating point.
 vmeasbuf ibuf loadbuf 0
-xbuffer vdda 0 mid bufout bufout loadbuf en rq_buf
-cbuffer bufout 0 2p
+xbufferinput loadbuf loadbuf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * OPTIONS
 * Every operating point needs gmin stepping, so its direct Newton iteration is skipped.
