@@ -1,0 +1,31 @@
+import re
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def device(text, name):
+    # one kit device line, its nets and its sizes
+    line = next(line for line in text.splitlines() if line.split()[:1] == [name])
+    words = line.split("$")[0].split()
+    sizes = dict(word.split("=") for word in words if "=" in word)
+    return [word for word in words[1:] if "=" not in word], sizes
+
+
+def test_ibuf_load_is_the_buffers_bias_diode():
+    # The dac bench loads ibuf with a copy of rq_buf's XMB, not the whole buffer.
+    bench = (ROOT / "benches" / "dac.sp").read_text()
+    buffer = (ROOT / "cells" / "rq_buf.spice").read_text()
+    nets, sizes = device(bench, "xbufferinput")
+    cell_nets, cell_sizes = device(buffer, "XMB")
+    assert cell_nets == ["ib", "ib", "vssa", "vssa", "sky130_fd_pr__nfet_01v8"]
+    assert nets == ["loadbuf", "loadbuf", "0", "0", "sky130_fd_pr__nfet_01v8"]
+    assert sizes == cell_sizes
+
+
+def test_every_bias_output_keeps_its_load():
+    bench = (ROOT / "benches" / "dac.sp").read_text()
+    assert len(re.findall(r"(?m)^xload1[a-d] vdda 0 mid mid mid load1 rq_ota$", bench)) == 4
+    assert len(re.findall(r"(?m)^xload2[a-d] vdda 0 mid mid mid load2 rq_ota$", bench)) == 4
+    assert re.search(r"(?m)^xload3 vdda 0 mid mid mid load3 rq_ota$", bench)
+    assert re.search(r"(?m)^vmeasbuf ibuf loadbuf 0$", bench)
