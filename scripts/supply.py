@@ -2,51 +2,122 @@ import sys
 
 from spice_run import ROOT, corner, need, run_deck, top_bench
 
-# WINDOWS
-# 0 to 40 us: en low, rst_n high. 44 to 90 us: rst_n low, en high. Then a wake and active.
-EN_LOW = (20e-6, 40e-6)
-RESET = (65e-6, 85e-6)
-ACTIVE = (340e-6, 400e-6)
-STOP = 400e-6
-# The logic is steady once READY is up at 178.5 us, so its run stops earlier.
-LOGIC_ACTIVE = (200e-6, 260e-6)
-LOGIC_STOP = 260e-6
+# TIMELINES
+# Each pin is (level at 0, times of its 10 ns edges). Windows hold whole 1 us clock periods.
+# ANALOG: en low to 45 us, rst_n low 44 to 90 us, then the wake at 90 us with READY about
+# 88.5 us later. The two power-down windows stay before the wake.
+# The active window was 340 to 400 us. It now starts just after READY: the filter has settled
+# by then (its bias starts within 30 us of bias_en, the capacitors are released at 124 us), and
+# the window reads within 0.01% of the old one at each corner. The clock stops after its pulse
+# at 179.5 us: d_cosim's clock draws nothing from vsupply, and with no edges the window runs at
+# the 0.2 us step limit. The run is 201 us, not 400 us.
+ANALOG = {
+    "en": (False, [45e-6]),
+    "rst_n": (True, [44e-6, 90e-6]),
+    "wake": 90e-6,
+    "clock_pulses": 180,
+    "en_low": (20e-6, 40e-6),
+    "reset": (65e-6, 85e-6),
+    "active": (181e-6, 201e-6),
+    "stop": 201e-6,
+}
+# LOGIC: the analog run's order in 130 us, not 260 us. en low to 16 us, rst_n low 15 to 30 us,
+# the wake at 30 us, READY at 118.5 us, then the active window. The wake is a rst_n release at a
+# clock fall in both runs, so both READY times count the same clock edges.
+# From the operating point the cells' current is static, so the power-down windows start 5 us
+# in; at each corner they read within 0.9% of the old 20 us windows that started 20 us in. After a
+# wake it is not: at ff_hot the cells drew 4.51 nA 5 to 10 us after en fell, 4.39 nA 20 to
+# 60 us after, and less after a shorter active time, so neither power-down state follows the wake.
+# The active window reads within 0.03% of one from 20 to 60 us after READY.
+LOGIC = {
+    "en": (False, [16e-6]),
+    "rst_n": (True, [15e-6, 30e-6]),
+    "wake": 30e-6,
+    "en_low": (5e-6, 14e-6),
+    "reset": (20e-6, 29e-6),
+    "active": (120e-6, 130e-6),
+    "stop": 130e-6,
+}
+WINDOWS = ("en_low", "reset", "active")
+# pin levels in each window: en, rst_n
+STATES = {"en_low": (False, True), "reset": (True, False), "active": (True, True)}
 KIT_CELLS = ROOT / "build" / "cells" / "rq_seq_kit_cells.spice"
 
 
-def controls(vdd, clock):
+def level_at(pin, time):
+    # A time inside an edge counts as neither level.
+    high, edges = pin
+    for edge in edges:
+        if time < edge:
+            return high
+        if time <= edge + 10e-9:
+            return None
+        high = not high
+    return high
+
+
+def check_timeline(timeline):
+    # Every window lies wholly inside its state, and the active one after the wake.
+    for name in WINDOWS:
+        start, end = timeline[name]
+        if not start < end <= timeline["stop"]:
+            raise ValueError(f"window {name} is not inside the run")
+        for pin, edges in (("en", timeline["en"]), ("rst_n", timeline["rst_n"])):
+            inside = [time for time in edges[1] if start <= time <= end]
+            wanted = STATES[name][0 if pin == "en" else 1]
+            if inside or level_at(edges, start) is not wanted:
+                raise ValueError(f"window {name} does not hold {pin} {'high' if wanted else 'low'}")
+    if timeline["active"][0] <= timeline["wake"]:
+        raise ValueError("active window before the wake")
+    if level_at(timeline["rst_n"], timeline["wake"] - 1e-9) is not False or timeline["wake"] not in timeline["rst_n"][1]:
+        raise ValueError("the wake is not a rst_n release")
+
+
+def pwl(vdd, pin):
+    high, edges = pin
+    points = [f"0 {vdd if high else 0:g}"]
+    for edge in edges:
+        points.append(f"{edge * 1e6:g}u {vdd if high else 0:g}")
+        high = not high
+        points.append(f"{(edge + 10e-9) * 1e6:g}u {vdd if high else 0:g}")
+    return f"pwl({' '.join(points)})"
+
+
+def controls(vdd, clock, timeline):
     return f"""* CONTROLS
 vclk clk_source 0 {clock}
-ven en_source 0 pwl(0 0 45u 0 45.01u {vdd})
-vrst rst_source 0 pwl(0 {vdd} 44u {vdd} 44.01u 0 90u 0 90.01u {vdd})
+ven en_source 0 {pwl(vdd, timeline["en"])}
+vrst rst_source 0 {pwl(vdd, timeline["rst_n"])}
 """
 
 
-def averages(current, suffix, active=ACTIVE):
+def averages(current, suffix, timeline):
     # Each window's mean current into the circuit, in nA.
     lines = []
-    for name, (start, end) in (("en_low", EN_LOW), ("reset", RESET), ("active", active)):
-        lines.append(f"meas tran {name} avg {current} from={start} to={end}")
+    for name in WINDOWS:
+        start, end = timeline[name]
+        lines.append(f"meas tran {name} avg {current} from={start:g} to={end:g}")
         lines.append(f"let {name}_{suffix} = -{name}*1e9")
-    lines.append(f"print en_low_{suffix} reset_{suffix} active_{suffix}")
+    lines.append(f"print {' '.join(f'{name}_{suffix}' for name in WINDOWS)}")
     return "\n".join(lines)
 
 
 def analog_body(vdd):
     # The whole filter with the sequencer in d_cosim, which draws no current of its own.
+    clock = f"pulse(0 {vdd} 0.5u 10n 10n 490n 1u {ANALOG['clock_pulses']})"
     return f"""{top_bench()}
 * INPUT AT MID-SUPPLY
 rvin mid vin 1k
 
-{controls(vdd, f"pulse(0 {vdd} 0.5u 10n 10n 490n 1u)")}
+{controls(vdd, clock, ANALOG)}
 .control
 set num_threads=1
 save i(vsupply) v(ready) v(mid)
-tran 0.1u {STOP} 0 0.2u
-{averages("i(vsupply)", "na")}
+tran 0.1u {ANALOG["stop"]:g} 0 0.2u
+{averages("i(vsupply)", "na", ANALOG)}
 meas tran ready_at when v(ready)=v(mid) rise=1
-let ready_us = ready_at*1e6
-print ready_us
+let ready_at_us = ready_at*1e6
+print ready_at_us
 .endc
 """
 
@@ -78,15 +149,15 @@ cbias bias_en 0 200f
 cpre pre_n 0 50f
 cready ready 0 20f
 
-{controls(vdd, clock)}
+{controls(vdd, clock, LOGIC)}
 .control
 set num_threads=1
 save i(vlogic) v(ready)
-tran 1n {LOGIC_STOP} 0 2n
-{averages("i(vlogic)", "logic_na", LOGIC_ACTIVE)}
+tran 1n {LOGIC["stop"]:g} 0 2n
+{averages("i(vlogic)", "logic_na", LOGIC)}
 meas tran logic_ready_at when v(ready)={vdd / 2} rise=1
-let logic_ready_us = logic_ready_at*1e6
-print logic_ready_us
+let logic_ready_at_us = logic_ready_at*1e6
+print logic_ready_at_us
 .endc
 """
 
@@ -105,21 +176,33 @@ def combine(analog, logic):
     }
 
 
+def ready_times(analog_at_us, logic_at_us):
+    # READY GAP
+    # The cells must count as the RTL in d_cosim does, or the logic run is not the sequencer.
+    # Each READY is taken from its own run's wake, and must come before that run's active window.
+    times = {}
+    for name, at_us, timeline in (("ready_us", analog_at_us, ANALOG), ("logic_ready_us", logic_at_us, LOGIC)):
+        if not timeline["wake"] < at_us * 1e-6 < timeline["active"][0]:
+            raise RuntimeError(f"READY at {at_us:g} us is not between the wake and the active window")
+        times[name] = at_us - timeline["wake"] * 1e6
+    times["ready_gap_us"] = abs(times["logic_ready_us"] - times["ready_us"])
+    return times
+
+
 def main():
     conditions = corner()
     folder, vdd = conditions["dir"], conditions["vdd"]
     if not KIT_CELLS.exists():
         raise SystemExit(f"missing {KIT_CELLS.relative_to(ROOT)}: run make gates")
+    check_timeline(ANALOG)
+    check_timeline(LOGIC)
     analog = run_deck(folder, "supply_analog", conditions["header"], conditions["netlist"], analog_body(vdd))
     logic = run_deck(folder, "supply_logic", conditions["header"], conditions["netlist"], logic_body(vdd),
                      cells=("rq_seq_gates",), files=(KIT_CELLS,))
     figures = combine(need(analog, ["en_low_na", "reset_na", "active_na"], "supply_analog"),
                       need(logic, ["en_low_logic_na", "reset_logic_na", "active_logic_na"], "supply_logic"))
-    figures["ready_us"], = need(analog, ["ready_us"], "supply_analog")
-    figures["logic_ready_us"], = need(logic, ["logic_ready_us"], "supply_logic")
-    # READY GAP
-    # The cells must count as the RTL in d_cosim does, or the logic run is not the sequencer.
-    figures["ready_gap_us"] = abs(figures["logic_ready_us"] - figures["ready_us"])
+    figures.update(ready_times(*need(analog, ["ready_at_us"], "supply_analog"),
+                               *need(logic, ["logic_ready_at_us"], "supply_logic")))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

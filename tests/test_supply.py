@@ -1,6 +1,7 @@
 import pytest
 
-from supply import combine, logic_body, need
+from supply import (ANALOG, LOGIC, analog_body, averages, check_timeline, combine, logic_body, need, pwl,
+                    ready_times)
 
 
 def test_worse_power_down_state_either_order():
@@ -31,3 +32,56 @@ def test_clock_edges_have_points_every_nanosecond():
     assert "501n 0.18" in clock and "510n 1.8" in clock
     assert "1001n 1.62" in clock and "1010n 0" in clock
     assert clock.endswith("1500n 0) r=500n")
+
+
+def test_pin_edges_are_ten_nanoseconds():
+    assert pwl(1.8, (False, [45e-6])) == "pwl(0 0 45u 0 45.01u 1.8)"
+    assert pwl(1.8, (True, [44e-6, 90e-6])) == "pwl(0 1.8 44u 1.8 44.01u 0 90u 0 90.01u 1.8)"
+
+
+def test_windows_hold_their_states():
+    check_timeline(ANALOG)
+    check_timeline(LOGIC)
+    swapped = dict(LOGIC, en_low=LOGIC["reset"], reset=LOGIC["en_low"])
+    with pytest.raises(ValueError, match="en_low"):
+        check_timeline(swapped)
+    across_edge = dict(LOGIC, en_low=(5e-6, 16e-6))
+    with pytest.raises(ValueError, match="en_low"):
+        check_timeline(across_edge)
+    before_wake = dict(ANALOG, active=(50e-6, 60e-6))
+    with pytest.raises(ValueError, match="active"):
+        check_timeline(before_wake)
+
+
+def test_wakes_at_the_same_clock_phase():
+    # Both clocks fall at every whole microsecond, so a wake there sees the same phase.
+    for timeline in (ANALOG, LOGIC):
+        assert timeline["wake"] * 1e6 == pytest.approx(round(timeline["wake"] * 1e6), abs=1e-9)
+    assert "pulse(0 1.8 0.5u 10n 10n 490n 1u 180)" in analog_body(1.8)
+    # the analog clock's last pulse comes after READY, about 88.5 us after its wake
+    assert 0.5e-6 + (ANALOG["clock_pulses"] - 1) * 1e-6 > ANALOG["wake"] + 89e-6
+
+
+def test_window_means_in_the_deck():
+    lines = averages("i(vlogic)", "logic_na", LOGIC).splitlines()
+    assert "meas tran en_low avg i(vlogic) from=5e-06 to=1.4e-05" in lines
+    assert "meas tran active avg i(vlogic) from=0.00012 to=0.00013" in lines
+    assert "let reset_logic_na = -reset*1e9" in lines
+
+
+def test_ready_is_taken_from_each_wake():
+    first = ready_times(178.51, 118.5)
+    assert first["ready_us"] == pytest.approx(88.51)
+    assert first["logic_ready_us"] == pytest.approx(88.5)
+    assert first["ready_gap_us"] == pytest.approx(0.01)
+    second = ready_times(178.5, 118.51)
+    assert second["ready_gap_us"] == pytest.approx(0.01)
+    # a cell count one cycle long
+    assert ready_times(178.5, 119.5)["ready_gap_us"] == pytest.approx(1.0)
+
+
+def test_ready_outside_its_run_fails():
+    with pytest.raises(RuntimeError, match="121"):
+        ready_times(178.5, 121.0)
+    with pytest.raises(RuntimeError, match="80"):
+        ready_times(80.0, 118.5)
