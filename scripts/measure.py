@@ -104,5 +104,41 @@ def pick_code(f0_by_code, target):
     return min(sorted(f0_by_code), key=lambda code: abs(f0_by_code[code] / target - 1))
 
 
+def bisect_code(f0_of, target, bits=5):
+    # Successive approximation on a rising curve, MSB first, then the codes either side of the
+    # bracketing pair, so that a step that falls beside the target shows. Returns the pick and
+    # every code's f0 in the order asked; at most bits + 2 codes are asked.
+    measured = {}
+
+    def at(code):
+        if code not in measured:
+            f0 = f0_of(code)
+            if not (f0 > 0 and math.isfinite(f0)):
+                raise ValueError(f"code {code}: f0 {f0} is not a frequency")
+            measured[code] = f0
+        return measured[code]
+
+    # BRACKET
+    low = 0
+    for bit in reversed(range(bits)):
+        if at(low | 1 << bit) <= target:
+            low |= 1 << bit
+    top = (1 << bits) - 1
+    window = [code for code in range(low - 1, low + 3) if 0 <= code <= top]
+    for code in window:
+        at(code)
+
+    # MONOTONIC AROUND THE TARGET
+    for below, above in zip(window, window[1:]):
+        if measured[above] <= measured[below]:
+            raise ValueError(f"f0 does not rise from code {below} to {above}")
+    # At either end of the range the target may lie outside it; the end code is then nearest.
+    if low < top and not (measured[low] <= target < measured[low + 1]) and not (low == 0 and target < measured[0]):
+        raise ValueError(f"codes {low} and {low + 1} do not straddle {target}")
+    if low == top and measured[top] > target:
+        raise ValueError(f"code {top} is above {target} but was kept")
+    return pick_code({code: measured[code] for code in window}, target), measured
+
+
 def error_pct(value, target):
     return abs(value / target - 1) * 100

@@ -1,10 +1,11 @@
+import re
 import sys
 
-from measure import error_pct, pick_code
+from measure import bisect_code, error_pct
 from spice_run import ROOT, at_trim_conditions, corner, run_deck
 
 TARGET_HZ = 40e3
-CODES = range(32)
+BITS = 5
 
 F0_MEASURE = """ac dec 400 4k 400k
 meas ac peak max vdb(out)
@@ -16,9 +17,11 @@ print {name}
 destroy all
 """
 
+VISIT_LINE = re.compile(r"^\s*visit_(code|f0)\s*=\s*(\S+)\s*$")
+
 
 def set_code(code, vdd):
-    return "\n".join(f"alter vtrim{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(5))
+    return "\n".join(f"alter vtrim{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(BITS))
 
 
 def bench_body(control):
@@ -28,20 +31,95 @@ def bench_body(control):
     return f"{circuit}\n.control\nset num_threads=1\nsave v(out)\n{control}\n.endc\n"
 
 
+# BISECTION IN NGSPICE
+# The control language repeats bisect_code: a trial code is kept while its f0 is at most the
+# target, then the codes from one under to two over the kept code are measured where not yet
+# seen. Each visit prints its code and f0, and search() replays bisect_code on them.
+def visit(vdd):
+    bits = "\n".join(
+        f"let level = {vdd} * (floor(visit_code / {1 << bit}) - 2 * floor(visit_code / {2 << bit}))\n"
+        f"alter vtrim{bit} dc = $&level"
+        for bit in range(BITS)
+    )
+    # The plot of each visit is destroyed after its decision, so a failed meas finds no old low or
+    # high to keep, and visit_f0 is then undefined and the run stops with an error.
+    measure = F0_MEASURE.format(name="visit_f0")
+    if measure.count("destroy all\n") != 1:
+        raise ValueError("the f0 measurement no longer ends by destroying its plot")
+    return f"print visit_code\nlet seen[visit_code] = 1\n{bits}\n{measure.replace('destroy all', '')}"
+
+
+def search_control(target, vdd):
+    top = (1 << BITS) - 1
+    neighbours = "\n".join(
+        f"let visit_code = code + {offset}\n"
+        f"if visit_code >= 0\nif visit_code <= {top}\nif seen[visit_code] = 0\n{visit(vdd)}destroy all\n"
+        f"end\nend\nend"
+        for offset in (-1, 0, 1, 2)
+    )
+    return f"""let seen = vector({top + 1}) * 0
+let code = 0
+let weight = {1 << (BITS - 1)}
+while weight >= 1
+let visit_code = code + weight
+{visit(vdd)}if visit_f0 <= {target:.10g}
+let code = visit_code
+end
+destroy all
+let weight = weight / 2
+end
+{neighbours}
+"""
+
+
+def read_visits(log):
+    visits = []
+    for line in log.splitlines():
+        match = VISIT_LINE.match(line)
+        if not match:
+            continue
+        kind, value = match.group(1), float(match.group(2))
+        if kind == "code":
+            if visits and visits[-1][1] is None:
+                raise ValueError(f"code {visits[-1][0]} has no f0")
+            if value != int(value) or not 0 <= value < 1 << BITS:
+                raise ValueError(f"visited code {value} is not a trim code")
+            visits.append([int(value), None])
+        elif not visits or visits[-1][1] is not None:
+            raise ValueError("an f0 with no code")
+        else:
+            visits[-1][1] = value
+    if not visits or visits[-1][1] is None:
+        raise ValueError("the search measured no code in full")
+    return [tuple(pair) for pair in visits]
+
+
+def pick_from_visits(visits, target):
+    measured = dict(visits)
+    if len(measured) != len(visits):
+        raise ValueError("the search measured a code twice")
+
+    def lookup(code):
+        if code not in measured:
+            raise ValueError(f"the search did not measure code {code}")
+        return measured[code]
+
+    code, asked = bisect_code(lookup, target, BITS)
+    if list(asked) != [code for code, _ in visits]:
+        raise ValueError(f"the search visited {[code for code, _ in visits]}, the bisection asks {list(asked)}")
+    return code, measured
+
+
 def search(conditions, folder):
     # SEARCH AT 27 C AND 1.8 V
-    steps = [f"{set_code(code, 1.8)}\n{F0_MEASURE.format(name=f'f0_code_{code}')}" for code in CODES]
-    figures = run_deck(
+    run_deck(
         folder, "trim_search", at_trim_conditions(conditions["header"]),
-        conditions["netlist"], bench_body("\n".join(steps)),
+        conditions["netlist"], bench_body(search_control(TARGET_HZ, 1.8)),
     )
-    measured = {}
-    for code in CODES:
-        key = f"f0_code_{code}"
-        if key not in figures:
-            raise RuntimeError(f"trim search printed no f0 for code {code}")
-        measured[code] = figures[key]
-    return pick_code(measured, TARGET_HZ), measured
+    try:
+        return pick_from_visits(read_visits((folder / "trim_search.log").read_text()), TARGET_HZ)
+    except ValueError as error:
+        raise RuntimeError(f"trim search: {error}") from None
 
 
 def f0_at_corner(conditions, folder, code):

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from measure import (
+    bisect_code,
     error_pct,
     first_crossing,
     parse_figures,
@@ -163,6 +164,59 @@ def test_pick_code_empty_or_garbled_fails():
         pick_code({3: float("nan")}, 40e3)
     with pytest.raises(ValueError):
         pick_code({3: -1.0}, 40e3)
+
+
+def rising(step=700.0, start=29e3):
+    return {code: start + step * code + 3.0 * code * code for code in range(32)}
+
+
+def test_bisect_code_picks_as_the_full_scan():
+    curve = rising()
+    # Targets on, between and at the midpoint of codes, and outside the range at both ends.
+    targets = [25e3, 29e3, 29.3e3, 29.5e3, 40e3, 41.2e3, 47.77e3, 54e3, 55e3, 60e3]
+    targets += [(curve[code] + curve[code + 1]) / 2 + shift for code in range(31) for shift in (-1, 1)]
+    for target in targets:
+        code, measured = bisect_code(curve.__getitem__, target)
+        assert code == pick_code(curve, target), target
+        assert len(measured) <= 7
+
+
+def test_bisect_code_visits_msb_first_then_neighbours():
+    curve = rising()
+    code, measured = bisect_code(curve.__getitem__, curve[17] + 100)
+    assert code == 17
+    assert list(measured) == [16, 24, 20, 18, 17, 19]
+
+
+def test_bisect_code_at_each_end():
+    curve = rising()
+    assert bisect_code(curve.__getitem__, curve[0] - 500)[0] == 0
+    assert bisect_code(curve.__getitem__, curve[0] + 100)[0] == 0
+    assert bisect_code(curve.__getitem__, curve[1] - 100)[0] == 1
+    assert bisect_code(curve.__getitem__, curve[31] + 500)[0] == 31
+    assert bisect_code(curve.__getitem__, curve[30] + 100)[0] == 30
+    assert bisect_code(curve.__getitem__, curve[31] - 100)[0] == 31
+
+
+def test_bisect_code_non_monotonic_step_fails():
+    curve = rising()
+    target = curve[17] + 100
+    for code, f0 in ((16, curve[18] + 50), (16, curve[17] + 50), (19, curve[18] - 50)):
+        broken = dict(curve)
+        broken[code] = f0
+        with pytest.raises(ValueError):
+            bisect_code(broken.__getitem__, target)
+
+
+def test_bisect_code_missing_or_garbled_fails():
+    curve = rising()
+    del curve[15]
+    with pytest.raises(KeyError):
+        bisect_code(curve.__getitem__, 40e3)
+    curve = rising()
+    curve[14] = float("nan")
+    with pytest.raises(ValueError):
+        bisect_code(curve.__getitem__, 40e3)
 
 
 def test_error_pct_both_sides():
