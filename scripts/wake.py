@@ -1,34 +1,59 @@
 import os
 import sys
 
+import numpy as np
+
 from measure import first_crossing, read_columns, settle_time
 from spice_run import corner, run_deck, top_bench
 from trim import search, set_code
 
 # WAKE WINDOWS
-# en rises at 30 us and again at 330 us; each window ends where en next falls or the run stops.
-WAKES = [(30e-6, 300e-6), (330e-6, 600e-6)]
+# Each wake: the clock starts 10 us before en rises, runs until READY (89 cycles after en) has
+# been up two cycles, and en falls AWAKE after it rose. The output rings down at
+# f0 after the precharge release; 160 us after en it is within about 20 uV of its final value at
+# every corner, and settle_us there is the same to 0.05 us as with the earlier 270 us windows.
+CLOCK_LEAD = 10e-6
+CLOCK_AFTER_EN = 91e-6
+AWAKE = 160e-6
+POWER_DOWN = 30e-6
+FIRST_EN = CLOCK_LEAD + 20e-6
+SECOND_EN = FIRST_EN + AWAKE + POWER_DOWN
+WAKES = [(FIRST_EN, FIRST_EN + AWAKE), (SECOND_EN, SECOND_EN + AWAKE)]
 TOLERANCE = 3e-3
+# The output must hold within this of its final value over the window's last ring period.
+FINAL_BAND = 50e-6
+RING_PERIOD = 25e-6
 NAMES = ["time", "v(en)", "v(ref_en)", "v(xdut.pre_n)", "v(ready)", "v(out)"]
 
 
+def us(seconds):
+    return f"{seconds * 1e6:.6g}u"
+
+
 def wake_body(code, vdd):
+    cycles = round((CLOCK_LEAD + CLOCK_AFTER_EN) / 1e-6)
+    (first_en, first_end), (second_en, second_end) = WAKES
+    edges = [(0, 0), (first_en, 0), (first_en + 10e-9, vdd), (first_end, vdd), (first_end + 10e-9, 0),
+             (second_en, 0), (second_en + 10e-9, vdd)]
+    pwl = " ".join(f"{us(time)} {level:g}" for time, level in edges)
     return f"""{top_bench()}
 * INPUT AT MID-SUPPLY
 rvin mid vin 1k
 
 * CONTROLS
-* The clock stays stopped for the first 20 us of power-down, so the sequencer sees no
-* edge before en rises. The second wake follows a power-down with en alone low.
+* The clock is stopped for the first 20 us of each power-down and starts 10 us before en rises.
+* It stops once READY is up: the counter has saturated and the sequencer's outputs are static.
+* The second wake follows a power-down with en alone low.
 vrst rst_source 0 {vdd}
-vclk clk_source 0 pulse(0 {vdd} 20u 10n 10n 490n 1u)
-ven en_source 0 pwl(0 0 30u 0 30.01u {vdd} 300u {vdd} 300.01u 0 330u 0 330.01u {vdd})
+vclk clk_source clk_second pulse(0 {vdd} {us(first_en - CLOCK_LEAD)} 10n 10n 490n 1u {cycles})
+vclk_second clk_second 0 pulse(0 {vdd} {us(second_en - CLOCK_LEAD)} 10n 10n 490n 1u {cycles})
+ven en_source 0 pwl({pwl})
 
 .control
 set num_threads=1
 {set_code(code, vdd)}
 save v(en) v(ref_en) v(xdut.pre_n) v(ready) v(out)
-tran 0.1u 600u 0 0.2u
+tran 0.1u {us(second_end)} 0 0.2u
 set wr_singlescale
 set wr_vecnames
 wrdata wake.txt v(en) v(ref_en) v(xdut.pre_n) v(ready) v(out)
@@ -49,8 +74,15 @@ def wake_figures(columns, vdd):
         for name, edge in (("bias", bias_rise), ("pre", pre_rise), ("ready", ready_rise)):
             if edge > end:
                 raise ValueError(f"wake {number}: {name} rose after the window")
+        if time[-1] < end * (1 - 1e-9):
+            raise ValueError(f"wake {number}: the record ends before the window")
         window = time <= end
         final = columns["v(out)"][window][-1]
+        tail = window & (time >= end - RING_PERIOD)
+        drift = np.max(np.abs(columns["v(out)"][tail] - final))
+        if drift > FINAL_BAND:
+            raise ValueError(f"wake {number}: the output moves {drift * 1e6:.0f} uV in the window's last "
+                             f"{RING_PERIOD * 1e6:g} us")
         settled = settle_time(time[window], columns["v(out)"][window], en_rise, TOLERANCE, final)
         ready.append((ready_rise - en_rise) * 1e6)
         settle.append(settled * 1e6)

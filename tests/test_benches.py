@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from spice_run import at_trim_conditions
-from wake import wake_figures
+from wake import WAKES, wake_body, wake_figures
 
 VDD = 1.8
 
@@ -11,15 +11,16 @@ def step(time, at):
     return np.where(time >= at, VDD, 0.0)
 
 
-def wake_record(second_pre_delay=32e-6, second_ready_delay=80e-6):
-    time = np.linspace(0, 600e-6, 60001)
-    en = step(time, 30e-6) - step(time, 300e-6) + step(time, 330e-6)
-    bias = step(time, 32e-6) - step(time, 300e-6) + step(time, 332e-6)
-    pre = step(time, 64e-6) - step(time, 300e-6) + step(time, 332e-6 + second_pre_delay)
-    ready = step(time, 112e-6) - step(time, 300e-6) + step(time, 330e-6 + second_ready_delay)
+def wake_record(second_pre_delay=32e-6, second_ready_delay=80e-6, tau=10e-6):
+    (first, first_end), (second, second_end) = WAKES
+    time = np.linspace(0, second_end, int(round(second_end / 10e-9)) + 1)
+    en = step(time, first) - step(time, first_end) + step(time, second)
+    bias = step(time, first + 2e-6) - step(time, first_end) + step(time, second + 2e-6)
+    pre = step(time, first + 34e-6) - step(time, first_end) + step(time, second + 2e-6 + second_pre_delay)
+    ready = step(time, first + 60e-6) - step(time, first_end) + step(time, second + second_ready_delay)
     out = np.full_like(time, 0.9)
-    decay = (time > 64e-6) & (time < 300e-6)
-    out[decay] += 0.05 * np.exp(-(time[decay] - 64e-6) / 20e-6)
+    decay = (time > first + 34e-6) & (time < first_end)
+    out[decay] += 0.05 * np.exp(-(time[decay] - first - 34e-6) / tau)
     return {
         "time": time, "v(en)": en, "v(ref_en)": bias,
         "v(xdut.pre_n)": pre, "v(ready)": ready, "v(out)": out,
@@ -29,15 +30,15 @@ def wake_record(second_pre_delay=32e-6, second_ready_delay=80e-6):
 # WAKE
 def test_wake_figures_known_record():
     figures = wake_figures(wake_record(), VDD)
-    assert figures["ready1_us"] == pytest.approx(82, abs=0.05)
+    assert figures["ready1_us"] == pytest.approx(60, abs=0.05)
     assert figures["ready2_us"] == pytest.approx(80, abs=0.05)
-    assert figures["ready_us"] == pytest.approx(82, abs=0.05)
+    assert figures["ready_us"] == pytest.approx(80, abs=0.05)
     assert figures["precharge_us"] == pytest.approx(32, abs=0.05)
-    # 50 mV into 3 mV after 20 us * ln(50/3) = 56.3 us, from 34 us after en
-    assert figures["settle1_us"] == pytest.approx(34 + 56.27, abs=0.1)
+    # 50 mV into 3 mV after 10 us * ln(50/3) = 28.1 us, from 34 us after en
+    assert figures["settle1_us"] == pytest.approx(34 + 28.13, abs=0.05)
     assert figures["settle2_us"] == pytest.approx(0, abs=0.05)
-    # READY of the first wake rises 8.3 us before the output is within 3 mV
-    assert figures["ready_margin_us"] == pytest.approx(82 - (34 + 56.27), abs=0.1)
+    # READY of the first wake rises 2.1 us before the output is within 3 mV
+    assert figures["ready_margin_us"] == pytest.approx(60 - (34 + 28.13), abs=0.05)
 
 
 def test_wake_second_precharge_skipped_shows():
@@ -51,6 +52,29 @@ def test_wake_missing_ready_fails():
     record["v(ready)"] = np.zeros_like(record["time"])
     with pytest.raises(ValueError):
         wake_figures(record, VDD)
+
+
+def test_wake_output_still_moving_at_the_window_end_fails():
+    # 50 mV with a 30 us time constant is still 0.6 mV off 126 us after the release.
+    with pytest.raises(ValueError):
+        wake_figures(wake_record(tau=30e-6), VDD)
+
+
+def test_wake_record_short_of_the_window_fails():
+    record = wake_record()
+    kept = record["time"] <= WAKES[1][1] - 20e-6
+    with pytest.raises(ValueError):
+        wake_figures({name: values[kept] for name, values in record.items()}, VDD)
+
+
+def test_wake_clock_stops_after_ready_and_restarts_before_the_second_wake():
+    text = wake_body(16, VDD)
+    (first, first_end), (second, second_end) = WAKES
+    assert f"pulse(0 {VDD} {first * 1e6 - 10:g}u 10n 10n 490n 1u 101)" in text
+    assert f"pulse(0 {VDD} {second * 1e6 - 10:g}u 10n 10n 490n 1u 101)" in text
+    # en falls at the first window's end and rises again after 30 us of power-down
+    assert f"{first_end * 1e6:g}u {VDD:g} {first_end * 1e6 + 0.01:g}u 0 {second * 1e6:g}u 0" in text
+    assert f"tran 0.1u {second_end * 1e6:g}u 0 0.2u" in text
 
 
 # TRIM CONDITIONS
