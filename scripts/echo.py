@@ -5,19 +5,26 @@ from measure import first_crossing, read_columns, tone_amplitude
 from spice_run import corner, run_deck, whole_circuit
 from trim import search, set_code
 
-BURST_START = 150e-6
-BURST_CYCLES = 24
+EN_RISE = 10e-6
+# READY rises 88.5 us after en (98.5 us); the clock stops after CLOCK_CYCLES and the burst
+# follows at once.
+CLOCK_CYCLES = 100
+BURST_START = 100e-6
 BURST_HZ = 40e3
 AMPLITUDE = 0.025
-EN_RISE = 10e-6
-SETTLED_CYCLES = 12
+# BURST LENGTH
+# The filter's envelope settles with 2Q / w0, about 1.3 cycles. At tt, the gain over the last 2 of
+# 16 cycles is within 0.00002 dB of that over the last 12 of 24, where 12 cycles read 0.001 dB low
+# and 14 cycles 0.0002 dB low.
+BURST_CYCLES = 16
+SETTLED_CYCLES = 2
 
 
 def echo_body(code, vdd):
     burst_end = BURST_START + BURST_CYCLES / BURST_HZ
-    return f"""{whole_circuit(vdd, EN_RISE)}
+    return f"""{whole_circuit(vdd, EN_RISE, CLOCK_CYCLES)}
 * ECHO BURST
-* 24 cycles of 40 kHz at 50 mVpp, gated by a pulse-shaped sine that starts at zero phase.
+* {BURST_CYCLES} cycles of 40 kHz at 50 mVpp, gated by a pulse-shaped sine that starts at zero phase.
 bburst vin_source 0 v = {vdd / 2} + {AMPLITUDE} * sin(6.283185307179586 * {BURST_HZ} * (time - {BURST_START})) * (time > {BURST_START}) * (time < {burst_end})
 rvin vin_source vin 1k
 
@@ -25,7 +32,8 @@ rvin vin_source vin 1k
 set num_threads=1
 {set_code(code, vdd)}
 save v(vin) v(out) v(ready)
-tran 0.1u {burst_end + 20e-6} 0 0.1u
+* The gain is read within the burst, so the record ends with it.
+tran 0.1u {burst_end + 2e-6} 0 0.1u
 set wr_singlescale
 set wr_vecnames
 wrdata echo.txt v(vin) v(out) v(ready)

@@ -62,10 +62,13 @@ def run_deck(folder, name, header, netlist, body, cells=("rq_afe", "ramquad"), f
     return parse_figures(log)
 
 
-def whole_circuit(vdd, en_rise):
+def whole_circuit(vdd, en_rise, clock_cycles=None):
+    # With clock_cycles the clock stops after that many pulses, once READY is up: the counter has
+    # saturated and the sequencer's outputs no longer change.
+    count = "" if clock_cycles is None else f" {clock_cycles}"
     return f"""{top_bench()}
 * CONTROLS
 vrst rst_source 0 {vdd}
-vclk clk_source 0 pulse(0 {vdd} 0.5u 10n 10n 490n 1u)
+vclk clk_source 0 pulse(0 {vdd} 0.5u 10n 10n 490n 1u{count})
 ven en_source 0 pwl(0 0 {en_rise} 0 {en_rise + 10e-9} {vdd})
 """

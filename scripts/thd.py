@@ -4,16 +4,27 @@ from measure import first_crossing, read_columns, thd_dbc
 from spice_run import corner, run_deck, whole_circuit
 from trim import F0_MEASURE, bench_body
 
-SINE_START = 150e-6
-ANALYSIS_START = 330e-6
-PERIODS = 8
-AMPLITUDE = 0.025
 EN_RISE = 10e-6
+# READY rises 88.5 us after en (98.5 us); the clock stops after CLOCK_CYCLES and the sine follows
+# at once.
+CLOCK_CYCLES = 100
+SINE_START = 100e-6
+AMPLITUDE = 0.025
+# ANALYSIS WINDOW
+# The output's mean and the second harmonic settle with the envelope, about 0.45 a period, and a
+# window that still holds the start-up reads the THD off by up to 0.3 dB. From 11 periods after the
+# sine's start, 2 periods read within 0.05 dB of the THD from 13 periods on, at tt and ss_cold.
+SETTLING_PERIODS = 11
+PERIODS = 2
+
+
+def analysis_start(frequency):
+    return SINE_START + SETTLING_PERIODS / frequency
 
 
 def sine_body(frequency, vdd):
-    stop = ANALYSIS_START + PERIODS / frequency + 5e-6
-    return f"""{whole_circuit(vdd, EN_RISE)}
+    stop = analysis_start(frequency) + PERIODS / frequency + 1e-6
+    return f"""{whole_circuit(vdd, EN_RISE, CLOCK_CYCLES)}
 * INPUT SINE
 * Starts after READY, at the corner's own f0 found by the AC run.
 vsignal vin_source 0 sin({vdd / 2} {AMPLITUDE} {frequency} {SINE_START})
@@ -50,7 +61,7 @@ def main():
     if ready > SINE_START:
         raise SystemExit(f"READY rose at {ready * 1e6:.1f} us, after the sine began")
     print(f"f0_khz = {frequency / 1e3:.5g}")
-    print(f"thd_dbc = {thd_dbc(columns['time'], columns['v(out)'], frequency, ANALYSIS_START, PERIODS):.4g}")
+    print(f"thd_dbc = {thd_dbc(columns['time'], columns['v(out)'], frequency, analysis_start(frequency), PERIODS):.4g}")
 
 
 if __name__ == "__main__":

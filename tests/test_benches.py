@@ -99,3 +99,34 @@ def test_whole_circuit_expands_root_and_places_en_edge():
     assert f'simulation="{ROOT}/build/rq_seq_cosim.so"' in text
     assert "ven en_source 0 pwl(0 0 1e-05 0 1.001e-05 1.7)" in text
     assert "vrst rst_source 0 1.7" in text
+
+
+# CLOCK AFTER READY
+def test_whole_circuit_clock_count_only_when_asked():
+    from spice_run import whole_circuit
+
+    assert "pulse(0 1.8 0.5u 10n 10n 490n 1u)\n" in whole_circuit(1.8, 10e-6)
+    assert "pulse(0 1.8 0.5u 10n 10n 490n 1u 100)\n" in whole_circuit(1.8, 10e-6, 100)
+
+
+def test_echo_burst_follows_the_clock_and_ends_the_record():
+    import echo
+
+    text = echo.echo_body(16, 1.8)
+    burst_end = echo.BURST_START + echo.BURST_CYCLES / echo.BURST_HZ
+    assert f"1u {echo.CLOCK_CYCLES})" in text
+    assert f"(time < {burst_end})" in text
+    assert f"tran 0.1u {burst_end + 2e-6} 0 0.1u" in text
+    assert echo.SETTLED_CYCLES < echo.BURST_CYCLES
+
+
+def test_thd_window_inside_the_record():
+    import thd
+
+    frequency = 35e3
+    text = thd.sine_body(frequency, 1.7)
+    start = thd.analysis_start(frequency)
+    assert start == pytest.approx(thd.SINE_START + thd.SETTLING_PERIODS / frequency)
+    stop = start + thd.PERIODS / frequency + 1e-6
+    assert f"tran 0.1u {stop} 0 0.1u" in text
+    assert f"sin(0.85 {thd.AMPLITUDE} {frequency} {thd.SINE_START})" in text
