@@ -12,8 +12,10 @@ SINE_START = 100e-6
 AMPLITUDE = 0.025
 # ANALYSIS WINDOW
 # The output's mean and the second harmonic settle with the envelope, about 0.45 a period, and a
-# window that still holds the start-up reads the THD off by up to 0.3 dB. From 11 periods after the
-# sine's start, 2 periods read within 0.05 dB of the THD from 13 periods on, at tt and ss_cold.
+# window that still holds the start-up reads the THD off by up to 0.7 dB (the earlier window, 6.3
+# periods after the sine's start at ss_cold, read -55.31 dBc against -56.0 at steady state).
+# From 11 periods after the start, 2 periods read within 0.05 dB of later windows at all three
+# corners.
 SETTLING_PERIODS = 11
 PERIODS = 2
 
