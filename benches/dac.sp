@@ -52,7 +52,7 @@ xbufferinput loadbuf loadbuf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as
 
 * OPTIONS
 * Every operating point needs gmin stepping, so its direct Newton iteration is skipped.
-.option noopiter
+.option noopiter klu
 
 .control
 set num_threads=1

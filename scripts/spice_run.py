@@ -49,7 +49,9 @@ def run_deck(folder, name, header, netlist, body, cells=("rq_afe", "ramquad"), f
     deck = folder / f"{name}.sp"
     paths = [ROOT / "cells" / f"{cell}.spice" for cell in cells] + [Path(path) for path in files]
     includes = "\n".join(f".include {path}" for path in paths)
-    deck.write_text(f"* {name}\n{header}\n.include {netlist}\n{includes}\n{body}\n.end\n")
+    # KLU runs the extracted core about a third faster with the same figures. No scripted deck
+    # runs .noise, which cannot use it.
+    deck.write_text(f"* {name}\n{header}\n.option klu\n.include {netlist}\n{includes}\n{body}\n.end\n")
     result = subprocess.run(
         ["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=3000
     )

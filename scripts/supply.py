@@ -6,11 +6,10 @@ from spice_run import ROOT, corner, need, run_deck, top_bench
 # Each pin is (level at 0, times of its 10 ns edges). Windows hold whole 1 us clock periods.
 # ANALOG: en low to 45 us, rst_n low 44 to 90 us, then the wake at 90 us with READY about
 # 88.5 us later. The two power-down windows stay before the wake.
-# The active window was 340 to 400 us. It now starts just after READY: the filter has settled
-# by then (its bias starts within 30 us of bias_en, the capacitors are released at 124 us), and
-# the window reads within 0.01% of the old one at each corner. The clock stops after its pulse
-# at 179.5 us: d_cosim's clock draws nothing from vsupply, and with no edges the window runs at
-# the 0.2 us step limit. The run is 201 us, not 400 us.
+# The active window starts just after READY: the filter has settled by then (its bias starts
+# within 30 us of bias_en, the capacitors are released at 124 us), and it reads within 0.01% of
+# a window 160 us later at each corner. The clock stops after its pulse at 179.5 us: d_cosim's
+# clock draws nothing from vsupply, and with no edges the window runs at the 0.2 us step limit.
 ANALOG = {
     "en": (False, [45e-6]),
     "rst_n": (True, [44e-6, 90e-6]),
@@ -21,11 +20,11 @@ ANALOG = {
     "active": (181e-6, 201e-6),
     "stop": 201e-6,
 }
-# LOGIC: the analog run's order in 130 us, not 260 us. en low to 16 us, rst_n low 15 to 30 us,
+# LOGIC: the analog run's order in 130 us. en low to 16 us, rst_n low 15 to 30 us,
 # the wake at 30 us, READY at 118.5 us, then the active window. The wake is a rst_n release at a
 # clock fall in both runs, so both READY times count the same clock edges.
 # From the operating point the cells' current is static, so the power-down windows start 5 us
-# in; at each corner they read within 0.9% of the old 20 us windows that started 20 us in. After a
+# in; at each corner they read within 0.9% of 20 us windows that start 20 us in. After a
 # wake it is not: at ff_hot the cells drew 4.51 nA 5 to 10 us after en fell, 4.39 nA 20 to
 # 60 us after, and less after a shorter active time, so neither power-down state follows the wake.
 # The active window reads within 0.03% of one from 20 to 60 us after READY.

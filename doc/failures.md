@@ -58,7 +58,7 @@ Each entry is a failure that we met while building ramquad, with its cause and t
 
 - **READY before the output settled.** With N_SETTLE = 48 the wake bench raised READY at 82 us while the output settled at 102 us after en, because the OTA offset rings out with the 32 us envelope time constant. N_SETTLE is now 76, so READY rises at 110 us at tt. The wake stretch rows (90 us) are missed. With the offset removed at its cause (OTA unit above), the output is within 3 mV by 20.4 us at tt (`signoff sim signoff/ramquad.toml wake --corner tt`), and N_SETTLE is 54, for READY at 88 us.
 - **Runs killed for memory.** Each ngspice run with the kit's mismatch models and the extracted core holds about 1.1 GB. With `make mc`, `make crossings` and CI side by side, up to 17 runs at once filled the 24 GB machine, and the kernel killed runs ("ngspice failed: -9"), which signoff counts as failures. The trim search was the worst: it kept every node of the drawn core for all 32 codes and grew to nearly 4 GB, so eight searches in one CI run could not fit even alone. It now saves only the output and drops each code's plot once measured, and holds 1.19 GB with the same code and f0 at tt (`signoff sim signoff/ramquad.toml trim --corner tt`). We run the sweeps alone, or beside CI on one core each.
-- **DAC bench too slow for 300 samples.** Each of the dac bench's 33 operating points needs dynamic gmin stepping, about 2.7 s a point on one core, so a sample takes about 90 s alone and 2.3 min with eight at once, and 300 samples at three corners would take about 4.4 h. A dc sweep of one code source decoded into the five pins, which carries each solution into the next code, gave the same figures at tt (8 samples, seed 1: down 27.58%, up 25.85%, step 1.724%) but no speed-up: Newton fails to converge even from the previous code's solution, and from the same code's solution, so every point still steps gmin. Skipping the direct iteration for the transient operating point gave wrong currents (step 14.1%). The bench keeps its per-code op. `make mc` now keeps one record a case and runs the dac cases after the others, so a stopped sweep resumes; the cause of the failed direct iteration is not found. With `.option noopiter` (gmin stepping at once, no direct iteration) one op takes about 3 s in place of 5.7 s, and the whole bench at tt gave the same four figures to seven digits (plain ngspice on the tt run folder of the dac bench, one core); the bench does not use it yet. Loading the netlist takes 53 s of each run.
+- **DAC bench too slow for 300 samples.** Each of the dac bench's 33 operating points needs dynamic gmin stepping, and a sample took about 90 s alone and 2.3 to 3.8 min with eight at once, so 300 samples at three corners would take about 4.4 h. A dc sweep of one code source decoded into the five pins gave the same figures but no speed-up, because Newton failed even from the previous code's solution. The cause was the load on ibuf, not the bias bank: the whole buffer's unity-gain loop took about 900 of the 1090 Newton iterations of each operating point. The netlist itself loads in 2.3 s; the 53 s we had put down to its load was the first operating point. ibuf is a mirror branch of its own, so I1 does not depend on its load, and the bench now loads it with a copy of the buffer's bias diode (XMB), which a test holds equal to the cell's. With `.option noopiter` a run takes about 30 s in place of 3.6 min (one core of a busy machine), 18 s with KLU at ff_hot, and the four figures agree with the old bench to 4.3e-7 relative at tt, ss_cold, ff_hot and three samples at tt (`signoff sim signoff/ramquad.toml dac`, one core). noopiter alone saved only 9%; it halves each operating point once the buffer's loop is gone.
 - **Echo bench timed out in CI.** In a clean-clone CI run of commit bc5755b (empty HOME, with one `make crossings` run beside it on one core), the echo command at tt and at ff_hot had not finished after its 20 minutes, so function and function_tt gave no value and CI failed. Its trim search took 6.6 min and the 770 us transient of the drawn core with the 1 MHz clock 13 min or more; the wake runs took 18 to 19 min. The wake and echo benches, each a trim search and then a transient, now get 30 min; thd (12 min at worst) and supply keep 20.
 - **vlnggen output name.** With SystemVerilog sources only, vlnggen writes a library named `.so` in its folder. The Makefile renames it to build/rq_seq_cosim.so.
 - **Cosim library not found in command benches.** The echo script read benches/top_bench.inc as text, so `$ROOT` reached ngspice unexpanded and d_cosim loaded nothing. ngspice reports that without the word "error", so the run went on with the sequencer's outputs stuck at zero and READY never rose. The script now expands `$ROOT`, and every scripted run fails on "failed" or "cannot open" in the log too.
@@ -69,3 +69,7 @@ Each entry is a failure that we met while building ramquad, with its cause and t
 - **Supply bench too slow with the cells in the whole filter.** The top with the gate-level sequencer in place of d_cosim had not finished after 30 minutes at ff_hot (signoff sim, one core shared with another run), because every 1 ns clock corner drags the drawn core's matrix through small steps. The bench now makes two runs at each corner: the filter with the d_cosim sequencer (6.7 min at ff_hot) and the routed sequencer alone on its own supply, whose averages over the same windows are added. Its outputs are static in every window, so the split loses nothing there.
 - **Gate-level sequencer miscounts at transistor level.** In the supply bench's logic run at ff_hot the routed sequencer raised READY at 170.5 us, against 178.5 us for the RTL in d_cosim. A plain ngspice rerun saving the counter showed count_0 rising about 2 ns before its leaf clock at the first counting edge, and the clock gate's latch output dropping as the latch closed, so one edge counted twice; pre_n came at edge 30 and READY at edge 82 (RTL: 34 and 88). With `.option method=gear` it counted further off, with `.option cshunt=0.5f` it came at 33 and 83, and the netlist after the next flow run missed edges instead (38 and 92). The same routed netlist on the kit's Verilog cell models counts right in Icarus. The kit's cell netlists carry no wiring capacitance, so a time step of a few ns that lands inside a clock edge let a latch settle into its other state. With steps held to 2 ns the cells count as the RTL does (edges 2, 34 and 88), and the supply bench's logic run now holds that limit and checks READY against the RTL's (row gate_level_ready: 0.0095 us at ff_hot, `signoff sim` on commit 3667d97, with pd_na 10.19 nA of which the logic's 4.07 nA). Its logic run takes 20 min of the bench's 26 at ff_hot.
 - **Hold buffers drawing current at ss_cold.** The clean-clone CI run of commit bb2b84f read 582 nA of power-down current at ss_cold from the sequencer's cells, and READY from the cells 1 us early there. An operating point of that deck in signoff's ngspice settings (HSPICE compatibility, which applies the kit's scale to the cells) put 145 nA through each of the four dlygate4sd3_1 hold buffers; plain ngspice settings read 0.7 nA. The flow now leaves the dlygate4sd cells out, hold repair takes clkdlybuf4s cells, and the same operating point reads 0.72 nA at ss_cold, 0.91 nA at tt and 3.9 nA at ff_hot. Our earlier plain-ngspice checks of the cells had missed it, because they ran without signoff's settings.
+- **THD read during the start-up transient.** The thd bench's window began 6.3 to 7.2 periods after the sine started, while the output's envelope was still settling, and read -56.84 / -55.31 / -57.44 dBc at tt / ss_cold / ff_hot. THD settles by about 0.45 dB a period there. The window now starts 11 periods after the sine, within 0.05 dB of later windows at every corner, and reads -56.66 / -56.05 / -57.38 dBc (`signoff sim signoff/ramquad.toml thd`, commit a72e4db).
+- **Power-down current after a wake is not steady.** In the supply bench's logic run at ff_hot, the sequencer's cells drew 4.51 nA 5 to 10 us after en fell, 4.39 nA 20 to 60 us after, and less after a shorter active time, against 3.92 nA from the operating point. Both power-down windows therefore stay before the wake, where the current is static within 0.2% of a 20 us window. The excess after a ping is about 15% of the cells' share, far under the 100 nA row.
+- **CI over its 30-minute aim.** A clean-clone CI run took 69 to 84 min, about 445 core-minutes on 8 cores (the table in the README). The trim, wake and echo benches each scanned all 32 codes by AC; the wake, echo and thd transients ran far past what their figures need, with the 1 MHz bench clock's edges throughout; the supply bench's gate-level logic ran 260 us at a 2 ns step; every dac operating point solved the buffer's loop; and the two configurations ran one after another. The trim search is now a bisection of at most seven AC runs that picks the full scan's code, the transients stop at what their rows need with the clock stopped after READY, the logic run is 130 us with its 1 ns edges and 2 ns limit kept, the dac bench loads ibuf with the buffer's bias diode, every deck but the noise decks uses KLU, and `make test` runs the configurations side by side.
+- **Hand runs without the run's init file.** A signoff deck run with plain `ngspice -b` skips the run folder's spice/.spiceinit (ngbehavior=hsa, numdgt=10), took 74 s in place of 15 s and gave a different f0. Hand runs point SPICE_USERINIT_DIR at the run's spice/ folder.
