@@ -16,7 +16,7 @@ The filter is Malvar's three-OTA two-integrator loop wired as Bandpass II, with 
 
 ## Results
 
-The figures below come from the clean-clone CI run (`bash .ci/run` with an empty HOME) of commit bb2b84f on 2026-12-26, which took 84 min (5050 s) and ended in SIGNOFF FAIL for ramquad: 38 of 40 spec rows and all three planted faults passed, and the two failures were the supply bench's rows pd_current (583 nA) and gate_level_ready (1.01 us) at ss_cold, where the first gate-level sequencer's hold buffers (dlygate4sd3) drew 582 nA (doc/failures.md). make test stops at the first failing configuration, so signoff/rq_core.toml was not run in it; on a clean clone of commit 6bfef52 it ended in SIGNOFF OPEN with only its width goal's tool row open, as in the previous clean-clone CI run (commit e6996ca). The flow now leaves those cells out, and the supply rows below are from `signoff sim signoff/ramquad.toml supply` at each corner on commit 19978bf, which does so; that commit has not had a whole CI run. The analog design is the same in both. The rq_core and rq_ota rows are judged on the extracted layout (signoff/ramquad.toml gives both their layout, so every bench that holds the core simulates its extraction). rq_bias and rq_buf are not drawn and run as schematics, so signoff labels every row that holds them "on the schematic". The source column says which blocks are drawn. Mismatch rows use 30 fixed seeds. The wake bench's en rises while the clock is high, so the latch gate passes its first full edge a cycle later than the earlier AND gate did, and READY moved from 88.01 to 89.01 us; `make mc`'s wake samples ran with the AND gate. doc/datasheet.md gathers these with the crossings, the mismatch sweeps and the model's records.
+The figures below come from the clean-clone CI run of commit f02cf0f (`bash .ci/run` with an empty HOME on 8 cores), which took 22.8 min and ended in SIGNOFF PASS for signoff/ramquad.toml (40 of 40 spec rows, 3 of 3 faults) and for signoff/rq_core.toml. rq_core and rq_ota are drawn, and every bench that holds them simulates their extraction. rq_bias and rq_buf are schematics, so signoff labels every row that holds them "on the schematic". Mismatch rows use 30 fixed seeds. doc/datasheet.md gathers these with the crossings, the mismatch sweeps and the model's records.
 
 | row | limit | tt | ss_cold | ff_hot | 30 samples at tt | source | status |
 |---|---|---|---|---|---|---|---|
@@ -27,15 +27,15 @@ The figures below come from the clean-clone CI run (`bash .ci/run` with an empty
 | Q, untrimmed | 3.4 to 4.6 | 3.984 | 3.942 | 4.006 | 3.551 to 4.311 | extracted core | met |
 | Q mean minus and plus 3 sigma, 30 samples at each corner | 3.4 to 4.6 | 3.469 to 4.466 | 3.405 to 4.442 | 3.531 to 4.446 | | extracted core | met |
 | READY after en (us) | at most 120 (stretch 90) | 89.01 | 89.01 | 89.01 | | extracted core | met |
-| output settled within 3 mV (us) | at most 120 (stretch 90) | 18.03 | 21.26 | 16.14 | 11.75 to 47 (`make mc`, AND gate) | extracted core | met |
-| READY minus settle, searched code (us) | at least 0 | 70.98 | 67.75 | 72.87 | 41 at worst (`make mc`, AND gate) | extracted core | met |
+| output settled within 3 mV (us) | at most 120 (stretch 90) | 18.02 | 21.26 | 16.13 | 11.75 to 47 (`make mc`, earlier AND clock gate) | extracted core | met |
+| READY minus settle, searched code (us) | at least 0 | 70.98 | 67.75 | 72.88 | 41 at worst (`make mc`, earlier AND clock gate) | extracted core | met |
 | the same, three codes under the searched one (us) | at least 0 | 70.51 | 67.51 | 72.29 | | extracted core | met |
-| echo gain at 40 kHz after wake and trim (dB) | -1 to 1 | 0.230 | 0.090 | 0.130 | | extracted core | met |
-| power-down current (nA) | at most 100 | 2.60 | 2.10 | 10.05 | | extracted core, sequencer's cells | met |
-| of it the sequencer's cells (nA) | | 0.93 | 0.75 | 3.93 | | routed cells at transistor level | |
+| echo gain at 40 kHz after wake and trim (dB) | -1 to 1 | 0.230 | 0.090 | 0.131 | | extracted core | met |
+| power-down current (nA) | at most 100 | 2.60 | 2.11 | 10.05 | | extracted core, sequencer's cells | met |
+| of it the sequencer's cells (nA) | | 0.94 | 0.75 | 3.94 | | routed cells at transistor level | |
 | active current (uA) | at most 45 at tt | 18.08 | 16.51 | 20.69 | | extracted core, sequencer's cells | met |
 | READY of the cells against the RTL's (us) | at most 0.5 | 0.009 | 0.008 | 0.010 | | routed cells at transistor level | met |
-| THD at f0, 50 mVpp (dBc) | at most -40 | -56.84 | -55.31 | -57.44 | | extracted core | met |
+| THD at f0, 50 mVpp (dBc) | at most -40 | -56.66 | -56.05 | -57.38 | | extracted core | met |
 | output noise, 10 to 100 kHz (uVrms) | at most 200 | 92.4 | 83.1 | 104.5 | | extracted core | met |
 | trim range down / up (%) | at least 25 | 27.58 / 25.85 | 27.58 / 25.85 | 27.58 / 25.85 | | schematic bias | met |
 | largest trim step (%) | at most 2 | 1.724 | 1.724 | 1.724 | 1.871 at worst | schematic bias | met |
@@ -47,14 +47,57 @@ The figures below come from the clean-clone CI run (`bash .ci/run` with an empty
 | model Q | 3.4 to 4.6 | 3.976 | 3.937 | 3.995 | | model | met |
 | logic bench failures, reset test unknowns | 0, 0 | 0, 0 | | | | RTL in Verilator and Icarus | met |
 | flow: routing and antenna violations | 0, 0 | 0, 0 | | | | routed rq_seq | met |
-| flow: setup / hold slack, slow and fast (ns) | at least 0 | slow 298.6 / 0.871, fast 299.4 / 0.137 | | | | routed rq_seq | met |
+| flow: setup / hold slack, slow and fast (ns) | at least 0 | slow 298.4 / 0.840, fast 299.3 / 0.129 | | | | routed rq_seq | met |
 | Q of the core alone (signoff/rq_core.toml) | 3.4 to 4.6 | 3.973 | 3.932 | 3.993 | | extracted core | met, with DRC clean and LVS matched |
+| core area (signoff/rq_core.toml goal, um2) | at most 45,000 | 43,189 | | | | drawn core | met |
 
-The flow figures are from the CI run, before the hold buffers changed; the flow run of the commit without dlygate cells reads setup 298.4 / 299.3 ns and hold 0.840 / 0.129 ns at slow / fast, with no routing or antenna violation.
+The THD figures are read from 11 sine periods on, where the output has reached steady state. The earlier window read the start-up transient, -56.84 / -55.31 / -57.44 dBc (doc/failures.md).
 
 Outside CI, `make crossings` ran every block's shortest bench and the ac and trim benches at the four crossings (doc/crossings.md, commit 9fb57e4), and every row was met there. The thinnest margins were the OTA gain of 324.6 at ff, 1.7 V, 70 C, the mirror pole of 3.67 MHz at ss, 1.7 V, 0 C with the passives low, and a drift of +1.49% at ff, 1.9 V, 70 C with the passives high. `make mc` results are in doc/mismatch.md, as far as they have run, and `make error-split` in doc/error_split.md. The open items, with their reasons, are in signoff/pending. The drawn core is 284.7 um by 151.7 um (doc/figures/rq_core_layout.png, from `make figures`).
 
-CI takes about 84 min on this 8-core machine, against the 30 min that the ramquad specification's Check aims at. The trim searches, the transients of the whole filter on the drawn core and the sequencer's cells at transistor level take most of it.
+### CI time
+
+`bash .ci/run` on a clean clone of commit f02cf0f took 22.8 min (1369 s) on this 8-core machine, inside the 30 min that the ramquad specification's Check aims at. Of it, setup, build and the scripts' tests took 36 s, the spec stage of signoff/ramquad.toml 19.5 min and its faults 2.7 min, while signoff/rq_core.toml ran beside them on one more worker in under 2 min. The runs sum to 139 core-minutes and the faults' reruns to 5.4; the longest run is the supply bench at ss_cold, 9.9 min. The previous clean-clone CI run (commit bb2b84f) took 84 min.
+
+Each bench's runs and CPU time in that run, from the run folders' file times (`python3 scripts/bench_times.py build/signoff/ramquad`, which writes these tables). Samples and `at` rows count as runs.
+
+| bench | runs (tt / ss_cold / ff_hot) | core-minutes (tt / ss_cold / ff_hot) | core-minutes | longest run (min) |
+|---|---|---|---|---|
+| supply | 1 / 1 / 1 | 8.9 / 9.9 / 9.3 | 28.1 | 9.9 |
+| trim | 31 / 1 / 1 | 25.8 / 0.9 / 1.0 | 27.8 | 1.1 |
+| ac | 31 / 31 / 31 | 8.0 / 9.3 / 7.6 | 24.8 | 0.4 |
+| wake | 2 / 2 / 2 | 6.9 / 6.8 / 7.0 | 20.6 | 3.6 |
+| dac | 31 / 1 / 1 | 12.1 / 0.3 / 0.3 | 12.7 | 0.5 |
+| echo | 1 / 1 / 1 | 2.8 / 2.9 / 3.1 | 8.7 | 3.1 |
+| thd | 1 / 1 / 1 | 2.4 / 2.5 / 2.3 | 7.1 | 2.5 |
+| model | 1 / 1 / 1 | 1.5 / 1.6 / 1.7 | 4.8 | 1.7 |
+| bias | 1 / 1 / 1 | 0.7 / 0.5 / 0.7 | 1.9 | 0.7 |
+| flow | 1 / 0 / 0 | 1.1 / 0.0 / 0.0 | 1.1 | 1.1 |
+| noise | 1 / 1 / 1 | 0.3 / 0.4 / 0.3 | 1.0 | 0.4 |
+| ota | 1 / 1 / 1 | 0.1 / 0.2 / 0.1 | 0.3 | 0.2 |
+| logic | 1 / 0 / 0 | 0.2 / 0.0 / 0.0 | 0.2 | 0.2 |
+| buf | 1 / 1 / 1 | 0.0 / 0.0 / 0.0 | 0.0 | 0.0 |
+| all | 191 | | 139.3 | 9.9 |
+
+| bench | runs (tt / ss_cold / ff_hot) | core-minutes (tt / ss_cold / ff_hot) | core-minutes | longest run (min) |
+|---|---|---|---|---|
+| model (ib3_source_half_width) | 1 / 1 / 1 | 1.5 / 1.3 / 1.3 | 4.2 | 1.5 |
+| dac (dac_msb_extra_unit) | 1 / 1 / 1 | 0.4 / 0.3 / 0.3 | 1.0 | 0.4 |
+| logic (seq_sync_clear_dropped) | 1 / 0 / 0 | 0.2 / 0.0 / 0.0 | 0.2 | 0.2 |
+| all | 7 | | 5.4 | 1.5 |
+
+Against the run before these changes, the levers were as below. The before figures are from `signoff run signoff/ramquad.toml` on a clean clone of commit ce2bacc with six runs at once beside two single-core jobs (112 min, SIGNOFF PASS), so they read higher than on a free machine; a clean-clone CI run of that commit took 69 min (doc/design_review.rst, V9).
+
+| bench | before: core-minutes, longest run | lever |
+|---|---|---|
+| trim | 187.0, 7.5 min | bisection: at most 7 AC runs in place of 32, the same code and f0 as the full scan; KLU |
+| dac | 104.2, 4.0 min | ibuf loaded by a copy of the buffer's bias diode, since the whole buffer's loop took 900 of each operating point's 1090 iterations; noopiter; KLU |
+| wake | 85.5, 15.2 min | bisection; windows of 160 us after en in place of 270 us, the clock stopped after READY; KLU |
+| supply | 82.5, 28.1 min | the logic run in 130 us in place of 260 us with its 1 ns edges and 2 ns steps, the analog run in 201 us in place of 400 us; KLU |
+| echo | 54.8, 18.6 min | bisection; the burst just after READY, 16 cycles in place of 24, the clock stopped after READY; KLU |
+| ac | 38.6, 0.6 min | KLU |
+| thd | 28.0, 9.5 min | the sine just after READY, 2 periods from 11 on, the clock stopped after READY; KLU |
+| configurations | one after another | side by side in `make test` |
 
 ## Blocks
 
@@ -109,11 +152,11 @@ Sequencer: the Verilator bench and Icarus reset test (doc/logic.md), and the sto
     make logic
     bash flow/run.sh
 
-Tests (the scripts' pytest tests, the kit bin check, the core's width, then `signoff run` on each configuration in signoff/):
+Tests (the scripts' pytest tests, the kit bin check, then `signoff run` on each configuration in signoff/, side by side):
 
     make test
 
-Sweeps outside CI, whose results are committed in doc/mismatch.md, doc/crossings.md and doc/error_split.md. Each case keeps its record in build/sweeps, so a stopped sweep resumes where it stopped; `make sweeps-clean` empties the records after a design change. `make mc` takes about 8 h on this machine, most of it in the dac cases.
+Sweeps outside CI, whose results are committed in doc/mismatch.md, doc/crossings.md and doc/error_split.md. Each case keeps its record in build/sweeps, so a stopped sweep resumes where it stopped; `make sweeps-clean` empties the records after a design change. `make mc` took about 8 h on this machine, most of it in the dac cases, before the dac bench's run fell from 3.6 min to 18 s (doc/failures.md); it has not been timed since.
 
     make mc
     make crossings
@@ -139,7 +182,7 @@ The datasheet's plots in doc/figures/ (response, wake, echo and trim curve), fro
 - model/: the real-number SystemVerilog model of the filter (doc/model.md); scripts/model.py is the model bench.
 - flow/: the stock OpenROAD flow for rq_seq on sky130hd (`bash flow/run.sh`, output in build/flow).
 - benches/: ngspice decks of the deck benches of signoff/ramquad.toml.
-- scripts/: the command benches (trim search, wake, echo, thd, supply, model, logic), the kit bin check, the gate netlist and the datasheet's plots, with tests in tests/.
+- scripts/: the command benches (trim search, wake, echo, thd, supply, model, logic), the kit bin check, the gate netlist, the datasheet's plots and the CI time table (bench_times.py), with tests in tests/.
 - tests/logic/: the sequencer's Verilator bench and Icarus reset test.
 - layout/: one Magic script for each drawn cell, rq_ota and rq_core.
 - sweeps/: the crossing and error-split corners and the text of the sweep results.

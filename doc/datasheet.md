@@ -32,24 +32,24 @@ The filter is Malvar's three-OTA two-integrator loop wired as Bandpass II. Each 
 
 ## Wake-up sequence
 
-Clock edges count from the first rising edge of clk that samples en high. The times are from the wake bench at the code that each corner's trim search picks (transistors with the sequencer in d_cosim, drawn core extracted; run: the clean-clone CI run of commit bb2b84f).
+Clock edges count from the first rising edge of clk that samples en high. The times are from the wake bench at the code that each corner's trim search picks (transistors with the sequencer in d_cosim, drawn core extracted; run: the clean-clone CI run of commit f02cf0f).
 
 | event | edge | time after en (us) | note |
 |---|---|---|---|
 | bias_en and ref_en rise | 2 | 3 | after the two-flop synchroniser on en |
-| output within 3 mV of its final value, for good | | 18.03 / 21.26 / 16.14 (tt / ss_cold / ff_hot) | wake bench; the buffer settles while the capacitors are still held |
+| output within 3 mV of its final value, for good | | 18.02 / 21.26 / 16.13 (tt / ss_cold / ff_hot) | wake bench; the buffer settles while the capacitors are still held |
 | every bias current within 2% | | 20.26 / 23.89 / 17.69 | bias bench, schematic |
 | pre_n rises, capacitors released | 34 (N_PRE = 32 later) | 35 | the output stays within 3 mV |
 | READY rises | 88 (N_SETTLE = 54 later) | 89.01 | at every corner; en rose while clk was high, so edge 0 came 1 us after en |
 | en or rst_n falls | | 0 | every output low at once, every flop cleared |
 
-READY never rises before the output is within 3 mV. The margin is 70.98 / 67.75 / 72.87 us at the searched code and 70.51 / 67.51 / 72.29 us three codes under it (wake_order rows). Over 30 mismatch samples at tt, each at its own searched code, the output settled at 11.75 to 47 us and READY came 41 us or more after it (`make mc` on commit ac02bec, with the earlier AND clock gate, which counted from the edge during which en rose). In power-down the sequencer's clock stops at the first gate of its clock gate (a latch reset by en and rst_n, and an AND), so no cell behind it switches.
+READY never rises before the output is within 3 mV. The margin is 70.98 / 67.75 / 72.88 us at the searched code and 70.51 / 67.51 / 72.29 us three codes under it (wake_order rows). Over 30 mismatch samples at tt, each at its own searched code, the output settled at 11.75 to 47 us and READY came 41 us or more after it (`make mc` on commit ac02bec, with the earlier AND clock gate, which counted from the edge during which en rose). In power-down the sequencer's clock stops at the first gate of its clock gate (a latch reset by en and rst_n, and an AND), so no cell behind it switches.
 
 ## Electrical characteristics
 
 Each figure names where it comes from: the extracted core (with the bias bank and the buffer as schematics), the schematic, or the model. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, passives high) and ff_hot (ff, 1.9 V, 70 C, passives low). Min and max run over the three corners, the four crossings (doc/crossings.md) and the mismatch runs (30 samples in CI, 300 in doc/mismatch.md) where the row says so.
 
-Runs: CI is the clean-clone CI run of commit bb2b84f (`signoff run`, three corners, 30 samples at seed 1 where a row says so), except the supply rows, which are `signoff sim signoff/ramquad.toml supply` at each corner on commit 19978bf, after the flow dropped the hold buffers that failed that CI run at ss_cold (doc/failures.md); crossings are `make crossings` on commit 9fb57e4 (doc/crossings.md); mc is `make mc` (doc/mismatch.md, 300 samples of ac and ota, 30 of trim and wake, seed 1). Typical is tt in CI.
+Runs: CI is the clean-clone CI run of commit f02cf0f (`signoff run`, three corners, 30 samples at seed 1 where a row says so); crossings are `make crossings` on commit 9fb57e4 (doc/crossings.md); mc is `make mc` (doc/mismatch.md, 300 samples of ac and ota, 30 of trim and wake, seed 1). Typical is tt in CI.
 
 | parameter | conditions | min | typ | max | limit | unit | source | runs |
 |---|---|---|---|---|---|---|---|---|
@@ -65,13 +65,13 @@ Runs: CI is the clean-clone CI run of commit bb2b84f (`signoff run`, three corne
 | gain at f0 | mid code | 0.08 | 0.23 | 0.33 | | dB | extracted core | CI, mc |
 | echo gain at 40 kHz after wake and trim | 50 mVpp burst | 0.090 | 0.230 | 0.230 | -1 to 1 | dB | extracted core, d_cosim sequencer | CI |
 | en to READY | input at mid-supply | 88.01 | 89.01 | 89.01 | at most 120 (stretch 90) | us | extracted core, d_cosim sequencer | CI, mc |
-| en to output within 3 mV | at the searched code | 11.75 | 18.03 | 47.0 | at most 120 (stretch 90) | us | extracted core, d_cosim sequencer | CI 18.03 / 21.26 / 16.14; mc 30 samples at tt (AND gate) |
+| en to output within 3 mV | at the searched code | 11.75 | 18.02 | 47.0 | at most 120 (stretch 90) | us | extracted core, d_cosim sequencer | CI 18.02 / 21.26 / 16.13; mc 30 samples at tt (earlier AND clock gate) |
 | READY minus output settled | searched code and three under it | 41.0 | 70.98 | | at least 0 | us | extracted core, d_cosim sequencer | CI, mc |
 | bias start-up, en to every current within 2% | | 17.49 | 20.26 | 23.89 | at most 30 | us | schematic | CI, crossings |
-| power-down current, worse of en low and rst_n low | | 2.10 | 2.60 | 10.05 | at most 100 at ff_hot | nA | extracted core, routed sequencer's cells | supply runs |
-| of it the sequencer's cells | | 0.75 | 0.93 | 3.93 | 40 budgeted | nA | routed sequencer's cells | supply runs |
-| active current | after READY | 16.51 | 18.08 | 20.69 | at most 45 at tt | uA | extracted core, routed sequencer's cells | supply runs |
-| THD at f0 | 50 mVpp in | -57.44 | -56.84 | -55.31 | at most -40 | dBc | extracted core | CI |
+| power-down current, worse of en low and rst_n low | | 2.11 | 2.60 | 10.05 | at most 100 at ff_hot | nA | extracted core, routed sequencer's cells | CI |
+| of it the sequencer's cells | | 0.75 | 0.94 | 3.94 | 40 budgeted | nA | routed sequencer's cells | CI |
+| active current | after READY | 16.51 | 18.08 | 20.69 | at most 45 at tt | uA | extracted core, routed sequencer's cells | CI |
+| THD at f0 | 50 mVpp in, from 11 periods after the sine's start | -57.38 | -56.66 | -56.05 | at most -40 | dBc | extracted core | CI |
 | output noise, 10 to 100 kHz | from .noise | 83.1 | 92.4 | 104.5 | at most 200 | uVrms | extracted core | CI |
 | buffer phase margin | unity gain, 2 pF | 84.2 | 93.9 | 104.5 | at least 50 | deg | schematic | CI, crossings |
 | buffer unity-gain bandwidth | 2 pF | 1.46 | 1.65 | 1.88 | | MHz | schematic | CI, crossings |
@@ -118,18 +118,18 @@ Limits: f0 within 2% (model_f0) and the model's Q within 3.4 to 4.6 (model_q). T
 
 ## Logic and flow
 
-The sequencer (rtl/rq_seq.sv) is synthesised and routed by the stock OpenROAD flow on sky130hd (`bash flow/run.sh`), and checked in Verilator and Icarus around the model (doc/logic.md). Figures from the CI run.
+The sequencer (rtl/rq_seq.sv) is synthesised and routed by the stock OpenROAD flow on sky130hd (`bash flow/run.sh`), and checked in Verilator and Icarus around the model (doc/logic.md). Figures from the CI run of commit f02cf0f.
 
 | figure | value | limit | run |
 |---|---|---|---|
 | logic bench failed cases (7 cases, READY against the model's settling included) | 0 | 0 | CI |
 | reset test, unknown outputs after reset (Icarus) | 0 of 600 points | 0 | CI |
 | planted faults caught (DAC MSB unit, ib3 source width, synchroniser clear) | 3 of 3 | all | CI |
-| routing and antenna violations | 0 and 0 | 0 | `bash flow/run.sh` on commit 19978bf |
-| setup slack, slow / fast, 5% derate | 298.4 / 299.3 ns | at least 0 | the same |
-| hold slack, slow / fast, 5% derate | 0.840 / 0.129 ns | at least 0 | the same |
+| routing and antenna violations | 0 and 0 | 0 | CI |
+| setup slack, slow / fast, 5% derate | 298.4 / 299.3 ns | at least 0 | CI |
+| hold slack, slow / fast, 5% derate | 0.840 / 0.129 ns | at least 0 | CI |
 
-The flow maps the clock gate to or2b_1, dlrtn_1 and and2_1, builds the clock tree behind the gate only, and keeps dlygate4sd cells out of hold repair. The layout fault of rq_core (signoff/rq_core.toml) was not run in this CI run, which stopped at the ramquad configuration; it passed in the previous clean-clone run (commit e6996ca).
+The flow maps the clock gate to or2b_1, dlrtn_1 and and2_1, builds the clock tree behind the gate only, and keeps dlygate4sd cells out of hold repair. The layout fault of rq_core (signoff/rq_core.toml) was caught by its lvs item in the same CI run.
 
 ## Plots
 
@@ -137,7 +137,7 @@ The flow maps the clock gate to or2b_1, dlrtn_1 and and2_1, builds the clock tre
 - doc/figures/trim_curve.png: f0 against trim code, model and transistors.
 - doc/figures/wake.png: en, pre_n, READY and out at tt.
 - doc/figures/echo.png: the 40 kHz echo burst in and out at tt.
-- doc/figures/rq_core_layout.png: the drawn core.
+- doc/figures/rq_core_layout.png: the drawn core, 284.7 um by 151.7 um, 43,189 um2 against the 45,000 um2 goal of signoff/rq_core.toml.
 
 Each plot names its run in its caption. `make plots` and `make figures` make them.
 
@@ -145,8 +145,6 @@ Each plot names its run in its caption. `make plots` and `make figures` make the
 
 - f0 drift over mismatch: one of 30 samples at ff_hot drifts +2.015% from its trim point, against the 2% that the design holds itself to (`make mc`, doc/failures.md). Every corner and crossing without mismatch stays within 1.51%.
 - `make mc` has not run the dac bench over 300 samples at the three corners. The trim step over mismatch stands on CI's 30 samples at tt (1.871% at worst).
-- The core's width goal of 300 um has no figure from signoff; the drawn core is 284.7 um wide (scripts/floorplan.py in `make test`).
-- CI takes 84 min on this machine, against the 30 min that the ramquad specification aims at.
 - The noise figure leaves out the switches' and the sequencer's noise, as above.
 
 signoff/pending lists the open items with their figures.
