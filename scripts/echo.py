@@ -2,14 +2,10 @@ import math
 import sys
 
 from measure import first_crossing, read_columns, tone_amplitude
-from spice_run import corner, run_deck, whole_circuit
+from spice_run import AFTER_READY, CLOCK_CYCLES, EN_RISE, corner, run_deck, whole_circuit
 from trim import search, set_code
 
-EN_RISE = 10e-6
-# READY rises 88.5 us after en (98.5 us); the clock stops after CLOCK_CYCLES and the burst
-# follows at once.
-CLOCK_CYCLES = 100
-BURST_START = 100e-6
+BURST_START = AFTER_READY
 BURST_HZ = 40e3
 AMPLITUDE = 0.025
 # BURST LENGTH

@@ -64,6 +64,14 @@ def run_deck(folder, name, header, netlist, body, cells=("rq_afe", "ramquad"), f
     return parse_figures(log)
 
 
+# WAKE OF THE WHOLE CIRCUIT
+# en rises at EN_RISE and READY 88.5 us later (98.5 us). The clock stops after CLOCK_CYCLES, once
+# READY is up, and the echo and THD stimuli start at AFTER_READY.
+EN_RISE = 10e-6
+CLOCK_CYCLES = 100
+AFTER_READY = 100e-6
+
+
 def whole_circuit(vdd, en_rise, clock_cycles=None):
     # With clock_cycles the clock stops after that many pulses, once READY is up: the counter has
     # saturated and the sequencer's outputs no longer change.

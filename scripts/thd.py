@@ -1,14 +1,10 @@
 import sys
 
 from measure import first_crossing, read_columns, thd_dbc
-from spice_run import corner, run_deck, whole_circuit
+from spice_run import AFTER_READY, CLOCK_CYCLES, EN_RISE, corner, run_deck, whole_circuit
 from trim import F0_MEASURE, bench_body
 
-EN_RISE = 10e-6
-# READY rises 88.5 us after en (98.5 us); the clock stops after CLOCK_CYCLES and the sine follows
-# at once.
-CLOCK_CYCLES = 100
-SINE_START = 100e-6
+SINE_START = AFTER_READY
 AMPLITUDE = 0.025
 # ANALYSIS WINDOW
 # The output's mean and the second harmonic settle with the envelope, about 0.45 a period, and a

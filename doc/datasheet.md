@@ -146,5 +146,6 @@ Each plot names its run in its caption. `make plots` and `make figures` make the
 - f0 drift over mismatch: one of 30 samples at ff_hot drifts +2.015% from its trim point, against the 2% that the design holds itself to (`make mc`, doc/failures.md). Every corner and crossing without mismatch stays within 1.51%.
 - `make mc` has not run the dac bench over 300 samples at the three corners. The trim step over mismatch stands on CI's 30 samples at tt (1.871% at worst).
 - The noise figure leaves out the switches' and the sequencer's noise, as above.
+- rq_bias uses pfet_01v8_lvt for its gate-line clamp and start-up follower (XCLAMPP and XHELPP), outside the specification's device set (nfet_01v8, nfet_01v8_lvt, pfet_01v8). No run yet shows that the std-Vt device serves there; this is open as review finding V1 in signoff/pending.
 
 signoff/pending lists the open items with their figures.
