@@ -57,7 +57,7 @@ Outside CI, `make crossings` ran every block's shortest bench and the ac and tri
 
 ### CI time
 
-`bash .ci/run` on a clean clone of commit f02cf0f took 22.8 min (1369 s) on this 8-core machine, inside the 30 min that the ramquad specification's Check aims at. Of it, setup, build and the scripts' tests took 36 s, the spec stage of signoff/ramquad.toml 19.5 min and its faults 2.7 min, while signoff/rq_core.toml ran beside them on one more worker in under 2 min. The runs sum to 139 core-minutes and the faults' reruns to 5.4; the longest run is the supply bench at ss_cold, 9.9 min. The previous clean-clone CI run (commit bb2b84f) took 84 min.
+`bash .ci/run` on a clean clone of commit f02cf0f took 22.8 min (1369 s) on this 8-core machine, inside the 30 min that the ramquad specification's Check aims at. Of it, setup, build and the scripts' tests took 36 s, the spec stage of signoff/ramquad.toml 19.5 min and its faults 2.7 min, while signoff/rq_core.toml ran beside them on one more worker in under 2 min. The runs sum to 139 core-minutes and the faults' reruns to 5.4; the longest run is the supply bench at ss_cold, 9.9 min. The previous clean-clone CI run (commit bb2b84f) took 84 min. A later clean-clone CI run of commit b368f78, whose only script change moves the echo and THD benches' shared timing into one place with byte-identical decks, took 24.1 min (1444 s), ended SIGNOFF PASS for both configurations and gave the same figures.
 
 Each bench's runs and CPU time in that run, from the run folders' file times (`python3 scripts/bench_times.py build/signoff/ramquad`, which writes these tables). Samples and `at` rows count as runs.
 
