@@ -64,14 +64,34 @@ def case_table(record, names):
     return "\n".join(rows + ([""] + notes if notes else []))
 
 
+def committed_sections(output):
+    # Each case's section in the file as it stands, by heading.
+    sections = {}
+    heading = None
+    for line in Path(output).read_text().splitlines() if Path(output).exists() else []:
+        if line.startswith("## "):
+            heading = line
+            sections[heading] = []
+        elif heading:
+            sections[heading].append(line)
+    return {key: "\n".join(lines).strip() for key, lines in sections.items()}
+
+
 def write(store, output, title, preamble, run, cases):
+    # A case without a record here keeps its committed section, which names the commit it ran on,
+    # so that a sweep resumed on another machine does not erase results that it did not rerun.
+    committed = committed_sections(output)
     parts = [f"# {title}", "", preamble.strip(), "", run.strip(), ""]
     for entry in cases:
         bench, case, names = entry.split(":")
         path = STORE_ROOT / store / f"{bench}_{case}.json"
-        parts.append(f"## {bench} at {case}")
+        heading = f"## {bench} at {case}"
+        parts.append(heading)
         parts.append("")
-        if not path.exists():
+        kept = committed.get(heading, "")
+        if not path.exists() and kept.startswith("Run on commit"):
+            parts.append(kept)
+        elif not path.exists():
             parts.append("Not run: no record was collected.")
         else:
             record = json.loads(path.read_text())
