@@ -16,7 +16,7 @@ BENCH_CASES = [
     "first_wake", "second_wake", "stopped_clock", "reset_with_en_high",
     "short_en_pulse", "en_dropped_in_precharge", "ready_after_settle",
 ]
-RESET_CASES = ["reset_wake"]
+RESET_CASES = ["reset_wake", "power_up_en_high_in_reset", "power_up_en_low_without_reset"]
 
 CASE = re.compile(r"case (\w+): (pass|fail \((.+)\))")
 FIGURE = re.compile(r"logic\.(\w+) = (-?\d+(?:\.\d+)?)")

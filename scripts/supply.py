@@ -5,20 +5,24 @@ from spice_run import ROOT, corner, need, run_deck, top_bench
 # TIMELINES
 # Each pin is (level at 0, times of its 10 ns edges). Windows hold whole 1 us clock periods.
 # ANALOG: en low to 45 us, rst_n low 44 to 90 us, then the wake at 90 us with READY about
-# 88.5 us later. The two power-down windows stay before the wake.
+# 88.5 us later, and en low again from 202 us, after the ping.
 # The active window starts just after READY: the filter has settled by then (its bias starts
 # within 30 us of bias_en, the capacitors are released at 124 us), and it reads within 0.01% of
 # a window 160 us later at each corner. The clock stops after its pulse at 179.5 us: d_cosim's
 # clock draws nothing from vsupply, and with no edges the window runs at the 0.2 us step limit.
+# AFTER A PING: en falls at 202 us. The switches pull the gate lines to their rails within
+# a few us, and the window starts 20 us after the fall. The charge drawn from the fall to the
+# window's start is printed beside it.
 ANALOG = {
-    "en": (False, [45e-6]),
+    "en": (False, [45e-6, 202e-6]),
     "rst_n": (True, [44e-6, 90e-6]),
     "wake": 90e-6,
     "clock_pulses": 180,
     "en_low": (20e-6, 40e-6),
     "reset": (65e-6, 85e-6),
     "active": (181e-6, 201e-6),
-    "stop": 201e-6,
+    "after_ping": (222e-6, 242e-6),
+    "stop": 242e-6,
 }
 # LOGIC: the analog run's order in 130 us. en low to 16 us, rst_n low 15 to 30 us,
 # the wake at 30 us, READY at 118.5 us, then the active window. The wake is a rst_n release at a
@@ -26,20 +30,22 @@ ANALOG = {
 # From the operating point the cells' current is static, so the power-down windows start 5 us
 # in; at each corner they read within 0.9% of 20 us windows that start 20 us in. After a
 # wake it is not: at ff_hot the cells drew 4.51 nA 5 to 10 us after en fell, 4.39 nA 20 to
-# 60 us after, and less after a shorter active time, so neither power-down state follows the wake.
+# 60 us after, and less after a shorter active time, so the steady power-down states come
+# before the wake and the window after the ping is a state of its own, 20 us after en falls.
 # The active window reads within 0.03% of one from 20 to 60 us after READY.
 LOGIC = {
-    "en": (False, [16e-6]),
+    "en": (False, [16e-6, 131e-6]),
     "rst_n": (True, [15e-6, 30e-6]),
     "wake": 30e-6,
     "en_low": (5e-6, 14e-6),
     "reset": (20e-6, 29e-6),
     "active": (120e-6, 130e-6),
-    "stop": 130e-6,
+    "after_ping": (151e-6, 160e-6),
+    "stop": 160e-6,
 }
-WINDOWS = ("en_low", "reset", "active")
+WINDOWS = ("en_low", "reset", "active", "after_ping")
 # pin levels in each window: en, rst_n
-STATES = {"en_low": (False, True), "reset": (True, False), "active": (True, True)}
+STATES = {"en_low": (False, True), "reset": (True, False), "active": (True, True), "after_ping": (False, True)}
 KIT_CELLS = ROOT / "build" / "cells" / "rq_seq_kit_cells.spice"
 
 
@@ -68,6 +74,8 @@ def check_timeline(timeline):
                 raise ValueError(f"window {name} does not hold {pin} {'high' if wanted else 'low'}")
     if timeline["active"][0] <= timeline["wake"]:
         raise ValueError("active window before the wake")
+    if timeline["after_ping"][0] <= timeline["active"][1]:
+        raise ValueError("after_ping window before the active window")
     if level_at(timeline["rst_n"], timeline["wake"] - 1e-9) is not False or timeline["wake"] not in timeline["rst_n"][1]:
         raise ValueError("the wake is not a rst_n release")
 
@@ -91,13 +99,16 @@ vrst rst_source 0 {pwl(vdd, timeline["rst_n"])}
 
 
 def averages(current, suffix, timeline):
-    # Each window's mean current into the circuit, in nA.
+    # Each window's mean current into the circuit, in nA, and the charge from en's fall after
+    # the ping to the window after it, in pC.
     lines = []
     for name in WINDOWS:
         start, end = timeline[name]
         lines.append(f"meas tran {name} avg {current} from={start:g} to={end:g}")
         lines.append(f"let {name}_{suffix} = -{name}*1e9")
-    lines.append(f"print {' '.join(f'{name}_{suffix}' for name in WINDOWS)}")
+    lines.append(f"meas tran ping_charge integ {current} from={timeline['en'][1][-1]:g} to={timeline['after_ping'][0]:g}")
+    lines.append(f"let ping_charge_{suffix.replace('na', 'pc')} = -ping_charge*1e12")
+    lines.append(f"print {' '.join(f'{name}_{suffix}' for name in WINDOWS)} ping_charge_{suffix.replace('na', 'pc')}")
     return "\n".join(lines)
 
 
@@ -162,15 +173,20 @@ print logic_ready_at_us
 
 
 def combine(analog, logic):
-    # Power-down is either en low or rst_n low; the row takes the worse, each with the logic's share.
-    en_low, reset, active = (a + l for a, l in zip(analog, logic))
+    # Power-down is en low or rst_n low, before a wake or after a ping; the row takes the worst,
+    # each with the logic's share. Each list: en low, reset, active, after the ping (nA), then
+    # the charge from en's fall to the window after the ping (pC).
+    en_low, reset, active, after_ping, charge = (a + l for a, l in zip(analog, logic))
     return {
         "pd_en_low_na": en_low,
         "pd_reset_na": reset,
-        "pd_na": max(en_low, reset),
+        "pd_after_ping_na": after_ping,
+        "pd_na": max(en_low, reset, after_ping),
+        "ping_charge_pc": charge,
         "active_ua": active / 1e3,
         "logic_en_low_na": logic[0],
         "logic_reset_na": logic[1],
+        "logic_after_ping_na": logic[3],
         "logic_active_ua": logic[2] / 1e3,
     }
 
@@ -198,8 +214,9 @@ def main():
     analog = run_deck(folder, "supply_analog", conditions["header"], conditions["netlist"], analog_body(vdd))
     logic = run_deck(folder, "supply_logic", conditions["header"], conditions["netlist"], logic_body(vdd),
                      cells=("rq_seq_gates",), files=(KIT_CELLS,))
-    figures = combine(need(analog, ["en_low_na", "reset_na", "active_na"], "supply_analog"),
-                      need(logic, ["en_low_logic_na", "reset_logic_na", "active_logic_na"], "supply_logic"))
+    figures = combine(need(analog, ["en_low_na", "reset_na", "active_na", "after_ping_na", "ping_charge_pc"], "supply_analog"),
+                      need(logic, ["en_low_logic_na", "reset_logic_na", "active_logic_na", "after_ping_logic_na",
+                                   "ping_charge_logic_pc"], "supply_logic"))
     figures.update(ready_times(*need(analog, ["ready_at_us"], "supply_analog"),
                                *need(logic, ["logic_ready_at_us"], "supply_logic")))
     for name, value in figures.items():

@@ -12,7 +12,8 @@ def bench_output(failed=(), failures=None):
     return "\n".join(lines + ["logic.ready_margin_us = 39.50", f"logic.failures = {count}", FINISH])
 
 
-RESET = "case reset_wake: pass\nlogic.reset_samples = 600\nlogic.reset_unknowns = 0\n"
+RESET = ("case reset_wake: pass\ncase power_up_en_high_in_reset: pass\ncase power_up_en_low_without_reset: pass\n"
+         "logic.reset_samples = 1800\nlogic.reset_unknowns = 0\n")
 
 
 # KNOWN OUTPUT
@@ -23,9 +24,16 @@ def test_clean_output():
 
 def test_failed_cases_counted():
     lines = figures(bench_output(failed=("second_wake", "short_en_pulse")),
-                    RESET.replace("pass", "fail (READY in cycle -1, not 88)").replace("= 0", "= 969"))
+                    RESET.replace("power_up_en_low_without_reset: pass", "power_up_en_low_without_reset: fail "
+                                  "(READY in cycle -1, not 88)").replace("= 0", "= 1129"))
     assert "case second_wake: fail (ready at edge 86, not 88)" in lines
-    assert lines[-2:] == ["failures = 3", "reset_unknowns = 969"]
+    assert "case power_up_en_low_without_reset: fail (READY in cycle -1, not 88)" in lines
+    assert lines[-2:] == ["failures = 3", "reset_unknowns = 1129"]
+
+
+def test_missing_power_up_case_fails():
+    with pytest.raises(LogicError, match="power_up_en_high_in_reset"):
+        figures(bench_output(), RESET.replace("case power_up_en_high_in_reset: pass\n", ""))
 
 
 # GARBLED OUTPUT
@@ -46,4 +54,4 @@ def test_count_disagreeing_with_cases_fails():
 
 def test_missing_figure_fails():
     with pytest.raises(LogicError, match="reset_unknowns"):
-        figures(bench_output(), "case reset_wake: pass\nlogic.reset_samples = 600\n")
+        figures(bench_output(), RESET.replace("logic.reset_unknowns = 0\n", ""))

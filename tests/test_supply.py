@@ -4,21 +4,26 @@ from supply import (ANALOG, LOGIC, analog_body, averages, check_timeline, combin
                     ready_times)
 
 
-def test_worse_power_down_state_either_order():
-    # analog and logic currents in nA: en low, reset, active
-    first = combine([2.0, 5.0, 17000.0], [10.0, 1.0, 300.0])
-    second = combine([5.0, 2.0, 17000.0], [1.0, 10.0, 300.0])
+def test_worst_power_down_state_in_any_order():
+    # analog and logic: en low, reset, active, after the ping (nA), charge (pC)
+    first = combine([2.0, 5.0, 17000.0, 3.0, 40.0], [10.0, 1.0, 300.0, 1.0, 0.5])
+    second = combine([5.0, 2.0, 17000.0, 3.0, 40.0], [1.0, 10.0, 300.0, 1.0, 0.5])
+    third = combine([2.0, 3.0, 17000.0, 5.0, 40.0], [1.0, 1.0, 300.0, 10.0, 0.5])
     assert first["pd_na"] == pytest.approx(12.0)
     assert second["pd_na"] == pytest.approx(12.0)
+    assert third["pd_na"] == pytest.approx(15.0)
     assert first["pd_en_low_na"] == pytest.approx(12.0)
     assert first["pd_reset_na"] == pytest.approx(6.0)
+    assert third["pd_after_ping_na"] == pytest.approx(15.0)
+    assert third["logic_after_ping_na"] == pytest.approx(10.0)
 
 
 def test_logic_share_is_added_and_scaled():
-    figures = combine([1.5, 1.5, 17690.0], [20.0, 25.0, 310.0])
+    figures = combine([1.5, 1.5, 17690.0, 1.6, 12.0], [20.0, 25.0, 310.0, 22.0, 0.25])
     assert figures["pd_na"] == pytest.approx(26.5)
     assert figures["active_ua"] == pytest.approx(18.0)
     assert figures["logic_active_ua"] == pytest.approx(0.31)
+    assert figures["ping_charge_pc"] == pytest.approx(12.25)
 
 
 def test_missing_figure_fails():
@@ -51,6 +56,12 @@ def test_windows_hold_their_states():
     before_wake = dict(ANALOG, active=(50e-6, 60e-6))
     with pytest.raises(ValueError, match="active"):
         check_timeline(before_wake)
+    after_ping_early = dict(LOGIC, after_ping=(125e-6, 129e-6))
+    with pytest.raises(ValueError, match="after_ping"):
+        check_timeline(after_ping_early)
+    after_ping_before_active = dict(ANALOG, en=(False, [45e-6, 140e-6, 150e-6]), after_ping=(141e-6, 149e-6))
+    with pytest.raises(ValueError, match="after_ping"):
+        check_timeline(after_ping_before_active)
 
 
 def test_wakes_at_the_same_clock_phase():
@@ -67,6 +78,9 @@ def test_window_means_in_the_deck():
     assert "meas tran en_low avg i(vlogic) from=5e-06 to=1.4e-05" in lines
     assert "meas tran active avg i(vlogic) from=0.00012 to=0.00013" in lines
     assert "let reset_logic_na = -reset*1e9" in lines
+    assert "meas tran after_ping avg i(vlogic) from=0.000151 to=0.00016" in lines
+    assert "meas tran ping_charge integ i(vlogic) from=0.000131 to=0.000151" in lines
+    assert "let ping_charge_logic_pc = -ping_charge*1e12" in lines
 
 
 def test_ready_is_taken_from_each_wake():
