@@ -219,7 +219,8 @@ Runs of the review on the schematic before the core was drawn found four more ca
        ratio holds over temperature and supply; the always-on units centre the codes.
      - rows ``trim_drift``, ``f0_mc``, ``trim_step_mc``; trim over mismatch in ``make mc``
        (30 samples at ss_cold and at ff_hot: codes 21 to 25 and 8 to 12; drift at ff_hot
-       reaches +2.015% in one sample, open in the pending list)
+       reaches +2.015% in one sample, open in the pending list after three attempts; about
+       half of the drift is the body effect of the unit's input devices, doc/failures.md)
    * - D3
      - READY at a fixed 110 us came before the output settled in 3 of 30 samples and at ss,
        1.7 V, 70 C, from the unit's 17 mV systematic offset.

@@ -53,7 +53,7 @@ The figures below come from the clean-clone CI run of commit f02cf0f (`bash .ci/
 
 The THD figures are read from 11 sine periods on, where the output has reached steady state. The earlier window read the start-up transient, -56.84 / -55.31 / -57.44 dBc (doc/failures.md).
 
-Outside CI, `make crossings` ran every block's shortest bench and the ac and trim benches at the four crossings (doc/crossings.md, commit 9fb57e4), and every row was met there. The thinnest margins were the OTA gain of 324.6 at ff, 1.7 V, 70 C, the mirror pole of 3.67 MHz at ss, 1.7 V, 0 C with the passives low, and a drift of +1.49% at ff, 1.9 V, 70 C with the passives high. `make mc` results are in doc/mismatch.md, as far as they have run, and `make error-split` in doc/error_split.md. The open items, with their reasons, are in signoff/pending. The drawn core is 284.7 um by 151.7 um (doc/figures/rq_core_layout.png, from `make figures`).
+Outside CI, `make crossings` ran every block's shortest bench and the ac and trim benches at the four crossings (doc/crossings.md, commit 9fb57e4), and every row was met there. The thinnest margins were the OTA gain of 324.6 at ff, 1.7 V, 70 C, the mirror pole of 3.67 MHz at ss, 1.7 V, 0 C with the passives low, and a drift of +1.49% at ff, 1.9 V, 70 C with the passives high. `make mc` results are in doc/mismatch.md, every case run, and `make error-split` in doc/error_split.md. The open items, with their reasons, are in signoff/pending. The drawn core is 284.7 um by 151.7 um (doc/figures/rq_core_layout.png, from `make figures`).
 
 ### CI time
 
@@ -156,7 +156,7 @@ Tests (the scripts' pytest tests, the kit bin check, then `signoff run` on each 
 
     make test
 
-Sweeps outside CI, whose results are committed in doc/mismatch.md, doc/crossings.md and doc/error_split.md. Each case keeps its record in build/sweeps, so a stopped sweep resumes where it stopped; `make sweeps-clean` empties the records after a design change. `make mc` took about 8 h on this machine, most of it in the dac cases, before the dac bench's run fell from 3.6 min to 18 s (doc/failures.md); it has not been timed since.
+Sweeps outside CI, whose results are committed in doc/mismatch.md, doc/crossings.md and doc/error_split.md. Each case keeps its record in build/sweeps, so a stopped sweep resumes where it stopped; `make sweeps-clean` empties the records after a design change. A case with no record in build/sweeps keeps its committed section, so some cases can run again alone, for example `make mc MC_RUNS="signoff/ramquad.toml:dac:tt:300:tt"`. Each dac case of `make mc` (300 samples, commit 7035fad) took 14 to 24 min beside other jobs on up to five of the eight cores.
 
     make mc
     make crossings

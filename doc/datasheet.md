@@ -49,7 +49,7 @@ READY never rises before the output is within 3 mV. The margin is 70.98 / 67.75 
 
 Each figure names where it comes from: the extracted core (with the bias bank and the buffer as schematics), the schematic, or the model. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, passives high) and ff_hot (ff, 1.9 V, 70 C, passives low). Min and max run over the three corners, the four crossings (doc/crossings.md) and the mismatch runs (30 samples in CI, 300 in doc/mismatch.md) where the row says so.
 
-Runs: CI is the clean-clone CI run of commit f02cf0f (`signoff run`, three corners, 30 samples at seed 1 where a row says so); crossings are `make crossings` on commit 9fb57e4 (doc/crossings.md); mc is `make mc` (doc/mismatch.md, 300 samples of ac and ota, 30 of trim and wake, seed 1). Typical is tt in CI.
+Runs: CI is the clean-clone CI run of commit f02cf0f (`signoff run`, three corners, 30 samples at seed 1 where a row says so); crossings are `make crossings` on commit 9fb57e4 (doc/crossings.md); mc is `make mc` (doc/mismatch.md, 300 samples of ac, dac and ota, 30 of trim and wake, seed 1). Typical is tt in CI.
 
 | parameter | conditions | min | typ | max | limit | unit | source | runs |
 |---|---|---|---|---|---|---|---|---|
@@ -58,8 +58,8 @@ Runs: CI is the clean-clone CI run of commit f02cf0f (`signoff run`, three corne
 | f0 drift from 27 C, 1.8 V at the searched code | | -1.81 | 0 | +2.015 | -2 to 2 | % | extracted core | CI -1.47 / +1.51; crossings -1.46 to +1.49; mc (one sample at ff_hot over 2) |
 | trim code picked | | 8 | 16 | 25 | 2 to 29 | | extracted core | CI 16 / 23 / 10; mc 21 to 25 at ss_cold, 8 to 12 at ff_hot |
 | trim range, code 0 / code 31 against code 16 | | -27.58 | | +25.85 | at least 25 each | % | schematic bias | CI, three corners |
-| trim step, largest, of the mid-code current | | | 1.724 | 1.871 | at most 2 | % | schematic bias | CI, 30 samples at tt |
-| trim step, largest, of its own code's current | | | 2.380 | 2.414 | | % | schematic bias | CI, 30 samples at tt; largest at code 0 |
+| trim step, largest, of the mid-code current | | | 1.724 | 1.944 | at most 2 | % | schematic bias | CI, 30 samples at tt; mc 300 samples at each corner, 1.927 / 1.944 / 1.904 |
+| trim step, largest, of its own code's current | | | 2.380 | 2.424 | | % | schematic bias | CI, 30 samples at tt; mc 300 samples at each corner; largest at code 0 |
 | Q, untrimmed | mid code | 3.546 | 3.984 | 4.418 | 3.4 to 4.6 | | extracted core | CI 3.984 / 3.942 / 4.006; crossings 3.955 to 3.986; mc 300 samples |
 | Q, mean minus and plus three sigma | 300 samples a corner | 3.480 | | 4.429 | 3.4 to 4.6 | | extracted core | mc |
 | gain at f0 | mid code | 0.08 | 0.23 | 0.33 | | dB | extracted core | CI, mc |
@@ -143,8 +143,7 @@ Each plot names its run in its caption. `make plots` and `make figures` make the
 
 ## Not met or not run
 
-- f0 drift over mismatch: one of 30 samples at ff_hot drifts +2.015% from its trim point, against the 2% that the design holds itself to (`make mc`, doc/failures.md). Every corner and crossing without mismatch stays within 1.51%.
-- `make mc` has not run the dac bench over 300 samples at the three corners. The trim step over mismatch stands on CI's 30 samples at tt (1.871% at worst).
+- f0 drift over mismatch: one of 30 samples at ff_hot drifts +2.015% from its trim point, against the 2% that the design holds itself to (`make mc`). Every corner and crossing without mismatch stays within 1.51%. About half of the drift is the body effect of the OTA unit's input devices, whose sources follow the mid-supply common mode; three attempts left it unmet (doc/failures.md).
 - The noise figure leaves out the switches' and the sequencer's noise, as above.
 - rq_bias uses pfet_01v8_lvt for its gate-line clamp and start-up follower (XCLAMPP and XHELPP), outside the specification's device set (nfet_01v8, nfet_01v8_lvt, pfet_01v8). No run yet shows that the std-Vt device serves there; this is open as review finding V1 in signoff/pending.
 

@@ -43,7 +43,11 @@ Each entry is a failure that we met while building ramquad, with its cause and t
 - **ib1 4% low at mid code.** The plain reference sat at a higher drain voltage than the DAC units. We re-centred f0 by the capacitor unit count, so code 16 was nominal at tt.
 - **Trim codes off centre.** The DAC-unit reference raised the current by about 4.4%, and with 41 always-on units the codes sat at 19 to 23 over 30 samples at ss_cold on the schematic. On the drawn core f0 is 6% lower, which moves them up by about three and a half. 42 always-on units centre the codes on the drawn core.
 
-- **Drift over 2% in one mismatch sample at ff_hot.** make mc's trim case at ff_hot (30 samples, seed 1, commit 2698d53) reads drift from +1.12% to +2.015%, so one sample is 0.015% over the 2% bound; the nominal part reads +1.51%. The samples spread with sigma 0.21% about a mean of +1.52%, on top of the unit's gm rise from 27 to 70 C and f0's supply dependence. Not mended yet: it stands in the pending list with its figure.
+- **Drift over 2% in one mismatch sample at ff_hot.** make mc's trim case at ff_hot (30 samples, seed 1, commit 2698d53) reads drift from +1.12% to +2.015%, so one sample is 0.015% over the 2% bound; the nominal part reads +1.51%. The samples spread with sigma 0.21% about a mean of +1.52%, on top of the unit's gm rise from 27 to 70 C and f0's supply dependence. Three attempts, counting the DAC-unit reference above as the first, leave it unmet; it stands in the pending list with its best figure, 2.015%.
+  - Cause. We ran the ota bench's tt deck (from `signoff sim`, main at 8380f47) by hand on the unit's schematic at 1.7, 1.8 and 1.9 V and at 0, 27 and 70 C, with the PTAT tail source of the bench. gm rises 1.28% from 1.7 to 1.9 V and 1.33% from 0 to 70 C, and by 1.29% from 1.8 V, 27 C to 1.9 V, 70 C. With the bodies of the eight input devices tied to their tails in a copy of the unit, the same steps read 0.57%, 0.57% and 0.57%. So about 0.7% of the 1.5% drift is the body effect of the input devices: their sources follow the mid-supply common mode and move with temperature, which lowers the slope factor n, and in weak inversion gm = I / (n kT/q).
+  - Second attempt, the tails. An lvt upper device in each tail self-cascode (a copy of the unit, same runs) moves gm's supply coefficient only from 0.64% to 0.59% per 0.1 V, because the unit's current changes by only 0.24% per 0.1 V (0.20% with the lvt devices), 0.1% of it from the bench source's own 1.6 GOhm. Not worth the change to the drawn unit.
+  - Third attempt, the specified doublet. Two lvt pairs without cascodes at the same W/L (a copy of the unit, same runs) rise 1.13% from 1.8 V, 27 C to 1.9 V, 70 C, against 1.29%, but the unit's gain falls to 72 against the ota_gain row's 300.
+  - What would mend it: input devices in isolated p-wells (deep n-well) with their bodies on their tails, or a tail current that follows n. The first costs area in every unit (the core stands at 43,189 um2 against its 45,000 um2 goal) and the body-tied copy's gain fell to 204, so it needs its own design work; we leave it open.
 
 ## ADC buffer
 
