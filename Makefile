@@ -1,7 +1,7 @@
 RTL := rtl/rq_seq.sv rtl/rq_seq_cosim.sv
 BUILD := build
 
-.PHONY: all cosim layout gates figures plots test bins echo logic clean mc crossings error-split sweeps-clean model-trim model-ping model-thd model-parameters
+.PHONY: all cosim layout gates figures plots test bins echo logic clean mc crossings error-split doublet sweeps-clean model-trim model-ping model-thd model-parameters
 
 all: cosim layout gates
 
@@ -132,6 +132,32 @@ error-split: cosim layout
 	for corner in $(ERROR_SPLIT_CORNERS); do \
 	  bash scripts/sweep_case.sh split sweeps/error_split.toml ac $$corner 0 $$corner; \
 	  python3 scripts/sweep_table.py write split doc/error_split.md "Error split" sweeps/error_split.md.in "$(SWEEP_RUN)" $(ERROR_SPLIT_CASES); \
+	done
+
+# SPECIFIED DOUBLET
+# The specification's doublet (sweeps/doublet/rq_ota.spice) against the built unit, both on the
+# schematic. Each variant runs in a copy of the project's files whose cells/rq_ota.spice is that
+# variant, and its records are copied back under the case name CORNER_VARIANT.
+DOUBLET_RUNS = ota:tt:0 ota:tt:300 ota:ss_cold:0 ac:tt:0 ac:ss_cold:0
+DOUBLET_CASES = $(foreach variant,built specified,ota:tt_$(variant):gm_us,gain,fp_mhz,offset_mv \
+  ota:tt_$(variant)_mismatch:gm_us,offset_mv ota:ss_cold_$(variant):gm_us,gain,fp_mhz,offset_mv \
+  ac:tt_$(variant):f0_khz,q,peak_gain_db ac:ss_cold_$(variant):f0_khz,q,peak_gain_db)
+
+doublet:
+	for variant in built specified; do \
+	  copy=$(BUILD)/variants/$$variant; mkdir -p $$copy $(BUILD)/sweeps/doublet; \
+	  git ls-files | tar -cf - -T - | tar -xf - -C $$copy; \
+	  if [ $$variant = specified ]; then cp sweeps/doublet/rq_ota.spice $$copy/cells/rq_ota.spice; fi; \
+	  for entry in $(DOUBLET_RUNS); do \
+	    set -- $$(echo $$entry | tr : ' '); \
+	    case=$$2_$$variant; if [ $$3 != 0 ]; then case=$${case}_mismatch; fi; \
+	    if [ ! -f $(BUILD)/sweeps/doublet/$$1_$$case.json ]; then \
+	      (cd $$copy && bash scripts/sweep_case.sh doublet signoff/ramquad.toml $$1 $$2 $$3 $$case --schematic) && \
+	      cp $$copy/build/sweeps/doublet/$$1_$$case.json $(BUILD)/sweeps/doublet/ || exit 1; \
+	    fi; \
+	    python3 scripts/sweep_table.py write doublet doc/doublet.md "Specified doublet" sweeps/doublet.md.in \
+	      "Made by make doublet, on the schematic of every cell." $(DOUBLET_CASES); \
+	  done; \
 	done
 
 # Records stay in build/sweeps across runs, so that a stopped sweep resumes; empty them after a design change.
