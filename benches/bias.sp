@@ -48,12 +48,30 @@ xload2d vload 0 mid mid mid load2 rq_ota
 
 * OTA3 LOAD ON IB3
 vmeas3 ib3 load3 0
-xload3 vload 0 mid mid mid load3 rq_ota
+xload3a vload 0 mid mid mid load3 rq_ota
+xload3b vload 0 mid mid mid load3 rq_ota
 
 * BUFFER LOAD ON IBUF
 vmeasbuf ibuf loadbuf 0
 xbuffer vload 0 mid bufout bufout loadbuf en rq_buf
 cbuffer bufout 0 2p
+
+* LOAD DIODE REPLICAS
+* Each load's gate voltage at 0.98 and 1.02 of its final unit current, from one operating point
+* after the transient. These sources feed copies of the loads only, never the bias block.
+iunit1low vload unit1low 0
+iunit1high vload unit1high 0
+xunit1low vload 0 mid mid mid unit1low rq_ota
+xunit1high vload 0 mid mid mid unit1high rq_ota
+iunit3low vload unit3low 0
+iunit3high vload unit3high 0
+xunit3low vload 0 mid mid mid unit3low rq_ota
+xunit3high vload 0 mid mid mid unit3high rq_ota
+* rq_buf's ib line draws current through its diode XMB alone.
+iunitbuflow vload unitbuflow 0
+iunitbufhigh vload unitbufhigh 0
+xunitbuflow unitbuflow unitbuflow 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xunitbufhigh unitbufhigh unitbufhigh 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Gear integration, because trapezoidal ringing on the load currents reads as a 4% error.
 .option method=gear klu
@@ -61,6 +79,7 @@ cbuffer bufout 0 2p
 .control
 set num_threads=1
 save i(vsupply) i(vground) i(vmeas1) i(vmeas2) i(vmeas3) i(vmeasbuf) i(vmeasref) v(en) v(mid)
++ v(load1) v(load2) v(load3) v(loadbuf) v(unit1low) v(unit1high) v(unit3low) v(unit3high) v(unitbuflow) v(unitbufhigh)
 tran 10n 110u 0 50n
 
 * FINAL CURRENTS
@@ -70,19 +89,60 @@ meas tran final3 avg i(vmeas3) from=60u to=70u
 meas tran finalbuf avg i(vmeasbuf) from=60u to=70u
 meas tran finalref avg i(vmeasref) from=60u to=70u
 
+* GATE LINES AT THE END
+meas tran line1 avg v(load1) from=60u to=70u
+meas tran line2 avg v(load2) from=60u to=70u
+meas tran line3 avg v(load3) from=60u to=70u
+meas tran linebuf avg v(loadbuf) from=60u to=70u
+meas tran en_rise when v(en)=v(mid) rise=1
+
+* GATE VOLTAGE WINDOWS
+* Each load's diode at 0.98 and 1.02 of its final unit current: half the voltage between the two
+* is the gate voltage error that means a 2% current error. ib1 and ib2 have four units each, ib3
+* two, ibuf the buffer's one diode. ib2's units equal ib1's, and so does its current.
+let share = final1/4*0.98
+alter iunit1low dc = $&share
+let share = final1/4*1.02
+alter iunit1high dc = $&share
+let share = final3/2*0.98
+alter iunit3low dc = $&share
+let share = final3/2*1.02
+alter iunit3high dc = $&share
+let share = finalbuf*0.98
+alter iunitbuflow dc = $&share
+let share = finalbuf*1.02
+alter iunitbufhigh dc = $&share
+op
+let window1 = (v(unit1high) - v(unit1low))/2
+let window3 = (v(unit3high) - v(unit3low))/2
+let windowbuf = (v(unitbufhigh) - v(unitbuflow))/2
+setplot tran1
+
 * START-UP
-* The error is zeroed from 69 us on, so that its last crossing of 2% lies in the active phase.
-let error1 = abs(i(vmeas1)/final1 - 1)
-let error2 = abs(i(vmeas2)/final2 - 1)
-let error3 = abs(i(vmeas3)/final3 - 1)
-let errorbuf = abs(i(vmeasbuf)/finalbuf - 1)
+* Each line's error is in units of its window, and the worst of the four is taken. It is zeroed
+* from 69 us on, so that its last crossing of 1 lies in the active phase.
+let error1 = abs(v(load1) - line1)/op1.window1
+let error2 = abs(v(load2) - line2)/op1.window1
+let error3 = abs(v(load3) - line3)/op1.window3
+let errorbuf = abs(v(loadbuf) - linebuf)/op1.windowbuf
 let error12 = (error1 + error2 + abs(error1 - error2))/2
 let error3buf = (error3 + errorbuf + abs(error3 - errorbuf))/2
 let error = (error12 + error3buf + abs(error12 - error3buf))/2
 let error = error * (time lt 69u)
-meas tran settled when error=0.02 cross=last
-meas tran en_rise when v(en)=v(mid) rise=1
+meas tran settled when error=1 cross=last
 let start_us = (settled - en_rise)*1e6
+let error1 = error1 * (time lt 69u)
+let error3 = error3 * (time lt 69u)
+let errorbuf = errorbuf * (time lt 69u)
+meas tran settled1 when error1=1 cross=last
+meas tran settled3 when error3=1 cross=last
+meas tran settledbuf when errorbuf=1 cross=last
+let start1_us = (settled1 - en_rise)*1e6
+let start3_us = (settled3 - en_rise)*1e6
+let startbuf_us = (settledbuf - en_rise)*1e6
+let window1_mv = op1.window1*1e3
+let window3_mv = op1.window3*1e3
+let windowbuf_mv = op1.windowbuf*1e3
 
 * SUPPLY CURRENT
 meas tran idd_before avg i(vsupply) from=4u to=9u
@@ -103,7 +163,8 @@ let ibuf_na = finalbuf*1e9
 * ib1 over its ideal share of the PTAT source, (42 + 16) / 56 / 4 at code 16, so the bias
 * chain's own drift over temperature and supply reads directly.
 let ib1_share = final1/finalref*4*56/58
-print start_us pd_na active_ua ib1_na ib2_na ib3_na ibuf_na ib1_share
+print start_us start1_us start3_us startbuf_us window1_mv window3_mv windowbuf_mv
+print pd_na active_ua ib1_na ib2_na ib3_na ibuf_na ib1_share
 .endc
 
 .end

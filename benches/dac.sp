@@ -41,7 +41,8 @@ xload2d vdda 0 mid mid mid load2 rq_ota
 
 * OTA3 LOAD ON IB3
 vmeas3 ib3 load3 0
-xload3 vdda 0 mid mid mid load3 rq_ota
+xload3a vdda 0 mid mid mid load3 rq_ota
+xload3b vdda 0 mid mid mid load3 rq_ota
 
 * BUFFER LOAD ON IBUF
 * The buffer's bias input alone, a copy of rq_buf's diode XMB. ibuf is a mirror branch of its

@@ -27,5 +27,5 @@ def test_every_bias_output_keeps_its_load():
     bench = (ROOT / "benches" / "dac.sp").read_text()
     assert len(re.findall(r"(?m)^xload1[a-d] vdda 0 mid mid mid load1 rq_ota$", bench)) == 4
     assert len(re.findall(r"(?m)^xload2[a-d] vdda 0 mid mid mid load2 rq_ota$", bench)) == 4
-    assert re.search(r"(?m)^xload3 vdda 0 mid mid mid load3 rq_ota$", bench)
+    assert len(re.findall(r"(?m)^xload3[a-b] vdda 0 mid mid mid load3 rq_ota$", bench)) == 2
     assert re.search(r"(?m)^vmeasbuf ibuf loadbuf 0$", bench)
