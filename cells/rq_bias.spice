@@ -23,7 +23,8 @@ XENN enb en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1
 * rising gate line back onto iref.
 XRREF iref nref vssa sky130_fd_pr__res_high_po w=0.35 l=3300  $ about 3 MOhm, so the diode hands over near 0.1 uA short
 XCLAMPN iref iref nref vssa sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XHELPN vdda iref nref vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 4 x the diode
+XHELPN helpn iref nref vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 4 x the diode
+XSHELPN helpn enb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ std-Vt off in power-down; under 0.1 V at the follower's 4 uA
 XRETURNN nref nref iref vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 8 x the diode, see below
 
 * REFERENCE, 56 UNITS
@@ -179,10 +180,13 @@ XT1U2 sum nref trim1 vssa rq_bias_sink
 XT0U1 sum nref trim0 vssa rq_bias_sink
 
 * SUM DIODE, 16 UNITS
-* The pfet gate line is driven from the sum node in the same way as the reference.
+* The pfet gate line is driven from the sum node in the same way as the reference. Diode and
+* follower are std-Vt pfets, which stop helping near pdac = 1 V at ss_cold, so the resistor
+* alone takes pdac the last 0.4 V there. The lvt pair they replaced was about 2 us faster.
 XRSUM sum pdac vssa sky130_fd_pr__res_high_po w=0.35 l=1100  $ about 1 MOhm
-XCLAMPP sum sum pdac vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XHELPP vssa sum pdac vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 6 x the diode, the smaller line does not run away
+XCLAMPP sum sum pdac vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 4 x the lvt diode's W/L, for its higher threshold
+XHELPP helpp sum pdac vdda sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16  $ 6 x the diode, the smaller line does not run away
+XSHELPP helpp en vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ std-Vt off in power-down; under 0.1 V at the follower's 6 uA
 XSUM1 sum pdac vdda rq_bias_source
 XSUM2 sum pdac vdda rq_bias_source
 XSUM3 sum pdac vdda rq_bias_source
