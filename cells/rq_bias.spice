@@ -185,7 +185,7 @@ XT0U1 sum nref trim0 vssa rq_bias_sink
 * alone takes pdac the last 0.4 V there. The lvt pair they replaced was about 2 us faster.
 XRSUM sum pdac vssa sky130_fd_pr__res_high_po w=0.35 l=1100  $ about 1 MOhm
 XCLAMPP sum sum pdac vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 4 x the lvt diode's W/L, for its higher threshold
-XHELPP helpp sum pdac vdda sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16  $ 6 x the diode, the smaller line does not run away
+XHELPP helpp sum pdac vdda sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 6 x the diode, the smaller line does not run away; one finger, as 3 um fingers at l=0.5 fall in a faulty bin
 XSHELPP helpp en vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ std-Vt off in power-down; under 0.1 V at the follower's 6 uA
 XSUM1 sum pdac vdda rq_bias_source
 XSUM2 sum pdac vdda rq_bias_source
