@@ -95,3 +95,27 @@ def test_start_is_judged_at_every_gate_line():
     for line, window in (("1", "1"), ("2", "1"), ("3", "3"), ("buf", "buf")):
         assert f"let error{line} = abs(v(load{line}) - line{line})/op1.window{window}" in source
     assert "meas tran settled when error=1 cross=last" in source
+
+
+# DEVICES
+def test_cells_use_the_specified_devices_only():
+    allowed = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8"}
+    for path in sorted((ROOT / "cells").glob("*.spice")):
+        used = set(re.findall(r"sky130_fd_pr__[np]fet_\w+", path.read_text()))
+        assert used <= allowed, path.name
+
+
+def test_each_follower_drain_has_a_std_vt_switch_off_in_power_down():
+    source = text("cells", "rq_bias.spice")
+    for follower, switch, gate, rail in (
+        ("XHELPN", "XSHELPN", "enb", "vdda"),
+        ("XHELPP", "XSHELPP", "en", "vssa"),
+    ):
+        nets, _ = device(source, follower)
+        drain = nets[0]
+        switch_nets, _ = device(source, switch)
+        device_type = "pfet_01v8" if rail == "vdda" else "nfet_01v8"
+        assert switch_nets == [drain, gate, rail, rail, f"sky130_fd_pr__{device_type}"]
+        users = [line.split()[0] for line in source.splitlines()
+                 if not line.startswith("*") and drain in line.split("$")[0].split()[1:]]
+        assert sorted(users) == sorted([follower, switch])
