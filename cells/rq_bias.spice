@@ -24,7 +24,7 @@ XENN enb en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1
 XRREF iref nref vssa sky130_fd_pr__res_high_po w=0.35 l=3300  $ about 3 MOhm, so the diode hands over near 0.1 uA short
 XCLAMPN iref iref nref vssa sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XHELPN helpn iref nref vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 4 x the diode
-XSHELPN helpn enb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ std-Vt off in power-down; under 0.1 V at the follower's 4 uA
+XSHELPN helpn enb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ std-Vt, off in power-down; drops 45 mV at most in start-up
 XRETURNN nref nref iref vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 8 x the diode, see below
 
 * REFERENCE, 56 UNITS
@@ -186,7 +186,7 @@ XT0U1 sum nref trim0 vssa rq_bias_sink
 XRSUM sum pdac vssa sky130_fd_pr__res_high_po w=0.35 l=1100  $ about 1 MOhm
 XCLAMPP sum sum pdac vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 4 x the lvt diode's W/L, for its higher threshold
 XHELPP helpp sum pdac vdda sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 6 x the diode, the smaller line does not run away; one finger, as 3 um fingers at l=0.5 fall in a faulty bin
-XSHELPP helpp en vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ std-Vt off in power-down; under 0.1 V at the follower's 6 uA
+XSHELPP helpp en vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ std-Vt, off in power-down; drops 5 mV at most in start-up
 XSUM1 sum pdac vdda rq_bias_source
 XSUM2 sum pdac vdda rq_bias_source
 XSUM3 sum pdac vdda rq_bias_source
