@@ -17,19 +17,13 @@ XMTBL tailbstack ib vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0
 * sixth of the gm device's width, so the 4:1 ratio holds on both sides and the doublet has no
 * systematic offset. std-Vt, not lvt, for the gm devices: an lvt pair of this W/L would need a cascode
 * eight times as wide to reach the gain.
-* The gm devices have 0.625 um fingers. At 1.5 um their drains sat only 40 to 68 mV above their
-* sources, at the edge of saturation, so the unit's gain ran from 236 to 869 and the stack nodes'
-* phase moved with process and temperature, and Q spread -3.6 to +2.6% over the corners. At this
-* width the drains sit 59 to 84 mV up. Neither a wider nor a shorter cascode does it: the first
-* loads the mirror node, and a short lvt device has a higher threshold. w=6 and w=5.2 at nf=8 fall
-* in kit bins with a negative Pclm.
-XMAW1 stackaw inp taila vssa sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=32 ad=2.9 as=3.08125 pd=29.28 ps=31.11 $ 4 x narrow, 0.625 um fingers for drain headroom
+XMAW1 stackaw inp taila vssa sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=32 ad=6.96 as=7.395 pd=57.28 ps=60.86 $ 4 x narrow, same finger
 XMAW2 mirror inp stackaw vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 4 x narrow's cascode
-XMAN1 stackan inn taila vssa sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=8 ad=0.725 as=0.90625 pd=7.32 ps=9.15 $ sets gm, W/L 10, 0.625 um fingers for drain headroom
+XMAN1 stackan inn taila vssa sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=8 ad=1.74 as=2.175 pd=14.32 ps=17.9 $ sets gm, W/L 24 for drift and matching
 XMAN2 out inn stackan vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, small for the mirror pole
-XMBN1 stackbn inp tailb vssa sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=8 ad=0.725 as=0.90625 pd=7.32 ps=9.15 $ sets gm, W/L 10, 0.625 um fingers for drain headroom
+XMBN1 stackbn inp tailb vssa sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=8 ad=1.74 as=2.175 pd=14.32 ps=17.9 $ sets gm, W/L 24 for drift and matching
 XMBN2 mirror inp stackbn vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, small for the mirror pole
-XMBW1 stackbw inn tailb vssa sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=32 ad=2.9 as=3.08125 pd=29.28 ps=31.11 $ 4 x narrow, 0.625 um fingers for drain headroom
+XMBW1 stackbw inn tailb vssa sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=32 ad=6.96 as=7.395 pd=57.28 ps=60.86 $ 4 x narrow, same finger
 XMBW2 out inn stackbw vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 4 x narrow's cascode
 
 * MIRROR LOAD

@@ -14,8 +14,6 @@ set slot_pitch 3.1
 
 # Quad: four rows A B B A; the first source strip of every row
 set x_quad 5.8
-# Narrow gm fingers keep the self-cascodes' gm devices saturated (cells/rq_ota.spice).
-set gm_finger_width 0.625
 set row_pitch 3.6
 
 # Cascode row: a diffusion break where the drain net changes
@@ -146,9 +144,9 @@ proc device {kind gate_layer device args} {
     dict set gate $cell $gate_layer
     dict set cells $kind $cell
 }
-device gm_top nfet sky130_fd_pr__nfet_01v8 w $gm_finger_width l 0.5 nf 2 topc 1 botc 0 viagate 0
-device gm_bottom nfet sky130_fd_pr__nfet_01v8 w $gm_finger_width l 0.5 nf 2 topc 0 botc 1 viagate 0
-device gm_dummy nfet sky130_fd_pr__nfet_01v8 w $gm_finger_width l 0.5 nf 1 topc 1 botc 0 viagate 0
+device gm_top nfet sky130_fd_pr__nfet_01v8 w 1.5 l 0.5 nf 2 topc 1 botc 0 viagate 0
+device gm_bottom nfet sky130_fd_pr__nfet_01v8 w 1.5 l 0.5 nf 2 topc 0 botc 1 viagate 0
+device gm_dummy nfet sky130_fd_pr__nfet_01v8 w 1.5 l 0.5 nf 1 topc 1 botc 0 viagate 0
 device cascode_bottom nmoslvt sky130_fd_pr__nfet_01v8_lvt w 2 l 0.5 nf 2 topc 0 botc 1 viagate 0
 device cascode_single_bottom nmoslvt sky130_fd_pr__nfet_01v8_lvt w 2 l 0.5 nf 1 topc 0 botc 1 viagate 0
 # The mirror group's drains take no met1, and contacts over the middle 40% of each strip, so the
@@ -284,8 +282,8 @@ set y_gate_bottom [contact $gm_bottom]
 set row 0
 foreach {side tail wide wide_drain wide_gate narrow narrow_drain narrow_gate} $rows {
     set yc [expr {$y_quad + $row * $row_pitch}]
-    set y_diffusion_top [expr {$yc + $gm_finger_width / 2.0}]
-    set y_diffusion_bottom [expr {$yc - $gm_finger_width / 2.0}]
+    set y_diffusion_top [expr {$yc + 0.75}]
+    set y_diffusion_bottom [expr {$yc - 0.75}]
     set inp_units {}
     set inn_units {}
     for {set unit 0} {$unit < $units} {incr unit} {
