@@ -14,6 +14,8 @@ set slot_pitch 3.1
 
 # Quad: four rows A B B A; the first source strip of every row
 set x_quad 5.8
+# 1 um gm fingers keep the gm devices' drains clear of the triode edge (cells/rq_ota.spice).
+set gm_finger_width 1.0
 set row_pitch 3.6
 
 # Cascode row: a diffusion break where the drain net changes
@@ -22,7 +24,10 @@ set cascode_break 0.7
 # Mirror: the source pair above the cascode pair, dummies beside the source pair
 set mirror_lift 2.7
 set mirror_shift 0.3
-set mirror_break 1.3
+set mirror_break 0.8
+# The 4.5 um mirror sits 0.5 um right of the unit's centre, so its diode drain and the cascode row
+# stay where the pins are.
+set mirror_centre [expr {$centre + 0.5}]
 # Gate centre to gate contact centre, as the generator draws this pfet's contacts
 set mirror_contact_depth 0.53
 
@@ -144,11 +149,10 @@ proc device {kind gate_layer device args} {
     dict set gate $cell $gate_layer
     dict set cells $kind $cell
 }
-device gm_top nfet sky130_fd_pr__nfet_01v8 w 1.5 l 0.5 nf 2 topc 1 botc 0 viagate 0
-device gm_bottom nfet sky130_fd_pr__nfet_01v8 w 1.5 l 0.5 nf 2 topc 0 botc 1 viagate 0
-device gm_dummy nfet sky130_fd_pr__nfet_01v8 w 1.5 l 0.5 nf 1 topc 1 botc 0 viagate 0
+device gm_top nfet sky130_fd_pr__nfet_01v8 w $gm_finger_width l 0.5 nf 2 topc 1 botc 0 viagate 0
+device gm_bottom nfet sky130_fd_pr__nfet_01v8 w $gm_finger_width l 0.5 nf 2 topc 0 botc 1 viagate 0
+device gm_dummy nfet sky130_fd_pr__nfet_01v8 w $gm_finger_width l 0.5 nf 1 topc 1 botc 0 viagate 0
 device cascode_bottom nmoslvt sky130_fd_pr__nfet_01v8_lvt w 2 l 0.5 nf 2 topc 0 botc 1 viagate 0
-device cascode_single_bottom nmoslvt sky130_fd_pr__nfet_01v8_lvt w 2 l 0.5 nf 1 topc 0 botc 1 viagate 0
 # The mirror group's drains take no met1, and contacts over the middle 40% of each strip, so the
 # input's gates lie beside less of the mirror node's li.
 device cascode_mirror nmoslvt sky130_fd_pr__nfet_01v8_lvt w 2 l 0.5 nf 2 topc 0 botc 1 viagate 0 viadrn 0 diffcov 40
@@ -156,24 +160,24 @@ device cascode_single_mirror nmoslvt sky130_fd_pr__nfet_01v8_lvt w 2 l 0.5 nf 1 
 device tail_wide nfet sky130_fd_pr__nfet_01v8 w 2 l 20 nf 1 topc 1 botc 0 viagate 20
 device tail_narrow nfet sky130_fd_pr__nfet_01v8 w 1 l 20 nf 1 topc 1 botc 0 viagate 20
 # Gate contacts drawn below (MIRROR)
-device mirror_source pfet sky130_fd_pr__pfet_01v8 w 0.42 l 4 nf 2 topc 0 botc 0 viagate 0
-device mirror_dummy pfet sky130_fd_pr__pfet_01v8 w 0.42 l 4 nf 1 topc 1 botc 0 viagate 0
+device mirror_source pfet sky130_fd_pr__pfet_01v8 w 0.42 l 4.5 nf 2 topc 0 botc 0 viagate 0
+device mirror_dummy pfet sky130_fd_pr__pfet_01v8 w 0.42 l 4.5 nf 1 topc 1 botc 0 viagate 0
 device mirror_cascode pfet sky130_fd_pr__pfet_01v8 w 1 l 0.25 nf 1 topc 1 botc 0 viagate 0
 foreach {kind cell} $cells {set $kind $cell}
 
 # Strip pitches: one gate and one contacted strip
 set finger 0.79
 set tail_end 10.145
-set mirror_finger 4.29
+set mirror_finger 4.79
 set mirror_cascode_finger 0.54
 
 # Cascode strips from the left: the mirror group (XMAW2 XMAW2 XMBN2), a diffusion break, the out
-# group (XMAN2 XMBW2 XMBW2). The mirror's diode drain sits over strip 2.
-set x_mirror_drain [expr {$centre - $mirror_finger - $mirror_shift - $mirror_cascode_finger}]
+# group (XMAN2 and four XMBW2). The mirror's diode drain sits over strip 2.
+set x_mirror_drain [expr {$mirror_centre - $mirror_finger - $mirror_shift - $mirror_cascode_finger}]
 set s(0) [expr {$x_mirror_drain - 2 * $finger}]
 for {set k 1} {$k <= 5} {incr k} {set s($k) [expr {$s(0) + $k * $finger}]}
 set s(6) [expr {$s(5) + $cascode_break}]
-for {set k 7} {$k <= 11} {incr k} {set s($k) [expr {$s(6) + ($k - 6) * $finger}]}
+for {set k 7} {$k <= 16} {incr k} {set s($k) [expr {$s(6) + ($k - 6) * $finger}]}
 
 # Tracks. Over the quad each lands on a cascode strip, and in every quad row on its net's bus or
 # over a strip clear of it (inp over unit 2's drain, inn over the sixth source strip).
@@ -282,8 +286,8 @@ set y_gate_bottom [contact $gm_bottom]
 set row 0
 foreach {side tail wide wide_drain wide_gate narrow narrow_drain narrow_gate} $rows {
     set yc [expr {$y_quad + $row * $row_pitch}]
-    set y_diffusion_top [expr {$yc + 0.75}]
-    set y_diffusion_bottom [expr {$yc - 0.75}]
+    set y_diffusion_top [expr {$yc + $gm_finger_width / 2.0}]
+    set y_diffusion_bottom [expr {$yc - $gm_finger_width / 2.0}]
     set inp_units {}
     set inn_units {}
     for {set unit 0} {$unit < $units} {incr unit} {
@@ -344,9 +348,9 @@ set yc $y_cascode
 place XMAW2_0 $cascode_mirror $s(1) $yc
 place XMAW2_1 $cascode_mirror $s(3) $yc
 place XMBN2 $cascode_single_mirror [expr {($s(4) + $s(5)) / 2.0}] $yc
-place XMAN2 $cascode_single_bottom [expr {($s(6) + $s(7)) / 2.0}] $yc
-place XMBW2_0 $cascode_bottom $s(8) $yc
-place XMBW2_1 $cascode_bottom $s(10) $yc
+# The out group's cascodes are twice the mirror group's: only the out node's stacks set the gain.
+place XMAN2 $cascode_bottom $s(7) $yc
+foreach unit {0 1 2 3} {place XMBW2_$unit $cascode_bottom $s([expr {9 + 2 * $unit}]) $yc}
 
 # Mirror drains up to an li bus. The mirror node sets the OTA's pole, so it carries no met1: its
 # drains are drawn without vias, and the bus clears the source strips' li by li spacing.
@@ -360,27 +364,27 @@ rect m1 [expr {$s(1) - 0.115}] [expr {$yc - 2.0}] [expr {$s(3) + 0.115}] [expr {
 set y_cascode_stackaw [expr {$yc - 1.85}]
 stack $s(1) $y_cascode_stackaw
 set y_cascode_stackbw [expr {$yc - 0.55}]
-foreach k {8 10} {via via1 $s($k) $y_cascode_stackbw}
-line m2 [expr {$s(8) - 0.13}] [expr {$s(10) + 0.13}] $y_cascode_stackbw
+foreach k {9 11 13 15} {via via1 $s($k) $y_cascode_stackbw}
+line m2 [expr {$s(8) - 0.13}] [expr {$s(15) + 0.13}] $y_cascode_stackbw
 via via2 $s(8) $y_cascode_stackbw
 stack $s(5) $yc
 set x [dict get $track_x stackan]
-via via1 $s(6) $yc
-line m2 [expr {$s(6) - 0.13}] [expr {$x + 0.14}] $yc
+via via1 $s(7) $yc
+line m2 [expr {$s(7) - 0.13}] [expr {$x + 0.14}] $yc
 via via2 $x $yc
 
 # Out drains on met2
 set y_cascode_out [expr {$yc + 0.55}]
-foreach k {7 9 11} {via via1 $s($k) $y_cascode_out}
+foreach k {6 8 10 12 14 16} {via via1 $s($k) $y_cascode_out}
 set x [dict get $track_x out]
-line m2 [expr {$s(7) - 0.13}] [expr {$x + 0.2}] $y_cascode_out
+line m2 [expr {$s(6) - 0.13}] [expr {$x + 0.2}] $y_cascode_out
 via via2 $x $y_cascode_out
 
 # Gate buses, tapped under their tracks
 set y_cascode_gate [expr {$yc + [contact $cascode_bottom]}]
 set y $y_cascode_gate
 rect li [expr {$s(0) + $finger / 2.0 - 0.25}] [expr {$y - 0.085}] [expr {($s(4) + $s(5)) / 2.0 + 0.25}] [expr {$y + 0.085}]
-rect li [expr {($s(6) + $s(7)) / 2.0 - 0.25}] [expr {$y - 0.085}] [expr {$s(11) - $finger / 2.0 + 0.25}] [expr {$y + 0.085}]
+rect li [expr {$s(6) + $finger / 2.0 - 0.25}] [expr {$y - 0.085}] [expr {$s(16) - $finger / 2.0 + 0.25}] [expr {$y + 0.085}]
 foreach net {inp inn} {
     set x [dict get $track_x $net]
     tap $x $y
@@ -391,47 +395,49 @@ foreach net {inp inn} {
 # The source pair shares its vdda strip; each cascode device sits below its own source device.
 # The pair's gates join through a poly bridge under the source strip, and each takes one contact
 # at its outer end beside its cascode's gate, so the mirror node needs no li across the pair.
-set x_source_left [expr {$centre - $mirror_finger}]
-set x_source_right [expr {$centre + $mirror_finger}]
-place XMPD1_XMPO1 $mirror_source $centre $y_mirror
+set x_source_left [expr {$mirror_centre - $mirror_finger}]
+set x_source_right [expr {$mirror_centre + $mirror_finger}]
+place XMPD1_XMPO1 $mirror_source $mirror_centre $y_mirror
 set x_cascode_left [expr {$x_source_left - $mirror_shift - $mirror_cascode_finger / 2.0}]
 set x_cascode_right [expr {$x_source_right + $mirror_shift + $mirror_cascode_finger / 2.0}]
 place XMPD2 $mirror_cascode $x_cascode_left $y_mirror_cascode
 place XMPO2 $mirror_cascode $x_cascode_right $y_mirror_cascode
-set x_out_drain [expr {$centre + $mirror_finger + $mirror_shift + $mirror_cascode_finger}]
+set x_out_drain [expr {$mirror_centre + $mirror_finger + $mirror_shift + $mirror_cascode_finger}]
 
 # Gates and the diode connection
 set x_gate_end [expr {$mirror_finger - 0.145}]
 set y_source_edge [expr {$y_mirror - 0.21}]
 foreach sign {-1 1} {
-    set x_pad [expr {$centre + $sign * ($x_gate_end - 0.165)}]
+    set x_pad [expr {$mirror_centre + $sign * ($x_gate_end - 0.165)}]
     gate_contact $x_pad $y_contact
     rect poly [expr {$x_pad - 0.165}] $y_contact [expr {$x_pad + 0.165}] [expr {$y_source_edge - 0.13}]
     set x_cascode [expr {$sign < 0 ? $x_mirror_drain - 0.085 : $x_cascode_right + 0.165}]
     rect li [expr {min($x_cascode, $x_pad)}] [expr {$y_contact - 0.085}] [expr {max($x_cascode, $x_pad)}] [expr {$y_contact + 0.085}]
 }
 # The bridge keeps poly's 0.075 um from the source diffusion.
-rect poly [expr {$centre - 0.5}] [expr {$y_source_edge - 0.225}] [expr {$centre + 0.5}] [expr {$y_source_edge - 0.075}]
+rect poly [expr {$mirror_centre - 0.5}] [expr {$y_source_edge - 0.225}] [expr {$mirror_centre + 0.5}] [expr {$y_source_edge - 0.075}]
 rect li [expr {$x_mirror_drain - 0.085}] $y_mirror_bus [expr {$x_mirror_drain + 0.085}] $y_contact
 
 # Middle nodes between the rows
 set y_low [expr {$y_mirror_cascode + 0.5}]
 set y_high [expr {$y_mirror - 0.21}]
 foreach sign {-1 1} {
-    set x_outer [expr {$centre + $sign * ($mirror_finger + $mirror_shift)}]
-    set x_inner [expr {$centre + $sign * $mirror_finger}]
+    set x_outer [expr {$mirror_centre + $sign * ($mirror_finger + $mirror_shift)}]
+    set x_inner [expr {$mirror_centre + $sign * $mirror_finger}]
     rect m1 [expr {min($x_outer, $x_inner) - 0.115}] $y_low [expr {max($x_outer, $x_inner) + 0.115}] $y_high
 }
 
 # vdda strip and the out drain
-strip $centre [expr {$y_mirror + 0.21}] $y_rail_high
+strip $mirror_centre [expr {$y_mirror + 0.21}] $y_rail_high
 via via1 $x_out_drain $y_mirror_cascode
+# Fills the notch between the last out strip's via and the riser
+rect m2 $s(16) [expr {$y_cascode_out - 0.15}] $x_out_drain [expr {$y_cascode_out + 0.25}]
 rect m2 [expr {$x_out_drain - 0.15}] [expr {$yc + 0.55}] [expr {$x_out_drain + 0.15}] [expr {$y_mirror_cascode + 0.18}]
 
 # Dummies on vdda, on their own diffusions
 set dummy_offset [expr {$mirror_finger + $mirror_break + $mirror_finger / 2.0}]
 foreach {name sign} {left -1 right 1} {
-    set x [expr {$centre + $sign * $dummy_offset}]
+    set x [expr {$mirror_centre + $sign * $dummy_offset}]
     place XDUMMY_mirror_$name $mirror_dummy $x $y_mirror
     via mcon $x [expr {$y_mirror + [contact $mirror_dummy]}]
     rect m1 [expr {$x - $mirror_finger / 2.0 - 0.115}] [expr {$y_mirror - 0.21}] [expr {$x + $mirror_finger / 2.0 + 0.115}] $y_rail_high
