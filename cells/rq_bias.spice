@@ -182,7 +182,7 @@ XT0U1 sum nref trim0 vssa rq_bias_sink
 * SUM DIODE, 16 UNITS
 * The pfet gate line is driven from the sum node in the same way as the reference. Diode and
 * follower are std-Vt pfets, which stop helping near pdac = 1 V at ss_cold, so the resistor
-* alone takes pdac the last 0.4 V there. The lvt pair they replaced was about 2 us faster.
+* alone takes pdac the last 0.4 V there.
 XRSUM sum pdac vssa sky130_fd_pr__res_high_po w=0.35 l=1100  $ about 1 MOhm
 XCLAMPP sum sum pdac vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 4 x the lvt diode's W/L, for its higher threshold
 XHELPP helpp sum pdac vdda sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 6 x the diode, the smaller line does not run away; one finger, as 3 um fingers at l=0.5 fall in a faulty bin

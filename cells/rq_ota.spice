@@ -12,17 +12,12 @@ XMTBL tailbstack ib vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0
 
 * INPUT PAIRS
 * Each input is a std-Vt gm device under an lvt cascode on the same gate. The lvt device carries about
-* 25 times the current of a std-Vt one of equal size, so the gm device's drain sits 60 mV or more above
-* its source and the cascode can stay small on the mirror node. All four stacks have a cascode of one
-* sixth of the gm device's width, so the 4:1 ratio holds on both sides and the doublet has no
-* systematic offset. std-Vt, not lvt, for the gm devices: an lvt pair of this W/L would need a cascode
-* eight times as wide to reach the gain.
-* The gm devices have 1 um fingers: at 1.5 um their drains sat 40 to 68 mV above their sources, at
-* the triode edge, and the gain and the stack nodes' phase moved Q by -4.1 to +2.9% (schematic)
-* over the corners. A longer L at the same area gains no headroom, because the std-Vt threshold falls
-* with L about as fast as W/L does. The out side's cascodes are twice the mirror side's: only the
-* out node's stacks set the gain, and the mirror node keeps its load. This costs about 2 mV of
-* systematic offset, as the out side's gm devices sit deeper in saturation.
+* 25 times the current of a std-Vt one of equal size, so the cascode stays small on the mirror node
+* while the gm device's drain sits above its source. The gm devices have 1 um fingers for that drain
+* headroom, which follows the finger width rather than W/L: the std-Vt threshold falls with L about as
+* fast as W/L does. Only the out node's stacks set the gain, so the out side's cascodes are twice the
+* mirror side's, which leaves about 2 mV of systematic offset. std-Vt, not lvt, for the gm devices: an
+* lvt pair of this W/L would need a far wider cascode to reach the gain.
 XMAW1 stackaw inp taila vssa sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=32 ad=4.64 as=4.93 pd=41.28 ps=43.86 $ 4 x narrow, 1 um fingers for drain headroom
 XMAW2 mirror inp stackaw vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 4 x narrow's cascode
 XMAN1 stackan inn taila vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9 $ sets gm, W/L 16; w=6 and 7 at nf=8 are faulty bins
