@@ -94,7 +94,7 @@ model-trim model-ping model-thd model-parameters: cosim layout
 # SWEEPS OUTSIDE CI
 # Each run holds about 1.1 GB with the drawn core, so run one sweep at a time on a 24 GB machine.
 # Each sim's figures are collected before the next one empties its folder. Cases run in the
-# order below, the long dac runs last. Each case names its own commit, and
+# order below. Each case names its own commit, and
 # the document is written again after each case, so a stopped sweep leaves the cases it ran.
 SWEEP_RUN = Made by make $@; netlists as the configuration gives them (see each rq_core layout key).
 MC_RUNS = $(foreach corner,tt ss_cold ff_hot,signoff/ramquad.toml:ac:$(corner):300:$(corner)) \
@@ -102,15 +102,25 @@ MC_RUNS = $(foreach corner,tt ss_cold ff_hot,signoff/ramquad.toml:ac:$(corner):3
   signoff/ramquad.toml:wake:tt:30:tt signoff/ramquad.toml:ota:tt:300:tt \
   $(foreach group,$(GROUPS),build/groups/ota_$(group).toml:ota:tt:300:tt_$(group)) \
   $(foreach group,$(GROUPS),build/groups/ota_$(group).toml:ac:tt:300:tt_$(group)) \
-  $(foreach corner,tt ss_cold ff_hot,signoff/ramquad.toml:dac:$(corner):300:$(corner))
+  $(foreach corner,tt ss_cold ff_hot,signoff/ramquad.toml:dac:$(corner):300:$(corner)) \
+  $(foreach corner,ss_cold ff_hot,signoff/ramquad.toml:wake:$(corner):30:$(corner)) \
+  $(foreach corner,$(Q_EXTREMES),sweeps/crossings.toml:ac:$(corner):300:$(corner))
 MC_CASES = $(foreach corner,tt ss_cold ff_hot,ac:$(corner):f0_khz,q,peak_gain_db dac:$(corner):down_pct,up_pct,step_pct,step_local_pct) \
   trim:ss_cold:code,f0_khz,f0_err_pct,drift_pct trim:ff_hot:code,f0_khz,f0_err_pct,drift_pct \
-  wake:tt:code,ready_us,settle_us,ready_margin_us \
+  wake:tt:code,ready_us,settle_us,ready_margin_us wake:ss_cold:code,ready_us,settle_us,ready_margin_us \
+  wake:ff_hot:code,ready_us,settle_us,ready_margin_us $(foreach corner,$(Q_EXTREMES),ac:$(corner):f0_khz,q,peak_gain_db) \
   ota:tt:gm_us,offset_mv $(foreach group,$(GROUPS),ota:tt_$(group):gm_us,offset_mv ac:tt_$(group):q)
 GROUPS = quad tails mirror
+# The two combinations whose nominal Q lies furthest below and above tt's in make crossings.
+Q_EXTREMES = ss_1v7_70c_high ff_1v9_0c_low
 CROSSING_CORNERS = ss_cold_high_supply ff_hot_low_supply ss_cold_passives_low ff_hot_passives_high
 CROSSING_BENCHES = ota:gm_us,gain,fp_mhz,offset_mv core:f0_khz,q dac:down_pct,up_pct,step_pct bias:start_us,ib1_na,ib3_na,ibuf_na buf:gbw_mhz,pm_deg ac:f0_khz,q,peak_gain_db trim:code,f0_err_pct,drift_pct
 CROSSING_CASES = $(foreach corner,$(CROSSING_CORNERS),$(foreach entry,$(CROSSING_BENCHES),$(firstword $(subst :, ,$(entry))):$(corner):$(lastword $(subst :, ,$(entry)))))
+# Q at every combination of process, supply, temperature and passives, and at tt (review finding V11).
+COMBINATION_CORNERS = tt ss_cold ss_cold_passives_low ss_cold_high_supply ss_1v7_70c_low ss_1v7_70c_high ss_1v9_0c_low \
+  ss_1v9_70c_low ss_1v9_70c_high ff_hot ff_hot_low_supply ff_hot_passives_high ff_1v7_0c_low ff_1v7_0c_high \
+  ff_1v7_70c_high ff_1v9_0c_low ff_1v9_0c_high
+COMBINATION_CASES = $(foreach corner,$(filter-out $(CROSSING_CORNERS),$(COMBINATION_CORNERS)),ac:$(corner):f0_khz,q,peak_gain_db)
 
 mc: cosim layout
 	python3 scripts/mismatch_groups.py
@@ -122,8 +132,12 @@ mc: cosim layout
 crossings: cosim layout
 	for corner in $(CROSSING_CORNERS); do for entry in $(CROSSING_BENCHES); do \
 	  bash scripts/sweep_case.sh crossings sweeps/crossings.toml $${entry%%:*} $$corner 0 $$corner; \
-	  python3 scripts/sweep_table.py write crossings doc/crossings.md "Crossings" sweeps/crossings.md.in "$(SWEEP_RUN)" $(CROSSING_CASES); \
+	  python3 scripts/sweep_table.py write crossings doc/crossings.md "Crossings" sweeps/crossings.md.in "$(SWEEP_RUN)" $(CROSSING_CASES) $(COMBINATION_CASES); \
 	done; done
+	for corner in $(filter-out $(CROSSING_CORNERS),$(COMBINATION_CORNERS)); do \
+	  bash scripts/sweep_case.sh crossings sweeps/crossings.toml ac $$corner 0 $$corner; \
+	  python3 scripts/sweep_table.py write crossings doc/crossings.md "Crossings" sweeps/crossings.md.in "$(SWEEP_RUN)" $(CROSSING_CASES) $(COMBINATION_CASES); \
+	done
 
 ERROR_SPLIT_CORNERS = tt ss_cold_passives_typical ff_hot_passives_typical tt_passives_low tt_passives_high
 ERROR_SPLIT_CASES = $(foreach corner,$(ERROR_SPLIT_CORNERS),ac:$(corner):f0_khz,f0_err_pct,q)
