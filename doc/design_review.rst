@@ -240,8 +240,9 @@ Review of the landed design
 ---------------------------
 
 A review of the landed design (every binding row met on the extracted core) read the cells,
-benches, model, datasheet and README. The rows below are those taken up so far. V1 to V5, V7,
-V8 and V11 are open and stand in ``signoff/pending``.
+benches, model, datasheet and README. The rows below are those taken up so far. V7 and V8 (the
+model's THD and settling) are open and stand in ``signoff/pending``, with the part of V11 that
+is not met.
 
 .. list-table::
    :header-rows: 1
@@ -281,8 +282,9 @@ V8 and V11 are open and stand in ``signoff/pending``.
      - Letting the clock's breakpoints replace the supply bench's 2 ns step limit makes the
        gate-level cells count wrong or under-read their crowbar current.
      - serious
-     - The logic run keeps its 1 ns PWL edges and 2 ns limit and is reordered instead: a
-       short reset, the wake, a short active window, then both power-down states.
+     - The logic run keeps its 1 ns PWL edges and 2 ns limit and is shortened instead to
+       130 us: both power-down states before the wake, then the wake and a short active
+       window. Power-down after a ping has its own window since V4.
      - rows ``gate_level_ready`` and ``pd_current`` at three corners; the supply bench's
        time in the README's table
    * - E2
@@ -298,3 +300,64 @@ V8 and V11 are open and stand in ``signoff/pending``.
      - A table of each bench's time and runs first, configurations side by side, and the
        CI time in ``signoff/pending`` while it exceeds 30 min.
      - CI time in the README
+   * - V1
+     - rq_bias used pfet_01v8_lvt for the sum node's clamp and follower, outside the
+       specification's devices, and in power-down the lvt followers were the only off devices
+       in their vdda-to-vssa paths.
+     - serious
+     - Both are pfet_01v8 (1/0.5 and 6/0.5), and each follower's drain has a std-Vt switch
+       in series (XSHELPN on enb, XSHELPP on en). Every path in power-down now holds an off
+       std-Vt device. Start-up is 2 to 2.8 us slower (doc/failures.md).
+     - tests/test_bias.py (device set, series switches); bias bench at the three corners and
+       four crossings, 21.46 to 28.34 us against 30 us (doc/crossings.md); supply rows at the
+       three corners in CI
+   * - V2
+     - The OTA unit stacks a std-Vt gm device under an lvt cascode, where the specification's
+       doublet has unstacked lvt pairs, and no document stated it.
+     - serious
+     - Kept as a stated deviation: the specified doublet at L = 4 um misses the gain and pole
+       rows (118 and 1.71 MHz at tt, schematic) with gm sigma 3.1% against the built unit's
+       3.4%. The datasheet lists it under its deviations.
+     - ``make doublet`` (doc/doublet.md, commit 63d74a5)
+   * - V3
+     - The bias and dac benches loaded ib3 with one unit, and bias.start_us watched the
+       source current, not the loads' gate lines.
+     - serious
+     - Both benches load each ib line as the core does (two units on ib3), and start-up is
+       read at each load's gate line against the voltage of a 2% current error, from copies
+       of its diode. ss_cold reads 27.11 us, inside N_PRE, so no boost was added.
+     - row ``bias_start`` at three corners (CI); crossings; ``make mc`` wake at ss_cold and
+       ff_hot (WAKE_MC)
+   * - V4
+     - Power-down current after a ping was never measured.
+     - minor
+     - The supply bench lets en fall after the active window of both runs and reads a window
+       20 to 40 us after (analog) and 20 to 29 us after (logic), with the charge drawn in
+       between; supply.pd_na is the worst of its three power-down windows. After a ping the
+       bias bank's and core's nodes settle for hundreds of microseconds: at ff_hot the
+       analog part reads 17.3 nA 20 to 40 us after en falls, 7.2 nA 100 to 140 us after and
+       6.4 nA 200 to 300 us after, against 6.1 nA before the wake (hand run of the supply
+       deck at 7035fad).
+     - row ``pd_current`` at three corners (CI: PD_CI)
+   * - V5
+     - With en and rst_n high from power-up and no reset, the sequencer's outputs stay
+       unknown.
+     - minor
+     - The datasheet states the power-up condition: en or rst_n low while the supply ramps.
+       The reset test powers up three sequencers, with both low, with rst_n low and en high,
+       and with en low and no reset.
+     - reset test cases ``reset_wake``, ``power_up_en_high_in_reset`` and
+       ``power_up_en_low_without_reset`` (row ``logic_reset``)
+   * - V11
+     - Q's nominal value moved -3.65 to +2.65% of tt over the 16 combinations of process,
+       supply, temperature and passives, and Q's mismatch sigma was 3.4 to 3.9%.
+     - serious
+     - The cause was in the unit: its std-Vt gm devices sat 40 to 68 mV above their sources,
+       at the triode edge, so its gain (236 to 869) and excess phase moved Q. The gm devices
+       have 1 um fingers, the out side's cascodes are doubled and the mirror is 4.5 um long;
+       the gain is now 904 to 1273 and the pole 3.80 to 4.07 MHz. Q holds within -1.63 to
+       +1.51% of tt at all 16. Q's sigma is 3.64, 3.85 and 3.31% at tt, ss_cold and ff_hot over
+       300 samples, over the 3% aim after three attempts
+       (doc/failures.md), and stands in ``signoff/pending``.
+     - ``make crossings`` (ac at all 16, doc/crossings.md); ``make mc`` ac at the three
+       corners and at the two combinations furthest from tt (doc/mismatch.md)

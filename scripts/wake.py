@@ -9,12 +9,14 @@ from trim import search, set_code
 
 # WAKE WINDOWS
 # Each wake: the clock starts 10 us before en rises, runs until READY (89 cycles after en) has
-# been up two cycles, and en falls AWAKE after it rose. The output rings down at
-# f0 after the precharge release; 160 us after en it is within about 20 uV of its final value at
-# every corner, and settle_us there is the same to 0.05 us as with the earlier 270 us windows.
+# been up two cycles, and en falls AWAKE after it rose. After the precharge release the output
+# rings down at f0 from the step that the units' offsets put on bp (about 2 mV at tt, from the
+# unit's systematic offset), with the envelope's 2Q/w0 of about 33 us. At 160 us after en the
+# ring still moved the output by 103 to 197 uV over the window's last period at tt and ff_hot;
+# 230 us leaves about a fifth of that.
 CLOCK_LEAD = 10e-6
 CLOCK_AFTER_EN = 91e-6
-AWAKE = 160e-6
+AWAKE = 230e-6
 POWER_DOWN = 30e-6
 FIRST_EN = CLOCK_LEAD + 20e-6
 SECOND_EN = FIRST_EN + AWAKE + POWER_DOWN

@@ -43,6 +43,8 @@ Clock edges count from the first rising edge of clk that samples en high. The ti
 | READY rises | 88 (N_SETTLE = 54 later) | 89.01 | at every corner; en rose while clk was high, so edge 0 came 1 us after en |
 | en or rst_n falls | | 0 | every output low at once, every flop cleared |
 
+Power-up: en or rst_n must be low while the supply ramps. Each of the two clears every flop of the sequencer; with both high from power-up and no reset, its count starts from whatever the flops hold. The reset test shows all three outputs known from power-up with rst_n low (en low or high) and with en low and no reset, and READY at its edge afterwards (Icarus, cases reset_wake, power_up_en_high_in_reset and power_up_en_low_without_reset).
+
 READY never rises before the output is within 3 mV. The margin is 70.98 / 67.75 / 72.88 us at the searched code and 70.51 / 67.51 / 72.29 us three codes under it (wake_order rows). Over 30 mismatch samples at tt, each at its own searched code, the output settled at 11.75 to 47 us and READY came 41 us or more after it (`make mc` on commit ac02bec, with the earlier AND clock gate, which counted from the edge during which en rose). In power-down the sequencer's clock stops at the first gate of its clock gate (a latch reset by en and rst_n, and an AND), so no cell behind it switches.
 
 ## Electrical characteristics
@@ -141,10 +143,17 @@ The flow maps the clock gate to or2b_1, dlrtn_1 and and2_1, builds the clock tre
 
 Each plot names its run in its caption. `make plots` and `make figures` make them.
 
+## Deviations from the specification
+
+| item | the specification | as built | evidence |
+|---|---|---|---|
+| OTA unit's input devices | two cross-coupled nfet_01v8_lvt pairs of 4:1 width, one tail each, no device stacked under the mid-supply common mode | each input a std-Vt nfet_01v8 gm device (1 um fingers, L = 0.5 um) under an nfet_01v8_lvt cascode on the same gate; each tail a self-cascode of two l = 20 um std-Vt devices; the same pfet_01v8 mirror load | `make doublet` (doc/doublet.md, commit 63d74a5, schematic of every cell): the specified doublet at L = 4 um reads gain 118 and mirror pole 1.71 MHz at tt, against the project's rows of at least 300 and 3.6 MHz, where the built unit reads 1185 and 4.25 MHz. Q is 3.969 against 4.099 at tt and 3.903 against 4.046 at ss_cold; gm sigma 3.1% against 3.4% and offset sigma 4.0 against 4.3 mV over 300 samples at tt; input gate area 120 against 55 um2. The lvt device's Early voltage is 2.4 V at L = 0.5 um, 3.3 V at 2 um and 6.0 V at 4 um (62.5 nA, tt, Vds = 0.5 V), so an unstacked lvt pair cannot reach the gain that keeps Q's systematic spread within 2% |
+
+Every device in cells/ is one of the specification's three (nfet_01v8, nfet_01v8_lvt, pfet_01v8), as tests/test_bias.py checks, and every vdda-to-vssa path of rq_bias in power-down holds a std-Vt device that is off.
+
 ## Not met or not run
 
 - f0 drift over mismatch: one of 30 samples at ff_hot drifts +2.015% from its trim point, against the 2% that the design holds itself to (`make mc`). Every corner and crossing without mismatch stays within 1.51%. About half of the drift is the body effect of the OTA unit's input devices, whose sources follow the mid-supply common mode; three attempts left it unmet (doc/failures.md).
 - The noise figure leaves out the switches' and the sequencer's noise, as above.
-- rq_bias uses pfet_01v8_lvt for its gate-line clamp and start-up follower (XCLAMPP and XHELPP), outside the specification's device set (nfet_01v8, nfet_01v8_lvt, pfet_01v8). No run yet shows that the std-Vt device serves there; this is open as review finding V1 in signoff/pending.
 
 signoff/pending lists the open items with their figures.

@@ -21,6 +21,11 @@ Each entry is a failure that we met while building ramquad, with its cause and t
 
   At 300 samples the quad alone reads 1.95% gm sigma and 1.25 mV offset sigma (doc/mismatch.md).
 - **OTA3's single unit.** Q follows gm1 over gm3, and OTA1 and OTA2 average four units each, so OTA3's one unit carried most of the spread. OTA3 is now two units sharing I3; on the extracted core Q's sigma over 30 samples fell from 0.168 to 0.147 at tt, and q_mc_3sigma at ss_cold went from 3.363 to 3.391 (`signoff sim signoff/ramquad.toml ac`). Their lower density lowered Q by 1.2%, which ib3 takes back. With ib3 at 1.023 times a quarter of ib1, Q over 300 samples at tt on the drawn core reads 3.986 with sigma 0.148 (3.70%), mean plus and minus three sigma 3.543 to 4.429 (doc/mismatch.md); the 300-sample runs at ss_cold and ff_hot were not made.
+- **Q moved -3.65 to +2.65% over supply, temperature and passives (review finding V11).** With 1.5 um fingers the std-Vt gm devices' drains sat only 40 to 68 mV (1.4 to 2.9 kT/q) above their sources, at the triode edge, so the unit's gain ran from 236 to 869 over the 16 combinations of process, supply, temperature and passives, and the stack nodes' phase moved with it; both lowered Q at ss and hot. The bias bank was not the cause: ib3 over a quarter of ib1 read 1.0222 to 1.0238 at all 17 corners, and the core bench on ideal currents gave the same spread. The gm devices now have 1 um fingers (W 32 and 8 at L = 0.5) for drain headroom, the out side's cascodes are twice the mirror side's, and the mirror's lower pfets are 4.5 um long. Q holds within -1.63 to +1.51% of tt on the extracted core at the 16 combinations, gain 1015 to 1173 and pole 3.80 to 4.07 MHz at the three corners (runs on the branch that landed as commit 6471531).
+  - 0.625 um fingers (W 20 and 5) held Q within -1.56 to +1.26% but shrank the quad to 0.42 of its area, and Q's sigma rose to 4.30% at tt over 100 extracted samples. Reverted.
+  - A longer L at the same or a larger area gains no headroom: at 1 um fingers the stack node stays 50 to 52 mV above the source from L = 0.5 to 1.2 um, because the std-Vt threshold falls with L about as fast as W/L does, and the mirror pole falls (3.98 MHz at ss_cold on the schematic at L = 0.75).
+  - A 5 um mirror cut the gm sigma further (3.38% against 3.57% over 60 schematic samples) but left the pole at 3.75 MHz on the schematic, too close to the 3.6 MHz row once drawn.
+- **Q sigma over 3% (review finding V11).** The unit's mismatch sets Q's sigma, above all through OTA3's two units, and the mirror's share is held by the pole row. Over 300 samples Q's sigma reads 3.64, 3.85 and 3.31% at tt, ss_cold and ff_hot (`make mc` on commits 63d74a5 and 44fd362), against 3.71, 3.93 and 3.37% before, and 3% is the aim. The three attempts are above: 0.625 um gm fingers (4.30% at tt over 100 samples), 1 um fingers with a 4.5 um mirror (kept, 3.53% over 100 samples), and a 5 um mirror (pole short). Two more OTA3 units would add about 7,900 um2 to the core, over its 45,000 um2 goal. Open in the pending list with these figures.
 
 ## Core
 
@@ -43,6 +48,9 @@ Each entry is a failure that we met while building ramquad, with its cause and t
 - **ib1 4% low at mid code.** The plain reference sat at a higher drain voltage than the DAC units. We re-centred f0 by the capacitor unit count, so code 16 was nominal at tt.
 - **Trim codes off centre.** The DAC-unit reference raised the current by about 4.4%, and with 41 always-on units the codes sat at 19 to 23 over 30 samples at ss_cold on the schematic. On the drawn core f0 is 6% lower, which moves them up by about three and a half. 42 always-on units centre the codes on the drawn core.
 
+- **Slower start-up with std-Vt pfets (review finding V1).** With the gate-line clamp and follower of the sum node as pfet_01v8 in place of the lvt devices, the follower stops helping near pdac = 1 V at ss_cold and the resistor alone takes pdac the last 0.4 V, so the bias settles 2 to 2.8 us later (bias bench, 27.11 us at ss_cold against 24.88 us with the lvt pair on the same bench). Four and eight times the diode's W/L recovered only 0.5 us. The row's 30 us still holds at every corner and crossing, 28.34 us at worst (ss, 1.7 V, 0 C with the passives low).
+- **Start-up judged at the source (review finding V3).** bias.start_us watched each source's current, which settles with the gate line pdac while the load's own gate line is still charging. The bench now loads ib3 with two units, as the core does, and reads each load's gate voltage against the voltage that a 2% current error means at that load's diode (1.56, 1.28 and 1.43 mV at tt for ib1, ib3 and ibuf, from copies of the diodes at 0.98 and 1.02 of the final current). Start-up moved from 20.26 / 23.89 / 17.69 us to 24.46 / 27.11 / 21.46 us at tt / ss_cold / ff_hot, the slowest line being ib3.
+- **Operating point without its nodes.** The bias bench's `op` after the transient kept only the nodes in the deck's `save` list, so the diode copies gave "RHS invalid". They are in the save list now.
 - **Drift over 2% in one mismatch sample at ff_hot.** make mc's trim case at ff_hot (30 samples, seed 1, commit 2698d53) reads drift from +1.12% to +2.015%, so one sample is 0.015% over the 2% bound; the nominal part reads +1.51%. The samples spread with sigma 0.21% about a mean of +1.52%, on top of the unit's gm rise from 27 to 70 C and f0's supply dependence. Three attempts, counting the DAC-unit reference above as the first, leave it unmet; it stands in the pending list with its best figure, 2.015%.
   - Cause. We ran the ota bench's tt deck (from `signoff sim`, main at 8380f47) by hand on the unit's schematic at 1.7, 1.8 and 1.9 V and at 0, 27 and 70 C, with the PTAT tail source of the bench. gm rises 1.28% from 1.7 to 1.9 V and 1.33% from 0 to 70 C, and by 1.29% from 1.8 V, 27 C to 1.9 V, 70 C. With the bodies of the eight input devices tied to their tails in a copy of the unit, the same steps read 0.57%, 0.57% and 0.57%. So about 0.7% of the 1.5% drift is the body effect of the input devices: their sources follow the mid-supply common mode and move with temperature, which lowers the slope factor n, and in weak inversion gm = I / (n kT/q).
   - Second attempt, the tails. An lvt upper device in each tail self-cascode (a copy of the unit, same runs) moves gm's supply coefficient only from 0.64% to 0.59% per 0.1 V, because the unit's current changes by only 0.24% per 0.1 V (0.20% with the lvt devices), 0.1% of it from the bench source's own 1.6 GOhm. Not worth the change to the drawn unit.
@@ -57,6 +65,7 @@ Each entry is a failure that we met while building ramquad, with its cause and t
 ## Kit models
 
 - **Negative Pclm bins.** Some geometries fall in bins whose Pclm is negative at every process: pfet_01v8 at w=4 nf=2 for L of 8 and 20 um (and 1 um fingers at long L), and nfet_01v8_lvt at w=6 l=0.5 nf=4. signoff's ngspice init sets ng_nomodcheck, which hides the fault, so these devices gave wrong output conductance without a message. The bias units, the buffer's current sources and one OTA device now use other finger counts, and `make test` runs scripts/check_bins.py, which loads every geometry in cells/ at tt, ss and ff without that setting.
+- **Faulty bins at the new sizes.** pfet_01v8 w=6 l=0.5 at nf=2 (3 um fingers) has a negative Pscbe2 at tt, ss and ff, so XHELPP is one 6 um finger. nfet_01v8 at w=5 with nf=8 for L of 0.6 to 1.2 um, and w=6 or 7 at nf=8 for L of 0.5 to 1.2 um, fall in bins with negative Pclm and Dsub, which ruled out 0.625 and 0.75 um gm fingers at a longer L (scripts/check_bins.py).
 
 ## Sequencer and benches
 
