@@ -97,6 +97,8 @@ model-trim model-ping model-thd model-parameters: cosim layout
 # order below. Each case names its own commit, and
 # the document is written again after each case, so a stopped sweep leaves the cases it ran.
 SWEEP_RUN = Made by make $@; netlists as the configuration gives them (see each rq_core layout key).
+# Options passed on to each signoff sim, for example SWEEP_OPTIONS="-j 4" beside another job.
+SWEEP_OPTIONS =
 MC_RUNS = $(foreach corner,tt ss_cold ff_hot,signoff/ramquad.toml:ac:$(corner):300:$(corner)) \
   $(foreach corner,ss_cold ff_hot,signoff/ramquad.toml:trim:$(corner):30:$(corner)) \
   signoff/ramquad.toml:wake:tt:30:tt signoff/ramquad.toml:ota:tt:300:tt \
@@ -125,7 +127,7 @@ COMBINATION_CASES = $(foreach corner,$(filter-out $(CROSSING_CORNERS),$(COMBINAT
 mc: cosim layout
 	python3 scripts/mismatch_groups.py
 	for entry in $(MC_RUNS); do \
-	  bash scripts/sweep_case.sh mc $$(echo $$entry | tr : ' '); \
+	  bash scripts/sweep_case.sh mc $$(echo $$entry | tr : ' ') $(SWEEP_OPTIONS); \
 	  python3 scripts/sweep_table.py write mc doc/mismatch.md "Mismatch sweeps" sweeps/mismatch.md.in "$(SWEEP_RUN)" $(MC_CASES); \
 	done
 

@@ -219,8 +219,9 @@ Runs of the review on the schematic before the core was drawn found four more ca
        ratio holds over temperature and supply; the always-on units centre the codes.
      - rows ``trim_drift``, ``f0_mc``, ``trim_step_mc``; trim over mismatch in ``make mc``
        (30 samples at ss_cold and at ff_hot: codes 21 to 25 and 8 to 12; drift at ff_hot
-       reaches +2.015% in one sample, open in the pending list after three attempts; about
-       half of the drift is the body effect of the unit's input devices, doc/failures.md)
+       reached +2.015% in one sample on the earlier unit; on the unit as built, commit
+       a26357b, -1.87 to +1.97%; about half of the drift is the body effect of the unit's
+       input devices, doc/failures.md)
    * - D3
      - READY at a fixed 110 us came before the output settled in 3 of 30 samples and at ss,
        1.7 V, 70 C, from the unit's 17 mV systematic offset.
@@ -358,6 +359,8 @@ is not met.
        the gain is now 904 to 1273 and the pole 3.80 to 4.07 MHz. Q holds within -1.63 to
        +1.51% of tt at all 16. Q's sigma is 3.64, 3.85 and 3.31% at tt, ss_cold and ff_hot over
        300 samples, over the 3% aim after three attempts
-       (doc/failures.md), and stands in ``signoff/pending``.
+       (doc/failures.md). At ff, 1.9 V, 0 C with the passives low it is 4.14%, and the
+       mean plus three sigma reaches 4.612 over the row's 4.6 (largest sample 4.529). Both
+       stand in ``signoff/pending``.
      - ``make crossings`` (ac at all 16, doc/crossings.md); ``make mc`` ac at the three
        corners and at the two combinations furthest from tt (doc/mismatch.md)

@@ -53,7 +53,7 @@ The figures below come from the clean-clone CI run of commit f02cf0f (`bash .ci/
 
 The THD figures are read from 11 sine periods on, where the output has reached steady state. The earlier window read the start-up transient, -56.84 / -55.31 / -57.44 dBc (doc/failures.md).
 
-Outside CI, `make crossings` ran every block's shortest bench and the ac and trim benches at the four crossings (doc/crossings.md, commit 9fb57e4), and every row was met there. The thinnest margins were the OTA gain of 324.6 at ff, 1.7 V, 70 C, the mirror pole of 3.67 MHz at ss, 1.7 V, 0 C with the passives low, and a drift of +1.49% at ff, 1.9 V, 70 C with the passives high. `make mc` results are in doc/mismatch.md, every case run, and `make error-split` in doc/error_split.md. The open items, with their reasons, are in signoff/pending. The drawn core is 284.7 um by 151.7 um (doc/figures/rq_core_layout.png, from `make figures`).
+Outside CI, `make crossings` ran every block's shortest bench and the ac and trim benches at the four crossings, and the ac bench at all 16 combinations of process, supply, temperature and passives (doc/crossings.md, commit 63d74a5); every row was met there. Q's nominal value stays within -1.63 to +1.51% of tt's at the 16 combinations. The thinnest margins were the bias start-up of 28.34 us at ss, 1.7 V, 0 C with the passives low (30 us row), the mirror pole of 3.80 MHz at ss_cold and a drift of +1.59% at ff, 1.9 V, 70 C with the passives high. `make mc` results are in doc/mismatch.md: each case names its commit, and the ota, device-group and wake cases ran before the OTA unit's change of review finding V11 (signoff/pending). `make doublet` compares the specification's lvt doublet with the built unit (doc/doublet.md), and `make error-split` is in doc/error_split.md. The open items, with their reasons, are in signoff/pending. The drawn core is 284.7 um by 151.7 um (doc/figures/rq_core_layout.png, from `make figures`).
 
 ### CI time
 
@@ -156,10 +156,11 @@ Tests (the scripts' pytest tests, the kit bin check, then `signoff run` on each 
 
     make test
 
-Sweeps outside CI, whose results are committed in doc/mismatch.md, doc/crossings.md and doc/error_split.md. Each case keeps its record in build/sweeps, so a stopped sweep resumes where it stopped; `make sweeps-clean` empties the records after a design change. A case with no record in build/sweeps keeps its committed section, so some cases can run again alone, for example `make mc MC_RUNS="signoff/ramquad.toml:dac:tt:300:tt"`. Each dac case of `make mc` (300 samples, commit 7035fad) took 14 to 24 min beside other jobs on up to five of the eight cores.
+Sweeps outside CI, whose results are committed in doc/mismatch.md, doc/crossings.md, doc/doublet.md and doc/error_split.md. Each case keeps its record in build/sweeps, so a stopped sweep resumes where it stopped; `make sweeps-clean` empties the records after a design change. A case with no record in build/sweeps keeps its committed section, so some cases can run again alone, for example `make mc MC_RUNS="signoff/ramquad.toml:dac:tt:300:tt"`. Each dac case of `make mc` (300 samples, commit 7035fad) took 14 to 24 min beside other jobs on up to five of the eight cores. `SWEEP_OPTIONS="-j 4"` passes options to each `signoff sim`, to leave cores to another job.
 
     make mc
     make crossings
+    make doublet
     make error-split
 
 Records on the real-number model at tt, written to doc/model.md (trim curve, a ping, THD against level), and the tt parameters that the logic bench runs (tests/cases/rq_model_tt.svh):

@@ -86,7 +86,7 @@ The noise figure is from .noise on the filter awake at its operating point. ngsp
 
 ## Error of f0 and Q by cause
 
-Untrimmed f0 and Q at mid code, from the ac bench on the extracted core. The gm spread is the locked extremes' process, supply and temperature with typical passives; the capacitor spread is typical transistors with the kit's passive corners (the kit moves res and cap together, and no resistor sets a current that f0 or Q follows). Runs: `make error-split` on commit 94362a6 (doc/error_split.md) and `make mc`'s ac cases, 300 samples a corner on commit d40d2b7 (doc/mismatch.md).
+Untrimmed f0 and Q at mid code, from the ac bench on the extracted core, with the OTA unit as it was before its 1 um gm fingers (review finding V11); `make crossings` (doc/crossings.md) has the ac bench on the unit as built at every combination of process, supply, temperature and passives. The gm spread is the locked extremes' process, supply and temperature with typical passives; the capacitor spread is typical transistors with the kit's passive corners (the kit moves res and cap together, and no resistor sets a current that f0 or Q follows). Runs: `make error-split` on commit 94362a6 (doc/error_split.md) and `make mc`'s ac cases, 300 samples a corner on commit d40d2b7 (doc/mismatch.md).
 
 | cause | cases | f0 (kHz) | f0 error (%) | Q |
 |---|---|---|---|---|
@@ -102,7 +102,7 @@ The capacitors set most of the untrimmed f0 error, which the trim takes out at 2
 
 The real-number model (model/) takes its parameters from block benches at each corner (the OTA unit, the core's admittances, the bias bank's currents and start-up) and is held against the transistors' ac response at the same corner and code (bench model, rows model_f0 and model_q). The records below run on the model, because they are too long for transistors.
 
-Runs: `make model-ping` on commit 365bef4, `make model-thd` on e364de1 and `make model-trim` on 42dc217, each at tt (doc/model.md); the model's f0 and Q at each corner from the CI run.
+Runs: `make model-ping` on commit 365bef4, `make model-thd` on e364de1 and `make model-trim` on 42dc217, each at tt (doc/model.md), all with the OTA unit before its 1 um gm fingers; the model's f0 and Q at each corner from the CI run.
 
 | record | figure | source |
 |---|---|---|
@@ -153,7 +153,9 @@ Every device in cells/ is one of the specification's three (nfet_01v8, nfet_01v8
 
 ## Not met or not run
 
-- f0 drift over mismatch: one of 30 samples at ff_hot drifts +2.015% from its trim point, against the 2% that the design holds itself to (`make mc`). Every corner and crossing without mismatch stays within 1.51%. About half of the drift is the body effect of the OTA unit's input devices, whose sources follow the mid-supply common mode; three attempts left it unmet (doc/failures.md).
+- Q's mismatch sigma is 3.31 to 3.85% at the three corners over 300 samples, against the 3% that the design's Q budget asks for, and 4.14% at ff, 1.9 V, 0 C with the passives low, where Q's mean plus three sigma reaches 4.612 against the row's 4.6 (largest sample 4.529; `make mc`, doc/mismatch.md).
+- f0 drift over mismatch holds within 2% over 30 samples at ss_cold and ff_hot (-1.87 to +1.97%), with a thin margin; about half of it is the body effect of the OTA unit's input devices, whose sources follow the mid-supply common mode (doc/failures.md).
+- `make mc`'s wake cases at ss_cold and ff_hot have not run, and its ota, device-group and tt wake cases ran before the OTA unit's 1 um gm fingers.
 - The noise figure leaves out the switches' and the sequencer's noise, as above.
 
 signoff/pending lists the open items with their figures.

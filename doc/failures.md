@@ -25,7 +25,7 @@ Each entry is a failure that we met while building ramquad, with its cause and t
   - 0.625 um fingers (W 20 and 5) held Q within -1.56 to +1.26% but shrank the quad to 0.42 of its area, and Q's sigma rose to 4.30% at tt over 100 extracted samples. Reverted.
   - A longer L at the same or a larger area gains no headroom: at 1 um fingers the stack node stays 50 to 52 mV above the source from L = 0.5 to 1.2 um, because the std-Vt threshold falls with L about as fast as W/L does, and the mirror pole falls (3.98 MHz at ss_cold on the schematic at L = 0.75).
   - A 5 um mirror cut the gm sigma further (3.38% against 3.57% over 60 schematic samples) but left the pole at 3.75 MHz on the schematic, too close to the 3.6 MHz row once drawn.
-- **Q sigma over 3% (review finding V11).** The unit's mismatch sets Q's sigma, above all through OTA3's two units, and the mirror's share is held by the pole row. Over 300 samples Q's sigma reads 3.64, 3.85 and 3.31% at tt, ss_cold and ff_hot (`make mc` on commits 63d74a5 and 44fd362), against 3.71, 3.93 and 3.37% before, and 3% is the aim. The three attempts are above: 0.625 um gm fingers (4.30% at tt over 100 samples), 1 um fingers with a 4.5 um mirror (kept, 3.53% over 100 samples), and a 5 um mirror (pole short). Two more OTA3 units would add about 7,900 um2 to the core, over its 45,000 um2 goal. Open in the pending list with these figures.
+- **Q sigma over 3% (review finding V11).** The unit's mismatch sets Q's sigma, above all through OTA3's two units, and the mirror's share is held by the pole row. Over 300 samples Q's sigma reads 3.64, 3.85 and 3.31% at tt, ss_cold and ff_hot (`make mc` on commits 63d74a5 and 44fd362), against 3.71, 3.93 and 3.37% before, and 3% is the aim. The three attempts are above: 0.625 um gm fingers (4.30% at tt over 100 samples), 1 um fingers with a 4.5 um mirror (kept, 3.53% over 100 samples), and a 5 um mirror (pole short). At the two combinations furthest from tt, Q's sigma reads 3.09% at ss, 1.7 V, 70 C with the passives high and 4.14% at ff, 1.9 V, 0 C with them low, where the mean plus three sigma reaches 4.612, over the Q row's 4.6: in weak inversion a threshold mismatch weighs more at 0 C. Two more OTA3 units would add about 7,900 um2 to the core, over its 45,000 um2 goal. Open in the pending list with these figures.
 
 ## Core
 
@@ -51,7 +51,7 @@ Each entry is a failure that we met while building ramquad, with its cause and t
 - **Slower start-up with std-Vt pfets (review finding V1).** With the gate-line clamp and follower of the sum node as pfet_01v8 in place of the lvt devices, the follower stops helping near pdac = 1 V at ss_cold and the resistor alone takes pdac the last 0.4 V, so the bias settles 2 to 2.8 us later (bias bench, 27.11 us at ss_cold against 24.88 us with the lvt pair on the same bench). Four and eight times the diode's W/L recovered only 0.5 us. The row's 30 us still holds at every corner and crossing, 28.34 us at worst (ss, 1.7 V, 0 C with the passives low).
 - **Start-up judged at the source (review finding V3).** bias.start_us watched each source's current, which settles with the gate line pdac while the load's own gate line is still charging. The bench now loads ib3 with two units, as the core does, and reads each load's gate voltage against the voltage that a 2% current error means at that load's diode (1.56, 1.28 and 1.43 mV at tt for ib1, ib3 and ibuf, from copies of the diodes at 0.98 and 1.02 of the final current). Start-up moved from 20.26 / 23.89 / 17.69 us to 24.46 / 27.11 / 21.46 us at tt / ss_cold / ff_hot, the slowest line being ib3.
 - **Operating point without its nodes.** The bias bench's `op` after the transient kept only the nodes in the deck's `save` list, so the diode copies gave "RHS invalid". They are in the save list now.
-- **Drift over 2% in one mismatch sample at ff_hot.** make mc's trim case at ff_hot (30 samples, seed 1, commit 2698d53) reads drift from +1.12% to +2.015%, so one sample is 0.015% over the 2% bound; the nominal part reads +1.51%. The samples spread with sigma 0.21% about a mean of +1.52%, on top of the unit's gm rise from 27 to 70 C and f0's supply dependence. Three attempts, counting the DAC-unit reference above as the first, leave it unmet; it stands in the pending list with its best figure, 2.015%.
+- **Drift over 2% in one mismatch sample at ff_hot.** make mc's trim case at ff_hot (30 samples, seed 1, commit 2698d53) reads drift from +1.12% to +2.015%, so one sample is 0.015% over the 2% bound; the nominal part reads +1.51%. The samples spread with sigma 0.21% about a mean of +1.52%, on top of the unit's gm rise from 27 to 70 C and f0's supply dependence. Three attempts, counting the DAC-unit reference above as the first, left it unmet on that unit. On the unit with 1 um gm fingers (review finding V11) the same case (commit a26357b) reads +1.29 to +1.97% at ff_hot and -1.87 to -1.42% at ss_cold, inside 2% but with a thin margin: the mean plus three sigma at ff_hot is 2.14%.
   - Cause. We ran the ota bench's tt deck (from `signoff sim`, main at 8380f47) by hand on the unit's schematic at 1.7, 1.8 and 1.9 V and at 0, 27 and 70 C, with the PTAT tail source of the bench. gm rises 1.28% from 1.7 to 1.9 V and 1.33% from 0 to 70 C, and by 1.29% from 1.8 V, 27 C to 1.9 V, 70 C. With the bodies of the eight input devices tied to their tails in a copy of the unit, the same steps read 0.57%, 0.57% and 0.57%. So about 0.7% of the 1.5% drift is the body effect of the input devices: their sources follow the mid-supply common mode and move with temperature, which lowers the slope factor n, and in weak inversion gm = I / (n kT/q).
   - Second attempt, the tails. An lvt upper device in each tail self-cascode (a copy of the unit, same runs) moves gm's supply coefficient only from 0.64% to 0.59% per 0.1 V, because the unit's current changes by only 0.24% per 0.1 V (0.20% with the lvt devices), 0.1% of it from the bench source's own 1.6 GOhm. Not worth the change to the drawn unit.
   - Third attempt, the specified doublet. Two lvt pairs without cascodes at the same W/L (a copy of the unit, same runs) rise 1.13% from 1.8 V, 27 C to 1.9 V, 70 C, against 1.29%, but the unit's gain falls to 72 against the ota_gain row's 300.
@@ -84,6 +84,7 @@ Each entry is a failure that we met while building ramquad, with its cause and t
 - **Hold buffers drawing current at ss_cold.** The clean-clone CI run of commit bb2b84f read 582 nA of power-down current at ss_cold from the sequencer's cells, and READY from the cells 1 us early there. An operating point of that deck in signoff's ngspice settings (HSPICE compatibility, which applies the kit's scale to the cells) put 145 nA through each of the four dlygate4sd3_1 hold buffers; plain ngspice settings read 0.7 nA. The flow now leaves the dlygate4sd cells out, hold repair takes clkdlybuf4s cells, and the same operating point reads 0.72 nA at ss_cold, 0.91 nA at tt and 3.9 nA at ff_hot. Our earlier plain-ngspice checks of the cells had missed it, because they ran without signoff's settings.
 - **THD read during the start-up transient.** The thd bench's window began 6.3 to 7.2 periods after the sine started, while the output's envelope was still settling, and read -56.84 / -55.31 / -57.44 dBc at tt / ss_cold / ff_hot. THD settles by about 0.45 dB a period there. The window now starts 11 periods after the sine, within 0.05 dB of later windows at every corner, and reads -56.66 / -56.05 / -57.38 dBc (`signoff sim signoff/ramquad.toml thd`, commit a72e4db).
 - **Power-down current after a wake is not steady.** In the supply bench's logic run at ff_hot, the sequencer's cells drew 4.51 nA 5 to 10 us after en fell, 4.39 nA 20 to 60 us after, and less after a shorter active time, against 3.92 nA from the operating point. Both power-down windows therefore stay before the wake, where the current is static within 0.2% of a 20 us window. The excess after a ping is about 15% of the cells' share, far under the 100 nA row.
+- **Wake bench's final value not settled at 160 us.** With the unit's 1 um gm fingers and doubled out-side cascodes, the unit's systematic offset is about -2 mV, against -0.25 mV before, and the precharge release puts a step of about 2.2 mV on the output at tt. In a clean-clone CI run of commit 63d74a5 the wake bench stopped at tt and ff_hot because the output still rang by 103 to 197 uV over the last period of its 160 us windows, against the 50 uV that defines the final value. The ring decays with the envelope's 2Q/w0 of about 33 us, so the windows are now 230 us (wake bench at tt and ff_hot, READY after settling by 49.09 us or more).
 - **CI over its 30-minute aim.** A clean-clone CI run took 69 to 84 min, about 445 core-minutes on 8 cores (the table in the README). The trim, wake and echo benches each scanned all 32 codes by AC; the wake, echo and thd transients ran far past what their figures need, with the 1 MHz bench clock's edges throughout; the supply bench's gate-level logic ran 260 us at a 2 ns step; every dac operating point solved the buffer's loop; and the two configurations ran one after another. The trim search is now a bisection of at most seven AC runs that picks the full scan's code, the transients stop at what their rows need with the clock stopped after READY, the logic run is 130 us with its 1 ns edges and 2 ns limit kept, the dac bench loads ibuf with the buffer's bias diode, every deck but the noise decks uses KLU, and `make test` runs the configurations side by side.
 - **Hand runs without the run's init file.** A signoff deck run with plain `ngspice -b` skips the run folder's spice/.spiceinit (ngbehavior=hsa, numdgt=10), took 74 s in place of 15 s and gave a different f0. Hand runs point SPICE_USERINIT_DIR at the run's spice/ folder.
 - **Model snapshot moved with KLU.** The clean-clone CI run of commit e40f1de failed row model_snapshot at tt: with KLU the model bench's block runs gave G1 and VOS 2.5 and 2.8 parts per million away from tests/cases/rq_model_tt.svh, over the 1 ppm that the row allows, and the other parameters within it. The snapshot is written again by `make model-parameters` with the solver that CI runs.
