@@ -328,7 +328,8 @@ is not met.
        read at each load's gate line against the voltage of a 2% current error, from copies
        of its diode. ss_cold reads 27.11 us, inside N_PRE, so no boost was added.
      - row ``bias_start`` at three corners (CI); crossings; ``make mc`` wake at ss_cold and
-       ff_hot (WAKE_MC)
+       ff_hot, 30 samples each on commit c0d11f8: READY after settling by 38.51 us or more
+       at ss_cold and 23.29 us or more at ff_hot (doc/mismatch.md)
    * - V4
      - Power-down current after a ping was never measured.
      - minor
@@ -339,7 +340,8 @@ is not met.
        analog part reads 17.3 nA 20 to 40 us after en falls, 7.2 nA 100 to 140 us after and
        6.4 nA 200 to 300 us after, against 6.1 nA before the wake (hand run of the supply
        deck at 7035fad).
-     - row ``pd_current`` at three corners (CI: PD_CI)
+     - row ``pd_current`` at three corners (CI run of c0d11f8: 10.20, 8.34 and 16.58 nA at
+       tt, ss_cold and ff_hot, against 2.50, 2.07 and 6.15 nA before a wake)
    * - V5
      - With en and rst_n high from power-up and no reset, the sequencer's outputs stay
        unknown.

@@ -2,7 +2,7 @@
 
 ramquad is a 40 kHz, Q = 4 gm-C bandpass biquad on SKY130 for the receive channel of a duty-cycled ultrasonic ranging sensor. The front end is powered down between pings, so the filter wakes, settles and passes the echo within a small part of the ping period.
 
-The filter is Malvar's three-OTA two-integrator loop wired as Bandpass II, with unity gain at resonance. f0 is set by I1 = I2 through a 5-bit linear trim, and the bandwidth by I3, which is taken from the trimmed current. Every OTA is built from one multi-tanh doublet unit (two cross-coupled pairs of 4:1 width in weak inversion, std-Vt gm devices under lvt cascodes), so gm follows its tail current and Q = I1 / I3 holds by geometry. OTA1 and OTA2 are four units each, and OTA3 is two units sharing I3. A SystemVerilog sequencer, run in ngspice through d_cosim and Verilator, starts the bias, holds the capacitors at mid-supply, releases them and raises READY.
+The filter is Malvar's three-OTA two-integrator loop wired as Bandpass II, with unity gain at resonance. f0 is set by I1 = I2 through a 5-bit linear trim, and the bandwidth by I3, which is taken from the trimmed current. Every OTA is built from one multi-tanh doublet unit (two cross-coupled pairs of 4:1 width in weak inversion, std-Vt gm devices under lvt cascodes, a deviation from the specification's unstacked lvt pairs that the datasheet states with its evidence), so gm follows its tail current and Q = I1 / I3 holds by geometry. OTA1 and OTA2 are four units each, and OTA3 is two units sharing I3. A SystemVerilog sequencer, run in ngspice through d_cosim and Verilator, starts the bias, holds the capacitors at mid-supply, releases them and raises READY.
 
 ```
  vin --[OTA3 gm3]--+-- bp --+--[rq_buf x1]-- out --|| 2 pF ADC sample load
@@ -16,77 +16,81 @@ The filter is Malvar's three-OTA two-integrator loop wired as Bandpass II, with 
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit f02cf0f (`bash .ci/run` with an empty HOME on 8 cores), which took 22.8 min and ended in SIGNOFF PASS for signoff/ramquad.toml (40 of 40 spec rows, 3 of 3 faults) and for signoff/rq_core.toml. rq_core and rq_ota are drawn, and every bench that holds them simulates their extraction. rq_bias and rq_buf are schematics, so signoff labels every row that holds them "on the schematic". Mismatch rows use 30 fixed seeds. doc/datasheet.md gathers these with the crossings, the mismatch sweeps and the model's records.
+The figures below come from the clean-clone CI run of commit c0d11f8 (`bash .ci/run` with an empty HOME on 8 cores), which took 26.1 min and ended in SIGNOFF PASS for signoff/ramquad.toml (40 of 40 spec rows, 3 of 3 faults) and for signoff/rq_core.toml. rq_core and rq_ota are drawn, and every bench that holds them simulates their extraction. rq_bias and rq_buf are schematics, so signoff labels every row that holds them "on the schematic". Mismatch rows use 30 fixed seeds. doc/datasheet.md gathers these with the crossings, the mismatch sweeps and the model's records.
 
 | row | limit | tt | ss_cold | ff_hot | 30 samples at tt | source | status |
 |---|---|---|---|---|---|---|---|
-| f0 after trim (%) | at most 4 | 0.39 | 1.77 | 2.05 | 0.83 at worst | extracted core | met |
-| f0 drift from 27 C, 1.8 V at the searched code (%) | -2 to 2 | 0 | -1.47 | +1.51 | | extracted core | met; over 30 samples at ff_hot (`make mc`) up to +2.015 |
-| trim code picked | 2 to 29 | 16 | 23 | 10 | | extracted core | met; over 30 samples (`make mc`) 21 to 25 at ss_cold, 8 to 12 at ff_hot |
-| f0 untrimmed (%), stretch | at most 20 | 0.39 | 12.09 | 13.54 | 3.76 at worst | extracted core | met |
-| Q, untrimmed | 3.4 to 4.6 | 3.984 | 3.942 | 4.006 | 3.551 to 4.311 | extracted core | met |
-| Q mean minus and plus 3 sigma, 30 samples at each corner | 3.4 to 4.6 | 3.469 to 4.466 | 3.405 to 4.442 | 3.531 to 4.446 | | extracted core | met |
+| f0 after trim (%) | at most 4 | 0.60 | 0.92 | 2.21 | 0.72 at worst | extracted core | met |
+| f0 drift from 27 C, 1.8 V at the searched code (%) | -2 to 2 | 0 | -1.585 | +1.588 | | extracted core | met; over 30 samples (`make mc`) -1.87 to -1.42 at ss_cold, +1.29 to +1.97 at ff_hot |
+| trim code picked | 2 to 29 | 17 | 25 | 11 | | extracted core | met; over 30 samples (`make mc`) 23 to 27 at ss_cold, 10 to 12 at ff_hot |
+| f0 untrimmed (%), stretch | at most 20 | 2.24 | 13.88 | 11.62 | 4.87 at worst | extracted core | met |
+| Q, untrimmed | 3.4 to 4.6 | 4.051 | 4.008 | 4.088 | 3.898 to 4.317 | extracted core | met |
+| Q mean minus and plus 3 sigma, 30 samples at each corner | 3.4 to 4.6 | 3.722 to 4.420 | 3.664 to 4.398 | 3.791 to 4.419 | | extracted core | met |
 | READY after en (us) | at most 120 (stretch 90) | 89.01 | 89.01 | 89.01 | | extracted core | met |
-| output settled within 3 mV (us) | at most 120 (stretch 90) | 18.02 | 21.26 | 16.13 | 11.75 to 47 (`make mc`, earlier AND clock gate) | extracted core | met |
-| READY minus settle, searched code (us) | at least 0 | 70.98 | 67.75 | 72.88 | 41 at worst (`make mc`, earlier AND clock gate) | extracted core | met |
-| the same, three codes under the searched one (us) | at least 0 | 70.51 | 67.51 | 72.29 | | extracted core | met |
-| echo gain at 40 kHz after wake and trim (dB) | -1 to 1 | 0.230 | 0.090 | 0.131 | | extracted core | met |
-| power-down current (nA) | at most 100 | 2.60 | 2.11 | 10.05 | | extracted core, sequencer's cells | met |
+| output settled within 3 mV (us) | at most 120 (stretch 90) | 24.69 | 23.91 | 39.72 | | extracted core | met |
+| READY minus settle, searched code (us) | at least 0 | 64.32 | 65.10 | 49.29 | | extracted core | met |
+| the same, three codes under the searched one (us) | at least 0 | 63.57 | 64.87 | 49.09 | | extracted core | met |
+| echo gain at 40 kHz after wake and trim (dB) | -1 to 1 | 0.400 | 0.328 | 0.318 | | extracted core | met |
+| power-down current, worst of en low, rst_n low and after a ping (nA) | at most 100 | 10.20 | 8.34 | 16.58 | | extracted core, sequencer's cells | met |
+| of it before a wake, en low / rst_n low (nA) | | 2.50 / 2.52 | 2.07 / 2.08 | 6.15 / 6.18 | | extracted core, sequencer's cells | |
 | of it the sequencer's cells (nA) | | 0.94 | 0.75 | 3.94 | | routed cells at transistor level | |
+| charge from en's fall after a ping to the window 20 us later (pC) | | 3.93 | 3.70 | 4.66 | | extracted core, sequencer's cells | |
 | active current (uA) | at most 45 at tt | 18.08 | 16.51 | 20.69 | | extracted core, sequencer's cells | met |
 | READY of the cells against the RTL's (us) | at most 0.5 | 0.009 | 0.008 | 0.010 | | routed cells at transistor level | met |
-| THD at f0, 50 mVpp (dBc) | at most -40 | -56.66 | -56.05 | -57.38 | | extracted core | met |
-| output noise, 10 to 100 kHz (uVrms) | at most 200 | 92.4 | 83.1 | 104.5 | | extracted core | met |
+| THD at f0, 50 mVpp (dBc) | at most -40 | -58.38 | -57.80 | -59.00 | | extracted core | met |
+| output noise, 10 to 100 kHz (uVrms) | at most 200 | 96.5 | 86.8 | 109.4 | | extracted core | met |
 | trim range down / up (%) | at least 25 | 27.58 / 25.85 | 27.58 / 25.85 | 27.58 / 25.85 | | schematic bias | met |
-| largest trim step (%) | at most 2 | 1.724 | 1.724 | 1.724 | 1.871 at worst | schematic bias | met |
-| OTA mirror pole (MHz) | at least 3.6 | 3.80 | 3.67 | 3.91 | | extracted unit | met |
-| OTA unit gain | at least 300 | 480 | 490 | 377 | | extracted unit | met |
+| largest trim step (%) | at most 2 | 1.724 | 1.724 | 1.724 | 1.825 at worst | schematic bias | met |
+| OTA mirror pole (MHz) | at least 3.6 | 3.96 | 3.80 | 4.07 | | extracted unit | met |
+| OTA unit gain | at least 300 | 1173 | 1148 | 1015 | | extracted unit | met |
 | buffer phase margin (deg) | at least 50 | 93.9 | 97.7 | 89.3 | | schematic | met |
-| bias start-up (us) | at most 30 | 20.26 | 23.89 | 17.69 | | schematic | met |
-| model f0 against the transistors (%) | at most 2 | 0.011 | 0.012 | 0.008 | | model, extracted core | met |
-| model Q | 3.4 to 4.6 | 3.976 | 3.937 | 3.995 | | model | met |
+| bias start-up, each load's gate line within 2% of its current (us) | at most 30 | 24.46 | 27.11 | 21.46 | | schematic bias, extracted units as loads | met |
+| model f0 against the transistors (%) | at most 2 | 0.083 | 0.079 | 0.103 | | model, extracted core | met |
+| model Q | 3.4 to 4.6 | 4.050 | 4.009 | 4.089 | | model | met |
 | logic bench failures, reset test unknowns | 0, 0 | 0, 0 | | | | RTL in Verilator and Icarus | met |
 | flow: routing and antenna violations | 0, 0 | 0, 0 | | | | routed rq_seq | met |
 | flow: setup / hold slack, slow and fast (ns) | at least 0 | slow 298.4 / 0.840, fast 299.3 / 0.129 | | | | routed rq_seq | met |
-| Q of the core alone (signoff/rq_core.toml) | 3.4 to 4.6 | 3.973 | 3.932 | 3.993 | | extracted core | met, with DRC clean and LVS matched |
+| Q of the core alone (signoff/rq_core.toml) | 3.4 to 4.6 | 4.037 | 3.997 | 4.075 | | extracted core | met, with DRC clean and LVS matched |
 | core area (signoff/rq_core.toml goal, um2) | at most 45,000 | 43,189 | | | | drawn core | met |
 
-The THD figures are read from 11 sine periods on, where the output has reached steady state. The earlier window read the start-up transient, -56.84 / -55.31 / -57.44 dBc (doc/failures.md).
+The THD figures are read from 11 sine periods on, where the output has reached steady state. The output settles later at ff_hot than before (39.72 us, against 16.13 us with the earlier unit), because the OTA unit's systematic offset of about -2 mV now puts a step of a few millivolts on bp at the precharge release (doc/failures.md); READY still follows it by 49 us or more.
 
-Outside CI, `make crossings` ran every block's shortest bench and the ac and trim benches at the four crossings, and the ac bench at all 16 combinations of process, supply, temperature and passives (doc/crossings.md, commit 63d74a5); every row was met there. Q's nominal value stays within -1.63 to +1.51% of tt's at the 16 combinations. The thinnest margins were the bias start-up of 28.34 us at ss, 1.7 V, 0 C with the passives low (30 us row), the mirror pole of 3.80 MHz at ss_cold and a drift of +1.59% at ff, 1.9 V, 70 C with the passives high. `make mc` results are in doc/mismatch.md: each case names its commit, and the ota, device-group and wake cases ran before the OTA unit's change of review finding V11 (signoff/pending). `make doublet` compares the specification's lvt doublet with the built unit (doc/doublet.md), and `make error-split` is in doc/error_split.md. The open items, with their reasons, are in signoff/pending. The drawn core is 284.7 um by 151.7 um (doc/figures/rq_core_layout.png, from `make figures`).
+Outside CI, `make crossings` ran every block's shortest bench and the ac and trim benches at the four crossings, and the ac bench at all 16 combinations of process, supply, temperature and passives (doc/crossings.md, commit 63d74a5); every row was met there. Q's nominal value stays within -1.63 to +1.51% of tt's at the 16 combinations. The thinnest margins were the bias start-up of 28.34 us at ss, 1.7 V, 0 C with the passives low (30 us row), the mirror pole of 3.80 MHz at ss_cold and a drift of +1.59% at ff, 1.9 V, 70 C with the passives high. `make mc` results are in doc/mismatch.md: each case names its commit, and the ota, device-group and tt wake cases ran before the OTA unit's change of review finding V11 (signoff/pending); 30 wake samples at ss_cold and ff_hot on the unit as built put READY 23.29 us or more after settling. `make doublet` compares the specification's lvt doublet with the built unit (doc/doublet.md), and `make error-split` is in doc/error_split.md. The open items, with their reasons, are in signoff/pending. The drawn core is 284.7 um by 151.7 um (doc/figures/rq_core_layout.png, from `make figures`).
 
 ### CI time
 
-`bash .ci/run` on a clean clone of commit f02cf0f took 22.8 min (1369 s) on this 8-core machine, inside the 30 min that the ramquad specification's Check aims at. Of it, setup, build and the scripts' tests took 36 s, the spec stage of signoff/ramquad.toml 19.5 min and its faults 2.7 min, while signoff/rq_core.toml ran beside them on one more worker in under 2 min. The runs sum to 139 core-minutes and the faults' reruns to 5.4; the longest run is the supply bench at ss_cold, 9.9 min. The previous clean-clone CI run (commit bb2b84f) took 84 min. A later clean-clone CI run of commit b368f78, whose only script change moves the echo and THD benches' shared timing into one place with byte-identical decks, took 24.1 min (1444 s), ended SIGNOFF PASS for both configurations and gave the same figures.
+`bash .ci/run` on a clean clone of commit c0d11f8 took 26.1 min (1564 s) on this 8-core machine, inside the 30 min that the ramquad specification's Check aims at, with nothing else running. Of it, setup, build and the scripts' tests took 31 s, the spec stage of signoff/ramquad.toml 21.6 min and its faults 4.0 min, while signoff/rq_core.toml ran beside them on one more worker in under 2 min. The runs sum to 154 core-minutes and the faults' reruns to 7.4; the longest run is the supply bench at tt, 12.7 min.
 
-Each bench's runs and CPU time in that run, from the run folders' file times (`python3 scripts/bench_times.py build/signoff/ramquad`, which writes these tables). Samples and `at` rows count as runs.
+That is 3.3 min more than the clean-clone run of commit f02cf0f (22.8 min, 139 core-minutes; a run of b368f78 took 24.1 min). The supply bench grew by 8.9 core-minutes and its longest run from 9.9 to 12.7 min, because both of its runs now let en fall after the ping and read a power-down window 20 us later (review finding V4). The bias bench's diode copies, which judge start-up at each load's gate line (V3), added 1.3 core-minutes, and the 230 us wake windows 1.0. The model, echo and trim benches and the model fault read 0.4 to 1.4 core-minutes more each with the OTA unit's new devices. The clean-clone CI run of commit 39dcf52, which has the supply bench's new window but the earlier unit and bias bank, took 27.3 min with two helpers' runs on the same machine, so it is not a CI-time figure.
+
+Each bench's runs and CPU time in the run of c0d11f8, from the run folders' file times (`python3 scripts/bench_times.py build/signoff/ramquad`, which writes these tables). Samples and `at` rows count as runs.
 
 | bench | runs (tt / ss_cold / ff_hot) | core-minutes (tt / ss_cold / ff_hot) | core-minutes | longest run (min) |
 |---|---|---|---|---|
-| supply | 1 / 1 / 1 | 8.9 / 9.9 / 9.3 | 28.1 | 9.9 |
-| trim | 31 / 1 / 1 | 25.8 / 0.9 / 1.0 | 27.8 | 1.1 |
-| ac | 31 / 31 / 31 | 8.0 / 9.3 / 7.6 | 24.8 | 0.4 |
-| wake | 2 / 2 / 2 | 6.9 / 6.8 / 7.0 | 20.6 | 3.6 |
-| dac | 31 / 1 / 1 | 12.1 / 0.3 / 0.3 | 12.7 | 0.5 |
-| echo | 1 / 1 / 1 | 2.8 / 2.9 / 3.1 | 8.7 | 3.1 |
-| thd | 1 / 1 / 1 | 2.4 / 2.5 / 2.3 | 7.1 | 2.5 |
-| model | 1 / 1 / 1 | 1.5 / 1.6 / 1.7 | 4.8 | 1.7 |
-| bias | 1 / 1 / 1 | 0.7 / 0.5 / 0.7 | 1.9 | 0.7 |
-| flow | 1 / 0 / 0 | 1.1 / 0.0 / 0.0 | 1.1 | 1.1 |
-| noise | 1 / 1 / 1 | 0.3 / 0.4 / 0.3 | 1.0 | 0.4 |
-| ota | 1 / 1 / 1 | 0.1 / 0.2 / 0.1 | 0.3 | 0.2 |
+| supply | 1 / 1 / 1 | 12.7 / 12.2 / 12.2 | 37.0 | 12.7 |
+| trim | 31 / 1 / 1 | 26.2 / 1.2 / 0.8 | 28.1 | 1.2 |
+| ac | 31 / 31 / 31 | 6.7 / 9.0 / 7.7 | 23.4 | 0.4 |
+| wake | 2 / 2 / 2 | 7.1 / 7.4 / 7.1 | 21.6 | 3.8 |
+| dac | 31 / 1 / 1 | 14.3 / 0.4 / 0.3 | 14.9 | 0.6 |
+| echo | 1 / 1 / 1 | 3.3 / 3.4 / 3.3 | 10.1 | 3.4 |
+| thd | 1 / 1 / 1 | 2.4 / 2.5 / 2.5 | 7.4 | 2.5 |
+| model | 1 / 1 / 1 | 2.0 / 2.0 / 2.1 | 6.0 | 2.1 |
+| bias | 1 / 1 / 1 | 1.0 / 1.0 / 1.1 | 3.2 | 1.1 |
+| flow | 1 / 0 / 0 | 1.0 / 0.0 / 0.0 | 1.0 | 1.0 |
+| noise | 1 / 1 / 1 | 0.3 / 0.3 / 0.1 | 0.7 | 0.3 |
+| ota | 1 / 1 / 1 | 0.1 / 0.1 / 0.1 | 0.3 | 0.1 |
 | logic | 1 / 0 / 0 | 0.2 / 0.0 / 0.0 | 0.2 | 0.2 |
 | buf | 1 / 1 / 1 | 0.0 / 0.0 / 0.0 | 0.0 | 0.0 |
-| all | 191 | | 139.3 | 9.9 |
+| all | 191 | | 153.9 | 12.7 |
 
 | bench | runs (tt / ss_cold / ff_hot) | core-minutes (tt / ss_cold / ff_hot) | core-minutes | longest run (min) |
 |---|---|---|---|---|
-| model (ib3_source_half_width) | 1 / 1 / 1 | 1.5 / 1.3 / 1.3 | 4.2 | 1.5 |
-| dac (dac_msb_extra_unit) | 1 / 1 / 1 | 0.4 / 0.3 / 0.3 | 1.0 | 0.4 |
+| model (ib3_source_half_width) | 1 / 1 / 1 | 2.3 / 2.0 / 2.0 | 6.2 | 2.3 |
+| dac (dac_msb_extra_unit) | 1 / 1 / 1 | 0.3 / 0.3 / 0.3 | 1.0 | 0.3 |
 | logic (seq_sync_clear_dropped) | 1 / 0 / 0 | 0.2 / 0.0 / 0.0 | 0.2 | 0.2 |
-| all | 7 | | 5.4 | 1.5 |
+| all | 7 | | 7.4 | 2.3 |
 
-Against the run before these changes, the levers were as below. The before figures are from `signoff run signoff/ramquad.toml` on a clean clone of commit ce2bacc with six runs at once beside two single-core jobs (112 min, SIGNOFF PASS), so they read higher than on a free machine; a clean-clone CI run of that commit took 69 min (doc/design_review.rst, V9).
+Against the run before the CI-time levers, these were the levers; the figures after them are those of the run of f02cf0f. The before figures are from `signoff run signoff/ramquad.toml` on a clean clone of commit ce2bacc with six runs at once beside two single-core jobs (112 min, SIGNOFF PASS), so they read higher than on a free machine; a clean-clone CI run of that commit took 69 min (doc/design_review.rst, V9).
 
 | bench | before: core-minutes, longest run | lever |
 |---|---|---|

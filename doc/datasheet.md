@@ -32,55 +32,59 @@ The filter is Malvar's three-OTA two-integrator loop wired as Bandpass II. Each 
 
 ## Wake-up sequence
 
-Clock edges count from the first rising edge of clk that samples en high. The times are from the wake bench at the code that each corner's trim search picks (transistors with the sequencer in d_cosim, drawn core extracted; run: the clean-clone CI run of commit f02cf0f).
+Clock edges count from the first rising edge of clk that samples en high. The times are from the wake bench at the code that each corner's trim search picks (transistors with the sequencer in d_cosim, drawn core extracted; run: the clean-clone CI run of commit c0d11f8).
 
 | event | edge | time after en (us) | note |
 |---|---|---|---|
 | bias_en and ref_en rise | 2 | 3 | after the two-flop synchroniser on en |
-| output within 3 mV of its final value, for good | | 18.02 / 21.26 / 16.13 (tt / ss_cold / ff_hot) | wake bench; the buffer settles while the capacitors are still held |
-| every bias current within 2% | | 20.26 / 23.89 / 17.69 | bias bench, schematic |
-| pre_n rises, capacitors released | 34 (N_PRE = 32 later) | 35 | the output stays within 3 mV |
+| every load's gate line within 2% of its current | | 24.46 / 27.11 / 21.46 (tt / ss_cold / ff_hot) | bias bench, schematic bias with the extracted units as loads; ib3's two units are the slowest |
+| output within 3 mV of its final value, for good | | 24.69 / 23.91 / 39.72 | wake bench; at tt and ss_cold while the capacitors are still held, at ff_hot after the release, whose step from the units' offset rings down with 2Q/w0 |
+| pre_n rises, capacitors released | 34 (N_PRE = 32 later) | 35 | the units' offset puts a step of a few millivolts on bp |
 | READY rises | 88 (N_SETTLE = 54 later) | 89.01 | at every corner; en rose while clk was high, so edge 0 came 1 us after en |
 | en or rst_n falls | | 0 | every output low at once, every flop cleared |
 
 Power-up: en or rst_n must be low while the supply ramps. Each of the two clears every flop of the sequencer; with both high from power-up and no reset, its count starts from whatever the flops hold. The reset test shows all three outputs known from power-up with rst_n low (en low or high) and with en low and no reset, and READY at its edge afterwards (Icarus, cases reset_wake, power_up_en_high_in_reset and power_up_en_low_without_reset).
 
-READY never rises before the output is within 3 mV. The margin is 70.98 / 67.75 / 72.88 us at the searched code and 70.51 / 67.51 / 72.29 us three codes under it (wake_order rows). Over 30 mismatch samples at tt, each at its own searched code, the output settled at 11.75 to 47 us and READY came 41 us or more after it (`make mc` on commit ac02bec, with the earlier AND clock gate, which counted from the edge during which en rose). In power-down the sequencer's clock stops at the first gate of its clock gate (a latch reset by en and rst_n, and an AND), so no cell behind it switches.
+READY never rises before the output is within 3 mV. The margin is 64.32 / 65.10 / 49.29 us at the searched code and 63.57 / 64.87 / 49.09 us three codes under it (wake_order rows). Over 30 mismatch samples at tt, each at its own searched code, the output settled at 11.75 to 47 us and READY came 41 us or more after it (`make mc` on commit ac02bec, with the earlier OTA unit and AND clock gate). On the unit as built (commit c0d11f8), 30 samples at each searched code settled at 18.42 to 50.49 us at ss_cold and 10.9 to 65.72 us at ff_hot, with READY after them by 38.51 and 23.29 us or more. In power-down the sequencer's clock stops at the first gate of its clock gate (a latch reset by en and rst_n, and an AND), so no cell behind it switches.
 
 ## Electrical characteristics
 
 Each figure names where it comes from: the extracted core (with the bias bank and the buffer as schematics), the schematic, or the model. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, passives high) and ff_hot (ff, 1.9 V, 70 C, passives low). Min and max run over the three corners, the four crossings (doc/crossings.md) and the mismatch runs (30 samples in CI, 300 in doc/mismatch.md) where the row says so.
 
-Runs: CI is the clean-clone CI run of commit f02cf0f (`signoff run`, three corners, 30 samples at seed 1 where a row says so); crossings are `make crossings` on commit 9fb57e4 (doc/crossings.md); mc is `make mc` (doc/mismatch.md, 300 samples of ac, dac and ota, 30 of trim and wake, seed 1). Typical is tt in CI.
+Runs: CI is the clean-clone CI run of commit c0d11f8 (`signoff run`, three corners, 30 samples at seed 1 where a row says so); crossings are `make crossings` on commit 63d74a5 (doc/crossings.md: every block's bench at four crossings, and ac at all 16 combinations of process, supply, temperature and passives); mc is `make mc` (doc/mismatch.md, 300 samples of ac and dac, 30 of trim and wake, seed 1; each case names its commit, and the ota and wake cases ran on the earlier unit). Typical is tt in CI.
 
 | parameter | conditions | min | typ | max | limit | unit | source | runs |
 |---|---|---|---|---|---|---|---|---|
-| f0, untrimmed | mid code 16 | 33.78 | 39.85 | 46.80 | | kHz | extracted core | CI, crossings, mc |
-| f0 error after trim | code searched at 27 C, 1.8 V, then held | | 0.39 | 2.76 | at most 4 | % | extracted core | CI 0.39 / 1.77 / 2.05; crossings 0.52 to 1.54; mc trim at ss_cold and ff_hot |
-| f0 drift from 27 C, 1.8 V at the searched code | | -1.81 | 0 | +2.015 | -2 to 2 | % | extracted core | CI -1.47 / +1.51; crossings -1.46 to +1.49; mc (one sample at ff_hot over 2) |
-| trim code picked | | 8 | 16 | 25 | 2 to 29 | | extracted core | CI 16 / 23 / 10; mc 21 to 25 at ss_cold, 8 to 12 at ff_hot |
+| f0, untrimmed | mid code 16 | 33.03 | 39.10 | 45.82 | | kHz | extracted core | CI, crossings, mc |
+| f0 error after trim | code searched at 27 C, 1.8 V, then held | | 0.60 | 2.46 | at most 4 | % | extracted core | CI 0.60 / 0.92 / 2.21; crossings 0.34 to 1.37; mc trim at ss_cold and ff_hot |
+| f0 drift from 27 C, 1.8 V at the searched code | | -1.87 | 0 | +1.97 | -2 to 2 | % | extracted core | CI -1.585 / +1.588; crossings -1.56 to +1.59; mc -1.87 to +1.97 |
+| trim code picked | | 10 | 17 | 27 | 2 to 29 | | extracted core | CI 17 / 25 / 11; mc 23 to 27 at ss_cold, 10 to 12 at ff_hot |
 | trim range, code 0 / code 31 against code 16 | | -27.58 | | +25.85 | at least 25 each | % | schematic bias | CI, three corners |
-| trim step, largest, of the mid-code current | | | 1.724 | 1.944 | at most 2 | % | schematic bias | CI, 30 samples at tt; mc 300 samples at each corner, 1.927 / 1.944 / 1.904 |
-| trim step, largest, of its own code's current | | | 2.380 | 2.424 | | % | schematic bias | CI, 30 samples at tt; mc 300 samples at each corner; largest at code 0 |
-| Q, untrimmed | mid code | 3.546 | 3.984 | 4.418 | 3.4 to 4.6 | | extracted core | CI 3.984 / 3.942 / 4.006; crossings 3.955 to 3.986; mc 300 samples |
-| Q, mean minus and plus three sigma | 300 samples a corner | 3.480 | | 4.429 | 3.4 to 4.6 | | extracted core | mc |
-| gain at f0 | mid code | 0.08 | 0.23 | 0.33 | | dB | extracted core | CI, mc |
-| echo gain at 40 kHz after wake and trim | 50 mVpp burst | 0.090 | 0.230 | 0.230 | -1 to 1 | dB | extracted core, d_cosim sequencer | CI |
-| en to READY | input at mid-supply | 88.01 | 89.01 | 89.01 | at most 120 (stretch 90) | us | extracted core, d_cosim sequencer | CI, mc |
-| en to output within 3 mV | at the searched code | 11.75 | 18.02 | 47.0 | at most 120 (stretch 90) | us | extracted core, d_cosim sequencer | CI 18.02 / 21.26 / 16.13; mc 30 samples at tt (earlier AND clock gate) |
-| READY minus output settled | searched code and three under it | 41.0 | 70.98 | | at least 0 | us | extracted core, d_cosim sequencer | CI, mc |
-| bias start-up, en to every current within 2% | | 17.49 | 20.26 | 23.89 | at most 30 | us | schematic | CI, crossings |
-| power-down current, worse of en low and rst_n low | | 2.11 | 2.60 | 10.05 | at most 100 at ff_hot | nA | extracted core, routed sequencer's cells | CI |
+| trim step, largest, of the mid-code current | | | 1.724 | 1.944 | at most 2 | % | schematic bias | CI, 30 samples at tt (1.825); mc 300 samples at each corner, 1.927 / 1.944 / 1.904 |
+| trim step, largest, of its own code's current | | | 2.380 | 2.424 | | % | schematic bias | mc 300 samples at each corner; largest at code 0 |
+| Q, untrimmed | mid code | 3.533 | 4.051 | 4.529 | 3.4 to 4.6 | | extracted core | CI 4.051 / 4.008 / 4.088; crossings 3.985 to 4.112; mc 300 samples at the three corners and two crossings |
+| Q, mean minus and plus three sigma | 300 samples | 3.537 | | 4.612 | 3.4 to 4.6 | | extracted core | mc; 3.537 to 4.485 at the three corners; 4.612 at ff, 1.9 V, 0 C, passives low, over the row (signoff/pending) |
+| Q's mismatch sigma | 300 samples | 3.09 | 3.64 | 4.14 | | % | extracted core | mc: 3.64 / 3.85 / 3.31 at the corners, 3.09 and 4.14 at the two crossings |
+| gain at f0 | mid code | 0.22 | 0.40 | 0.59 | | dB | extracted core | CI, mc |
+| echo gain at 40 kHz after wake and trim | 50 mVpp burst | 0.318 | 0.400 | 0.400 | -1 to 1 | dB | extracted core, d_cosim sequencer | CI |
+| en to READY | input at mid-supply | 89.01 | 89.01 | 89.01 | at most 120 (stretch 90) | us | extracted core, d_cosim sequencer | CI |
+| en to output within 3 mV | at the searched code and three under it | 10.9 | 24.69 | 65.72 | at most 120 (stretch 90) | us | extracted core, d_cosim sequencer | CI 24.69 / 23.91 / 39.72; mc 30 samples at ss_cold and ff_hot |
+| READY minus output settled | searched code and three under it | 23.29 | 64.32 | | at least 0 | us | extracted core, d_cosim sequencer | CI 64.32 / 65.10 / 49.29; mc 30 samples at ss_cold and ff_hot, 38.51 and 23.29 at worst |
+| bias start-up, en to each load's gate line within 2% of its current | | 21.46 | 24.46 | 28.34 | at most 30 | us | schematic bias, extracted units as loads | CI, crossings |
+| power-down current, worst of en low, rst_n low and 20 to 40 us after a ping | | 8.34 | 10.20 | 16.58 | at most 100 at ff_hot | nA | extracted core, routed sequencer's cells | CI |
+| of it before a wake (en low or rst_n low) | | 2.07 | 2.52 | 6.18 | | nA | extracted core, routed sequencer's cells | CI |
 | of it the sequencer's cells | | 0.75 | 0.94 | 3.94 | 40 budgeted | nA | routed sequencer's cells | CI |
+| charge from en's fall after a ping to the window 20 us later | | 3.70 | 3.93 | 4.66 | | pC | extracted core, routed sequencer's cells | CI |
 | active current | after READY | 16.51 | 18.08 | 20.69 | at most 45 at tt | uA | extracted core, routed sequencer's cells | CI |
-| THD at f0 | 50 mVpp in, from 11 periods after the sine's start | -57.38 | -56.66 | -56.05 | at most -40 | dBc | extracted core | CI |
-| output noise, 10 to 100 kHz | from .noise | 83.1 | 92.4 | 104.5 | at most 200 | uVrms | extracted core | CI |
+| THD at f0 | 50 mVpp in, from 11 periods after the sine's start | -59.00 | -58.38 | -57.80 | at most -40 | dBc | extracted core | CI |
+| output noise, 10 to 100 kHz | from .noise | 86.8 | 96.5 | 109.4 | at most 200 | uVrms | extracted core | CI |
 | buffer phase margin | unity gain, 2 pF | 84.2 | 93.9 | 104.5 | at least 50 | deg | schematic | CI, crossings |
-| buffer unity-gain bandwidth | 2 pF | 1.46 | 1.65 | 1.88 | | MHz | schematic | CI, crossings |
-| OTA unit gm | one unit at 62.5 nA at 27 C (PTAT), an OTA1 or OTA2 unit's share of I1 at mid code | 0.999 | 1.095 | 1.200 | | uS | extracted unit | CI, crossings, mc 300 samples |
-| OTA unit gain | | 324.6 | 480 | 585 | at least 300 | | extracted unit | CI, crossings, mc |
-| OTA mirror pole | | 3.64 | 3.80 | 3.96 | at least 3.6 | MHz | extracted unit | CI, crossings, mc |
-| OTA unit offset | | -18.6 | -0.25 | +15.9 | | mV | extracted unit | CI, mc (sigma 4.7 mV) |
+| buffer unity-gain bandwidth | 2 pF | 1.48 | 1.65 | 1.85 | | MHz | schematic | CI, crossings |
+| OTA unit gm | one unit at 62.5 nA at 27 C (PTAT), an OTA1 or OTA2 unit's share of I1 at mid code | 1.055 | 1.073 | 1.090 | | uS | extracted unit | CI, crossings; sigma 3.4% over 300 schematic samples (doc/doublet.md) |
+| OTA unit gain | | 904 | 1173 | 1273 | at least 300 | | extracted unit | CI, crossings |
+| OTA mirror pole | | 3.80 | 3.96 | 4.07 | at least 3.6 | MHz | extracted unit | CI, crossings |
+| OTA unit offset | | -2.70 | -1.77 | -1.37 | | mV | extracted unit | CI, crossings; sigma 4.3 mV over 300 schematic samples (doc/doublet.md) |
+| Q's nominal value against tt's | 16 combinations of process, supply, temperature and passives | -1.63 | | +1.51 | | % | extracted core | crossings |
 
 The noise figure is from .noise on the filter awake at its operating point. ngspice has no periodic noise analysis and its devices are silent in transient, so the precharge switches' and the sequencer's share is not in it.
 
@@ -112,20 +116,20 @@ Runs: `make model-ping` on commit 365bef4, `make model-thd` on e364de1 and `make
 
 | corner | model f0 (kHz) | transistors f0 (kHz) | f0 error (%) | model Q | transistors Q | Q error (%) |
 |---|---|---|---|---|---|---|
-| tt | 39.850 | 39.846 | 0.011 | 3.976 | 3.984 | 0.20 |
-| ss_cold | 35.170 | 35.166 | 0.012 | 3.937 | 3.942 | 0.13 |
-| ff_hot | 45.419 | 45.415 | 0.008 | 3.995 | 4.006 | 0.27 |
+| tt | 39.136 | 39.104 | 0.083 | 4.050 | 4.051 | 0.010 |
+| ss_cold | 34.474 | 34.447 | 0.079 | 4.009 | 4.008 | 0.026 |
+| ff_hot | 44.693 | 44.647 | 0.103 | 4.089 | 4.088 | 0.009 |
 
-Limits: f0 within 2% (model_f0) and the model's Q within 3.4 to 4.6 (model_q). The model is optimistic on settling: it holds bp and lp at vcm in precharge and its unit offset is -0.25 mV, so its output never leaves 3 mV, while the transistors settle in 16 to 21 us from effects the model leaves out (the switches' charge, the OTAs' own start).
+Limits: f0 within 2% (model_f0) and the model's Q within 3.4 to 4.6 (model_q). The model is optimistic on settling: it holds bp and lp at vcm in precharge and takes only the unit's systematic offset, while the transistors settle in 21 to 40 us from effects the model leaves out (the switches' charge, the units' own offsets, the OTAs' start). This is review finding V8, open in signoff/pending.
 
 ## Logic and flow
 
-The sequencer (rtl/rq_seq.sv) is synthesised and routed by the stock OpenROAD flow on sky130hd (`bash flow/run.sh`), and checked in Verilator and Icarus around the model (doc/logic.md). Figures from the CI run of commit f02cf0f.
+The sequencer (rtl/rq_seq.sv) is synthesised and routed by the stock OpenROAD flow on sky130hd (`bash flow/run.sh`), and checked in Verilator and Icarus around the model (doc/logic.md). Figures from the CI run of commit c0d11f8.
 
 | figure | value | limit | run |
 |---|---|---|---|
 | logic bench failed cases (7 cases, READY against the model's settling included) | 0 | 0 | CI |
-| reset test, unknown outputs after reset (Icarus) | 0 of 600 points | 0 | CI |
+| reset test, unknown outputs from power-up with en or rst_n low, three cases (Icarus) | 0 of 1800 points | 0 | CI |
 | planted faults caught (DAC MSB unit, ib3 source width, synchroniser clear) | 3 of 3 | all | CI |
 | routing and antenna violations | 0 and 0 | 0 | CI |
 | setup slack, slow / fast, 5% derate | 298.4 / 299.3 ns | at least 0 | CI |
@@ -155,7 +159,7 @@ Every device in cells/ is one of the specification's three (nfet_01v8, nfet_01v8
 
 - Q's mismatch sigma is 3.31 to 3.85% at the three corners over 300 samples, against the 3% that the design's Q budget asks for, and 4.14% at ff, 1.9 V, 0 C with the passives low, where Q's mean plus three sigma reaches 4.612 against the row's 4.6 (largest sample 4.529; `make mc`, doc/mismatch.md).
 - f0 drift over mismatch holds within 2% over 30 samples at ss_cold and ff_hot (-1.87 to +1.97%), with a thin margin; about half of it is the body effect of the OTA unit's input devices, whose sources follow the mid-supply common mode (doc/failures.md).
-- `make mc`'s wake cases at ss_cold and ff_hot have not run, and its ota, device-group and tt wake cases ran before the OTA unit's 1 um gm fingers.
+- `make mc`'s ota, device-group and tt wake cases ran before the OTA unit's 1 um gm fingers and have not run again.
 - The noise figure leaves out the switches' and the sequencer's noise, as above.
 
 signoff/pending lists the open items with their figures.

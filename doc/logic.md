@@ -31,6 +31,8 @@ rq_seq (rtl/rq_seq.sv) wakes the filter on a 1 MHz clock: a two-flop synchronise
 | en_dropped_in_precharge | en low after edge 17, halfway through the precharge count: outputs low at once, pre_n and READY never rise, and the next wake has full timing |
 | ready_after_settle | at each of the five full wakes (first, second, after reset, after the pulses, after the drop), READY no earlier than the output's last sample outside 3 mV of its final value (150 cycles after READY) |
 | reset_wake | Icarus: READY at edge 88 after reset, so the flops did leave reset |
+| power_up_en_high_in_reset | Icarus: powered up with rst_n low and en high; no output unknown, READY at edge 88 after the reset's release |
+| power_up_en_low_without_reset | Icarus: powered up with en low and rst_n high, no reset; no output unknown, READY at edge 88 after en rises |
 
 ## Results
 
@@ -39,7 +41,7 @@ Verilator 5.046, Icarus 13.0, on the model with its tt parameters; `python3 scri
 | figure | value | limit |
 |---|---|---|
 | logic.failures | 0 | at most 0 |
-| logic.reset_unknowns | 0 of 600 points of three outputs | at most 0 |
+| logic.reset_unknowns | 0 of 1800 points of three outputs, three power-up cases | at most 0 |
 | READY minus settling, worst wake | 88.30 us (model: its output never leaves 3 mV after the precharge) | at least 0 |
 
 The planted fault tests/faults/seq_sync_clear_dropped.patch drops the synchroniser's asynchronous clear. The bench fails 4 cases on it (second_wake, reset_with_en_high, short_en_pulse, en_dropped_in_precharge: bias_en at edge 0 and READY at 86), and the reset test still passes.

@@ -114,11 +114,25 @@ Run on commit ac02bec, 2026-12-26.
 
 ## wake at ss_cold
 
-Not run: no record was collected.
+Run on commit c0d11f8, 2026-12-26.
+
+| figure | runs | mean | sigma | mean - 3 sigma | mean + 3 sigma | least | greatest |
+|---|---|---|---|---|---|---|---|
+| code | 30 | 24.8 | 0.961 | 21.92 | 27.68 | 23 | 27 |
+| ready_us | 30 | 89.01 | 4.34e-14 | 89.01 | 89.01 | 89.01 | 89.01 |
+| settle_us | 30 | 26.66 | 8.76 | 0.3758 | 52.95 | 18.42 | 50.49 |
+| ready_margin_us | 30 | 62.34 | 8.76 | 36.05 | 88.63 | 38.51 | 70.59 |
 
 ## wake at ff_hot
 
-Not run: no record was collected.
+Run on commit c0d11f8, 2026-12-26.
+
+| figure | runs | mean | sigma | mean - 3 sigma | mean + 3 sigma | least | greatest |
+|---|---|---|---|---|---|---|---|
+| code | 30 | 10.9 | 0.662 | 8.915 | 12.89 | 10 | 12 |
+| ready_us | 30 | 89.01 | 4.34e-14 | 89.01 | 89.01 | 89.01 | 89.01 |
+| settle_us | 30 | 37.04 | 15.9 | -10.76 | 84.83 | 10.9 | 65.72 |
+| ready_margin_us | 30 | 51.97 | 15.9 | 4.177 | 99.76 | 23.29 | 78.11 |
 
 ## ac at ss_1v7_70c_high
 
