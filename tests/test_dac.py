@@ -1,15 +1,9 @@
 import re
 from pathlib import Path
 
+from netlist_lines import device
+
 ROOT = Path(__file__).resolve().parent.parent
-
-
-def device(text, name):
-    # one kit device line, its nets and its sizes
-    line = next(line for line in text.splitlines() if line.split()[:1] == [name])
-    words = line.split("$")[0].split()
-    sizes = dict(word.split("=") for word in words if "=" in word)
-    return [word for word in words[1:] if "=" not in word], sizes
 
 
 def test_ibuf_load_is_the_buffers_bias_diode():
