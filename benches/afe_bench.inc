@@ -19,6 +19,11 @@ rbias bias_source bias_en 1k
 vpre pre_source 0 {vdd}
 rpre pre_source pre_n 1k
 
+* MODE PIN
+* fsel selects the second centre frequency; the deck or the command's header sets it.
+vmode mode_source 0 {vdd*fsel}
+rmode mode_source mode 1k
+
 * TRIM PINS AT MID CODE
 vtrim0 trim0_source 0 0
 vtrim1 trim1_source 0 0
@@ -32,5 +37,5 @@ rtrim3 trim3_source trim3 1k
 rtrim4 trim4_source trim4 1k
 
 * FILTER AND ADC LOAD
-xdut vdda 0 vin vcm iref bias_en pre_n trim0 trim1 trim2 trim3 trim4 out rq_afe
+xdut vdda 0 vin vcm iref bias_en mode pre_n trim0 trim1 trim2 trim3 trim4 out rq_afe
 cadc out 0 2p

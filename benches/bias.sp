@@ -12,6 +12,11 @@ vmid mid 0 {vdd/2}
 ven en_source 0 pwl(0 0 10u 0 10.01u {vdd} 70u {vdd} 70.01u 0)
 ren en_source en 1k
 
+* MODE PIN
+.param fsel=0
+vmode mode_source 0 {vdd*fsel}
+rmode mode_source mode 1k
+
 * PTAT REFERENCE GATED BY THE ENABLE
 bref vdda irefsource i = 1u*(temper+273.15)/300.15 * min(max((v(en)-{0.3*vdd})/{0.4*vdd}, 0), 1)
 vmeasref irefsource iref 0
@@ -30,7 +35,7 @@ rtrim3 trim3_source trim3 1k
 rtrim4 trim4_source trim4 1k
 
 * BIAS BLOCK
-xbias vdda vssa iref en trim0 trim1 trim2 trim3 trim4 ib1 ib2 ib3 ibuf rq_bias
+xbias vdda vssa iref en mode trim0 trim1 trim2 trim3 trim4 ib1 ib2 ib3 ibuf rq_bias
 
 * OTA1 LOAD ON IB1
 vmeas1 ib1 load1 0

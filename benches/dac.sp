@@ -4,6 +4,11 @@ ramquad bias DAC: ib1 over the 32 trim codes
 vsupply vdda 0 {vdd}
 vmid mid 0 {vdd/2}
 
+* MODE PIN
+.param fsel=0
+vmode mode_source 0 {vdd*fsel}
+rmode mode_source mode 1k
+
 * PTAT REFERENCE
 bref vdda iref i = 1u*(temper+273.15)/300.15
 rref iref 0 100meg
@@ -23,7 +28,7 @@ rtrim3 trim3_source trim3 1k
 rtrim4 trim4_source trim4 1k
 
 * BIAS BLOCK
-xbias vdda 0 iref en trim0 trim1 trim2 trim3 trim4 ib1 ib2 ib3 ibuf rq_bias
+xbias vdda 0 iref en mode trim0 trim1 trim2 trim3 trim4 ib1 ib2 ib3 ibuf rq_bias
 
 * OTA1 LOAD ON IB1
 vmeas1 ib1 load1 0

@@ -1,7 +1,8 @@
 .subckt ramquad vdda vssa vin vcm iref en clk rst_n trim0 trim1 trim2 trim3 trim4 out ready ref_en
 
 * ANALOG
-xafe vdda vssa vin vcm iref bias_en pre_n trim0 trim1 trim2 trim3 trim4 out rq_afe
+* mode is held low until the sequencer has its mode output.
+xafe vdda vssa vin vcm iref bias_en vssa pre_n trim0 trim1 trim2 trim3 trim4 out rq_afe
 
 * SEQUENCER
 * The including deck defines rq_seq_model, the d_cosim model that loads the Verilator

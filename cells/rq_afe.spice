@@ -1,7 +1,7 @@
-.subckt rq_afe vdda vssa vin vcm iref bias_en pre_n trim0 trim1 trim2 trim3 trim4 out
+.subckt rq_afe vdda vssa vin vcm iref bias_en mode pre_n trim0 trim1 trim2 trim3 trim4 out
 
 * BLOCKS
-xbias vdda vssa iref bias_en trim0 trim1 trim2 trim3 trim4 ib1 ib2 ib3 ibuf rq_bias
+xbias vdda vssa iref bias_en mode trim0 trim1 trim2 trim3 trim4 ib1 ib2 ib3 ibuf rq_bias
 xcore vdda vssa vin vcm pre_n ib1 ib2 ib3 bp lp rq_core
 * unity gain: the buffer's inverting input is tied to out here
 xbuf vdda vssa bp out out ibuf bias_en rq_buf
@@ -19,5 +19,6 @@ cwire_ib3 ib3 vssa 20f
 cwire_ibuf ibuf vssa 30f
 cwire_pre pre_n vssa 20f
 cwire_en bias_en vssa 30f
+cwire_mode mode vssa 30f
 
 .ends

@@ -9,7 +9,7 @@ XBOTTOM bottom gate vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=20 nf=1 ad=1.16 as=1
 XTOP drain gate bottom vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ self-cascode, 40 x the bottom's W/L
 .ends
 
-.subckt rq_bias vdda vssa iref en trim0 trim1 trim2 trim3 trim4 ib1 ib2 ib3 ibuf
+.subckt rq_bias vdda vssa iref en mode trim0 trim1 trim2 trim3 trim4 ib1 ib2 ib3 ibuf
 
 * ENABLE INVERTER
 XENP enb en vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -15,13 +15,29 @@ def corner():
     missing = [key for key in keys if not os.environ.get(key)]
     if missing:
         raise SystemExit(f"not run by signoff: {', '.join(missing)} unset")
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     return {
-        "header": Path(os.environ["SIGNOFF_HEADER"]).read_text(),
+        "header": with_mode(header, os.environ.get("SIGNOFF_FSEL", "0")),
         "netlist": os.environ["SIGNOFF_NETLIST"],
         "dir": Path(os.environ["SIGNOFF_DIR"]),
         "vdd": float(os.environ["SIGNOFF_VDD"]),
         "temp": float(os.environ["SIGNOFF_TEMP"]),
+        "fsel": int(float(os.environ.get("SIGNOFF_FSEL", "0"))),
     }
+
+
+# MODE
+# A row's `at` sets fsel, and signoff then writes it into the header; without one the first mode
+# is written here, so every deck sees exactly one fsel.
+def with_mode(header, fsel):
+    if float(fsel) not in (0, 1):
+        raise ValueError(f"fsel is {fsel}, not 0 or 1")
+    lines = re.findall(r"(?m)^\.param\s+fsel\s*=\s*(\S+)\s*$", header)
+    if not lines:
+        return f"{header.rstrip()}\n.param fsel={int(float(fsel))}\n"
+    if len(lines) != 1 or float(lines[0]) != float(fsel):
+        raise ValueError(f"header's fsel {lines} does not match SIGNOFF_FSEL {fsel}")
+    return header
 
 
 def at_trim_conditions(header, temp=27, vdd=1.8):
