@@ -28,7 +28,7 @@ export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # FLOORPLAN
-# About 30 cells. The die is kept wide enough for two met4 and met5 straps of the stock grid.
+# About 80 cells. The die is kept wide enough for two met4 and met5 straps of the stock grid.
 export DIE_AREA = 0 0 60 60
 export CORE_AREA = 5.52 5.44 54.28 54.4
 export PLACE_DENSITY = 0.5

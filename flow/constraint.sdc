@@ -6,11 +6,12 @@ create_clock -name clk -period $period [get_ports clk]
 set_clock_uncertainty 0.2 [get_clocks clk]
 
 # PORTS
-# en and rst_n come from the host's logic on this clock. The synchroniser covers a host
-# that drives en from elsewhere.
-set_input_delay [expr {0.2 * $period}] -clock clk [list [get_ports en] [get_ports rst_n]]
+# en, fsel and rst_n come from the host's logic on this clock. The synchronisers cover a host
+# that drives en or fsel from elsewhere.
+set inputs [list [get_ports en] [get_ports fsel] [get_ports rst_n]]
+set_input_delay [expr {0.2 * $period}] -clock clk $inputs
 set_output_delay [expr {0.2 * $period}] -clock clk [all_outputs]
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [list [get_ports en] [get_ports rst_n]]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs
 
 # CLOCK EDGE
 # The clock arrives with 10 ns edges through 1 kOhm, as the benches drive it. A slow edge at

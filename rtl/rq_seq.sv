@@ -1,4 +1,4 @@
-// Wake-up sequencer of the ramquad filter: bias, then precharge release, then READY.
+// Wake-up sequencer of the ramquad filter: mode, bias, then precharge release, then READY.
 module rq_seq #(
     parameter int N_PRE = 32,     // cycles of precharge after bias_en
     // READY at 88 us after en leaves the wake stretch rows 2 us and the slowest corner's
@@ -8,9 +8,11 @@ module rq_seq #(
     input  logic clk,
     input  logic rst_n,
     input  logic en,
+    input  logic fsel,
     output logic bias_en,
     output logic pre_n,
-    output logic ready
+    output logic ready,
+    output logic mode
 );
 
   localparam int COUNT_END = N_PRE + N_SETTLE;
@@ -66,7 +68,27 @@ module rq_seq #(
     end
   end
 
+  // FSEL SYNCHRONISER
+  logic fsel_first, fsel_second;
+  always_ff @(posedge clk_gated or negedge run) begin
+    if (!run) begin
+      fsel_first  <= 1'b0;
+      fsel_second <= 1'b0;
+    end else begin
+      fsel_first  <= fsel;
+      fsel_second <= fsel_first;
+    end
+  end
+
+  // MODE CHANGE
+  // The synchronised fsel changes at the next edge. Before the bias starts this needs no
+  // restart: a wake with fsel high sets mode at edge 1 and bias_en at edge 2.
+  logic mode_change;
+  assign mode_change = fsel_first ^ fsel_second;
+
   // WAKE COUNTER
+  // From the bias start on, a mode change sets the count to its value after the bias start, so
+  // pre_n and READY fall on that edge and then follow the wake's own timing.
   logic [WIDTH-1:0] count;
   logic bias_q, pre_q, ready_q;
   always_ff @(posedge clk_gated or negedge run) begin
@@ -77,9 +99,15 @@ module rq_seq #(
       ready_q <= 1'b0;
     end else if (sync_second) begin
       bias_q <= 1'b1;
-      if (count != WIDTH'(COUNT_END)) count <= count + 1'b1;
-      if (count == WIDTH'(N_PRE)) pre_q <= 1'b1;
-      if (count == WIDTH'(COUNT_END)) ready_q <= 1'b1;
+      if (mode_change) begin
+        count   <= WIDTH'(1);
+        pre_q   <= 1'b0;
+        ready_q <= 1'b0;
+      end else begin
+        if (count != WIDTH'(COUNT_END)) count <= count + 1'b1;
+        if (count == WIDTH'(N_PRE)) pre_q <= 1'b1;
+        if (count == WIDTH'(COUNT_END)) ready_q <= 1'b1;
+      end
     end
   end
 
@@ -87,5 +115,6 @@ module rq_seq #(
   assign bias_en = run & bias_q;
   assign pre_n   = run & pre_q;
   assign ready   = run & ready_q;
+  assign mode    = run & fsel_second;
 
 endmodule

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 KIT_CELLS = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-PORTS = ["VDD", "VSS", "clk", "rst_n", "en", "bias_en", "pre_n", "ready"]
+PORTS = ["VDD", "VSS", "clk", "rst_n", "en", "fsel", "bias_en", "pre_n", "ready", "mode"]
 DIFFUSION_UM = 0.29
 
 

@@ -14,9 +14,10 @@ MODEL_PARAMETERS = ROOT / "tests" / "cases"
 
 BENCH_CASES = [
     "first_wake", "second_wake", "stopped_clock", "reset_with_en_high",
-    "short_en_pulse", "en_dropped_in_precharge", "ready_after_settle",
+    "short_en_pulse", "en_dropped_in_precharge", "fsel_changed_in_power_down", "second_mode_wake",
+    "fsel_changed_awake", "fsel_changed_in_precharge", "fsel_with_en", "ready_after_settle",
 ]
-RESET_CASES = ["reset_wake", "power_up_en_high_in_reset", "power_up_en_low_without_reset"]
+RESET_CASES = ["reset_wake", "power_up_en_high_in_reset", "power_up_en_low_without_reset", "power_up_fsel_high"]
 
 CASE = re.compile(r"case (\w+): (pass|fail \((.+)\))")
 FIGURE = re.compile(r"logic\.(\w+) = (-?\d+(?:\.\d+)?)")
@@ -94,7 +95,7 @@ def figures(bench_text, reset_text):
                          "on the model with its tt parameters")
         if "reset_unknowns" in values:
             unknowns = int(values["reset_unknowns"])
-            lines.append(f"note: {unknowns} unknown outputs in {values['reset_samples']:.0f} points of three outputs")
+            lines.append(f"note: {unknowns} unknown outputs in {values['reset_samples']:.0f} points of four outputs")
     # The reset test's own wake check counts with the bench's failed cases.
     lines.append(f"failures = {failures}")
     lines.append(f"reset_unknowns = {unknowns}")

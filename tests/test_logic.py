@@ -1,6 +1,6 @@
 import pytest
 
-from logic import BENCH_CASES, LogicError, figures
+from logic import BENCH_CASES, RESET_CASES, LogicError, figures
 
 FINISH = "- tests/logic/rq_seq_bench.sv:306: Verilog $finish"
 
@@ -12,8 +12,7 @@ def bench_output(failed=(), failures=None):
     return "\n".join(lines + ["logic.ready_margin_us = 39.50", f"logic.failures = {count}", FINISH])
 
 
-RESET = ("case reset_wake: pass\ncase power_up_en_high_in_reset: pass\ncase power_up_en_low_without_reset: pass\n"
-         "logic.reset_samples = 1800\nlogic.reset_unknowns = 0\n")
+RESET = "".join(f"case {name}: pass\n" for name in RESET_CASES) + "logic.reset_samples = 2400\nlogic.reset_unknowns = 0\n"
 
 
 # KNOWN OUTPUT

@@ -6,6 +6,7 @@ module rq_seq_bench;
   localparam int N_PRE = 32;             // rq_seq's defaults
   localparam int N_SETTLE = 54;
   localparam int BIAS_EDGE = 2;          // two-flop synchroniser
+  localparam int MODE_EDGE = 1;          // synchronised fsel, one edge before bias_en
   localparam int PRE_EDGE = BIAS_EDGE + N_PRE;
   localparam int READY_EDGE = PRE_EDGE + N_SETTLE;
   localparam int SETTLE_EDGES = 150;     // about five ring-down time constants 2Q/w0 after READY
@@ -15,13 +16,15 @@ module rq_seq_bench;
   logic clk = 1'b0;
   logic rst_n = 1'b1;
   logic en = 1'b0;
+  logic fsel = 1'b0;
   logic clock_on = 1'b0;
-  logic bias_en, pre_n, ready;
+  logic bias_en, pre_n, ready, mode;
   real out;
 
   int failures = 0;
   int edges = 0;
   int output_rises = 0;
+  int bias_falls = 0;
   bit recording = 1'b0;
   real record_time[$];
   real record_value[$];
@@ -29,15 +32,24 @@ module rq_seq_bench;
   real worst_margin_us = 1.0e9;
   int settled_wakes = 0;
   string settle_reasons = "";
+  bit trace_bias[$];
+  bit trace_pre[$];
+  bit trace_ready[$];
+  bit trace_mode[$];
+  int first_bias_at = -1;
+  int first_pre_at = -1;
+  int first_ready_at = -1;
 
   // DESIGN
   rq_seq #(.N_PRE(N_PRE), .N_SETTLE(N_SETTLE)) sequencer (
       .clk(clk),
       .rst_n(rst_n),
       .en(en),
+      .fsel(fsel),
       .bias_en(bias_en),
       .pre_n(pre_n),
-      .ready(ready)
+      .ready(ready),
+      .mode(mode)
   );
 
   // MODEL AT TT
@@ -75,7 +87,8 @@ module rq_seq_bench;
 
   // MONITORS
   always @(posedge clk) edges++;
-  always @(posedge bias_en or posedge pre_n or posedge ready) output_rises++;
+  always @(posedge bias_en or posedge pre_n or posedge ready or posedge mode) output_rises++;
+  always @(negedge bias_en) bias_falls++;
   always @(posedge ready) ready_rise = $realtime;
 
   always begin
@@ -88,7 +101,7 @@ module rq_seq_bench;
 
   // HELPERS
   function automatic bit outputs_low();
-    return !bias_en && !pre_n && !ready;
+    return !bias_en && !pre_n && !ready && !mode;
   endfunction
 
   function automatic void report(string name, string reason);
@@ -100,6 +113,7 @@ module rq_seq_bench;
   endfunction
 
   function automatic string add(string reasons, string reason);
+    if (reason == "") return reasons;
     return reasons == "" ? reason : {reasons, "; ", reason};
   endfunction
 
@@ -117,22 +131,82 @@ module rq_seq_bench;
     end
   endtask
 
-  // Counts edges from the first one after the rising input (edge 0) and notes the edge at which
-  // each output is first high, or -1. An output that falls again is a reason.
-  task automatic watch(int count, output int bias_at, output int pre_at, output int ready_at,
-                       inout string reason);
-    bias_at = -1;
-    pre_at = -1;
-    ready_at = -1;
-    for (int edge_number = 0; edge_number < count; edge_number++) begin
+  // Records the outputs 1 ns after each of count edges, from the first edge after the changed
+  // input (edge 0).
+  task automatic trace(int count);
+    trace_bias.delete();
+    trace_pre.delete();
+    trace_ready.delete();
+    trace_mode.delete();
+    repeat (count) begin
       @(posedge clk);
       #1ns;
-      if (bias_en && bias_at < 0) bias_at = edge_number;
-      if (pre_n && pre_at < 0) pre_at = edge_number;
-      if (ready && ready_at < 0) ready_at = edge_number;
-      if ((bias_at >= 0 && !bias_en) || (pre_at >= 0 && !pre_n) || (ready_at >= 0 && !ready))
-        reason = add(reason, $sformatf("output fell at edge %0d", edge_number));
+      trace_bias.push_back(bias_en);
+      trace_pre.push_back(pre_n);
+      trace_ready.push_back(ready);
+      trace_mode.push_back(mode);
     end
+  endtask
+
+  // First edge from start at which a traced output has the value, or -1.
+  function automatic int first_edge(ref bit values[$], input int start, input bit value);
+    for (int edge_number = start; edge_number < values.size(); edge_number++)
+      if (values[edge_number] == value) return edge_number;
+    return -1;
+  endfunction
+
+  // Notes the edge at which each output is first high, or -1. An output that falls again is a
+  // reason.
+  task automatic watch(int count, output int bias_at, output int pre_at, output int ready_at,
+                       inout string reason);
+    trace(count);
+    bias_at = first_edge(trace_bias, 0, 1'b1);
+    pre_at = first_edge(trace_pre, 0, 1'b1);
+    ready_at = first_edge(trace_ready, 0, 1'b1);
+    for (int edge_number = 0; edge_number < count; edge_number++)
+      if ((bias_at >= 0 && edge_number >= bias_at && !trace_bias[edge_number])
+          || (pre_at >= 0 && edge_number >= pre_at && !trace_pre[edge_number])
+          || (ready_at >= 0 && edge_number >= ready_at && !trace_ready[edge_number]))
+        reason = add(reason, $sformatf("output fell at edge %0d", edge_number));
+  endtask
+
+  // mode in the last trace: low before edge rise_at and high from it on, or low throughout
+  // when rise_at is -1.
+  function automatic string mode_timing(string wake, int rise_at);
+    int mode_at = first_edge(trace_mode, 0, 1'b1);
+    int fall_at = mode_at < 0 ? -1 : first_edge(trace_mode, mode_at, 1'b0);
+    string reason = "";
+    if (mode_at != rise_at) reason = add(reason, $sformatf("%s mode at edge %0d, not %0d", wake, mode_at, rise_at));
+    if (fall_at >= 0) reason = add(reason, $sformatf("%s mode fell at edge %0d", wake, fall_at));
+    return reason;
+  endfunction
+
+  // A change of fsel while the bias is on, in the low phase before edge 0: mode switches and
+  // pre_n and READY fall at edge 1, where the synchronised fsel changes; pre_n is back N_PRE
+  // edges later and READY N_SETTLE after that; bias_en stays high. Before edge 1 pre_n and READY
+  // hold was_ready, which is low in the precharge and high after READY.
+  task automatic fsel_change(string change, bit was_ready, inout string reason);
+    bit mode_before = mode;
+    int count = MODE_EDGE + N_PRE + N_SETTLE + 10;
+    int bias_wrong = -1, mode_wrong = -1, pre_wrong = -1, ready_wrong = -1;
+    int falls_before = bias_falls;
+    low_phase();
+    fsel = ~fsel;
+    trace(count);
+    if (bias_falls != falls_before) reason = add(reason, $sformatf("%s bias_en fell", change));
+    for (int edge_number = count - 1; edge_number >= 0; edge_number--) begin
+      bit changed = edge_number >= MODE_EDGE;
+      if (!trace_bias[edge_number]) bias_wrong = edge_number;
+      if (trace_mode[edge_number] != (changed ? !mode_before : mode_before)) mode_wrong = edge_number;
+      if (trace_pre[edge_number] != (changed ? edge_number >= MODE_EDGE + N_PRE : was_ready))
+        pre_wrong = edge_number;
+      if (trace_ready[edge_number] != (changed ? edge_number >= MODE_EDGE + N_PRE + N_SETTLE : was_ready))
+        ready_wrong = edge_number;
+    end
+    if (bias_wrong >= 0) reason = add(reason, $sformatf("%s bias_en low at edge %0d", change, bias_wrong));
+    if (mode_wrong >= 0) reason = add(reason, $sformatf("%s mode wrong at edge %0d", change, mode_wrong));
+    if (pre_wrong >= 0) reason = add(reason, $sformatf("%s pre_n wrong at edge %0d", change, pre_wrong));
+    if (ready_wrong >= 0) reason = add(reason, $sformatf("%s ready wrong at edge %0d", change, ready_wrong));
   endtask
 
   function automatic string timing(string wake, int bias_at, int pre_at, int ready_at);
@@ -201,6 +275,10 @@ module rq_seq_bench;
       low_phase();
       en = 1'b1;
       wake("first wake", first);
+      first_bias_at = first_edge(trace_bias, 0, 1'b1);
+      first_pre_at = first_edge(trace_pre, 0, 1'b1);
+      first_ready_at = first_edge(trace_ready, 0, 1'b1);
+      first = add(first, mode_timing("first wake", -1));
       report("first_wake", first);
     end
 
@@ -306,6 +384,103 @@ module rq_seq_bench;
     en = 1'b1;
     wake("wake after the drop", reason);
     report("en_dropped_in_precharge", reason);
+
+    // FSEL CHANGED IN POWER-DOWN
+    // fsel moves in the low phase, across a rising edge and in the high phase with en low and the
+    // clock running; no output may move, and the next wake starts in the new mode.
+    reason = "";
+    low_phase();
+    en = 1'b0;
+    #1ns;
+    if (!outputs_low()) reason = add(reason, "outputs high 1 ns after en fell");
+    hold_low(5, reason);
+    rises = output_rises;
+    low_phase();
+    fsel = 1'b1;
+    hold_low(5, reason);
+    low_phase();
+    fsel = 1'b0;
+    #600ns;
+    fsel = 1'b1;
+    hold_low(5, reason);
+    @(posedge clk);
+    #100ns;
+    fsel = 1'b0;
+    #300ns;
+    fsel = 1'b1;
+    hold_low(10, reason);
+    if (output_rises != rises) reason = add(reason, $sformatf("%0d output rises in power-down", output_rises - rises));
+    low_phase();
+    en = 1'b1;
+    wake("wake after fsel changed in power-down", reason);
+    reason = add(reason, mode_timing("wake after fsel changed in power-down", MODE_EDGE));
+    report("fsel_changed_in_power_down", reason);
+
+    // SECOND MODE WAKE
+    // en alone low for 10 cycles with fsel high: the same edges as the first wake, and mode one
+    // edge before bias_en.
+    reason = "";
+    low_phase();
+    en = 1'b0;
+    #1ns;
+    if (!outputs_low()) reason = add(reason, "outputs high 1 ns after en fell");
+    hold_low(10, reason);
+    low_phase();
+    en = 1'b1;
+    wake("second mode wake", reason);
+    reason = add(reason, mode_timing("second mode wake", MODE_EDGE));
+    bias_at = first_edge(trace_bias, 0, 1'b1);
+    pre_at = first_edge(trace_pre, 0, 1'b1);
+    ready_at = first_edge(trace_ready, 0, 1'b1);
+    if (bias_at != first_bias_at || pre_at != first_pre_at || ready_at != first_ready_at)
+      reason = add(reason, $sformatf("edges %0d, %0d, %0d against %0d, %0d, %0d in the first mode",
+                                     bias_at, pre_at, ready_at, first_bias_at, first_pre_at, first_ready_at));
+    report("second_mode_wake", reason);
+
+    // FSEL CHANGED AWAKE
+    // READY in the second mode, then fsel low and high again, each after READY.
+    reason = "";
+    fsel_change("fsel falling awake", 1'b1, reason);
+    fsel_change("fsel rising awake", 1'b1, reason);
+    report("fsel_changed_awake", reason);
+
+    // FSEL CHANGED IN PRECHARGE
+    // fsel low after edge 17, halfway through the precharge count: the count starts again at the
+    // edge where the synchronised fsel changes.
+    reason = "";
+    low_phase();
+    en = 1'b0;
+    hold_low(5, reason);
+    low_phase();
+    en = 1'b1;
+    watch(BIAS_EDGE + N_PRE / 2, bias_at, pre_at, ready_at, reason);
+    if (bias_at != BIAS_EDGE || pre_at >= 0 || ready_at >= 0)
+      reason = add(reason, $sformatf("before the change bias_en at edge %0d, pre_n %0d, ready %0d", bias_at, pre_at, ready_at));
+    reason = add(reason, mode_timing("wake before the change", MODE_EDGE));
+    fsel_change("fsel falling in precharge", 1'b0, reason);
+    report("fsel_changed_in_precharge", reason);
+
+    // FSEL WITH EN
+    // fsel rises with en, so one edge samples both, then falls with the next en: each wake has
+    // full timing, the first with mode from edge 1, the second with mode low throughout.
+    reason = "";
+    low_phase();
+    en = 1'b0;
+    hold_low(5, reason);
+    low_phase();
+    en = 1'b1;
+    fsel = 1'b1;
+    wake("wake with fsel rising", reason);
+    reason = add(reason, mode_timing("wake with fsel rising", MODE_EDGE));
+    low_phase();
+    en = 1'b0;
+    hold_low(5, reason);
+    low_phase();
+    en = 1'b1;
+    fsel = 1'b0;
+    wake("wake with fsel falling", reason);
+    reason = add(reason, mode_timing("wake with fsel falling", -1));
+    report("fsel_with_en", reason);
 
     // READY AFTER SETTLING
     // Every full wake above: READY rises no earlier than the output's last sample outside 3 mV.
