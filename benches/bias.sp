@@ -8,13 +8,14 @@ vload vload 0 {vdd}
 vmid mid 0 {vdd/2}
 
 * ENABLE
-* Power-down to 10 us, active to 70 us, then power-down again.
-ven en_source 0 pwl(0 0 10u 0 10.01u {vdd} 70u {vdd} 70.01u 0)
+* Power-down to 10 us, active to 90 us, then power-down again.
+ven en_source 0 pwl(0 0 10u 0 10.01u {vdd} 90u {vdd} 90.01u 0)
 ren en_source en 1k
 
 * MODE PIN
+* fsel's level to 70 us, then the other mode's, which the second power-down window keeps.
 .param fsel=0
-vmode mode_source 0 {vdd*fsel}
+vmode mode_source 0 pwl(0 {vdd*fsel} 70u {vdd*fsel} 70.01u {vdd*(1-fsel)})
 rmode mode_source mode 1k
 
 * PTAT REFERENCE GATED BY THE ENABLE
@@ -83,9 +84,9 @@ xunitbufhigh unitbufhigh unitbufhigh 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad
 
 .control
 set num_threads=1
-save i(vsupply) i(vground) i(vmeas1) i(vmeas2) i(vmeas3) i(vmeasbuf) i(vmeasref) v(en) v(mid)
+save i(vsupply) i(vground) i(vmeas1) i(vmeas2) i(vmeas3) i(vmeasbuf) i(vmeasref) v(en) v(mode) v(mid)
 + v(load1) v(load2) v(load3) v(loadbuf) v(unit1low) v(unit1high) v(unit3low) v(unit3high) v(unitbuflow) v(unitbufhigh)
-tran 10n 110u 0 50n
+tran 10n 130u 0 50n
 
 * FINAL CURRENTS
 meas tran final1 avg i(vmeas1) from=60u to=70u
@@ -100,6 +101,17 @@ meas tran line2 avg v(load2) from=60u to=70u
 meas tran line3 avg v(load3) from=60u to=70u
 meas tran linebuf avg v(loadbuf) from=60u to=70u
 meas tran en_rise when v(en)=v(mid) rise=1
+
+* CURRENTS AND GATE LINES AFTER THE MODE FLIP
+meas tran flipped1 avg i(vmeas1) from=80u to=90u
+meas tran flipped2 avg i(vmeas2) from=80u to=90u
+meas tran flipped3 avg i(vmeas3) from=80u to=90u
+meas tran flippedbuf avg i(vmeasbuf) from=80u to=90u
+meas tran flippedline1 avg v(load1) from=80u to=90u
+meas tran flippedline2 avg v(load2) from=80u to=90u
+meas tran flippedline3 avg v(load3) from=80u to=90u
+meas tran flippedlinebuf avg v(loadbuf) from=80u to=90u
+meas tran mode_flip when v(mode)=v(mid) cross=1
 
 * GATE VOLTAGE WINDOWS
 * Each load's diode at 0.98 and 1.02 of its final unit current: half the voltage between the two
@@ -116,6 +128,26 @@ alter iunit3high dc = $&share
 let share = finalbuf*0.98
 alter iunitbuflow dc = $&share
 let share = finalbuf*1.02
+alter iunitbufhigh dc = $&share
+op
+let window1 = (v(unit1high) - v(unit1low))/2
+let window3 = (v(unit3high) - v(unit3low))/2
+let windowbuf = (v(unitbufhigh) - v(unitbuflow))/2
+setplot tran1
+
+* GATE VOLTAGE WINDOWS AFTER THE MODE FLIP
+* The same diodes at 0.98 and 1.02 of the currents after the flip, in a second operating point.
+let share = flipped1/4*0.98
+alter iunit1low dc = $&share
+let share = flipped1/4*1.02
+alter iunit1high dc = $&share
+let share = flipped3/2*0.98
+alter iunit3low dc = $&share
+let share = flipped3/2*1.02
+alter iunit3high dc = $&share
+let share = flippedbuf*0.98
+alter iunitbuflow dc = $&share
+let share = flippedbuf*1.02
 alter iunitbufhigh dc = $&share
 op
 let window1 = (v(unit1high) - v(unit1low))/2
@@ -149,13 +181,28 @@ let window1_mv = op1.window1*1e3
 let window3_mv = op1.window3*1e3
 let windowbuf_mv = op1.windowbuf*1e3
 
+* MODE SETTLING
+* As the start-up, from the mode pin's flip to every line within its window of its current
+* after the flip, zeroed from 89 us on.
+let error1 = abs(v(load1) - flippedline1)/op2.window1
+let error2 = abs(v(load2) - flippedline2)/op2.window1
+let error3 = abs(v(load3) - flippedline3)/op2.window3
+let errorbuf = abs(v(loadbuf) - flippedlinebuf)/op2.windowbuf
+let error12 = (error1 + error2 + abs(error1 - error2))/2
+let error3buf = (error3 + errorbuf + abs(error3 - errorbuf))/2
+let error = (error12 + error3buf + abs(error12 - error3buf))/2
+let error = error * (time lt 89u)
+meas tran mode_settled when error=1 cross=last
+let mode_settle_us = (mode_settled - mode_flip)*1e6
+
 * SUPPLY CURRENT
 meas tran idd_before avg i(vsupply) from=4u to=9u
 meas tran iss_before avg i(vground) from=4u to=9u
 * After en falls, the long pfet drains recharge for about 30 us, drawing tens of nA, so the
-* second window starts 30 us after the fall.
-meas tran idd_after avg i(vsupply) from=100u to=110u
-meas tran iss_after avg i(vground) from=100u to=110u
+* second window starts 30 us after the fall. The mode pin stays flipped there, so one of the two
+* windows has it high.
+meas tran idd_after avg i(vsupply) from=120u to=130u
+meas tran iss_after avg i(vground) from=120u to=130u
 meas tran idd_active avg i(vsupply) from=60u to=70u
 let pd_before = (abs(idd_before) + abs(iss_before) + abs(abs(idd_before) - abs(iss_before)))/2
 let pd_after = (abs(idd_after) + abs(iss_after) + abs(abs(idd_after) - abs(iss_after)))/2
@@ -166,10 +213,11 @@ let ib2_na = final2*1e9
 let ib3_na = final3*1e9
 let ibuf_na = finalbuf*1e9
 * ib1 over its ideal share of the PTAT source, (42 + 16) / 56 / 4 at code 16, so the bias
-* chain's own drift over temperature and supply reads directly.
+* chain's own drift over temperature and supply reads directly. At fsel = 1 it also holds the
+* mode's ratio, 1.4644 at tt.
 let ib1_share = final1/finalref*4*56/58
 print start_us start1_us start3_us startbuf_us window1_mv window3_mv windowbuf_mv
-print pd_na active_ua ib1_na ib2_na ib3_na ibuf_na ib1_share
+print pd_na active_ua ib1_na ib2_na ib3_na ibuf_na ib1_share mode_settle_us
 .endc
 
 .end

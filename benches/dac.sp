@@ -6,6 +6,7 @@ vmid mid 0 {vdd/2}
 
 * MODE PIN
 .param fsel=0
+.csparam mode_level={fsel}
 vmode mode_source 0 {vdd*fsel}
 rmode mode_source mode 1k
 
@@ -98,6 +99,21 @@ while code < 32
 end
 print current
 
+* OTHER MODE AT MID CODE
+* The mode pin goes to the level that the bench's fsel does not give, for one more operating
+* point at code 16.
+alter vtrim0 dc = 0
+alter vtrim1 dc = 0
+alter vtrim2 dc = 0
+alter vtrim3 dc = 0
+let level = high
+alter vtrim4 dc = $&level
+let level = (1 - mode_level)*high
+alter vmode dc = $&level
+destroy all
+op
+let other_mode = i(vmeas1)
+
 * FIGURES
 let mid_code = current[16]
 let down_pct = (mid_code - current[0])/mid_code*100
@@ -105,7 +121,10 @@ let up_pct = (current[31] - mid_code)/mid_code*100
 let step = current[1,31] - current[0,30]
 let step_pct = vecmax(abs(step))/mid_code*100
 let step_local_pct = vecmax(abs(step)/current[0,30])*100
-print down_pct up_pct step_pct step_local_pct
+let high_mode = mode_level*mid_code + (1 - mode_level)*other_mode
+let low_mode = mode_level*other_mode + (1 - mode_level)*mid_code
+let mode_ratio = high_mode/low_mode
+print down_pct up_pct step_pct step_local_pct mode_ratio
 .endc
 
 .end

@@ -9,6 +9,12 @@ XBOTTOM bottom gate vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=20 nf=1 ad=1.16 as=1
 XTOP drain gate bottom vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ self-cascode, 40 x the bottom's W/L
 .ends
 
+.subckt rq_bias_source_switched drain gate switch vdda
+XBOTTOM bottom gate vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSWITCH top switch bottom vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ std-Vt, l=0.5 to leak little when open; drops about 2 mV
+XTOP drain gate top vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+.ends
+
 .subckt rq_bias vdda vssa iref en mode trim0 trim1 trim2 trim3 trim4 ib1 ib2 ib3 ibuf
 
 * ENABLE INVERTER
@@ -197,12 +203,28 @@ XSUM7 sum pdac vdda rq_bias_source
 XSUM8 sum pdac vdda rq_bias_source
 XSUM9 sum pdac vdda rq_bias_source
 XSUM10 sum pdac vdda rq_bias_source
-XSUM11 sum pdac vdda rq_bias_source
-XSUM12 sum pdac vdda rq_bias_source
-XSUM13 sum pdac vdda rq_bias_source
-XSUM14 sum pdac vdda rq_bias_source
-XSUM15 sum pdac vdda rq_bias_source
-XSUM16 sum pdac vdda rq_bias_source
+XSUM11B summid pdac vdda vdda sky130_fd_pr__pfet_01v8 w=3.5 l=20 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58  $ 0.875 x the unit width, always on, see MODE SWITCH
+XSUM11T sum pdac summid vdda sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 nf=2 ad=0.5075 as=1.015 pd=4.08 ps=8.16  $ self-cascode as in the unit
+
+* MODE SWITCH, 5 OF THE 16 UNITS
+* mode high opens the switches of 5 diode units, so ib1, ib2 and ib3 rise together and f0 by
+* 58 / 40 = 1.45 at the same trim code; ibuf has its own branch and stays. gm per current falls
+* about 1% at the higher density (finding e2), and 16 / 11 = 1.4545 put f0 1.4402 times higher at
+* tt, 0.7% low. One always-on unit is therefore drawn at 0.875 and one switched unit at 1.12 times
+* the unit width, which moves about 0.08 of a unit to the switched side: the current rises 1.4644
+* times and f0 1.4499 times at tt, with mode low within 0.01% of the plain diode. Both stay in the
+* unit's model bin, because a 0.42 um wide partial unit carried about 4.5 times its share.
+* Each switch sits between its unit's bottom and top device, where its source is near vdda. In
+* series with the drains at the sum node, near 0.6 V, a std-Vt pfet dropped 0.38 to 0.56 V.
+* mode is low in power-down, so the switches are closed as before; a mode pin high in
+* power-down only opens them, with pdac at vdda.
+XSUM12B summodebottom pdac vdda vdda sky130_fd_pr__pfet_01v8 w=4.48 l=20 nf=1 ad=1.2992 as=1.2992 pd=9.54 ps=9.54  $ 1.12 x the unit width, centres f0's ratio
+XSUM12S summodetop mode summodebottom vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ the unit's switch
+XSUM12T sum pdac summodetop vdda sky130_fd_pr__pfet_01v8 w=4.48 l=0.5 nf=2 ad=0.6496 as=1.2992 pd=5.06 ps=10.12  $ self-cascode as in the unit
+XSUM13 sum pdac mode vdda rq_bias_source_switched
+XSUM14 sum pdac mode vdda rq_bias_source_switched
+XSUM15 sum pdac mode vdda rq_bias_source_switched
+XSUM16 sum pdac mode vdda rq_bias_source_switched
 
 * OUTPUTS
 * ib1 and ib2 are 4 units each, so both carry a quarter of the trimmed current.

@@ -23,3 +23,16 @@ def test_every_bias_output_keeps_its_load():
     assert len(re.findall(r"(?m)^xload2[a-d] vdda 0 mid mid mid load2 rq_ota$", bench)) == 4
     assert len(re.findall(r"(?m)^xload3[a-b] vdda 0 mid mid mid load3 rq_ota$", bench)) == 2
     assert re.search(r"(?m)^vmeasbuf ibuf loadbuf 0$", bench)
+
+
+def test_mode_ratio_is_taken_at_mid_code():
+    # one more operating point, code 16 in the mode that the bench's fsel does not give
+    bench = (ROOT / "benches" / "dac.sp").read_text()
+    block = bench.split("* OTHER MODE AT MID CODE", 1)[1].split("* FIGURES", 1)[0]
+    for bit in range(4):
+        assert f"alter vtrim{bit} dc = 0\n" in block
+    assert "let level = high\nalter vtrim4 dc = $&level\n" in block
+    assert "let level = (1 - mode_level)*high\nalter vmode dc = $&level\n" in block
+    assert "destroy all\nop\nlet other_mode = i(vmeas1)\n" in block
+    assert ".csparam mode_level={fsel}" in bench
+    assert "let mode_ratio = high_mode/low_mode" in bench
