@@ -11,7 +11,7 @@ XTOP drain gate bottom vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.
 
 .subckt rq_bias_source_switched drain gate switch vdda
 XBOTTOM bottom gate vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSWITCH top switch bottom vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ std-Vt, l=0.5 to leak little when open; drops about 2 mV
+XSWITCH top switch bottom vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ std-Vt; l=0.5 to leak little when open; drops about 2 mV
 XTOP drain gate top vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 .ends
 
@@ -208,16 +208,18 @@ XSUM11T sum pdac summid vdda sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 nf=2 ad=0.5075 
 
 * MODE SWITCH, 5 OF THE 16 UNITS
 * mode high opens the switches of 5 diode units, so ib1, ib2 and ib3 rise together and f0 by
-* 58 / 40 = 1.45 at the same trim code; ibuf has its own branch and stays. gm per current falls
-* about 1% at the higher density (finding e2), and 16 / 11 = 1.4545 put f0 1.4402 times higher at
-* tt, 0.7% low. One always-on unit is therefore drawn at 0.875 and one switched unit at 1.12 times
-* the unit width, which moves about 0.08 of a unit to the switched side: the current rises 1.4644
-* times and f0 1.4499 times at tt, with mode low within 0.01% of the plain diode. Both stay in the
-* unit's model bin, because a 0.42 um wide partial unit carried about 4.5 times its share.
-* Each switch sits between its unit's bottom and top device, where its source is near vdda. In
-* series with the drains at the sum node, near 0.6 V, a std-Vt pfet dropped 0.38 to 0.56 V.
-* mode is low in power-down, so the switches are closed as before; a mode pin high in
-* power-down only opens them, with pdac at vdda.
+* 58 / 40 = 1.45 at the same trim code; ibuf has its own branch and stays. 16 / 11 = 1.4545 is
+* the nearest ratio in whole units, but gm per current falls about 1% at the higher density
+* (finding e2), and it put f0 1.4402 times higher at tt, 0.7% low. One always-on unit is
+* therefore drawn at 0.875 and one switched unit at 1.12 times the unit width, which moves about
+* 0.08 of a unit to the switched side: the current rises 1.4644 times and f0 1.4499 times at tt,
+* with mode low within 0.01% of the plain diode. Both stay in the unit's model bin, because a
+* 0.42 um wide partial unit carried about 4.5 times its share.
+* The switches are std-Vt, the specification's only pfet. Each sits between its unit's bottom and
+* top device, where its source is near vdda. In series with the drains at the sum node, which
+* sits at 0.56 to 0.87 V, a std-Vt pfet dropped 0.16 to 0.56 V.
+* mode is low in power-down, so the switches are closed as before; a mode pin high in power-down
+* only opens them, with pdac at vdda.
 XSUM12B summodebottom pdac vdda vdda sky130_fd_pr__pfet_01v8 w=4.48 l=20 nf=1 ad=1.2992 as=1.2992 pd=9.54 ps=9.54  $ 1.12 x the unit width, centres f0's ratio
 XSUM12S summodetop mode summodebottom vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ the unit's switch
 XSUM12T sum pdac summodetop vdda sky130_fd_pr__pfet_01v8 w=4.48 l=0.5 nf=2 ad=0.6496 as=1.2992 pd=5.06 ps=10.12  $ self-cascode as in the unit
