@@ -86,10 +86,10 @@ echo: cosim
 	signoff sim signoff/ramquad.toml echo --corner tt --samples 0
 
 # MODEL RECORDS
-# The model bench at tt, then a record that is too long for CI, each written to its own
-# section of doc/model.md.
+# The model bench at tt in the first mode, then a record that is too long for CI, each written
+# to its own section of doc/model.md.
 model-trim model-ping model-thd model-parameters: cosim layout
-	MODEL_RECORD=$@ signoff sim signoff/ramquad.toml model --corner tt --samples 0
+	MODEL_RECORD=$@ signoff sim signoff/ramquad.toml model --corner tt --samples 0 --at fsel=0
 
 # SWEEPS OUTSIDE CI
 # Each run holds about 1.1 GB with the drawn core, so run one sweep at a time on a 24 GB machine.
@@ -107,7 +107,11 @@ MC_RUNS = $(foreach corner,tt ss_cold ff_hot,signoff/ramquad.toml:ac:$(corner):3
   $(foreach corner,tt ss_cold ff_hot,signoff/ramquad.toml:dac:$(corner):300:$(corner)) \
   $(foreach corner,ss_cold ff_hot,signoff/ramquad.toml:wake:$(corner):30:$(corner)) \
   $(foreach corner,$(Q_EXTREMES),sweeps/crossings.toml:ac:$(corner):300:$(corner))
+MC_RUNS += $(foreach corner,tt ss_cold ff_hot,signoff/ramquad.toml:ac:$(corner):300:$(corner)_58k:fsel=1) \
+  $(foreach corner,ss_cold ff_hot,signoff/ramquad.toml:trim:$(corner):30:$(corner)_58k:fsel=1)
 MC_CASES = $(foreach corner,tt ss_cold ff_hot,ac:$(corner):f0_khz,q,peak_gain_db dac:$(corner):down_pct,up_pct,step_pct,step_local_pct) \
+  $(foreach corner,tt ss_cold ff_hot,ac:$(corner)_58k:f0_khz,q,peak_gain_db) \
+  $(foreach corner,ss_cold ff_hot,trim:$(corner)_58k:code,f0_khz,f0_err_pct,mode_ratio) \
   trim:ss_cold:code,f0_khz,f0_err_pct,drift_pct trim:ff_hot:code,f0_khz,f0_err_pct,drift_pct \
   wake:tt:code,ready_us,settle_us,ready_margin_us wake:ss_cold:code,ready_us,settle_us,ready_margin_us \
   wake:ff_hot:code,ready_us,settle_us,ready_margin_us $(foreach corner,$(Q_EXTREMES),ac:$(corner):f0_khz,q,peak_gain_db) \
@@ -127,7 +131,8 @@ COMBINATION_CASES = $(foreach corner,$(filter-out $(CROSSING_CORNERS),$(COMBINAT
 mc: cosim layout
 	python3 scripts/mismatch_groups.py
 	for entry in $(MC_RUNS); do \
-	  bash scripts/sweep_case.sh mc $$(echo $$entry | tr : ' ') $(SWEEP_OPTIONS); \
+	  set -- $$(echo $$entry | tr : ' '); \
+	  bash scripts/sweep_case.sh mc $$1 $$2 $$3 $$4 $$5 $${6:+--at $$6} $(SWEEP_OPTIONS); \
 	  python3 scripts/sweep_table.py write mc doc/mismatch.md "Mismatch sweeps" sweeps/mismatch.md.in "$(SWEEP_RUN)" $(MC_CASES); \
 	done
 

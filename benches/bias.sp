@@ -216,8 +216,10 @@ let ibuf_na = finalbuf*1e9
 * chain's own drift over temperature and supply reads directly. At fsel = 1 it also holds the
 * mode's ratio, 1.4644 at tt.
 let ib1_share = final1/finalref*4*56/58
+* ib1 in the other mode, after the flip
+let ib1_flipped_na = flipped1*1e9
 print start_us start1_us start3_us startbuf_us window1_mv window3_mv windowbuf_mv
-print pd_na active_ua ib1_na ib2_na ib3_na ibuf_na ib1_share mode_settle_us
+print pd_na active_ua ib1_na ib2_na ib3_na ibuf_na ib1_share mode_settle_us ib1_flipped_na
 .endc
 
 .end

@@ -26,12 +26,14 @@ rtrim4 trim4_source trim4 1k
 ren en_source en 1k
 rrst rst_source rst_n 1k
 rclk clk_source clk 1k
+rfsel fsel_source fsel 1k
 cen en 0 10f
 crst rst_n 0 10f
 cclk clk 0 10f
+cfsel fsel 0 10f
 
 * FILTER WITH SEQUENCER AND ADC LOAD
 .model rq_seq_model d_cosim simulation="$ROOT/build/rq_seq_cosim.so"
-xdut vdda 0 vin vcm iref en clk rst_n trim0 trim1 trim2 trim3 trim4 out ready ref_en ramquad
+xdut vdda 0 vin vcm iref en clk rst_n fsel trim0 trim1 trim2 trim3 trim4 out ready ref_en ramquad
 cadc out 0 2p
 cready ready 0 20f

@@ -4,15 +4,15 @@ module rq_model_bench;
 
   `include "rq_model_parameters.svh"
 
-  logic step = 0, clk = 0, rst_n = 1, en = 0, ready;
+  logic step = 0, clk = 0, rst_n = 1, en = 0, fsel = 0, ready;
   logic [4:0] trim;
   real vin, out, now_s;
   real amplitude, frequency, start_s, stop_s, end_s, record_s;
-  int code, kind, cycles, record, every, count;
+  int code, kind, cycles, record, every, count, mode;
 
   // RUN SETTINGS
   // kind 0 is an impulse of area amplitude * step at start_s, kind 1 a sine burst of cycles
-  // from start_s, and en falls at stop_s.
+  // from start_s, and en falls at stop_s. fsel is held at mode, by default the measured one.
   initial begin
     if (!$value$plusargs("code=%d", code)) code = CODE_MID;
     if (!$value$plusargs("kind=%d", kind)) kind = 0;
@@ -23,6 +23,8 @@ module rq_model_bench;
     if (!$value$plusargs("stop=%f", stop_s)) stop_s = 0.0;
     if (!$value$plusargs("end=%f", end_s)) end_s = 0.0;
     if (!$value$plusargs("every=%d", every)) every = 1;
+    if (!$value$plusargs("mode=%d", mode)) mode = MODE_MEASURED;
+    fsel = mode != 0;
     trim = code[4:0];
     record = $fopen("model_wave.txt", "w");
     $fwrite(record, "time vin out ready\n");
@@ -53,9 +55,10 @@ module rq_model_bench;
       .UNITS_ON(UNITS_ON), .CODE_MID(CODE_MID), .START_S(START_S),
       .GM1(GM1), .GM2(GM2), .GM3(GM3), .GM_EXPONENT(GM_EXPONENT),
       .IMAX1(IMAX1), .IMAX2(IMAX2), .IMAX3(IMAX3), .TAU1(TAU1), .TAU2(TAU2),
-      .C1(C1), .C2(C2), .G1(G1), .G2(G2), .VOS(VOS), .STEP_S(STEP_S)
+      .C1(C1), .C2(C2), .G1(G1), .G2(G2), .VOS(VOS), .STEP_S(STEP_S),
+      .MODE_RATIO(MODE_RATIO), .MODE_MEASURED(MODE_MEASURED)
   ) dut (
-      .step(step), .clk(clk), .rst_n(rst_n), .en(en), .trim(trim),
+      .step(step), .clk(clk), .rst_n(rst_n), .en(en), .fsel(fsel), .trim(trim),
       .vin(vin), .vcm(VCM), .out(out), .ready(ready)
   );
 

@@ -17,12 +17,15 @@ module rq_ramquad #(
     parameter real G1 = 0.0,
     parameter real G2 = 0.0,
     parameter real VOS = 0.0,
-    parameter real STEP_S = 0.0
+    parameter real STEP_S = 0.0,
+    parameter real MODE_RATIO = 1.0,
+    parameter int MODE_MEASURED = 0
 ) (
     input  logic       step,
     input  logic       clk,
     input  logic       rst_n,
     input  logic       en,
+    input  logic       fsel,
     input  logic [4:0] trim,
     input  real        vin,
     input  real        vcm,
@@ -30,7 +33,7 @@ module rq_ramquad #(
     output logic       ready
 );
 
-  logic bias_en, pre_n;
+  logic bias_en, pre_n, mode;
   real current, bp, lp;
 
   // SEQUENCER
@@ -38,16 +41,19 @@ module rq_ramquad #(
       .clk(clk),
       .rst_n(rst_n),
       .en(en),
+      .fsel(fsel),
       .bias_en(bias_en),
       .pre_n(pre_n),
-      .ready(ready)
+      .ready(ready),
+      .mode(mode)
   );
 
   // BIAS BANK
   rq_bias #(
-      .UNITS_ON(UNITS_ON), .CODE_MID(CODE_MID), .START_S(START_S), .STEP_S(STEP_S)
+      .UNITS_ON(UNITS_ON), .CODE_MID(CODE_MID), .START_S(START_S), .STEP_S(STEP_S),
+      .MODE_RATIO(MODE_RATIO), .MODE_MEASURED(MODE_MEASURED)
   ) bias (
-      .step(step), .bias_en(bias_en), .trim(trim), .current(current)
+      .step(step), .bias_en(bias_en), .mode(mode), .trim(trim), .current(current)
   );
 
   // BIQUAD

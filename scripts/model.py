@@ -9,10 +9,9 @@ import numpy as np
 
 from measure import error_pct, read_columns, thd_dbc, tone_amplitude
 from spice_run import ROOT, corner, need, run_deck
-from trim import F0_MEASURE, bench_body, set_code
+from trim import F0_MEASURE, MODE_HZ, bench_body, set_code
 
 CODE_MID = 16
-PROBE_HZ = 40e3
 STEP_S = 5e-9
 CLOCK_S = 1e-6
 EN_RISE_S = 10e-6
@@ -25,8 +24,8 @@ MODEL_SOURCES = ["model/rq_bias.sv", "model/rq_filter.sv", "model/rq_ramquad.sv"
                  "model/rq_model_bench.sv", "rtl/rq_seq.sv"]
 PARAMETER_NAMES = ["UNITS_ON", "CODE_MID", "START_S", "GM1", "GM2", "GM3", "GM_EXPONENT",
                    "IMAX1", "IMAX2", "IMAX3", "TAU1", "TAU2", "C1", "C2", "G1", "G2", "VOS",
-                   "STEP_S", "CLOCK_S", "EN_RISE_S", "VCM"]
-INTEGER_PARAMETERS = {"UNITS_ON", "CODE_MID"}
+                   "STEP_S", "CLOCK_S", "EN_RISE_S", "VCM", "MODE_RATIO", "MODE_MEASURED"]
+INTEGER_PARAMETERS = {"UNITS_ON", "CODE_MID", "MODE_MEASURED"}
 
 
 # CELL COUNTS
@@ -53,11 +52,12 @@ def code_current(code, on):
 
 # REUSED BENCHES
 def deck_body(name):
-    # A project deck without its title, its .end and the cells that run_deck includes.
+    # A project deck without its title, its .end, the cells that run_deck includes and its
+    # default fsel, which the header sets.
     lines = (ROOT / "benches" / name).read_text().splitlines()[1:]
     body = []
     for line in lines:
-        if line.strip().lower() == ".end" or line.startswith(".include cells/"):
+        if line.strip().lower() == ".end" or line.startswith(".include cells/") or re.match(r"\.param\s+fsel\s*=", line):
             continue
         body.append(line.replace(".include benches/", f".include {ROOT / 'benches'}/"))
     return "\n".join(body)
@@ -98,7 +98,7 @@ def unit_body(vdd, currents):
 
 
 # CORE ADMITTANCES
-def probe_body(vdd):
+def probe_body(vdd, frequency):
     # The analog top with bp and lp brought out, each held at mid-supply by a source, at mid code.
     afe = (ROOT / "cells" / "rq_afe.spice").read_text()
     afe, renamed = re.subn(r"(?m)^\.subckt rq_afe (.*)$", r".subckt rq_afe_probe \1 bp lp", afe)
@@ -108,7 +108,7 @@ def probe_body(vdd):
         raise ValueError("rq_afe or its bench no longer has the expected instance lines")
     measures = []
     for drive, names in (("vinput", ["vbp"]), ("vbp", ["vbp", "vlp"]), ("vlp", ["vbp", "vlp"])):
-        measures.append(f"alter {drive} acmag=1\nac lin 1 {PROBE_HZ} {PROBE_HZ}")
+        measures.append(f"alter {drive} acmag=1\nac lin 1 {frequency} {frequency}")
         node = {"vinput": "vin", "vbp": "bp", "vlp": "lp"}[drive]
         for name in names:
             # current into the circuit at the held node, over the driven voltage
@@ -277,10 +277,13 @@ def measure_blocks(conditions):
 
     # BIAS BANK
     # benches/bias.sp: start-up and the final currents into OTA loads at mid code.
+    # The bench runs in the header's mode and then flips to the other one.
     bias = run_deck(folder, "model_bias", header, netlist, deck_body("bias.sp"))
-    start_us, ib1_na, ib2_na, ib3_na = need(bias, ["start_us", "ib1_na", "ib2_na", "ib3_na"], "bias bench")
-    if min(start_us, ib1_na, ib2_na, ib3_na) <= 0:
+    start_us, ib1_na, ib2_na, ib3_na, flipped_na = need(
+        bias, ["start_us", "ib1_na", "ib2_na", "ib3_na", "ib1_flipped_na"], "bias bench")
+    if min(start_us, ib1_na, ib2_na, ib3_na, flipped_na) <= 0:
         raise RuntimeError("bias bench printed a current or start time that is not positive")
+    mode_ratio = flipped_na / ib1_na if conditions["fsel"] == 0 else ib1_na / flipped_na
 
     # OTA UNITS
     # Each unit of a group takes its share of the group's bias current.
@@ -314,15 +317,19 @@ def measure_blocks(conditions):
         "CLOCK_S": CLOCK_S,
         "EN_RISE_S": EN_RISE_S,
         "VCM": vdd / 2,
+        "MODE_RATIO": mode_ratio,
+        "MODE_MEASURED": conditions["fsel"],
     }
 
     # CORE NODES
-    probe = run_deck(folder, "model_core", header, netlist, probe_body(vdd))
+    # At the mode's own f0, where the excess phase matters.
+    probe_hz = MODE_HZ[conditions["fsel"]]
+    probe = run_deck(folder, "model_core", header, netlist, probe_body(vdd, probe_hz))
     admittances = {}
     for key in ("bp_vin", "bp_bp", "lp_bp", "bp_lp", "lp_lp"):
         real, imag = need(probe, [f"y_{key}_re", f"y_{key}_im"], "core probe")
         admittances[key] = complex(real, imag)
-    parameters.update(core_parameters(admittances, PROBE_HZ, parameters["GM3"]))
+    parameters.update(core_parameters(admittances, probe_hz, parameters["GM3"]))
     return parameters
 
 
@@ -475,8 +482,8 @@ def snapshot_changes(parameters_path):
 
 
 def record_parameters(conditions, binary, commit):
-    if os.environ.get("SIGNOFF_CORNER") != "tt":
-        raise RuntimeError("the snapshot is taken at tt")
+    if os.environ.get("SIGNOFF_CORNER") != "tt" or conditions["fsel"] != 0:
+        raise RuntimeError("the snapshot is taken at tt in the first mode")
     text = (conditions["dir"] / "rq_model_parameters.svh").read_text()
     SNAPSHOT.write_text(f"// Generated by make model-parameters from the model bench at tt on commit {commit}; "
                         f"the logic bench runs the model with these parameters.\n{text}")
@@ -504,6 +511,7 @@ def main():
     print(f"start_us = {parameters['START_S'] * 1e6:.4g}")
     print(f"offset_mv = {parameters['VOS'] * 1e3:.4g}")
     print(f"gm_exponent = {parameters['GM_EXPONENT']:.4g}")
+    print(f"mode_ratio = {parameters['MODE_RATIO']:.5g}")
     print(f"f0_khz = {f0_model / 1e3:.5g}")
     print(f"q = {q_model:.4g}")
     print(f"f0_transistors_khz = {f0_transistors / 1e3:.5g}")
@@ -514,7 +522,7 @@ def main():
     if record == "model-parameters":
         record_parameters(conditions, binary, commit_name())
     nominal = "MC_MM_SWITCH=0" in conditions["header"].replace(" ", "")
-    if os.environ.get("SIGNOFF_CORNER") == "tt" and nominal:
+    if os.environ.get("SIGNOFF_CORNER") == "tt" and nominal and conditions["fsel"] == 0:
         print(f"snapshot_changes = {snapshot_changes(folder / 'rq_model_parameters.svh')}")
     if record and record != "model-parameters":
         RECORDS[record](conditions, binary, commit_name())

@@ -41,12 +41,13 @@ def with_mode(header, fsel):
 
 
 def at_trim_conditions(header, temp=27, vdd=1.8):
-    # The trim code is chosen at 27 C and 1.8 V on the corner's own process and mismatch draw.
+    # The trim code is chosen at 27 C and 1.8 V on the corner's own process and mismatch draw, in
+    # the first mode: the second mode runs at the code chosen at 40 kHz.
     header, temps = re.subn(r"(?m)^\.temp\s+\S+", f".temp {temp}", header)
     header, vdds = re.subn(r"(?m)^\.param\s+vdd\s*=\s*\S+", f".param vdd={vdd}", header)
     if temps != 1 or vdds != 1:
         raise ValueError("header has no single .temp and .param vdd line")
-    return header
+    return with_mode(re.sub(r"(?m)^\.param\s+fsel\s*=.*\n?", "", header), 0)
 
 
 def need(figures, names, deck):
@@ -95,6 +96,7 @@ def whole_circuit(vdd, en_rise, clock_cycles=None):
     return f"""{top_bench()}
 * CONTROLS
 vrst rst_source 0 {vdd}
+vfsel fsel_source 0 {{vdd*fsel}}
 vclk clk_source 0 pulse(0 {vdd} 0.5u 10n 10n 490n 1u{count})
 ven en_source 0 pwl(0 0 {en_rise} 0 {en_rise + 10e-9} {vdd})
 """

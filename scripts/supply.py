@@ -94,6 +94,7 @@ def controls(vdd, clock, timeline):
     return f"""* CONTROLS
 vclk clk_source 0 {clock}
 ven en_source 0 {pwl(vdd, timeline["en"])}
+vfsel fsel_source 0 {{vdd*fsel}}
 vrst rst_source 0 {pwl(vdd, timeline["rst_n"])}
 """
 
@@ -149,15 +150,18 @@ vlogic vdd_logic 0 {vdd}
 ren en_source en 1k
 rrst rst_source rst_n 1k
 rclk clk_source clk 1k
+rfsel fsel_source fsel 1k
 cen en 0 10f
 crst rst_n 0 10f
 cclk clk 0 10f
+cfsel fsel 0 10f
 
 * SEQUENCER AND LOADS
-xsequencer vdd_logic 0 clk rst_n en bias_en pre_n ready rq_seq_gates
+xsequencer vdd_logic 0 clk rst_n en fsel bias_en pre_n ready mode rq_seq_gates
 cbias bias_en 0 200f
 cpre pre_n 0 50f
 cready ready 0 20f
+cmode mode 0 50f
 
 {controls(vdd, clock, LOGIC)}
 .control

@@ -5,6 +5,8 @@ from measure import bisect_code, error_pct
 from spice_run import ROOT, at_trim_conditions, corner, run_deck
 
 TARGET_HZ = 40e3
+# f0 of each mode
+MODE_HZ = {0: 40e3, 1: 58e3}
 BITS = 5
 
 F0_MEASURE = """ac dec 400 4k 400k
@@ -135,12 +137,16 @@ def f0_at_corner(conditions, folder, code):
 def main():
     conditions = corner()
     code, measured = search(conditions, conditions["dir"])
+    # In the second mode the code searched at 40 kHz is held, and f0 is read against 58 kHz.
     f0 = f0_at_corner(conditions, conditions["dir"], code)
     print(f"code = {code}")
     print(f"f0_search_khz = {measured[code] / 1e3:.5g}")
     print(f"f0_khz = {f0 / 1e3:.5g}")
-    print(f"f0_err_pct = {error_pct(f0, TARGET_HZ):.4g}")
-    print(f"drift_pct = {(f0 / measured[code] - 1) * 100:.4g}")
+    print(f"f0_err_pct = {error_pct(f0, MODE_HZ[conditions['fsel']]):.4g}")
+    if conditions["fsel"] == 0:
+        print(f"drift_pct = {(f0 / measured[code] - 1) * 100:.4g}")
+    else:
+        print(f"mode_ratio = {f0 / measured[code]:.5g}")
 
 
 if __name__ == "__main__":

@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 
@@ -27,6 +28,18 @@ FINAL_BAND = 50e-6
 RING_PERIOD = 25e-6
 NAMES = ["time", "v(en)", "v(ref_en)", "v(xdut.pre_n)", "v(ready)", "v(out)"]
 
+# MODE CHANGE WHILE AWAKE
+# Second mode only: a wake in the bench's mode, then fsel flips to the other mode and back, each
+# flip AWAKE after the one before. The sequencer holds the capacitors for N_PRE cycles while the
+# bias steps and raises READY N_SETTLE cycles after their release, as on a wake with the bias
+# already on. The clock runs from CLOCK_LEAD before en, and again before the second flip, until
+# READY has been up two cycles: with the clock running throughout, the run took 7 min at tt.
+# Each flip comes 0.7 us after a rising clock edge, in the low phase.
+CHANGE_EN = CLOCK_LEAD + 20e-6
+FIRST_FLIP = CHANGE_EN + 100.7e-6
+FLIPS = [(FIRST_FLIP, FIRST_FLIP + AWAKE), (FIRST_FLIP + AWAKE, FIRST_FLIP + 2 * AWAKE)]
+CHANGE_NAMES = ["time", "v(fsel)", "v(xdut.mode)", "v(xdut.pre_n)", "v(ready)", "v(out)"]
+
 
 def us(seconds):
     return f"{seconds * 1e6:.6g}u"
@@ -47,6 +60,7 @@ rvin mid vin 1k
 * It stops once READY is up: the counter has saturated and the sequencer's outputs are static.
 * The second wake follows a power-down with en alone low.
 vrst rst_source 0 {vdd}
+vfsel fsel_source 0 {{vdd*fsel}}
 vclk clk_source clk_second pulse(0 {vdd} {us(first_en - CLOCK_LEAD)} 10n 10n 490n 1u {cycles})
 vclk_second clk_second 0 pulse(0 {vdd} {us(second_en - CLOCK_LEAD)} 10n 10n 490n 1u {cycles})
 ven en_source 0 pwl({pwl})
@@ -63,6 +77,87 @@ wrdata wake.txt v(en) v(ref_en) v(xdut.pre_n) v(ready) v(out)
 """
 
 
+def change_body(code, vdd, fsel):
+    flips = [start for start, _ in FLIPS]
+    first_cycles = round((flips[0] - CHANGE_EN + CLOCK_LEAD + CLOCK_AFTER_EN) / 1e-6)
+    second_cycles = round((CLOCK_LEAD + CLOCK_AFTER_EN) / 1e-6)
+    # the second stretch keeps the first one's phase
+    clock_start = CHANGE_EN - CLOCK_LEAD
+    second_start = clock_start + math.floor((flips[1] - CLOCK_LEAD - clock_start) / 1e-6 + 1e-6) * 1e-6
+    levels = [fsel, 1 - fsel, fsel]
+    edges = [(0, levels[0])]
+    for flip, level in zip(flips, levels[1:]):
+        edges += [(flip, edges[-1][1]), (flip + 10e-9, level)]
+    fsel_pwl = " ".join(f"{us(time)} {level * vdd:g}" for time, level in edges)
+    return f"""{top_bench()}
+* INPUT AT MID-SUPPLY
+rvin mid vin 1k
+
+* CONTROLS
+vrst rst_source 0 {vdd}
+vfsel fsel_source 0 pwl({fsel_pwl})
+vclk clk_source clk_second pulse(0 {vdd} {us(clock_start)} 10n 10n 490n 1u {first_cycles})
+vclk_second clk_second 0 pulse(0 {vdd} {us(second_start)} 10n 10n 490n 1u {second_cycles})
+ven en_source 0 pwl(0 0 {us(CHANGE_EN)} 0 {us(CHANGE_EN + 10e-9)} {vdd})
+
+.control
+set num_threads=1
+{set_code(code, vdd)}
+save v(fsel) v(xdut.mode) v(xdut.pre_n) v(ready) v(out)
+tran 0.1u {us(FLIPS[-1][1])} 0 0.2u
+set wr_singlescale
+set wr_vecnames
+wrdata change.txt v(fsel) v(xdut.mode) v(xdut.pre_n) v(ready) v(out)
+.endc
+"""
+
+
+def final_value(time, out, end, name):
+    # The output's last value in the window, once it no longer rings by more than FINAL_BAND.
+    if time[-1] < end * (1 - 1e-9):
+        raise ValueError(f"{name}: the record ends before the window")
+    window = time <= end
+    final = out[window][-1]
+    tail = window & (time >= end - RING_PERIOD)
+    drift = np.max(np.abs(out[tail] - final))
+    if drift > FINAL_BAND:
+        raise ValueError(f"{name}: the output moves {drift * 1e6:.0f} uV in the window's last "
+                         f"{RING_PERIOD * 1e6:g} us")
+    return window, final
+
+
+def change_figures(columns, vdd, fsel):
+    # For each flip: READY and the output's settling from the edge of fsel, and READY minus the
+    # settling (finding e5 of the design review: a mode change has its own figure).
+    time = columns["time"]
+    half = vdd / 2
+    figures = {}
+    ready, settle, margin = [], [], []
+    for number, ((start, end), level) in enumerate(zip(FLIPS, [1 - fsel, fsel]), 1):
+        flip = first_crossing(time, columns["v(fsel)"], half, rising=level == 1, after=start - 1e-6)
+        mode_edge = first_crossing(time, columns["v(xdut.mode)"], half, rising=level == 1, after=flip)
+        pre_fall = first_crossing(time, columns["v(xdut.pre_n)"], half, rising=False, after=flip)
+        pre_rise = first_crossing(time, columns["v(xdut.pre_n)"], half, after=pre_fall)
+        ready_fall = first_crossing(time, columns["v(ready)"], half, rising=False, after=flip)
+        ready_rise = first_crossing(time, columns["v(ready)"], half, after=ready_fall)
+        if max(mode_edge, pre_fall, ready_fall) - flip > 3e-6:
+            raise ValueError(f"flip {number}: mode, pre_n or READY moved more than 3 us after fsel")
+        if ready_rise > end:
+            raise ValueError(f"flip {number}: READY rose after the window")
+        window, final = final_value(time, columns["v(out)"], end, f"flip {number}")
+        settled = settle_time(time[window], columns["v(out)"][window], flip, TOLERANCE, final)
+        ready.append((ready_rise - flip) * 1e6)
+        settle.append(settled * 1e6)
+        margin.append(ready[-1] - settle[-1])
+        figures[f"change{number}_ready_us"] = ready[-1]
+        figures[f"change{number}_settle_us"] = settle[-1]
+        figures[f"change{number}_precharge_us"] = (pre_rise - mode_edge) * 1e6
+    figures["change_ready_us"] = max(ready)
+    figures["change_settle_us"] = max(settle)
+    figures["change_margin_us"] = min(margin)
+    return figures
+
+
 def wake_figures(columns, vdd):
     time = columns["time"]
     half = vdd / 2
@@ -76,15 +171,7 @@ def wake_figures(columns, vdd):
         for name, edge in (("bias", bias_rise), ("pre", pre_rise), ("ready", ready_rise)):
             if edge > end:
                 raise ValueError(f"wake {number}: {name} rose after the window")
-        if time[-1] < end * (1 - 1e-9):
-            raise ValueError(f"wake {number}: the record ends before the window")
-        window = time <= end
-        final = columns["v(out)"][window][-1]
-        tail = window & (time >= end - RING_PERIOD)
-        drift = np.max(np.abs(columns["v(out)"][tail] - final))
-        if drift > FINAL_BAND:
-            raise ValueError(f"wake {number}: the output moves {drift * 1e6:.0f} uV in the window's last "
-                             f"{RING_PERIOD * 1e6:g} us")
+        window, final = final_value(time, columns["v(out)"], end, f"wake {number}")
         settled = settle_time(time[window], columns["v(out)"][window], en_rise, TOLERANCE, final)
         ready.append((ready_rise - en_rise) * 1e6)
         settle.append(settled * 1e6)
@@ -113,6 +200,12 @@ def main():
     print(f"code = {code}")
     for name, value in wake_figures(read_columns(folder / "wake.txt", NAMES), conditions["vdd"]).items():
         print(f"{name} = {value:.4g}")
+    if conditions["fsel"] == 1:
+        run_deck(folder, "change", conditions["header"], conditions["netlist"],
+                 change_body(code, conditions["vdd"], conditions["fsel"]))
+        for name, value in change_figures(read_columns(folder / "change.txt", CHANGE_NAMES), conditions["vdd"],
+                                                  conditions["fsel"]).items():
+            print(f"{name} = {value:.4g}")
 
 
 if __name__ == "__main__":

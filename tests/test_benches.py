@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from spice_run import at_trim_conditions
-from wake import WAKES, wake_body, wake_figures
+from spice_run import at_trim_conditions, with_mode
+from wake import FLIPS, WAKES, change_body, change_figures, wake_body, wake_figures
 
 VDD = 1.8
 
@@ -83,6 +83,76 @@ def test_trim_conditions_replace_temperature_and_supply():
     moved = at_trim_conditions(header)
     assert ".temp 27\n" in moved and ".param vdd=1.8\n" in moved
     assert ".option seed=3" in moved and ".temp 0" not in moved
+
+
+def test_trim_conditions_search_in_the_first_mode():
+    header = "* ss_cold\n.temp 0\n.param vdd=1.7\n.param fsel=1.0\n"
+    moved = at_trim_conditions(header)
+    assert ".param fsel=0\n" in moved and "fsel=1" not in moved
+
+
+# MODE
+def test_mode_written_once_when_the_header_has_none():
+    assert with_mode(".param vdd=1.8\n", "0").endswith(".param vdd=1.8\n.param fsel=0\n")
+    assert with_mode(".param vdd=1.8\n.param fsel=1.0\n", "1.0").count("fsel") == 1
+
+
+def test_mode_other_than_zero_or_one_fails():
+    with pytest.raises(ValueError):
+        with_mode(".param vdd=1.8\n", "2")
+    with pytest.raises(ValueError):
+        with_mode(".param vdd=1.8\n.param fsel=1.0\n", "0")
+
+
+def change_record(fsel=1, settle_tau=10e-6, ready_delay=88e-6):
+    end = FLIPS[-1][1]
+    time = np.linspace(0, end, int(round(end / 10e-9)) + 1)
+    levels = [fsel, 1 - fsel, fsel]
+    fsel_wave = np.full_like(time, levels[0] * VDD)
+    mode = np.full_like(time, levels[0] * VDD)
+    pre = np.full_like(time, VDD)
+    ready = np.full_like(time, VDD)
+    out = np.full_like(time, 0.9)
+    for (flip, window_end), level in zip(FLIPS, levels[1:]):
+        inside = (time >= flip) & (time < window_end)
+        fsel_wave[time >= flip] = level * VDD
+        mode[time >= flip + 1.3e-6] = level * VDD
+        pre[inside & (time < flip + 33.3e-6)] = 0
+        ready[inside & (time < flip + ready_delay)] = 0
+        ring = inside & (time > flip + 33.3e-6)
+        out[ring] += 0.02 * np.exp(-(time[ring] - flip - 33.3e-6) / settle_tau)
+    return {"time": time, "v(fsel)": fsel_wave, "v(xdut.mode)": mode, "v(xdut.pre_n)": pre,
+            "v(ready)": ready, "v(out)": out}
+
+
+def test_change_figures_known_record():
+    figures = change_figures(change_record(), VDD, 1)
+    # 20 mV decaying with 10 us to 3 mV takes ln(20/3) * 10 us after the release
+    assert figures["change_settle_us"] == pytest.approx(33.3 + 10 * np.log(20 / 3), abs=0.05)
+    assert figures["change_ready_us"] == pytest.approx(88, abs=0.02)
+    assert figures["change_margin_us"] == pytest.approx(88 - 33.3 - 10 * np.log(20 / 3), abs=0.05)
+    assert figures["change1_precharge_us"] == pytest.approx(32, abs=0.02)
+
+
+def test_change_ready_before_settling_is_negative():
+    figures = change_figures(change_record(settle_tau=25e-6, ready_delay=60e-6), VDD, 1)
+    assert figures["change_margin_us"] < 0
+
+
+def test_change_without_mode_edge_fails():
+    record = change_record()
+    record["v(xdut.mode)"] = np.full_like(record["time"], VDD)
+    with pytest.raises(ValueError):
+        change_figures(record, VDD, 1)
+
+
+def test_change_flips_in_the_clock_low_phase_and_back():
+    text = change_body(17, VDD, 1)
+    first, second = (start for start, _ in FLIPS)
+    assert f"pwl(0u 1.8 {first * 1e6:g}u 1.8 {first * 1e6 + 0.01:g}u 0 {second * 1e6:g}u 0 {second * 1e6 + 0.01:g}u 1.8)" in text
+    # clock edges rise at whole microseconds after 20 us; each flip comes 0.7 us after one
+    for flip in (first, second):
+        assert round((flip * 1e6 - 20) % 1, 6) == 0.7
 
 
 def test_trim_conditions_garbled_header_fails():

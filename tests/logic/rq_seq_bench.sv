@@ -61,9 +61,10 @@ module rq_seq_bench;
   always #(STEP_S * 1.0e9 / 2) step = ~step;
 
   rq_bias #(
-      .UNITS_ON(UNITS_ON), .CODE_MID(CODE_MID), .START_S(START_S), .STEP_S(STEP_S)
+      .UNITS_ON(UNITS_ON), .CODE_MID(CODE_MID), .START_S(START_S), .STEP_S(STEP_S),
+      .MODE_RATIO(MODE_RATIO), .MODE_MEASURED(MODE_MEASURED)
   ) bias (
-      .step(step), .bias_en(bias_en), .trim(5'(CODE_MID)), .current(current)
+      .step(step), .bias_en(bias_en), .mode(mode), .trim(5'(CODE_MID)), .current(current)
   );
 
   rq_filter #(

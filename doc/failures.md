@@ -57,6 +57,11 @@ Each entry is a failure that we met while building ramquad, with its cause and t
   - Third attempt, the specified doublet. Two lvt pairs without cascodes at the same W/L (a copy of the unit, same runs) rise 1.13% from 1.8 V, 27 C to 1.9 V, 70 C, against 1.29%, but the unit's gain falls to 72 against the ota_gain row's 300.
   - What would mend it: input devices in isolated p-wells (deep n-well) with their bodies on their tails, or a tail current that follows n. The first costs area in every unit (the core stands at 43,189 um2 against its 45,000 um2 goal) and the body-tied copy's gain fell to 204, so it needs its own design work; we leave it open.
 
+- **16 / 11 alone put the second mode's f0 0.7% low (review finding e2).** With 5 of the sum diode's 16 units switched out, f0 at fsel = 1 over f0 at fsel = 0 read 1.4402 at tt, 1.4387 at ss_cold and 1.4410 at ff_hot (ac bench at mid code, extracted core), because gm per current falls at the higher density. One always-on unit is now drawn at 0.875 and one switched unit at 1.12 of the unit width, which moves about 0.08 of a unit to the switched side: the current rises 1.4644 times and f0 1.4499 / 1.4484 / 1.4506 times, with the first mode's currents within 0.01% of before (runs on the branch that landed as commit 8901386).
+- **Mode switch in the sum node's drain line.** A std-Vt pfet (w = 1, l = 0.5) between a diode unit and the sum node dropped 0.16 to 0.56 V, because the sum node sits only 0.56 to 0.87 V above ground. Each switch now sits inside its unit, between the long bottom device and the self-cascode's top, where its source is near vdda and it drops about 2 mV.
+- **Partial unit in another model bin.** A switched fraction drawn as a 0.42 um wide unit carried about 4.5 times its share of current, because narrow devices fall in another bin of the kit's model, and the first mode's f0 fell 2.5% (39.105 to 38.108 kHz at tt). Both odd-sized units are now wider, at 3.5 and 4.48 um, in the unit's own bin.
+- **Mode flip settles in 4.2 to 4.6 us, not 1 to 2 us.** The design review expected the bias step on a mode flip to settle in 1 to 2 us. The bias bench, which judges it as start-up at each load's gate line, reads 4.2 to 4.6 us at the three corners in both directions; on a rise the source current first dips to 0.62 of its new value, and ib3's two-unit line settles last. It is inside the 32 us precharge that the sequencer holds on every mode change, so no row moves; we keep it as measured.
+
 ## ADC buffer
 
 - **Plain two-stage opamp had no headroom.** An nfet pair with a pfet mirror load needed about 1.9 V at ss_cold, because the pfet |Vgs| is near 1 V at 1 uA. We folded the first stage (pfet cascodes with their gates at vssa into an nfet mirror) and kept the nfet common-source second stage with Miller compensation.

@@ -2,6 +2,8 @@
 
 rq_seq (rtl/rq_seq.sv) wakes the filter on a 1 MHz clock: a two-flop synchroniser on en, bias_en two edges after the first edge that samples en high, pre_n N_PRE = 32 edges later, READY N_SETTLE = 54 edges after that. en or rst_n low clears every flop asynchronously and zeroes every output combinationally (design-review R6).
 
+fsel selects the second centre frequency. It passes its own two-flop synchroniser on the gated clock, cleared with the others, and mode is the synchronised fsel ANDed with en and rst_n, so the all-zero state stays the power-down state. On a wake with fsel high, mode rises at edge 1 and bias_en at edge 2, so the bias bank starts in its mode. A change of the synchronised fsel while the bias is on is a wake without the bias start: on the edge where it changes, mode switches and pre_n and READY fall; pre_n rises 32 edges later and READY 54 after that, and bias_en stays high. A change during the precharge count restarts it. The change is the two synchroniser flops' difference, so the mode costs two flops (14 in all).
+
 | port | direction | meaning |
 |---|---|---|
 | clk | in | 1 MHz bench clock |
@@ -10,6 +12,8 @@ rq_seq (rtl/rq_seq.sv) wakes the filter on a 1 MHz clock: a two-flop synchronise
 | bias_en | out | bias on, also the reference enable |
 | pre_n | out | precharge released |
 | ready | out | output settled |
+| fsel | in | 0: 40 kHz, 1: 58 kHz |
+| mode | out | synchronised fsel to the bias bank, low in power-down |
 
 ## Benches
 
@@ -30,9 +34,17 @@ rq_seq (rtl/rq_seq.sv) wakes the filter on a 1 MHz clock: a two-flop synchronise
 | short_en_pulse | en high for 200 ns in the low phase, 600 ns across a rising edge, 300 ns in the high phase: no output rises, and the next wake has full timing |
 | en_dropped_in_precharge | en low after edge 17, halfway through the precharge count: outputs low at once, pre_n and READY never rise, and the next wake has full timing |
 | ready_after_settle | at each of the five full wakes (first, second, after reset, after the pulses, after the drop), READY no earlier than the output's last sample outside 3 mV of its final value (150 cycles after READY) |
+| fsel_changed_in_power_down | fsel moves while en is low: no output moves, and the next wake has mode at edge 1 and bias_en at 2 |
+| second_mode_wake | a wake with fsel high: mode at edge 1, bias_en 2, pre_n 34, READY 88, as in the first mode |
+| fsel_changed_awake | fsel flips while awake, in both directions: at every edge, mode switches and pre_n and READY fall on the edge where the synchronised fsel changes, pre_n returns 32 edges and READY 86 edges after it, and bias_en never falls |
+| fsel_changed_in_precharge | fsel flips during the precharge count: the count restarts from the change |
+| fsel_with_en | fsel rising with en and fsel falling with en, in the same low phase: each wake comes up in the new mode with full timing |
 | reset_wake | Icarus: READY at edge 88 after reset, so the flops did leave reset |
 | power_up_en_high_in_reset | Icarus: powered up with rst_n low and en high; no output unknown, READY at edge 88 after the reset's release |
 | power_up_en_low_without_reset | Icarus: powered up with en low and rst_n high, no reset; no output unknown, READY at edge 88 after en rises |
+| power_up_fsel_high | Icarus: powered up with fsel high and no reset; mode at edge 1, bias_en at 2, READY at 88 after en rises. Every reset case also holds mode low in reset and power-down |
+
+fsel rising one clock edge after en is not a case: mode and bias_en then rise on the same edge, so the bank starts in the second mode from its first current. The datasheet asks for fsel to be set at or before en.
 
 ## Results
 
