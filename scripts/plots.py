@@ -27,6 +27,7 @@ FIGURE_INCHES = (8, 5)
 DPI = 100
 MAX_BYTES = 100_000
 TARGET_KHZ = 40
+MODE_KHZ = {0: 40, 1: 58}
 RESPONSE = "ac_response.txt"
 RESPONSE_NAMES = ["frequency", "vdb(out)"]
 ECHO_NAMES = ["time", "v(vin)", "v(out)", "v(ready)"]
@@ -109,6 +110,24 @@ def read_ac(run):
         corners[corner] = (frequency, gain, samples)
         folders.append(nominal)
     return corners, same_sources(folders)
+
+
+def mode_folder(bench, corner):
+    # A row's at = {fsel = [1]} runs in CORNER_fsel_1, or CORNER_fsel_1.0 when given on the command line.
+    found = [bench / f"{corner}_fsel_{name}" for name in ("1", "1.0") if (bench / f"{corner}_fsel_{name}").is_dir()]
+    if len(found) != 1:
+        raise FileNotFoundError(f"{bench}: no single second-mode folder for {corner}")
+    return found[0]
+
+
+def read_modes(run):
+    bench = run / "spec" / "ac"
+    modes, folders = {}, []
+    for corner in CORNERS:
+        for mode, folder in ((0, bench / corner), (1, mode_folder(bench, corner))):
+            modes[corner, mode] = read_response(folder / RESPONSE)
+            folders.append(folder)
+    return modes, same_sources(folders)
 
 
 def read_wake(run):
@@ -219,6 +238,23 @@ def plot_ac(corners, sources, run, commit, path):
     return finish(figure, "ramquad response at tt, ss_cold and ff_hot, simulated", caption, path)
 
 
+def plot_modes(modes, sources, run, commit, path):
+    figure, axis = new_figure()
+    for (corner, mode), (frequency, gain) in modes.items():
+        axis.semilogx(frequency / 1e3, gain, color=CORNERS[corner], linewidth=1.2, linestyle="-" if mode == 0 else "--",
+                      label=f"{corner}, fsel = {mode}")
+    for khz in MODE_KHZ.values():
+        axis.axvline(khz, color="grey", linestyle=":", linewidth=0.8)
+    axis.set_xlabel("frequency (kHz)")
+    axis.set_ylabel("gain, vin to out (dB)")
+    axis.set_ylim(top=5)
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(loc="lower center", fontsize=8, ncol=2)
+    caption = (f"{run_caption(run, commit, sources)} Nominal at each corner, mid code 16: solid fsel = 0 "
+               f"(40 kHz), dashed fsel = 1 (58 kHz), the same code in both modes.")
+    return finish(figure, "ramquad response in both modes at tt, ss_cold and ff_hot, simulated", caption, path)
+
+
 def plot_wake(columns, sources, run, commit, path):
     time = columns["time"]
     vdd = np.max(columns["v(en)"])
@@ -303,6 +339,7 @@ def main():
     try:
         run_name(run)
         ac = read_ac(run)
+        modes = read_modes(run)
         wake = read_wake(run)
         echo = read_echo(run)
         trim = read_trim_record(MODEL_DOC)
@@ -311,6 +348,7 @@ def main():
     FIGURES.mkdir(parents=True, exist_ok=True)
     sizes = {
         "ac_response.png": plot_ac(*ac, run, commit, FIGURES / "ac_response.png"),
+        "modes.png": plot_modes(*modes, run, commit, FIGURES / "modes.png"),
         "wake.png": plot_wake(*wake, run, commit, FIGURES / "wake.png"),
         "echo.png": plot_echo(*echo, run, commit, FIGURES / "echo.png"),
         "trim_curve.png": plot_trim(trim, configured_sources(), FIGURES / "trim_curve.png"),

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from plots import block_sources, read_ac, read_response, read_trim_record, run_name
+from plots import block_sources, read_ac, read_modes, read_response, read_trim_record, run_name
 
 CASES = Path(__file__).resolve().parent / "cases"
 RESPONSE = CASES / "ac_response.txt"
@@ -62,6 +62,19 @@ def test_read_ac_counts_samples_in_order(tmp_path):
     corners, sources = read_ac(run)
     assert [len(corners[name][2]) for name in ("tt", "ss_cold", "ff_hot")] == [2, 0, 1]
     assert sources == {"rq_core": "extracted", "rq_bias": "schematic", "rq_buf": "schematic"}
+
+
+def test_read_modes_takes_both_folders_of_each_corner(tmp_path):
+    run = write_run(tmp_path, samples=["tt_fsel_1", "ss_cold_fsel_1", "ff_hot_fsel_1.0", "tt_sample_1"])
+    modes, sources = read_modes(run)
+    assert sorted(modes) == sorted((corner, mode) for corner in ("tt", "ss_cold", "ff_hot") for mode in (0, 1))
+    assert sources["rq_core"] == "extracted"
+
+
+def test_read_modes_missing_second_mode_fails(tmp_path):
+    run = write_run(tmp_path, samples=["tt_fsel_1", "ss_cold_fsel_1"])
+    with pytest.raises(FileNotFoundError):
+        read_modes(run)
 
 
 def test_read_ac_missing_corner_fails(tmp_path):

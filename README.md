@@ -10,8 +10,8 @@ The filter is Malvar's three-OTA two-integrator loop wired as Bandpass II, with 
  vcm --[OTA1 gm1]--+     [OTA2 gm2]-- lp
  lp ---(-)         |  vcm --(-)       |
                   C1                 C2          both nodes precharged to vcm while pre_n = 0
- iref (PTAT 1 uA) --> rq_bias --> ib1 = ib2 (5-bit trim), ib3 = ib1 / 4, ibuf
- en, clk, rst_n --> rq_seq (d_cosim) --> bias_en, pre_n, ready  (bias_en also leaves as ref_en)
+ iref (PTAT 1 uA) --> rq_bias --> ib1 = ib2 (5-bit trim, x1.46 with mode), ib3 = ib1 / 4, ibuf
+ en, clk, rst_n, fsel --> rq_seq (d_cosim) --> bias_en, pre_n, ready, mode  (bias_en also leaves as ref_en)
 ```
 
 ## Results
@@ -109,11 +109,11 @@ Against the run before the CI-time levers, these were the levers; the figures af
 |---|---|---|
 | rq_ota | cells/rq_ota.spice | vdda vssa inp inn out ib |
 | rq_core | cells/rq_core.spice | vdda vssa vin vcm pre_n ib1 ib2 ib3 bp lp |
-| rq_bias | cells/rq_bias.spice | vdda vssa iref en trim0 trim1 trim2 trim3 trim4 ib1 ib2 ib3 ibuf |
+| rq_bias | cells/rq_bias.spice | vdda vssa iref en mode trim0 trim1 trim2 trim3 trim4 ib1 ib2 ib3 ibuf |
 | rq_buf | cells/rq_buf.spice | vdda vssa inp inn out ib en |
-| rq_afe | cells/rq_afe.spice | vdda vssa vin vcm iref bias_en pre_n trim0 trim1 trim2 trim3 trim4 out |
-| ramquad | cells/ramquad.spice | vdda vssa vin vcm iref en clk rst_n trim0 trim1 trim2 trim3 trim4 out ready ref_en |
-| rq_seq | rtl/rq_seq.sv | clk rst_n en, bias_en pre_n ready |
+| rq_afe | cells/rq_afe.spice | vdda vssa vin vcm iref bias_en mode pre_n trim0 trim1 trim2 trim3 trim4 out |
+| ramquad | cells/ramquad.spice | vdda vssa vin vcm iref en clk rst_n fsel trim0 trim1 trim2 trim3 trim4 out ready ref_en |
+| rq_seq | rtl/rq_seq.sv | clk rst_n en fsel, bias_en pre_n ready mode |
 
 rq_buf brings its inverting input out as `inn`, which rq_afe ties to `out` for unity gain. rq_afe is the analog top with static controls, used by the small-signal benches, because d_cosim holds the sequencer's outputs at zero outside a transient. ramquad adds the sequencer and is used in transients only.
 
@@ -122,6 +122,7 @@ rq_buf brings its inverting input out as `inn`, which rq_afe ties to `out` for u
 | en | wake request, CMOS level; low is power-down |
 | rst_n | reset, active low; low is also power-down |
 | clk | 1 MHz sequencer clock |
+| fsel | centre frequency, CMOS level: low 40 kHz, high 58 kHz; set at or before en |
 | trim4 to trim0 | f0 trim code, static, trim4 is the MSB; mid code 16 |
 | iref | PTAT reference current in, 1 uA at 27 C |
 | vcm | mid-supply reference in |
@@ -134,6 +135,10 @@ rq_buf brings its inverting input out as `inn`, which rq_afe ties to `out` for u
 |---|---|---|
 | en synchroniser | 2 | bias_en rises, reference and bias start |
 | precharge held | 32 (N_PRE) | pre_n rises, capacitors released |
+| settling | 54 (N_SETTLE) | ready rises |
+
+| fsel changes while awake | 2 | mode switches, pre_n and ready fall; the bias stays on |
+| precharge held | 32 (N_PRE) | pre_n rises |
 | settling | 54 (N_SETTLE) | ready rises |
 
 en or rst_n low clears every flop asynchronously and zeroes every output at once. The flops' clock passes a glitch-free gate (or2b, a latch reset by en and rst_n, and2), which holds the clock at its first gate in power-down, so no cell behind it switches.

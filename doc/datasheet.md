@@ -10,8 +10,8 @@ The filter is Malvar's three-OTA two-integrator loop wired as Bandpass II. Each 
  vcm --[OTA1 gm1]--+     [OTA2 gm2]-- lp
  lp ---(-)         |  vcm --(-)       |
                   C1                 C2          both nodes precharged to vcm while pre_n = 0
- iref (PTAT 1 uA) --> rq_bias --> ib1 = ib2 (5-bit trim), ib3 = ib1 / 4, ibuf
- en, clk, rst_n --> rq_seq --> bias_en, pre_n, ready  (bias_en also leaves as ref_en)
+ iref (PTAT 1 uA) --> rq_bias --> ib1 = ib2 (5-bit trim, x1.46 with mode), ib3 = ib1 / 4, ibuf
+ en, clk, rst_n, fsel --> rq_seq --> bias_en, pre_n, ready, mode  (bias_en also leaves as ref_en)
 ```
 
 ## Pins
