@@ -366,3 +366,56 @@ is not met.
        stand in ``signoff/pending``.
      - ``make crossings`` (ac at all 16, doc/crossings.md); ``make mc`` ac at the three
        corners and at the two combinations furthest from tt (doc/mismatch.md)
+
+Review of the second centre frequency
+-------------------------------------
+
+The plan of the second centre frequency (fsel, 58 kHz) was reviewed before it was built. The
+rows below are held by the second mode's project rows, each read with ``at = {fsel = [1]}``.
+e3 (the bias bank's size) belongs to the drawing of the bias bank and stands in
+``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - e1
+     - The pfet mirror sits near an inversion coefficient of 4, so its pole rises only about
+       1.25 times at 1.45 times the current, and Q rises by about 0.7% in the second mode.
+     - minor
+     - Stated. Q in the second mode reads 4.070 / 4.019 / 4.115 at tt, ss_cold and ff_hot, 0.27 to 0.65%
+       over the first mode's at the same corner, and the peak gain 0.47 / 0.38 / 0.56 dB.
+     - rows ``q_58k`` and ``peak_gain_58k`` at three corners (CI run of commit 138820b);
+       ``make mc`` ac, 300 samples at each corner in the second mode (doc/mismatch.md)
+   * - e2
+     - 16 / 11 with gm per current 1% lower at the higher density lands f0 about 0.6% low.
+     - minor
+     - 16 / 11 read 1.4402 at tt, 0.7% low (doc/failures.md). One always-on diode unit is
+       drawn at 0.875 and one switched unit at 1.12 of the unit width: the current rises
+       1.4644 times and f0 1.4499 / 1.4484 / 1.4506 times at tt, ss_cold and ff_hot (ac bench
+       at mid code in both modes). The ratio's mismatch sigma is 0.11% over 30 samples at tt
+       (dac.mode_ratio).
+     - row ``f0_58k`` at three corners (CI run of commit 138820b: 0.60 / 1.06 / 2.28 %, at the code chosen at 40 kHz);
+       ``make mc`` trim at ss_cold and ff_hot in the second mode (doc/mismatch.md)
+   * - e4
+     - The second mode had no function row, though Bandpass II's peak gain follows Q.
+     - minor
+     - A peak-gain row within +-1 dB in the second mode.
+     - row ``peak_gain_58k`` at three corners (CI)
+   * - e5
+     - A mode change inside the wake window would read as a settle time over 120 us, so the
+       second mode's wake row would fail by construction.
+     - minor
+     - The wake bench in the second mode makes a run of its own after the wake: fsel flips to
+       the first mode and back while awake, each flip 230 us after the one before, and each
+       flip's settling and READY are read from its own edge. The wake rows read the wake
+       run alone.
+     - rows ``mode_change_order`` and ``mode_change_settle`` at three corners (CI run of commit 138820b: READY
+       after the output is back within 3 mV by 49.29 us or more, settled 38.02 us after
+       the flip at worst, ff_hot); logic bench cases
+       ``fsel_changed_awake`` and ``fsel_changed_in_precharge``
