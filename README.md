@@ -16,31 +16,31 @@ The filter is Malvar's three-OTA two-integrator loop wired as Bandpass II, with 
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit c0d11f8 (`bash .ci/run` with an empty HOME on 8 cores), which took 26.1 min and ended in SIGNOFF PASS for signoff/ramquad.toml (40 of 40 spec rows, 3 of 3 faults) and for signoff/rq_core.toml. rq_core and rq_ota are drawn, and every bench that holds them simulates their extraction. rq_bias and rq_buf are schematics, so signoff labels every row that holds them "on the schematic". Mismatch rows use 30 fixed seeds. doc/datasheet.md gathers these with the crossings, the mismatch sweeps and the model's records.
+The figures below come from the clean-clone CI run of commit 138820b (`bash .ci/run` with an empty HOME on 8 cores), which took 59.9 min and ended in SIGNOFF PASS for signoff/ramquad.toml (53 of 53 spec rows, 3 of 3 faults) and for signoff/rq_core.toml. The second centre frequency's rows follow in their own table. rq_core and rq_ota are drawn, and every bench that holds them simulates their extraction. rq_bias and rq_buf are schematics, so signoff labels every row that holds them "on the schematic". Mismatch rows use 30 fixed seeds. doc/datasheet.md gathers these with the crossings, the mismatch sweeps and the model's records.
 
 | row | limit | tt | ss_cold | ff_hot | 30 samples at tt | source | status |
 |---|---|---|---|---|---|---|---|
-| f0 after trim (%) | at most 4 | 0.60 | 0.92 | 2.21 | 0.72 at worst | extracted core | met |
+| f0 after trim (%) | at most 4 | 0.59 | 0.91 | 2.22 | 0.81 at worst | extracted core | met |
 | f0 drift from 27 C, 1.8 V at the searched code (%) | -2 to 2 | 0 | -1.585 | +1.588 | | extracted core | met; over 30 samples (`make mc`) -1.87 to -1.42 at ss_cold, +1.29 to +1.97 at ff_hot |
 | trim code picked | 2 to 29 | 17 | 25 | 11 | | extracted core | met; over 30 samples (`make mc`) 23 to 27 at ss_cold, 10 to 12 at ff_hot |
-| f0 untrimmed (%), stretch | at most 20 | 2.24 | 13.88 | 11.62 | 4.87 at worst | extracted core | met |
-| Q, untrimmed | 3.4 to 4.6 | 4.051 | 4.008 | 4.088 | 3.898 to 4.317 | extracted core | met |
-| Q mean minus and plus 3 sigma, 30 samples at each corner | 3.4 to 4.6 | 3.722 to 4.420 | 3.664 to 4.398 | 3.791 to 4.419 | | extracted core | met |
+| f0 untrimmed (%), stretch | at most 20 | 2.24 | 13.88 | 11.63 | 5.55 at worst | extracted core | met |
+| Q, untrimmed | 3.4 to 4.6 | 4.051 | 4.008 | 4.088 | 3.845 to 4.481 | extracted core | met |
+| Q mean minus and plus 3 sigma, 30 samples at each corner | 3.4 to 4.6 | 3.586 to 4.562 | 3.523 to 4.541 | 3.660 to 4.558 | | extracted core | met |
 | READY after en (us) | at most 120 (stretch 90) | 89.01 | 89.01 | 89.01 | | extracted core | met |
-| output settled within 3 mV (us) | at most 120 (stretch 90) | 24.69 | 23.91 | 39.72 | | extracted core | met |
-| READY minus settle, searched code (us) | at least 0 | 64.32 | 65.10 | 49.29 | | extracted core | met |
+| output settled within 3 mV (us) | at most 120 (stretch 90) | 24.74 | 23.90 | 39.72 | | extracted core | met |
+| READY minus settle, searched code (us) | at least 0 | 64.27 | 65.11 | 49.29 | | extracted core | met |
 | the same, three codes under the searched one (us) | at least 0 | 63.57 | 64.87 | 49.09 | | extracted core | met |
-| echo gain at 40 kHz after wake and trim (dB) | -1 to 1 | 0.400 | 0.328 | 0.318 | | extracted core | met |
-| power-down current, worst of en low, rst_n low and after a ping (nA) | at most 100 | 10.20 | 8.34 | 16.58 | | extracted core, sequencer's cells | met |
-| of it before a wake, en low / rst_n low (nA) | | 2.50 / 2.52 | 2.07 / 2.08 | 6.15 / 6.18 | | extracted core, sequencer's cells | |
-| of it the sequencer's cells (nA) | | 0.94 | 0.75 | 3.94 | | routed cells at transistor level | |
-| charge from en's fall after a ping to the window 20 us later (pC) | | 3.93 | 3.70 | 4.66 | | extracted core, sequencer's cells | |
-| active current (uA) | at most 45 at tt | 18.08 | 16.51 | 20.69 | | extracted core, sequencer's cells | met |
+| echo gain at 40 kHz after wake and trim (dB) | -1 to 1 | 0.400 | 0.329 | 0.317 | | extracted core | met |
+| power-down current, worst of en low, rst_n low and after a ping (nA) | at most 100 | 10.29 | 8.40 | 17.01 | | extracted core, sequencer's cells | met |
+| of it before a wake, en low / rst_n low (nA) | | 2.60 / 2.62 | 2.14 / 2.16 | 6.60 / 6.62 | | extracted core, sequencer's cells | |
+| of it the sequencer's cells (nA) | | 1.01 to 1.04 | 0.81 to 0.83 | 4.36 to 4.39 | | routed cells at transistor level | |
+| charge from en's fall after a ping to the window 20 us later (pC) | | 3.94 | 3.69 | 4.67 | | extracted core, sequencer's cells | |
+| active current (uA) | at most 45 at tt | 18.11 | 16.53 | 20.72 | | extracted core, sequencer's cells | met |
 | READY of the cells against the RTL's (us) | at most 0.5 | 0.009 | 0.008 | 0.010 | | routed cells at transistor level | met |
-| THD at f0, 50 mVpp (dBc) | at most -40 | -58.38 | -57.80 | -59.00 | | extracted core | met |
+| THD at f0, 50 mVpp (dBc) | at most -40 | -58.41 | -57.80 | -59.01 | | extracted core | met |
 | output noise, 10 to 100 kHz (uVrms) | at most 200 | 96.5 | 86.8 | 109.4 | | extracted core | met |
 | trim range down / up (%) | at least 25 | 27.58 / 25.85 | 27.58 / 25.85 | 27.58 / 25.85 | | schematic bias | met |
-| largest trim step (%) | at most 2 | 1.724 | 1.724 | 1.724 | 1.825 at worst | schematic bias | met |
+| largest trim step (%) | at most 2 | 1.724 | 1.724 | 1.724 | 1.822 at worst | schematic bias | met |
 | OTA mirror pole (MHz) | at least 3.6 | 3.96 | 3.80 | 4.07 | | extracted unit | met |
 | OTA unit gain | at least 300 | 1173 | 1148 | 1015 | | extracted unit | met |
 | buffer phase margin (deg) | at least 50 | 93.9 | 97.7 | 89.3 | | schematic | met |
@@ -49,9 +49,33 @@ The figures below come from the clean-clone CI run of commit c0d11f8 (`bash .ci/
 | model Q | 3.4 to 4.6 | 4.050 | 4.009 | 4.089 | | model | met |
 | logic bench failures, reset test unknowns | 0, 0 | 0, 0 | | | | RTL in Verilator and Icarus | met |
 | flow: routing and antenna violations | 0, 0 | 0, 0 | | | | routed rq_seq | met |
-| flow: setup / hold slack, slow and fast (ns) | at least 0 | slow 298.4 / 0.840, fast 299.3 / 0.129 | | | | routed rq_seq | met |
+| flow: setup / hold slack, slow and fast (ns) | at least 0 | slow 298.4 / 0.790, fast 299.3 / 0.090 | | | | routed rq_seq | met |
 | Q of the core alone (signoff/rq_core.toml) | 3.4 to 4.6 | 4.037 | 3.997 | 4.075 | | extracted core | met, with DRC clean and LVS matched |
 | core area (signoff/rq_core.toml goal, um2) | at most 45,000 | 43,189 | | | | drawn core | met |
+
+The 30 mismatch samples of this run are not the same draws as in the run of c0d11f8: rq_bias gained the mode's devices, and with them each sample's random draws moved, while every nominal figure held to three or four digits. Q over the samples reads 3.845 to 4.481 against 3.898 to 4.317 then, and its mean plus three sigma 4.562 at tt, inside the 4.6 row; Q's sigma over 300 samples is in doc/mismatch.md.
+
+### Second centre frequency
+
+fsel high selects 58 kHz with the code chosen at 40 kHz, 27 C and 1.8 V. The rows are project rows of signoff/ramquad.toml, each read with `at = {fsel = [1]}` and the limit of the specification row that it matches, from the same CI run of commit 138820b.
+
+| row | limit | tt | ss_cold | ff_hot | source | status |
+|---|---|---|---|---|---|---|
+| f0 against 58 kHz at the code chosen at 40 kHz (%) | at most 4 | 0.60 | 1.06 | 2.28 | extracted core | met |
+| f0 in the second mode over f0 at 27 C, 1.8 V in the first, at that code | | 1.4498 | 1.4248 | 1.4739 | extracted core | |
+| Q, untrimmed | 3.4 to 4.6 | 4.070 | 4.019 | 4.115 | extracted core | met |
+| peak gain (dB) | -1 to 1 | 0.47 | 0.38 | 0.56 | extracted core | met |
+| READY after en (us) | at most 120 | 89.01 | 89.01 | 89.01 | extracted core | met |
+| output settled within 3 mV (us) | at most 120 | 22.94 | 22.75 | 38.42 | extracted core | met |
+| READY minus settle (us) | at least 0 | 66.07 | 66.26 | 50.59 | extracted core | met |
+| mode flipped while awake and back: edge to settled (us) | at most 120 | 0 | 0 | 38.02 | extracted core | met |
+| the same: READY minus settle (us) | at least 0 | 87.31 | 87.31 | 49.29 | extracted core | met |
+| active current (uA) | at most 45 at tt | 18.92 | | | extracted core, sequencer's cells | met |
+| THD at f0, 50 mVpp (dBc) | at most -40 | -58.28 | -57.44 | -58.92 | extracted core | met |
+| output noise, 14.5 to 145 kHz (uVrms) | at most 200 | 95.6 | 85.9 | 108.4 | extracted core | met |
+| model f0 against the transistors (%) | at most 2 | 0.091 | 0.086 | 0.111 | model, extracted core | met |
+
+A settle time of 0 means that the output never left 3 mV of its final value after the flip: the capacitors are held during the bias step, and at tt and ss_cold the release's step is under 3 mV. Q's mean and three sigma over 300 samples and the trim over 30 samples at ss_cold and ff_hot in the second mode are `make mc` records (doc/mismatch.md).
 
 The THD figures are read from 11 sine periods on, where the output has reached steady state. The output settles later at ff_hot than before (39.72 us, against 16.13 us with the earlier unit), because the OTA unit's systematic offset of about -2 mV now puts a step of a few millivolts on bp at the precharge release (doc/failures.md); READY still follows it by 49 us or more.
 
@@ -59,36 +83,54 @@ Outside CI, `make crossings` ran every block's shortest bench and the ac and tri
 
 ### CI time
 
-`bash .ci/run` on a clean clone of commit c0d11f8 took 26.1 min (1564 s) on this 8-core machine, inside the 30 min that the ramquad specification's Check aims at, with nothing else running. Of it, setup, build and the scripts' tests took 31 s, the spec stage of signoff/ramquad.toml 21.6 min and its faults 4.0 min, while signoff/rq_core.toml ran beside them on one more worker in under 2 min. The runs sum to 154 core-minutes and the faults' reruns to 7.4; the longest run is the supply bench at tt, 12.7 min.
+`bash .ci/run` on a clean clone of commit 138820b took 59.9 min (3591 s) on this 8-core machine with nothing else running, against the 30 min that the ramquad specification's Check aims at, and ended in SIGNOFF PASS. The spec stage of signoff/ramquad.toml took 53.2 min and its faults 5.7 min, while signoff/rq_core.toml ran beside them on one more worker in under 2 min. The runs sum to 347 core-minutes and the faults' reruns to 10.5; the longest run is the supply bench at ss_cold, 23.0 min. The CI time stands in signoff/pending as `ci_time`.
 
-That is 3.3 min more than the clean-clone run of commit f02cf0f (22.8 min, 139 core-minutes; a run of b368f78 took 24.1 min). The supply bench grew by 8.9 core-minutes and its longest run from 9.9 to 12.7 min, because both of its runs now let en fall after the ping and read a power-down window 20 us later (review finding V4). The bias bench's diode copies, which judge start-up at each load's gate line (V3), added 1.3 core-minutes, and the 230 us wake windows 1.0. The model, echo and trim benches and the model fault read 0.4 to 1.4 core-minutes more each with the OTA unit's new devices. The clean-clone CI run of commit 39dcf52, which has the supply bench's new window but the earlier unit and bias bank, took 27.3 min with two helpers' runs on the same machine, so it is not a CI-time figure.
+That is 33.8 min more than the clean-clone run of commit c0d11f8 (26.1 min, 154 core-minutes), for two reasons:
 
-Each bench's runs and CPU time in the run of c0d11f8, from the run folders' file times (`python3 scripts/bench_times.py build/signoff/ramquad`, which writes these tables). Samples and `at` rows count as runs.
+- The second mode's rows add 19 runs and 75.5 core-minutes (the table below). signoff starts every run of a row with `at` after all the runs without one, so they began 31 min into the spec stage, and the supply bench's second-mode run at tt (19.7 min) ended it.
+- This machine ran the first mode's benches 1.5 to 1.9 times slower than in the run of c0d11f8: they read 272 core-minutes against 154, though only the bias bench (its mode flip, 78 to 98 s alone) and the supply bench's logic (110 cells against 97) grew. The trim bench's run at tt takes 57 s alone now and 56 to 95 s with eight at once, against 0.85 min a run in the CI run of c0d11f8.
+
+Cost of the second mode's rows in this run, from the run folders' file times. The estimate before they landed, from single runs at tt while other jobs ran, was about 62 core-minutes: wake 9.8 min a corner (search 0.9, the two wakes 3.9, the mode-change run 5.0), supply 13 at tt, thd 2.5, model 2, trim 1.2, ac and noise 0.3 each.
+
+| bench at fsel = 1 | runs | core-minutes | longest run (min) | rows |
+|---|---|---|---|---|
+| wake | 3 | 31.5 | 10.8 | wake_ready_58k, wake_settle_58k, wake_order_58k, mode_change_settle, mode_change_order |
+| supply | 1 (tt) | 19.7 | 19.7 | active_current_58k |
+| thd | 3 | 9.9 | 3.3 | thd_58k |
+| model | 3 | 8.6 | 3.0 | model_f0_58k |
+| trim | 3 | 3.6 | 1.4 | f0_58k |
+| ac | 3 | 1.1 | 0.4 | q_58k, peak_gain_58k, ac_awake_58k |
+| noise | 3 | 1.1 | 0.5 | noise_58k |
+| all | 19 | 75.5 | 19.7 | |
+
+Each bench's runs and CPU time in the run of 138820b, second mode included, from the run folders' file times (`python3 scripts/bench_times.py build/signoff/ramquad`, which writes these tables). Samples and `at` rows count as runs.
 
 | bench | runs (tt / ss_cold / ff_hot) | core-minutes (tt / ss_cold / ff_hot) | core-minutes | longest run (min) |
 |---|---|---|---|---|
-| supply | 1 / 1 / 1 | 12.7 / 12.2 / 12.2 | 37.0 | 12.7 |
-| trim | 31 / 1 / 1 | 26.2 / 1.2 / 0.8 | 28.1 | 1.2 |
-| ac | 31 / 31 / 31 | 6.7 / 9.0 / 7.7 | 23.4 | 0.4 |
-| wake | 2 / 2 / 2 | 7.1 / 7.4 / 7.1 | 21.6 | 3.8 |
-| dac | 31 / 1 / 1 | 14.3 / 0.4 / 0.3 | 14.9 | 0.6 |
-| echo | 1 / 1 / 1 | 3.3 / 3.4 / 3.3 | 10.1 | 3.4 |
-| thd | 1 / 1 / 1 | 2.4 / 2.5 / 2.5 | 7.4 | 2.5 |
-| model | 1 / 1 / 1 | 2.0 / 2.0 / 2.1 | 6.0 | 2.1 |
-| bias | 1 / 1 / 1 | 1.0 / 1.0 / 1.1 | 3.2 | 1.1 |
-| flow | 1 / 0 / 0 | 1.0 / 0.0 / 0.0 | 1.0 | 1.0 |
-| noise | 1 / 1 / 1 | 0.3 / 0.3 / 0.1 | 0.7 | 0.3 |
-| ota | 1 / 1 / 1 | 0.1 / 0.1 / 0.1 | 0.3 | 0.1 |
-| logic | 1 / 0 / 0 | 0.2 / 0.0 / 0.0 | 0.2 | 0.2 |
+| supply | 2 / 1 / 1 | 42.7 / 23.0 / 22.7 | 88.4 | 23.0 |
+| wake | 3 / 3 / 3 | 21.6 / 22.5 / 22.5 | 66.6 | 10.8 |
+| trim | 32 / 2 / 2 | 58.1 / 3.6 / 3.0 | 64.7 | 2.4 |
+| ac | 32 / 32 / 32 | 17.1 / 13.1 / 10.7 | 40.9 | 0.7 |
+| thd | 2 / 2 / 2 | 7.6 / 7.6 / 7.5 | 22.7 | 4.4 |
+| dac | 31 / 1 / 1 | 20.2 / 0.7 / 0.5 | 21.4 | 0.8 |
+| model | 2 / 2 / 2 | 6.1 / 5.6 / 5.5 | 17.2 | 3.0 |
+| echo | 1 / 1 / 1 | 4.7 / 5.0 / 4.8 | 14.5 | 5.0 |
+| bias | 1 / 1 / 1 | 2.0 / 1.7 / 2.0 | 5.6 | 2.0 |
+| noise | 2 / 2 / 2 | 0.8 / 1.1 / 0.6 | 2.5 | 0.6 |
+| flow | 1 / 0 / 0 | 1.4 / 0.0 / 0.0 | 1.4 | 1.4 |
+| ota | 1 / 1 / 1 | 0.3 / 0.2 / 0.2 | 0.7 | 0.3 |
+| logic | 1 / 0 / 0 | 0.5 / 0.0 / 0.0 | 0.5 | 0.5 |
 | buf | 1 / 1 / 1 | 0.0 / 0.0 / 0.0 | 0.0 | 0.0 |
-| all | 191 | | 153.9 | 12.7 |
+| all | 210 | | 347.2 | 23.0 |
 
 | bench | runs (tt / ss_cold / ff_hot) | core-minutes (tt / ss_cold / ff_hot) | core-minutes | longest run (min) |
 |---|---|---|---|---|
-| model (ib3_source_half_width) | 1 / 1 / 1 | 2.3 / 2.0 / 2.0 | 6.2 | 2.3 |
-| dac (dac_msb_extra_unit) | 1 / 1 / 1 | 0.3 / 0.3 / 0.3 | 1.0 | 0.3 |
-| logic (seq_sync_clear_dropped) | 1 / 0 / 0 | 0.2 / 0.0 / 0.0 | 0.2 | 0.2 |
-| all | 7 | | 7.4 | 2.3 |
+| model (ib3_source_half_width) | 1 / 1 / 1 | 2.8 / 2.7 / 2.9 | 8.4 | 2.9 |
+| dac (dac_msb_extra_unit) | 1 / 1 / 1 | 0.6 / 0.6 / 0.5 | 1.6 | 0.6 |
+| logic (seq_sync_clear_dropped) | 1 / 0 / 0 | 0.5 / 0.0 / 0.0 | 0.5 | 0.5 |
+| all | 7 | | 10.5 | 2.9 |
+
+The run of commit c0d11f8 took 26.1 min with 154 core-minutes (supply 37.0, trim 28.1, ac 23.4, wake 21.6, dac 14.9), and the run of f02cf0f 22.8 min.
 
 Against the run before the CI-time levers, these were the levers; the figures after them are those of the run of f02cf0f. The before figures are from `signoff run signoff/ramquad.toml` on a clean clone of commit ce2bacc with six runs at once beside two single-core jobs (112 min, SIGNOFF PASS), so they read higher than on a free machine; a clean-clone CI run of that commit took 69 min (doc/design_review.rst, V9).
 

@@ -2,7 +2,7 @@
 
 ramquad is a 40 kHz, Q = 4 bandpass filter for the receive channel of a duty-cycled ultrasonic ranging sensor on SKY130 (sky130A, 1.7 to 1.9 V, 0 to 70 C). It is powered down between pings. On en it starts its bias, holds its capacitors at mid-supply, releases them and raises READY within 90 us, and it then passes the echo with unity gain at f0 to a 2 pF ADC sampling load.
 
-The filter is Malvar's three-OTA two-integrator loop wired as Bandpass II. Each OTA is built from one weak-inversion multi-tanh doublet unit, so gm follows the tail current. f0 is set by I1 = I2 through a 5-bit linear trim of a PTAT-fed mirror bank, and the bandwidth by I3, a fixed share of the trimmed current, so Q holds by geometry. The biquad core (ten OTA units, C1 and C2 of MIM, the precharge gates) is drawn; the bias bank and the buffer are schematics. A SystemVerilog sequencer on a 1 MHz clock runs the wake-up.
+The filter is Malvar's three-OTA two-integrator loop wired as Bandpass II. Each OTA is built from one weak-inversion multi-tanh doublet unit, so gm follows the tail current. f0 is set by I1 = I2 through a 5-bit linear trim of a PTAT-fed mirror bank, and the bandwidth by I3, a fixed share of the trimmed current, so Q holds by geometry. The biquad core (ten OTA units, C1 and C2 of MIM, the precharge gates) is drawn; the bias bank and the buffer are schematics. A SystemVerilog sequencer on a 1 MHz clock runs the wake-up. A mode pin, fsel, selects a second centre frequency of 58 kHz (a common park-assist transducer's) with the same Q and trim code, by scaling the bias currents.
 
 ```
  vin --[OTA3 gm3]--+-- bp --+--[rq_buf x1]-- out --|| 2 pF ADC sample load
@@ -26,57 +26,63 @@ The filter is Malvar's three-OTA two-integrator loop wired as Bandpass II. Each 
 | en | in | wake request, CMOS level; low is power-down |
 | rst_n | in | reset, active low; low is also power-down |
 | clk | in | 1 MHz clock |
+| fsel | in | centre frequency, CMOS level: low 40 kHz, high 58 kHz with the same trim code; set at or before en |
 | trim4 to trim0 | in | f0 trim code, static, trim4 the MSB; mid code 16 |
 | out | out | filter output, drives the 2 pF ADC sampling load |
 | ready | out | output settled |
 
 ## Wake-up sequence
 
-Clock edges count from the first rising edge of clk that samples en high. The times are from the wake bench at the code that each corner's trim search picks (transistors with the sequencer in d_cosim, drawn core extracted; run: the clean-clone CI run of commit c0d11f8).
+Clock edges count from the first rising edge of clk that samples en high. The times are from the wake bench at the code that each corner's trim search picks (transistors with the sequencer in d_cosim, drawn core extracted; run: the clean-clone CI run of commit 138820b).
 
 | event | edge | time after en (us) | note |
 |---|---|---|---|
 | bias_en and ref_en rise | 2 | 3 | after the two-flop synchroniser on en |
 | every load's gate line within 2% of its current | | 24.46 / 27.11 / 21.46 (tt / ss_cold / ff_hot) | bias bench, schematic bias with the extracted units as loads; ib3's two units are the slowest |
-| output within 3 mV of its final value, for good | | 24.69 / 23.91 / 39.72 | wake bench; at tt and ss_cold while the capacitors are still held, at ff_hot after the release, whose step from the units' offset rings down with 2Q/w0 |
+| output within 3 mV of its final value, for good | | 24.74 / 23.90 / 39.72 | wake bench; at tt and ss_cold while the capacitors are still held, at ff_hot after the release, whose step from the units' offset rings down with 2Q/w0 |
 | pre_n rises, capacitors released | 34 (N_PRE = 32 later) | 35 | the units' offset puts a step of a few millivolts on bp |
 | READY rises | 88 (N_SETTLE = 54 later) | 89.01 | at every corner; en rose while clk was high, so edge 0 came 1 us after en |
 | en or rst_n falls | | 0 | every output low at once, every flop cleared |
+| fsel changes while awake (times from here on after its edge) | 2 after the change | 0 | mode switches, pre_n and READY fall; bias_en stays high; the bank settles in 4.2 to 4.6 us inside the precharge (bias bench) |
+| pre_n rises after a mode change | 34 after the change | 33.3 | |
+| READY rises after a mode change | 88 after the change | 87.31 | the output within 3 mV by 38.02 us at worst (ff_hot), READY 49.29 us or more after it (wake bench in the second mode, its run of two flips) |
 
-Power-up: en or rst_n must be low while the supply ramps. Each of the two clears every flop of the sequencer; with both high from power-up and no reset, its count starts from whatever the flops hold. The reset test shows all three outputs known from power-up with rst_n low (en low or high) and with en low and no reset, and READY at its edge afterwards (Icarus, cases reset_wake, power_up_en_high_in_reset and power_up_en_low_without_reset).
+Power-up: en or rst_n must be low while the supply ramps. Each of the two clears every flop of the sequencer; with both high from power-up and no reset, its count starts from whatever the flops hold. The reset test shows all four outputs known from power-up with rst_n low (en low or high), with en low and no reset, and with fsel high and no reset, and READY at its edge afterwards (Icarus, cases reset_wake, power_up_en_high_in_reset, power_up_en_low_without_reset and power_up_fsel_high).
 
-READY never rises before the output is within 3 mV. The margin is 64.32 / 65.10 / 49.29 us at the searched code and 63.57 / 64.87 / 49.09 us three codes under it (wake_order rows). Over 30 mismatch samples at tt, each at its own searched code, the output settled at 11.75 to 47 us and READY came 41 us or more after it (`make mc` on commit ac02bec, with the earlier OTA unit and AND clock gate). On the unit as built (commit c0d11f8), 30 samples at each searched code settled at 18.42 to 50.49 us at ss_cold and 10.9 to 65.72 us at ff_hot, with READY after them by 38.51 and 23.29 us or more. In power-down the sequencer's clock stops at the first gate of its clock gate (a latch reset by en and rst_n, and an AND), so no cell behind it switches.
+On a wake with fsel high, mode rises one edge before bias_en, so the bias bank starts in its mode; fsel changing in power-down moves no output. fsel rising one edge after en raises mode with bias_en, and the bank then starts in the second mode from its first current.
+
+READY never rises before the output is within 3 mV. The margin is 64.27 / 65.11 / 49.29 us at the searched code and 63.57 / 64.87 / 49.09 us three codes under it (wake_order rows). Over 30 mismatch samples at tt, each at its own searched code, the output settled at 11.75 to 47 us and READY came 41 us or more after it (`make mc` on commit ac02bec, with the earlier OTA unit and AND clock gate). On the unit as built (commit c0d11f8), 30 samples at each searched code settled at 18.42 to 50.49 us at ss_cold and 10.9 to 65.72 us at ff_hot, with READY after them by 38.51 and 23.29 us or more. In power-down the sequencer's clock stops at the first gate of its clock gate (a latch reset by en and rst_n, and an AND), so no cell behind it switches.
 
 ## Electrical characteristics
 
 Each figure names where it comes from: the extracted core (with the bias bank and the buffer as schematics), the schematic, or the model. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, passives high) and ff_hot (ff, 1.9 V, 70 C, passives low). Min and max run over the three corners, the four crossings (doc/crossings.md) and the mismatch runs (30 samples in CI, 300 in doc/mismatch.md) where the row says so.
 
-Runs: CI is the clean-clone CI run of commit c0d11f8 (`signoff run`, three corners, 30 samples at seed 1 where a row says so); crossings are `make crossings` on commit 63d74a5 (doc/crossings.md: every block's bench at four crossings, and ac at all 16 combinations of process, supply, temperature and passives); mc is `make mc` (doc/mismatch.md, 300 samples of ac and dac, 30 of trim and wake, seed 1; each case names its commit, and the ota and wake cases ran on the earlier unit). Typical is tt in CI.
+Runs: CI is the clean-clone CI run of commit 138820b (`signoff run`, three corners, 30 samples at seed 1 where a row says so); crossings are `make crossings` on commit 63d74a5 (doc/crossings.md: every block's bench at four crossings, and ac at all 16 combinations of process, supply, temperature and passives); mc is `make mc` (doc/mismatch.md, 300 samples of ac and dac, 30 of trim and wake, seed 1; each case names its commit, and the ota and wake cases ran on the earlier unit). Typical is tt in CI.
 
 | parameter | conditions | min | typ | max | limit | unit | source | runs |
 |---|---|---|---|---|---|---|---|---|
 | f0, untrimmed | mid code 16 | 33.03 | 39.10 | 45.82 | | kHz | extracted core | CI, crossings, mc |
-| f0 error after trim | code searched at 27 C, 1.8 V, then held | | 0.60 | 2.46 | at most 4 | % | extracted core | CI 0.60 / 0.92 / 2.21; crossings 0.34 to 1.37; mc trim at ss_cold and ff_hot |
+| f0 error after trim | code searched at 27 C, 1.8 V, then held | | 0.60 | 2.46 | at most 4 | % | extracted core | CI 0.59 / 0.91 / 2.22; crossings 0.34 to 1.37; mc trim at ss_cold and ff_hot |
 | f0 drift from 27 C, 1.8 V at the searched code | | -1.87 | 0 | +1.97 | -2 to 2 | % | extracted core | CI -1.585 / +1.588; crossings -1.56 to +1.59; mc -1.87 to +1.97 |
 | trim code picked | | 10 | 17 | 27 | 2 to 29 | | extracted core | CI 17 / 25 / 11; mc 23 to 27 at ss_cold, 10 to 12 at ff_hot |
 | trim range, code 0 / code 31 against code 16 | | -27.58 | | +25.85 | at least 25 each | % | schematic bias | CI, three corners |
-| trim step, largest, of the mid-code current | | | 1.724 | 1.944 | at most 2 | % | schematic bias | CI, 30 samples at tt (1.825); mc 300 samples at each corner, 1.927 / 1.944 / 1.904 |
+| trim step, largest, of the mid-code current | | | 1.724 | 1.944 | at most 2 | % | schematic bias | CI, 30 samples at tt (1.822); mc 300 samples at each corner, 1.927 / 1.944 / 1.904 |
 | trim step, largest, of its own code's current | | | 2.380 | 2.424 | | % | schematic bias | mc 300 samples at each corner; largest at code 0 |
 | Q, untrimmed | mid code | 3.533 | 4.051 | 4.529 | 3.4 to 4.6 | | extracted core | CI 4.051 / 4.008 / 4.088; crossings 3.985 to 4.112; mc 300 samples at the three corners and two crossings |
 | Q, mean minus and plus three sigma | 300 samples | 3.537 | | 4.612 | 3.4 to 4.6 | | extracted core | mc; 3.537 to 4.485 at the three corners; 4.612 at ff, 1.9 V, 0 C, passives low, over the row (signoff/pending) |
 | Q's mismatch sigma | 300 samples | 3.09 | 3.64 | 4.14 | | % | extracted core | mc: 3.64 / 3.85 / 3.31 at the corners, 3.09 and 4.14 at the two crossings |
 | gain at f0 | mid code | 0.22 | 0.40 | 0.59 | | dB | extracted core | CI, mc |
-| echo gain at 40 kHz after wake and trim | 50 mVpp burst | 0.318 | 0.400 | 0.400 | -1 to 1 | dB | extracted core, d_cosim sequencer | CI |
+| echo gain at 40 kHz after wake and trim | 50 mVpp burst | 0.317 | 0.400 | 0.400 | -1 to 1 | dB | extracted core, d_cosim sequencer | CI |
 | en to READY | input at mid-supply | 89.01 | 89.01 | 89.01 | at most 120 (stretch 90) | us | extracted core, d_cosim sequencer | CI |
-| en to output within 3 mV | at the searched code and three under it | 10.9 | 24.69 | 65.72 | at most 120 (stretch 90) | us | extracted core, d_cosim sequencer | CI 24.69 / 23.91 / 39.72; mc 30 samples at ss_cold and ff_hot |
-| READY minus output settled | searched code and three under it | 23.29 | 64.32 | | at least 0 | us | extracted core, d_cosim sequencer | CI 64.32 / 65.10 / 49.29; mc 30 samples at ss_cold and ff_hot, 38.51 and 23.29 at worst |
+| en to output within 3 mV | at the searched code and three under it | 10.9 | 24.74 | 65.72 | at most 120 (stretch 90) | us | extracted core, d_cosim sequencer | CI 24.74 / 23.90 / 39.72; mc 30 samples at ss_cold and ff_hot |
+| READY minus output settled | searched code and three under it | 23.29 | 64.27 | | at least 0 | us | extracted core, d_cosim sequencer | CI 64.27 / 65.11 / 49.29; mc 30 samples at ss_cold and ff_hot, 38.51 and 23.29 at worst |
 | bias start-up, en to each load's gate line within 2% of its current | | 21.46 | 24.46 | 28.34 | at most 30 | us | schematic bias, extracted units as loads | CI, crossings |
-| power-down current, worst of en low, rst_n low and 20 to 40 us after a ping | | 8.34 | 10.20 | 16.58 | at most 100 at ff_hot | nA | extracted core, routed sequencer's cells | CI |
-| of it before a wake (en low or rst_n low) | | 2.07 | 2.52 | 6.18 | | nA | extracted core, routed sequencer's cells | CI |
-| of it the sequencer's cells | | 0.75 | 0.94 | 3.94 | 40 budgeted | nA | routed sequencer's cells | CI |
-| charge from en's fall after a ping to the window 20 us later | | 3.70 | 3.93 | 4.66 | | pC | extracted core, routed sequencer's cells | CI |
-| active current | after READY | 16.51 | 18.08 | 20.69 | at most 45 at tt | uA | extracted core, routed sequencer's cells | CI |
-| THD at f0 | 50 mVpp in, from 11 periods after the sine's start | -59.00 | -58.38 | -57.80 | at most -40 | dBc | extracted core | CI |
+| power-down current, worst of en low, rst_n low and 20 to 40 us after a ping | | 8.40 | 10.29 | 17.01 | at most 100 at ff_hot | nA | extracted core, routed sequencer's cells | CI |
+| of it before a wake (en low or rst_n low) | | 2.14 | 2.62 | 6.62 | | nA | extracted core, routed sequencer's cells | CI |
+| of it the sequencer's cells | | 0.81 | 1.04 | 4.39 | 40 budgeted | nA | routed sequencer's cells | CI |
+| charge from en's fall after a ping to the window 20 us later | | 3.69 | 3.94 | 4.67 | | pC | extracted core, routed sequencer's cells | CI |
+| active current | after READY | 16.53 | 18.11 | 20.72 | at most 45 at tt | uA | extracted core, routed sequencer's cells | CI |
+| THD at f0 | 50 mVpp in, from 11 periods after the sine's start | -59.01 | -58.41 | -57.80 | at most -40 | dBc | extracted core | CI |
 | output noise, 10 to 100 kHz | from .noise | 86.8 | 96.5 | 109.4 | at most 200 | uVrms | extracted core | CI |
 | buffer phase margin | unity gain, 2 pF | 84.2 | 93.9 | 104.5 | at least 50 | deg | schematic | CI, crossings |
 | buffer unity-gain bandwidth | 2 pF | 1.48 | 1.65 | 1.85 | | MHz | schematic | CI, crossings |
@@ -87,6 +93,35 @@ Runs: CI is the clean-clone CI run of commit c0d11f8 (`signoff run`, three corne
 | Q's nominal value against tt's | 16 combinations of process, supply, temperature and passives | -1.63 | | +1.51 | | % | extracted core | crossings |
 
 The noise figure is from .noise on the filter awake at its operating point. ngspice has no periodic noise analysis and its devices are silent in transient, so the precharge switches' and the sequencer's share is not in it.
+
+### Second centre frequency (fsel = 1)
+
+fsel high opens std-Vt switches inside 5 of the 16 source units of the bias bank's sum diode, so ib1, ib2 and ib3 rise together by 1.4644 and f0 by 1.4499 at tt; ibuf keeps its own branch. One always-on unit is drawn at 0.875 and one switched unit at 1.12 of the unit width, which centres the ratio on the simulated f0 (16 / 11 alone read 0.7% low, review finding e2). The same trim code serves both modes, and I3 stays a fixed share of I1, so Q holds by geometry. In power-down mode is low and the switches closed, so the power-down current is as in the first mode.
+
+Runs: CI is the clean-clone CI run of commit 138820b, each row read with `at = {fsel = [1]}`; bias is the bias and dac benches on the branch that landed as commit 8901386 (schematic bias, extracted units as loads).
+
+| parameter | conditions | min | typ | max | limit | unit | source | runs |
+|---|---|---|---|---|---|---|---|---|
+| f0, untrimmed | mid code 16 | 49.90 | 56.70 | 64.77 | | kHz | extracted core | CI |
+| f0 over the first mode's f0 | mid code, same corner | 1.4484 | 1.4499 | 1.4506 | | | extracted core | CI ac in both modes |
+| bias current over the first mode's | mid code | 1.4613 | 1.4644 | 1.4681 | | | schematic bias | bias, three corners and 30 samples at tt (sigma 0.11%) |
+| f0 error against 58 kHz | code searched at 40 kHz, 27 C, 1.8 V, then held | | 0.60 | 2.28 | at most 4 | % | extracted core | CI 0.60 / 1.06 / 2.28 |
+| Q, untrimmed | mid code | 4.019 | 4.070 | 4.115 | 3.4 to 4.6 | | extracted core | CI 4.070 / 4.019 / 4.115 |
+| gain at f0 | mid code | 0.38 | 0.47 | 0.56 | -1 to 1 | dB | extracted core | CI |
+| en to READY | input at mid-supply | 89.01 | 89.01 | 89.01 | at most 120 | us | extracted core, d_cosim sequencer | CI |
+| en to output within 3 mV | searched code | 22.75 | 22.94 | 38.42 | at most 120 | us | extracted core, d_cosim sequencer | CI |
+| READY minus output settled | searched code | 50.59 | 66.07 | | at least 0 | us | extracted core, d_cosim sequencer | CI |
+| mode flipped while awake, edge to output within 3 mV | to the first mode and back | 0 | 0 | 38.02 | at most 120 | us | extracted core, d_cosim sequencer | CI, its own run after the wake |
+| READY after a mode flip minus output settled | to the first mode and back | 49.29 | 87.31 | | at least 0 | us | extracted core, d_cosim sequencer | CI |
+| bias settling after a mode flip, each load's gate line within 2% | either direction | 4.25 | 4.32 | 4.64 | | us | schematic bias, extracted units as loads | bias |
+| bias start-up, en to each load's gate line within 2% | | 19.93 | 23.79 | 27.38 | at most 30 | us | schematic bias, extracted units as loads | bias |
+| active current | after READY | | 18.92 | | at most 45 at tt | uA | extracted core, routed sequencer's cells | CI, tt |
+| power-down current | worst of en low, rst_n low and after a ping | | 10.31 | | at most 100 | nA | extracted core, routed sequencer's cells | CI, tt |
+| THD at f0 | 50 mVpp in | -58.92 | -58.28 | -57.44 | at most -40 | dBc | extracted core | CI |
+| output noise, 14.5 to 145 kHz | from .noise | 85.9 | 95.6 | 108.4 | at most 200 | uVrms | extracted core | CI |
+| model f0 against the transistors | parameters at the mode's currents | 0.086 | 0.091 | 0.111 | at most 2 | % | model, extracted core | CI |
+
+The pfet mirror's pole rises less than the current, so Q is 0.27 to 0.65% above the first mode's at each corner (review finding e1). The envelope time constant 2Q/w0 falls from about 32 to 22 us, and the wake settles as soon as or sooner than in the first mode.
 
 ## Error of f0 and Q by cause
 
@@ -124,22 +159,23 @@ Limits: f0 within 2% (model_f0) and the model's Q within 3.4 to 4.6 (model_q). T
 
 ## Logic and flow
 
-The sequencer (rtl/rq_seq.sv) is synthesised and routed by the stock OpenROAD flow on sky130hd (`bash flow/run.sh`), and checked in Verilator and Icarus around the model (doc/logic.md). Figures from the CI run of commit c0d11f8.
+The sequencer (rtl/rq_seq.sv) is synthesised and routed by the stock OpenROAD flow on sky130hd (`bash flow/run.sh`), and checked in Verilator and Icarus around the model (doc/logic.md). Figures from the CI run of commit 138820b.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| logic bench failed cases (7 cases, READY against the model's settling included) | 0 | 0 | CI |
-| reset test, unknown outputs from power-up with en or rst_n low, three cases (Icarus) | 0 of 1800 points | 0 | CI |
+| logic bench failed cases (12 cases: the five of fsel and mode, READY against the model's settling) | 0 | 0 | CI |
+| reset test, unknown outputs from power-up, four cases (Icarus) | 0 of 2400 points | 0 | CI |
 | planted faults caught (DAC MSB unit, ib3 source width, synchroniser clear) | 3 of 3 | all | CI |
 | routing and antenna violations | 0 and 0 | 0 | CI |
 | setup slack, slow / fast, 5% derate | 298.4 / 299.3 ns | at least 0 | CI |
-| hold slack, slow / fast, 5% derate | 0.840 / 0.129 ns | at least 0 | CI |
+| hold slack, slow / fast, 5% derate | 0.790 / 0.090 ns | at least 0 | CI |
 
 The flow maps the clock gate to or2b_1, dlrtn_1 and and2_1, builds the clock tree behind the gate only, and keeps dlygate4sd cells out of hold repair. The layout fault of rq_core (signoff/rq_core.toml) was caught by its lvs item in the same CI run.
 
 ## Plots
 
 - doc/figures/ac_response.png: gain against frequency at the three corners, with the spread of the CI run's mismatch samples.
+- doc/figures/modes.png: gain against frequency in both modes at the three corners, mid code.
 - doc/figures/trim_curve.png: f0 against trim code, model and transistors.
 - doc/figures/wake.png: en, pre_n, READY and out at tt.
 - doc/figures/echo.png: the 40 kHz echo burst in and out at tt.
