@@ -391,7 +391,8 @@ e3 (the bias bank's size) belongs to the drawing of the bias bank and stands in
      - Stated. Q in the second mode reads 4.070 / 4.019 / 4.115 at tt, ss_cold and ff_hot, 0.27 to 0.65%
        over the first mode's at the same corner, and the peak gain 0.47 / 0.38 / 0.56 dB.
      - rows ``q_58k`` and ``peak_gain_58k`` at three corners (CI run of commit 138820b);
-       ``make mc`` ac, 300 samples at each corner in the second mode (doc/mismatch.md)
+       ``make mc`` ac, 300 samples at each corner in the second mode: mean minus and plus three
+       sigma 3.564 to 4.509 at worst (doc/mismatch.md, commit 1901dd2)
    * - e2
      - 16 / 11 with gm per current 1% lower at the higher density lands f0 about 0.6% low.
      - minor
@@ -401,7 +402,8 @@ e3 (the bias bank's size) belongs to the drawing of the bias bank and stands in
        at mid code in both modes). The ratio's mismatch sigma is 0.11% over 30 samples at tt
        (dac.mode_ratio).
      - row ``f0_58k`` at three corners (CI run of commit 138820b: 0.60 / 1.06 / 2.28 %, at the code chosen at 40 kHz);
-       ``make mc`` trim at ss_cold and ff_hot in the second mode (doc/mismatch.md)
+       ``make mc`` trim at ss_cold and ff_hot in the second mode, 30 samples each: 1.13 to 2.60 and
+       0.70 to 2.81 % (doc/mismatch.md, commit 1901dd2)
    * - e4
      - The second mode had no function row, though Bandpass II's peak gain follows Q.
      - minor

@@ -75,7 +75,7 @@ fsel high selects 58 kHz with the code chosen at 40 kHz, 27 C and 1.8 V. The row
 | output noise, 14.5 to 145 kHz (uVrms) | at most 200 | 95.6 | 85.9 | 108.4 | extracted core | met |
 | model f0 against the transistors (%) | at most 2 | 0.091 | 0.086 | 0.111 | model, extracted core | met |
 
-A settle time of 0 means that the output never left 3 mV of its final value after the flip: the capacitors are held during the bias step, and at tt and ss_cold the release's step is under 3 mV. Q's mean and three sigma over 300 samples and the trim over 30 samples at ss_cold and ff_hot in the second mode are `make mc` records (doc/mismatch.md).
+A settle time of 0 means that the output never left 3 mV of its final value after the flip: the capacitors are held during the bias step, and at tt and ss_cold the release's step is under 3 mV. Over 300 samples in the second mode (`make mc` on commit 1901dd2, doc/mismatch.md), Q's mean minus and plus three sigma are 3.631 to 4.499, 3.564 to 4.465 and 3.710 to 4.509 at tt, ss_cold and ff_hot, inside 3.4 to 4.6, with sigma 3.57, 3.74 and 3.24%. Over 30 samples, each searched at 40 kHz, f0 is 1.13 to 2.60% from 58 kHz at ss_cold and 0.70 to 2.81% at ff_hot.
 
 The THD figures are read from 11 sine periods on, where the output has reached steady state. The output settles later at ff_hot than before (39.72 us, against 16.13 us with the earlier unit), because the OTA unit's systematic offset of about -2 mV now puts a step of a few millivolts on bp at the precharge release (doc/failures.md); READY still follows it by 49 us or more.
 

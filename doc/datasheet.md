@@ -98,7 +98,7 @@ The noise figure is from .noise on the filter awake at its operating point. ngsp
 
 fsel high opens std-Vt switches inside 5 of the 16 source units of the bias bank's sum diode, so ib1, ib2 and ib3 rise together by 1.4644 and f0 by 1.4499 at tt; ibuf keeps its own branch. One always-on unit is drawn at 0.875 and one switched unit at 1.12 of the unit width, which centres the ratio on the simulated f0 (16 / 11 alone read 0.7% low, review finding e2). The same trim code serves both modes, and I3 stays a fixed share of I1, so Q holds by geometry. In power-down mode is low and the switches closed, so the power-down current is as in the first mode.
 
-Runs: CI is the clean-clone CI run of commit 138820b, each row read with `at = {fsel = [1]}`; bias is the bias and dac benches on the branch that landed as commit 8901386 (schematic bias, extracted units as loads).
+Runs: CI is the clean-clone CI run of commit 138820b, each row read with `at = {fsel = [1]}`; mc is `make mc`'s second-mode cases on commit 1901dd2 (doc/mismatch.md, seed 1); bias is the bias and dac benches on the branch that landed as commit 8901386 (schematic bias, extracted units as loads).
 
 | parameter | conditions | min | typ | max | limit | unit | source | runs |
 |---|---|---|---|---|---|---|---|---|
@@ -107,6 +107,9 @@ Runs: CI is the clean-clone CI run of commit 138820b, each row read with `at = {
 | bias current over the first mode's | mid code | 1.4613 | 1.4644 | 1.4681 | | | schematic bias | bias, three corners and 30 samples at tt (sigma 0.11%) |
 | f0 error against 58 kHz | code searched at 40 kHz, 27 C, 1.8 V, then held | | 0.60 | 2.28 | at most 4 | % | extracted core | CI 0.60 / 1.06 / 2.28 |
 | Q, untrimmed | mid code | 4.019 | 4.070 | 4.115 | 3.4 to 4.6 | | extracted core | CI 4.070 / 4.019 / 4.115 |
+| Q, mean minus and plus three sigma | 300 samples | 3.564 | | 4.509 | 3.4 to 4.6 | | extracted core | mc: 3.631 to 4.499 / 3.564 to 4.465 / 3.710 to 4.509 at tt / ss_cold / ff_hot |
+| Q's mismatch sigma | 300 samples | 3.24 | 3.57 | 3.74 | | % | extracted core | mc: 3.57 / 3.74 / 3.24 |
+| f0 error against 58 kHz over mismatch | each sample searched at 40 kHz, 27 C, 1.8 V | 0.70 | | 2.81 | at most 4 | % | extracted core | mc, 30 samples: 1.13 to 2.60 at ss_cold (codes 23 to 27), 0.70 to 2.81 at ff_hot (codes 9 to 12) |
 | gain at f0 | mid code | 0.38 | 0.47 | 0.56 | -1 to 1 | dB | extracted core | CI |
 | en to READY | input at mid-supply | 89.01 | 89.01 | 89.01 | at most 120 | us | extracted core, d_cosim sequencer | CI |
 | en to output within 3 mV | searched code | 22.75 | 22.94 | 38.42 | at most 120 | us | extracted core, d_cosim sequencer | CI |
@@ -197,5 +200,7 @@ Every device in cells/ is one of the specification's three (nfet_01v8, nfet_01v8
 - f0 drift over mismatch holds within 2% over 30 samples at ss_cold and ff_hot (-1.87 to +1.97%), with a thin margin; about half of it is the body effect of the OTA unit's input devices, whose sources follow the mid-supply common mode (doc/failures.md).
 - `make mc`'s ota, device-group and tt wake cases ran before the OTA unit's 1 um gm fingers and have not run again.
 - The noise figure leaves out the switches' and the sequencer's noise, as above.
+- The second mode has not run at the crossings (`make crossings`) or in `make mc`'s wake and dac cases; its rows hold at the three corners in CI, and its ac and trim mismatch cases are in doc/mismatch.md. Q's sigma in the second mode is 3.24 to 3.74% over 300 samples, over the 3% aim as in the first mode.
+- CI took 59.9 min on a clean clone of commit 138820b, over the 30-minute aim (README, CI time; signoff/pending).
 
 signoff/pending lists the open items with their figures.
