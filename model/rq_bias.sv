@@ -22,7 +22,7 @@ module rq_bias #(
 
   // MODE RATIO
   // One at the mode of the measurement. A mode flip steps the current at once: the bank settles
-  // in about 2 us, inside the precharge that the sequencer holds.
+  // in 4.2 to 4.6 us (bias bench), inside the precharge that the sequencer holds.
   real scale;
   assign scale = (mode ? MODE_RATIO : 1.0) / (MODE_MEASURED != 0 ? MODE_RATIO : 1.0);
 
