@@ -33,7 +33,7 @@ fsel selects the second centre frequency. It passes its own two-flop synchronise
 | reset_with_en_high | rst_n low with en high: outputs low at once and for 10 cycles, then a full wake from rst_n |
 | short_en_pulse | en high for 200 ns in the low phase, 600 ns across a rising edge, 300 ns in the high phase: no output rises, and the next wake has full timing |
 | en_dropped_in_precharge | en low after edge 17, halfway through the precharge count: outputs low at once, pre_n and READY never rise, and the next wake has full timing |
-| ready_after_settle | at each of the five full wakes (first, second, after reset, after the pulses, after the drop), READY no earlier than the output's last sample outside 3 mV of its final value (150 cycles after READY) |
+| ready_after_settle | at each of the nine full wakes (first, second, after reset, after the pulses, after the drop, after fsel moved in power-down, in the second mode, and with fsel rising and falling with en), READY no earlier than the output's last sample outside 3 mV of its final value (150 cycles after READY) |
 | fsel_changed_in_power_down | fsel moves while en is low: no output moves, and the next wake has mode at edge 1 and bias_en at 2 |
 | second_mode_wake | a wake with fsel high: mode at edge 1, bias_en 2, pre_n 34, READY 88, as in the first mode |
 | fsel_changed_awake | fsel flips while awake, in both directions: at every edge, mode switches and pre_n and READY fall on the edge where the synchronised fsel changes, pre_n returns 32 edges and READY 86 edges after it, and bias_en never falls |
@@ -48,12 +48,12 @@ fsel rising one clock edge after en is not a case: mode and bias_en then rise on
 
 ## Results
 
-Verilator 5.046, Icarus 13.0, on the model with its tt parameters; `python3 scripts/logic.py` on commit ba515bf.
+Verilator 5.046, Icarus 13.0, on the model with its tt parameters; the logic bench of the clean-clone CI run of commit 138820b.
 
 | figure | value | limit |
 |---|---|---|
 | logic.failures | 0 | at most 0 |
-| logic.reset_unknowns | 0 of 1800 points of three outputs, three power-up cases | at most 0 |
+| logic.reset_unknowns | 0 of 2400 points of four outputs, four power-up cases | at most 0 |
 | READY minus settling, worst wake | 88.30 us (model: its output never leaves 3 mV after the precharge) | at least 0 |
 
-The planted fault tests/faults/seq_sync_clear_dropped.patch drops the synchroniser's asynchronous clear. The bench fails 4 cases on it (second_wake, reset_with_en_high, short_en_pulse, en_dropped_in_precharge: bias_en at edge 0 and READY at 86), and the reset test still passes.
+The planted fault tests/faults/seq_sync_clear_dropped.patch drops the synchroniser's asynchronous clear. The bench fails 8 cases on it (second_wake, reset_with_en_high, short_en_pulse, en_dropped_in_precharge and four of the fsel cases, each with bias_en at edge 0), and the reset test still passes (run on the branch that landed as commit 18bf015; CI's fault item on commit 138820b shows the bench failing).
