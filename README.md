@@ -53,7 +53,7 @@ The figures below come from the clean-clone CI run of commit 138820b (`bash .ci/
 | Q of the core alone (signoff/rq_core.toml) | 3.4 to 4.6 | 4.037 | 3.997 | 4.075 | | extracted core | met, with DRC clean and LVS matched |
 | core area (signoff/rq_core.toml goal, um2) | at most 45,000 | 43,189 | | | | drawn core | met |
 
-The 30 mismatch samples of this run are not the same draws as in the run of c0d11f8: rq_bias gained the mode's devices, and with them each sample's random draws moved, while every nominal figure held to three or four digits. Q over the samples reads 3.845 to 4.481 against 3.898 to 4.317 then, and its mean plus three sigma 4.562 at tt, inside the 4.6 row; Q's sigma over 300 samples is in doc/mismatch.md.
+The 30 mismatch samples of this run read differently from those of the run of c0d11f8, while every nominal figure held to three or four digits. rq_bias gained the mode's devices, which we take to have moved each sample's random draws; we did not trace it further. Q over the samples reads 3.845 to 4.481 against 3.898 to 4.317 then, and its mean plus three sigma 4.562 at tt, inside the 4.6 row; Q's sigma over 300 samples is in doc/mismatch.md.
 
 ### Second centre frequency
 
