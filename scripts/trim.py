@@ -4,9 +4,9 @@ import sys
 from measure import bisect_code, error_pct
 from spice_run import ROOT, at_trim_conditions, corner, run_deck
 
-TARGET_HZ = 40e3
-# f0 of each mode
+# f0 of each mode; the code is searched in the first
 MODE_HZ = {0: 40e3, 1: 58e3}
+TARGET_HZ = MODE_HZ[0]
 BITS = 5
 
 F0_MEASURE = """ac dec 400 4k 400k
