@@ -27,6 +27,11 @@ TOLERANCE = 3e-3
 FINAL_BAND = 50e-6
 RING_PERIOD = 25e-6
 NAMES = ["time", "v(en)", "v(ref_en)", "v(xdut.pre_n)", "v(ready)", "v(out)"]
+# Core nodes for the model's settling inputs, read from the slowest wake.
+CORE_NAMES = ["v(vcm)", "v(xdut.xafe.bp)", "v(xdut.xafe.lp)"]
+# bp and lp are read this far before and after the precharge release: the switches' charge
+# lands within the pre_n edge, and the loop moves them by far less in this time.
+RELEASE_GAP = 0.2e-6
 
 # MODE CHANGE WHILE AWAKE
 # Second mode only: a wake in the bench's mode, then fsel flips to the other mode and back, each
@@ -68,11 +73,11 @@ ven en_source 0 pwl({pwl})
 .control
 set num_threads=1
 {set_code(code, vdd)}
-save v(en) v(ref_en) v(xdut.pre_n) v(ready) v(out)
+save v(en) v(ref_en) v(xdut.pre_n) v(ready) v(out) v(vcm) v(xdut.xafe.bp) v(xdut.xafe.lp)
 tran 0.1u {us(second_end)} 0 0.2u
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt v(en) v(ref_en) v(xdut.pre_n) v(ready) v(out)
+wrdata wake.txt v(en) v(ref_en) v(xdut.pre_n) v(ready) v(out) v(vcm) v(xdut.xafe.bp) v(xdut.xafe.lp)
 .endc
 """
 
@@ -189,6 +194,38 @@ def wake_figures(columns, vdd):
     return figures
 
 
+# SETTLING INPUTS
+# What the model's settling takes, as the transistors show it in the wake that settles last: bp
+# and lp against vcm while held and once settled, the step that the release puts on them, and
+# the buffer's offset. make mc records them for every sample.
+def settling_inputs(columns, vdd, figures):
+    time = columns["time"]
+    slowest = 1 if figures["settle1_us"] >= figures["settle2_us"] else 2
+    start, end = WAKES[slowest - 1]
+    en_rise = first_crossing(time, columns["v(en)"], vdd / 2, after=start - 1e-6)
+    release = first_crossing(time, columns["v(xdut.pre_n)"], vdd / 2, after=en_rise)
+    if time[-1] < end * (1 - 1e-9) or release + RELEASE_GAP > end:
+        raise ValueError(f"wake {slowest}: no record around the release and at the window's end")
+
+    def at(name, moment):
+        return float(np.interp(moment, time, columns[name]))
+
+    def against_vcm(name, moment):
+        return (at(name, moment) - at("v(vcm)", moment)) * 1e3
+
+    before, after = release - RELEASE_GAP, release + RELEASE_GAP
+    return {
+        "slowest_wake": slowest,
+        "held_bp_mv": against_vcm("v(xdut.xafe.bp)", before),
+        "held_lp_mv": against_vcm("v(xdut.xafe.lp)", before),
+        "release_bp_mv": (at("v(xdut.xafe.bp)", after) - at("v(xdut.xafe.bp)", before)) * 1e3,
+        "release_lp_mv": (at("v(xdut.xafe.lp)", after) - at("v(xdut.xafe.lp)", before)) * 1e3,
+        "final_bp_mv": against_vcm("v(xdut.xafe.bp)", end),
+        "final_lp_mv": against_vcm("v(xdut.xafe.lp)", end),
+        "buffer_offset_mv": (at("v(out)", end) - at("v(xdut.xafe.bp)", end)) * 1e3,
+    }
+
+
 def main():
     conditions = corner()
     folder = conditions["dir"]
@@ -198,7 +235,10 @@ def main():
     code = min(31, max(0, code + int(os.environ.get("SIGNOFF_CODE_OFFSET", "0"))))
     run_deck(folder, "wake", conditions["header"], conditions["netlist"], wake_body(code, conditions["vdd"]))
     print(f"code = {code}")
-    for name, value in wake_figures(read_columns(folder / "wake.txt", NAMES), conditions["vdd"]).items():
+    columns = read_columns(folder / "wake.txt", NAMES + CORE_NAMES)
+    figures = wake_figures(columns, conditions["vdd"])
+    figures.update(settling_inputs(columns, conditions["vdd"], figures))
+    for name, value in figures.items():
         print(f"{name} = {value:.4g}")
     if conditions["fsel"] == 1:
         run_deck(folder, "change", conditions["header"], conditions["netlist"],

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from spice_run import at_trim_conditions, with_mode
-from wake import FLIPS, WAKES, change_body, change_figures, wake_body, wake_figures
+from wake import FLIPS, WAKES, change_body, change_figures, settling_inputs, wake_body, wake_figures
 
 VDD = 1.8
 
@@ -39,6 +39,29 @@ def test_wake_figures_known_record():
     assert figures["settle2_us"] == pytest.approx(0, abs=0.05)
     # READY of the first wake rises 2.1 us before the output is within 3 mV
     assert figures["ready_margin_us"] == pytest.approx(60 - (34 + 28.13), abs=0.05)
+
+
+def test_settling_inputs_read_the_slowest_wake():
+    record = wake_record()
+    time = record["time"]
+    first, first_end = WAKES[0]
+    release = first + 34e-6
+    record["v(vcm)"] = np.full_like(time, 0.9)
+    # held 0.1 mV over vcm, a 2 mV step at the release, settling to -1 mV on bp and 0.5 mV on lp
+    bp = np.where(time < release, 0.9001, 0.9001 + 0.002)
+    bp = np.where(time > release + 1e-6, 0.899, bp)
+    record["v(xdut.xafe.bp)"] = bp
+    record["v(xdut.xafe.lp)"] = np.where(time < release, 0.9, 0.9005)
+    record["v(out)"] = bp + 0.0003
+    figures = wake_figures(record, VDD)
+    inputs = settling_inputs(record, VDD, figures)
+    assert inputs["slowest_wake"] == 1
+    assert inputs["held_bp_mv"] == pytest.approx(0.1, abs=1e-6)
+    assert inputs["release_bp_mv"] == pytest.approx(2, abs=1e-6)
+    assert inputs["release_lp_mv"] == pytest.approx(0.5, abs=1e-6)
+    assert inputs["final_bp_mv"] == pytest.approx(-1, abs=1e-6)
+    assert inputs["final_lp_mv"] == pytest.approx(0.5, abs=1e-6)
+    assert inputs["buffer_offset_mv"] == pytest.approx(0.3, abs=1e-6)
 
 
 def test_wake_second_precharge_skipped_shows():
