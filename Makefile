@@ -1,7 +1,7 @@
 RTL := rtl/rq_seq.sv rtl/rq_seq_cosim.sv
 BUILD := build
 
-.PHONY: all cosim layout gates figures plots test bins echo logic clean mc crossings error-split doublet sweeps-clean model-trim model-ping model-thd model-parameters
+.PHONY: all cosim layout gates figures plots test bins echo logic clean mc crossings error-split doublet sweeps-clean model-trim model-ping model-thd model-parameters model-compare
 
 all: cosim layout gates
 
@@ -91,6 +91,18 @@ echo: cosim
 model-trim model-ping model-thd model-parameters: cosim layout
 	MODEL_RECORD=$@ signoff sim signoff/ramquad.toml model --corner tt --samples 0 --at fsel=0
 
+# MODEL AGAINST THE TRANSISTORS
+# The model, thd and wake benches at the three corners in each mode, each bench's corners in one
+# sim; doc/model.md's agreement record is written from them.
+COMPARE_CORNERS = tt,ss_cold,ff_hot
+model-compare: cosim layout
+	for fsel in 0 1; do \
+	  for bench in model thd wake; do \
+	    bash scripts/sweep_case.sh compare signoff/ramquad.toml $$bench $(COMPARE_CORNERS) 0 fsel_$$fsel --at fsel=$$fsel -j 3 $(SWEEP_OPTIONS) & \
+	  done; wait; \
+	done
+	python3 scripts/model_compare.py
+
 # SWEEPS OUTSIDE CI
 # Each run holds about 1.1 GB with the drawn core, so run one sweep at a time on a 24 GB machine.
 # Each sim's figures are collected before the next one empties its folder. Cases run in the
@@ -101,11 +113,11 @@ SWEEP_RUN = Made by make $@; netlists as the configuration gives them (see each 
 SWEEP_OPTIONS =
 MC_RUNS = $(foreach corner,tt ss_cold ff_hot,signoff/ramquad.toml:ac:$(corner):300:$(corner)) \
   $(foreach corner,ss_cold ff_hot,signoff/ramquad.toml:trim:$(corner):30:$(corner)) \
-  signoff/ramquad.toml:wake:tt:30:tt signoff/ramquad.toml:ota:tt:300:tt \
+  signoff/ramquad.toml:wake:tt:30:tt:fsel=0 signoff/ramquad.toml:ota:tt:300:tt \
   $(foreach group,$(GROUPS),build/groups/ota_$(group).toml:ota:tt:300:tt_$(group)) \
   $(foreach group,$(GROUPS),build/groups/ota_$(group).toml:ac:tt:300:tt_$(group)) \
   $(foreach corner,tt ss_cold ff_hot,signoff/ramquad.toml:dac:$(corner):300:$(corner)) \
-  $(foreach corner,ss_cold ff_hot,signoff/ramquad.toml:wake:$(corner):30:$(corner)) \
+  $(foreach corner,ss_cold ff_hot,signoff/ramquad.toml:wake:$(corner):30:$(corner):fsel=0) \
   $(foreach corner,$(Q_EXTREMES),sweeps/crossings.toml:ac:$(corner):300:$(corner))
 MC_RUNS += $(foreach corner,tt ss_cold ff_hot,signoff/ramquad.toml:ac:$(corner):300:$(corner)_58k:fsel=1) \
   $(foreach corner,ss_cold ff_hot,signoff/ramquad.toml:trim:$(corner):30:$(corner)_58k:fsel=1)
@@ -113,10 +125,11 @@ MC_CASES = $(foreach corner,tt ss_cold ff_hot,ac:$(corner):f0_khz,q,peak_gain_db
   $(foreach corner,tt ss_cold ff_hot,ac:$(corner)_58k:f0_khz,q,peak_gain_db) \
   $(foreach corner,ss_cold ff_hot,trim:$(corner)_58k:code,f0_khz,f0_err_pct,mode_ratio) \
   trim:ss_cold:code,f0_khz,f0_err_pct,drift_pct trim:ff_hot:code,f0_khz,f0_err_pct,drift_pct \
-  wake:tt:code,ready_us,settle_us,ready_margin_us wake:ss_cold:code,ready_us,settle_us,ready_margin_us \
-  wake:ff_hot:code,ready_us,settle_us,ready_margin_us $(foreach corner,$(Q_EXTREMES),ac:$(corner):f0_khz,q,peak_gain_db) \
+  $(foreach corner,tt ss_cold ff_hot,wake:$(corner):$(WAKE_FIGURES)) $(foreach corner,$(Q_EXTREMES),ac:$(corner):f0_khz,q,peak_gain_db) \
   ota:tt:gm_us,offset_mv $(foreach group,$(GROUPS),ota:tt_$(group):gm_us,offset_mv ac:tt_$(group):q)
 GROUPS = quad tails mirror
+# The wake's figures, with what the model's settling takes from the slowest wake of each sample.
+WAKE_FIGURES = code,ready_us,settle_us,ready_margin_us,held_bp_mv,release_bp_mv,final_bp_mv,final_lp_mv,buffer_offset_mv
 # The two combinations whose nominal Q lies furthest below and above tt's in make crossings.
 Q_EXTREMES = ss_1v7_70c_high ff_1v9_0c_low
 CROSSING_CORNERS = ss_cold_high_supply ff_hot_low_supply ss_cold_passives_low ff_hot_passives_high
