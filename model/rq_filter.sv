@@ -13,7 +13,12 @@ module rq_filter #(
     parameter real C2 = 0.0,           // lp to ground
     parameter real G1 = 0.0,           // bp's conductance besides OTA3's gm
     parameter real G2 = 0.0,           // lp's conductance
-    parameter real VOS = 0.0,          // input offset of every unit
+    parameter real VOS1 = 0.0,         // OTA1's input offset, OTA3's offset current referred to it too
+    parameter real VOS2 = 0.0,         // OTA2's input offset
+    parameter real HELD_BP = 0.0,      // bp and lp against vcm while precharge holds them
+    parameter real HELD_LP = 0.0,
+    parameter real RELEASE_BP = 0.0,   // step that the precharge release puts on bp and lp
+    parameter real RELEASE_LP = 0.0,
     parameter real STEP_S = 0.0        // integration step
 ) (
     input  logic step,
@@ -27,6 +32,7 @@ module rq_filter #(
 
   real i1, i2, i3, v1, v2, v1_last, v2_last;
   real gm_scale;
+  logic held = 1'b1;
 
   // OTA TRANSFER
   // gm * v, limited to the output current that the tails can give.
@@ -41,19 +47,26 @@ module rq_filter #(
   // bp is stepped first and lp takes the new bp, which keeps the loop's amplitude free of the
   // growth that a plain forward step would add. Each integrator's input is delayed by its TAU
   // to first order, v - TAU dv/dt, which also takes the small lead that gate-drain coupling
-  // gives one of them.
+  // gives one of them. While pre_n is low the switches hold bp and lp off vcm by the units'
+  // offset currents through their resistance, and the release steps both by the switches' charge.
   always @(posedge step) begin
     if (!pre_n) begin
-      bp = vcm;
-      lp = vcm;
-      v1_last = VOS;
-      v2_last = VOS;
+      bp = vcm + HELD_BP;
+      lp = vcm + HELD_LP;
+      held = 1'b1;
     end else begin
-      i3 = ota(GM3 * gm_scale, IMAX3 * current, vin - bp + VOS);
-      v1 = vcm - lp + VOS;
+      if (held) begin
+        bp = bp + RELEASE_BP;
+        lp = lp + RELEASE_LP;
+        v1_last = vcm - lp + VOS1;
+        v2_last = bp - vcm + VOS2;
+        held = 1'b0;
+      end
+      i3 = ota(GM3 * gm_scale, IMAX3 * current, vin - bp);
+      v1 = vcm - lp + VOS1;
       i1 = ota(GM1 * gm_scale, IMAX1 * current, v1 - TAU1 * (v1 - v1_last) / STEP_S);
       bp = bp + STEP_S / C1 * (i3 + i1 - G1 * (bp - vcm));
-      v2 = bp - vcm + VOS;
+      v2 = bp - vcm + VOS2;
       i2 = ota(GM2 * gm_scale, IMAX2 * current, v2 - TAU2 * (v2 - v2_last) / STEP_S);
       lp = lp + STEP_S / C2 * (i2 - G2 * (lp - vcm));
       v1_last = v1;

@@ -1,4 +1,4 @@
-// Real-number model of ramquad: sequencer, bias bank and biquad, the buffer taken as ideal.
+// Real-number model of ramquad: sequencer, bias bank, biquad and the buffer's start.
 module rq_ramquad #(
     parameter int UNITS_ON = 0,
     parameter int CODE_MID = 0,
@@ -16,7 +16,17 @@ module rq_ramquad #(
     parameter real C2 = 0.0,
     parameter real G1 = 0.0,
     parameter real G2 = 0.0,
-    parameter real VOS = 0.0,
+    parameter real VOS1 = 0.0,
+    parameter real VOS2 = 0.0,
+    parameter real HELD_BP = 0.0,
+    parameter real HELD_LP = 0.0,
+    parameter real RELEASE_BP = 0.0,
+    parameter real RELEASE_LP = 0.0,
+    parameter real BUFFER_DOWN = 0.0,
+    parameter real BUFFER_DELAY_S = 0.0,
+    parameter real BUFFER_SLEW = 0.0,
+    parameter real BUFFER_TAU_S = 0.0,
+    parameter real BUFFER_OFFSET = 0.0,
     parameter real STEP_S = 0.0,
     parameter real MODE_RATIO = 1.0,
     parameter int MODE_MEASURED = 0
@@ -60,12 +70,20 @@ module rq_ramquad #(
   rq_filter #(
       .GM1(GM1), .GM2(GM2), .GM3(GM3), .GM_EXPONENT(GM_EXPONENT),
       .IMAX1(IMAX1), .IMAX2(IMAX2), .IMAX3(IMAX3), .TAU1(TAU1), .TAU2(TAU2),
-      .C1(C1), .C2(C2), .G1(G1), .G2(G2), .VOS(VOS), .STEP_S(STEP_S)
+      .C1(C1), .C2(C2), .G1(G1), .G2(G2), .VOS1(VOS1), .VOS2(VOS2),
+      .HELD_BP(HELD_BP), .HELD_LP(HELD_LP), .RELEASE_BP(RELEASE_BP), .RELEASE_LP(RELEASE_LP),
+      .STEP_S(STEP_S)
   ) filter (
       .step(step), .vin(vin), .vcm(vcm), .current(current), .pre_n(pre_n), .bp(bp), .lp(lp)
   );
 
   // BUFFER
-  assign out = bp;
+  // The buffer's static transfer (model/rq_buf.sv) goes between bp and its start.
+  rq_buf_start #(
+      .DOWN(BUFFER_DOWN), .DELAY_S(BUFFER_DELAY_S), .SLEW(BUFFER_SLEW), .TAU_S(BUFFER_TAU_S),
+      .OFFSET(BUFFER_OFFSET), .STEP_S(STEP_S)
+  ) buffer (
+      .step(step), .bias_en(bias_en), .in(bp), .out(out)
+  );
 
 endmodule

@@ -7,9 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import error_pct, read_columns, thd_dbc, tone_amplitude
+from measure import error_pct, first_crossing, read_columns, settle_time, thd_dbc, tone_amplitude
 from spice_run import ROOT, corner, need, run_deck
 from trim import F0_MEASURE, MODE_HZ, bench_body, set_code
+from wake import AWAKE, RELEASE_GAP, TOLERANCE, final_value, us
 
 CODE_MID = 16
 STEP_S = 5e-9
@@ -20,12 +21,17 @@ IMPULSE_END_S = 1.2e-3
 # Small enough that OTA3's tanh stays within 1e-4 of linear.
 IMPULSE_V = 1e-4
 LARGE_SIGNAL_V = 0.3
-MODEL_SOURCES = ["model/rq_bias.sv", "model/rq_filter.sv", "model/rq_ramquad.sv",
+MODEL_SOURCES = ["model/rq_bias.sv", "model/rq_filter.sv", "model/rq_buf_start.sv", "model/rq_ramquad.sv",
                  "model/rq_model_bench.sv", "rtl/rq_seq.sv"]
 PARAMETER_NAMES = ["UNITS_ON", "CODE_MID", "START_S", "GM1", "GM2", "GM3", "GM_EXPONENT",
-                   "IMAX1", "IMAX2", "IMAX3", "TAU1", "TAU2", "C1", "C2", "G1", "G2", "VOS",
+                   "IMAX1", "IMAX2", "IMAX3", "TAU1", "TAU2", "C1", "C2", "G1", "G2", "VOS1", "VOS2",
                    "STEP_S", "CLOCK_S", "EN_RISE_S", "VCM", "MODE_RATIO", "MODE_MEASURED"]
 INTEGER_PARAMETERS = {"UNITS_ON", "CODE_MID", "MODE_MEASURED"}
+# Settling from precharge and the buffer's start. The wake bench's figures can set the held
+# values, the release steps and the buffer's offset, and VOS1 and VOS2 through offsets_from_finals.
+SETTLING_NAMES = ["HELD_BP", "HELD_LP", "RELEASE_BP", "RELEASE_LP", "BUFFER_DOWN", "BUFFER_DELAY_S",
+                  "BUFFER_SLEW", "BUFFER_TAU_S", "BUFFER_OFFSET"]
+PARAMETER_NAMES += SETTLING_NAMES
 
 
 # CELL COUNTS
@@ -116,12 +122,19 @@ def probe_body(vdd, frequency):
             key = f"y_{name[1:]}_{node}"
             measures.append(f"let {key}_re = real(y)\nlet {key}_im = imag(y)\nprint {key}_re\nprint {key}_im")
         measures.append(f"alter {drive} acmag=0")
+    # The operating point's currents out of the core into the held nodes are the units' offset
+    # currents.
     return f"""{afe}
 {bench}
 vbp bp 0 dc {vdd / 2} ac 0
 vlp lp 0 dc {vdd / 2} ac 0
 .control
 set num_threads=1
+op
+let offset_bp = i(vbp)
+let offset_lp = i(vlp)
+print offset_bp
+print offset_lp
 alter vinput acmag=0
 {chr(10).join(measures)}
 .endc
@@ -155,6 +168,163 @@ def core_parameters(admittances, frequency, gm3):
         "GM1_CORE": abs(gm1),
         "GM2_CORE": abs(gm2),
         "GM3_CORE": -admittances["bp_vin"].real,
+    }
+
+
+# OFFSETS
+# OTA3's offset current is referred to OTA1's input, so that the two offsets set bp's and lp's
+# final values alone and can be taken back from them.
+def offsets_from_currents(parameters, offset_bp, offset_lp):
+    # offset_bp, offset_lp: current out of the core into bp and lp held at vcm, vin at vcm.
+    return {"VOS1": offset_bp / parameters["GM1"], "VOS2": offset_lp / parameters["GM2"]}
+
+
+def final_values(parameters):
+    # bp and lp against vcm once settled with vin at vcm, from the model's balance at the mid code:
+    # GM3 (-bp) + GM1 (VOS1 - lp) - G1 bp = 0 and GM2 (bp + VOS2) - G2 lp = 0.
+    gm1, gm2, gm3, g1, g2 = (parameters[name] for name in ("GM1", "GM2", "GM3", "G1", "G2"))
+    matrix = np.array([[-(gm3 + g1), -gm1], [gm2, -g2]])
+    bp, lp = np.linalg.solve(matrix, [-gm1 * parameters["VOS1"], -gm2 * parameters["VOS2"]])
+    return float(bp), float(lp)
+
+
+def offsets_from_finals(parameters, final_bp, final_lp):
+    # The balance above solved for the offsets, with the model's gm and losses.
+    gm1, gm2, gm3, g1, g2 = (parameters[name] for name in ("GM1", "GM2", "GM3", "G1", "G2"))
+    if min(gm1, gm2) <= 0:
+        raise ValueError("no integrator gm to refer the offsets to")
+    return {"VOS1": final_lp + (gm3 + g1) * final_bp / gm1, "VOS2": g2 * final_lp / gm2 - final_bp}
+
+
+# PRECHARGE RELEASE
+# The analog top with bias_en rising at BIAS_AT and pre_n N_PRE cycles later, as the sequencer
+# drives them, with the bridges' 5 ns edges.
+BIAS_AT = 2e-6
+EDGE_S = 5e-9
+
+
+def precharge_s():
+    match = re.search(r"parameter int N_PRE = (\d+)", (ROOT / "rtl" / "rq_seq.sv").read_text())
+    if not match:
+        raise ValueError("rtl/rq_seq.sv has no N_PRE default")
+    return int(match.group(1)) * CLOCK_S
+
+
+def release_body(vdd, hold):
+    bench = (ROOT / "benches" / "afe_bench.inc").read_text()
+    for source, at in (("vbias bias_source", BIAS_AT), ("vpre pre_source", BIAS_AT + hold)):
+        bench, count = re.subn(rf"(?m)^{source} 0 {{vdd}}$",
+                               f"{source} 0 pwl(0 0 {us(at)} 0 {us(at + EDGE_S)} {vdd:g})", bench)
+        if count != 1:
+            raise ValueError(f"afe_bench.inc has no static {source.split()[0]}")
+    end = BIAS_AT + hold + 1e-6
+    return f"""{bench}
+.control
+set num_threads=1
+save v(vcm) v(pre_n) v(xdut.bp) v(xdut.lp)
+tran 0.05u {us(end)} 0 0.1u
+set wr_singlescale
+set wr_vecnames
+wrdata model_release.txt v(vcm) v(pre_n) v(xdut.bp) v(xdut.lp)
+.endc
+"""
+
+
+def release_figures(columns, vdd):
+    # bp and lp against vcm RELEASE_GAP before the release, and the step to RELEASE_GAP after it,
+    # read as the wake bench reads them.
+    time = columns["time"]
+    release = first_crossing(time, columns["v(pre_n)"], vdd / 2)
+    before, after = release - RELEASE_GAP, release + RELEASE_GAP
+    if before < time[0] or after > time[-1]:
+        raise ValueError("no record around the precharge release")
+
+    def at(name, moment):
+        return float(np.interp(moment, time, columns[name]))
+
+    return {
+        "HELD_BP": at("v(xdut.bp)", before) - at("v(vcm)", before),
+        "HELD_LP": at("v(xdut.lp)", before) - at("v(vcm)", before),
+        "RELEASE_BP": at("v(xdut.bp)", after) - at("v(xdut.bp)", before),
+        "RELEASE_LP": at("v(xdut.lp)", after) - at("v(xdut.lp)", before),
+    }
+
+
+# BUFFER START
+# benches/bias.sp loads ibuf with rq_buf, enabled with the bank, its input at mid-supply and 2 pF
+# on its output; its record gives the buffer's start. Final values over the bench's window of
+# final currents, settling read before its mode flip at 70 us.
+BUFFER_FINAL = (60e-6, 70e-6)
+BUFFER_SETTLED_BY = 69e-6
+
+
+def bias_body():
+    body, count = re.subn(r"(?m)^(tran .*)$", "save v(bufout)\n\\1\nset wr_singlescale\nset wr_vecnames\n"
+                          "wrdata model_buffer.txt v(en) v(bufout) v(mid)", deck_body("bias.sp"))
+    if count != 1:
+        raise ValueError("bias.sp has no single tran line")
+    return body
+
+
+def settle_duration(tau, error, slew, band=TOLERANCE):
+    # rq_buf_start's time to take its error from error to band: at its slew while the error
+    # exceeds slew * tau, then as a first-order lag.
+    knee = slew * tau
+    if knee >= error:
+        return tau * math.log(error / band)
+    if knee <= band:
+        return (error - band) / slew
+    return (error - knee) / slew + tau * math.log(knee / band)
+
+
+def settling_tau(error, slew, duration, band=TOLERANCE):
+    # The time constant for which settle_duration gives the measured duration.
+    if not (error > band and slew > 0 and duration > 0):
+        raise ValueError(f"no settling to fit: error {error} V, slew {slew} V/s, {duration} s")
+    shortest = (error - band) / slew
+    if duration <= shortest:
+        raise ValueError(f"settles in {duration * 1e6:.3g} us, sooner than its slew allows ({shortest * 1e6:.3g} us)")
+    low, high = 0.0, duration
+    while settle_duration(high, error, slew, band) < duration:
+        high *= 2
+    for _ in range(100):
+        middle = (low + high) / 2
+        if settle_duration(middle, error, slew, band) < duration:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def buffer_start(columns, vdd):
+    # Power-down level, delay to the slew's start, slew from 10 to 50% of the swing, settling
+    # from 90% to within TOLERANCE of the final value as a time constant, and offset. The slew
+    # must end past half the swing, where rq_buf_start's lag takes over, or the fit is not its own.
+    time, out = columns["time"], columns["v(bufout)"]
+    en_rise = first_crossing(time, columns["v(en)"], vdd / 2)
+    asleep = time < en_rise
+    final_window = (time >= BUFFER_FINAL[0]) & (time <= BUFFER_FINAL[1])
+    if not asleep.any() or not final_window.any() or time[-1] < BUFFER_SETTLED_BY:
+        raise ValueError("buffer record misses power-down or the final window")
+    down = float(np.mean(out[asleep]))
+    final = float(np.mean(out[final_window]))
+    swing = final - down
+    if swing < vdd / 4:
+        raise ValueError(f"buffer output moved {swing:.3g} V from power-down: it did not start")
+    low = first_crossing(time, out, down + 0.1 * swing, after=en_rise)
+    middle = first_crossing(time, out, down + 0.5 * swing, after=low)
+    high = first_crossing(time, out, down + 0.9 * swing, after=middle)
+    slew = 0.4 * swing / (middle - low)
+    window = time <= BUFFER_SETTLED_BY
+    tau = settling_tau(0.1 * swing, slew, settle_time(time[window], out[window], high, TOLERANCE, final))
+    if slew * tau > 0.5 * swing:
+        raise ValueError(f"buffer leaves its slew {slew * tau * 1e3:.3g} mV from its final value, over half its swing")
+    return {
+        "BUFFER_DOWN": down,
+        "BUFFER_DELAY_S": low - en_rise - 0.1 * swing / slew,
+        "BUFFER_SLEW": slew,
+        "BUFFER_TAU_S": tau,
+        "BUFFER_OFFSET": final - float(np.mean(columns["v(mid)"][final_window])),
     }
 
 
@@ -278,7 +448,7 @@ def measure_blocks(conditions):
     # BIAS BANK
     # benches/bias.sp: start-up and the final currents into OTA loads at mid code.
     # The bench runs in the header's mode and then flips to the other one.
-    bias = run_deck(folder, "model_bias", header, netlist, deck_body("bias.sp"))
+    bias = run_deck(folder, "model_bias", header, netlist, bias_body())
     start_us, ib1_na, ib2_na, ib3_na, flipped_na = need(
         bias, ["start_us", "ib1_na", "ib2_na", "ib3_na", "ib1_flipped_na"], "bias bench")
     if min(start_us, ib1_na, ib2_na, ib3_na, flipped_na) <= 0:
@@ -297,7 +467,7 @@ def measure_blocks(conditions):
     units = run_deck(folder, "model_unit", header, netlist, unit_body(vdd, unit_currents))
     gm = dict(zip(unit_currents, need(units, [f"gm_{name}" for name in unit_currents], "unit bench")))
     imax = dict(zip(unit_currents, need(units, [f"imax_{name}" for name in unit_currents], "unit bench")))
-    (offset,) = need(units, ["offset_one"], "unit bench")
+    (unit_offset,) = need(units, ["offset_one"], "unit bench")
     if min(gm.values()) <= 0 or min(imax.values()) <= 0:
         raise RuntimeError("unit bench printed a gm or output current that is not positive")
     parameters = {
@@ -312,7 +482,7 @@ def measure_blocks(conditions):
         "IMAX1": counts["OTA1"] * imax["one"],
         "IMAX2": counts["OTA2"] * imax["two"],
         "IMAX3": counts["OTA3"] * imax["three"],
-        "VOS": offset,
+        "UNIT_OFFSET": unit_offset,
         "STEP_S": STEP_S,
         "CLOCK_S": CLOCK_S,
         "EN_RISE_S": EN_RISE_S,
@@ -330,7 +500,24 @@ def measure_blocks(conditions):
         real, imag = need(probe, [f"y_{key}_re", f"y_{key}_im"], "core probe")
         admittances[key] = complex(real, imag)
     parameters.update(core_parameters(admittances, probe_hz, parameters["GM3"]))
+    parameters.update(offsets_from_currents(parameters, *need(probe, ["offset_bp", "offset_lp"], "core probe")))
+
+    # SETTLING
+    run_deck(folder, "model_release", header, netlist, release_body(vdd, precharge_s()))
+    parameters.update(release_figures(read_columns(folder / "model_release.txt",
+                                                   ["time", "v(vcm)", "v(pre_n)", "v(xdut.bp)", "v(xdut.lp)"]), vdd))
+    parameters.update(buffer_start(read_columns(folder / "model_buffer.txt", ["time", "v(en)", "v(bufout)", "v(mid)"]),
+                                   vdd))
     return parameters
+
+
+def model_settle(binary, folder):
+    # The model's wake at the mid code read as the wake bench reads the transistors: from en until
+    # out last leaves TOLERANCE of its value AWAKE after en.
+    end = EN_RISE_S + AWAKE
+    wave = run_model(binary, folder, "wake", code=CODE_MID, kind=0, amplitude=0.0, end=end)
+    window, final = final_value(wave["time"], wave["out"], end, "model wake")
+    return settle_time(wave["time"][window], wave["out"][window], EN_RISE_S, TOLERANCE, final)
 
 
 def transistor_band(conditions):
@@ -500,6 +687,8 @@ def main():
     write_parameters(folder / "rq_model_parameters.svh", parameters)
     binary = build_model(folder)
     f0_model, q_model = model_band(binary, folder, CODE_MID)
+    settle_s = model_settle(binary, folder)
+    final_bp, final_lp = final_values(parameters)
     f0_transistors, q_transistors = transistor_band(conditions)
     print(f"gm1_us = {parameters['GM1'] * 1e6:.5g}")
     print(f"gm1_core_us = {parameters['GM1_CORE'] * 1e6:.5g}")
@@ -509,8 +698,24 @@ def main():
     print(f"tau1_ns = {parameters['TAU1'] * 1e9:.4g}")
     print(f"tau2_ns = {parameters['TAU2'] * 1e9:.4g}")
     print(f"start_us = {parameters['START_S'] * 1e6:.4g}")
-    print(f"offset_mv = {parameters['VOS'] * 1e3:.4g}")
+    print(f"offset_mv = {parameters['UNIT_OFFSET'] * 1e3:.4g}")
     print(f"gm_exponent = {parameters['GM_EXPONENT']:.4g}")
+    # SETTLING
+    # bp and lp in mV against vcm as the wake bench prints them, then the buffer's start.
+    print(f"vos1_mv = {parameters['VOS1'] * 1e3:.4g}")
+    print(f"vos2_mv = {parameters['VOS2'] * 1e3:.4g}")
+    print(f"held_bp_mv = {parameters['HELD_BP'] * 1e3:.4g}")
+    print(f"held_lp_mv = {parameters['HELD_LP'] * 1e3:.4g}")
+    print(f"release_bp_mv = {parameters['RELEASE_BP'] * 1e3:.4g}")
+    print(f"release_lp_mv = {parameters['RELEASE_LP'] * 1e3:.4g}")
+    print(f"final_bp_mv = {final_bp * 1e3:.4g}")
+    print(f"final_lp_mv = {final_lp * 1e3:.4g}")
+    print(f"buffer_down_mv = {parameters['BUFFER_DOWN'] * 1e3:.4g}")
+    print(f"buffer_delay_us = {parameters['BUFFER_DELAY_S'] * 1e6:.4g}")
+    print(f"buffer_slew_v_per_us = {parameters['BUFFER_SLEW'] * 1e-6:.4g}")
+    print(f"buffer_tau_us = {parameters['BUFFER_TAU_S'] * 1e6:.4g}")
+    print(f"buffer_offset_mv = {parameters['BUFFER_OFFSET'] * 1e3:.4g}")
+    print(f"settle_us = {settle_s * 1e6:.4g}")
     print(f"mode_ratio = {parameters['MODE_RATIO']:.5g}")
     print(f"f0_khz = {f0_model / 1e3:.5g}")
     print(f"q = {q_model:.4g}")

@@ -3,7 +3,10 @@ import math
 import numpy as np
 import pytest
 
-from model import code_current, core_parameters, impulse_band, unit_counts, write_parameters, PARAMETER_NAMES
+from model import (PARAMETER_NAMES, bias_body, buffer_start, code_current, core_parameters, final_values, impulse_band,
+                   offsets_from_currents, offsets_from_finals, precharge_s, release_body, release_figures, settle_duration,
+                   settling_tau, unit_counts, write_parameters)
+from wake import RELEASE_GAP
 
 
 def bandpass_impulse(f0, q, step=2e-8, length=1e-3):
@@ -110,3 +113,106 @@ def test_cell_counts_of_the_core():
     assert unit_counts() == {"OTA1": 4, "OTA2": 4, "OTA3": 2}
     assert code_current(16, 42) == 1.0
     assert code_current(0, 42) == pytest.approx(42 / 58)
+
+
+# OFFSETS
+CORE = {"GM1": 4.4e-6, "GM2": 4.3e-6, "GM3": 1.1e-6, "G1": 2e-9, "G2": 3.5e-9}
+
+
+def test_final_values_and_offsets_agree():
+    parameters = dict(CORE, VOS1=-2.2e-3, VOS2=-1.8e-3)
+    final_bp, final_lp = final_values(parameters)
+    # bp settles where OTA2's output current is near zero, lp where OTA1 cancels OTA3
+    assert final_bp == pytest.approx(1.8e-3, rel=2e-3)
+    assert final_lp == pytest.approx(-2.2e-3 - 1.1e-6 / 4.4e-6 * 1.8e-3, rel=5e-3)
+    offsets = offsets_from_finals(parameters, final_bp, final_lp)
+    assert offsets["VOS1"] == pytest.approx(-2.2e-3, rel=1e-9)
+    assert offsets["VOS2"] == pytest.approx(-1.8e-3, rel=1e-9)
+
+
+def test_offsets_from_currents_refer_to_the_integrators():
+    offsets = offsets_from_currents(CORE, -9.68e-9, 8.6e-9)
+    assert offsets["VOS1"] == pytest.approx(-2.2e-3)
+    assert offsets["VOS2"] == pytest.approx(2e-3)
+
+
+# PRECHARGE RELEASE
+def release_record(release=34e-6):
+    time = np.arange(0, 36e-6, 0.05e-6)
+    pre = np.where(time >= release, 1.8, 0.0)
+    vcm = np.full_like(time, 0.8998)
+    bp = np.where(time < release, 0.8998 - 0.25e-3, 0.8998 - 0.33e-3 + 1e-3 * (time - release) / 1e-6)
+    lp = np.where(time < release, 0.8998 - 0.28e-3, 0.8998 - 0.38e-3)
+    return {"time": time, "v(vcm)": vcm, "v(pre_n)": pre, "v(xdut.bp)": bp, "v(xdut.lp)": lp}
+
+
+def test_release_figures_known_record():
+    values = release_figures(release_record(), 1.8)
+    assert values["HELD_BP"] == pytest.approx(-0.25e-3, abs=1e-9)
+    assert values["HELD_LP"] == pytest.approx(-0.28e-3, abs=1e-9)
+    # pre_n crosses half-way between samples, 25 ns early; bp climbs 1 mV/us after the release
+    assert values["RELEASE_BP"] == pytest.approx(-0.08e-3 + 1e-3 * (RELEASE_GAP - 25e-9) / 1e-6, abs=1e-9)
+    assert values["RELEASE_LP"] == pytest.approx(-0.10e-3, abs=1e-9)
+
+
+def test_release_figures_without_release_fail():
+    with pytest.raises(ValueError):
+        release_figures(release_record(release=40e-6), 1.8)
+    with pytest.raises(ValueError):
+        release_figures(release_record(release=35.9e-6), 1.8)
+
+
+def test_release_deck_drives_bias_and_precharge_in_order():
+    body = release_body(1.8, 32e-6)
+    assert "vbias bias_source 0 pwl(0 0 2u 0 2.005u 1.8)" in body
+    assert "vpre pre_source 0 pwl(0 0 34u 0 34.005u 1.8)" in body
+    assert "wrdata model_release.txt" in body
+    assert precharge_s() == pytest.approx(32e-6)
+
+
+# BUFFER START
+def buffer_record(delay=8e-6, slew=2e6, tau=0.1e-6, offset=-30e-6, step=5e-9):
+    # rq_buf_start's own steps, en at 10 us
+    time = np.arange(0, 72e-6, step)
+    out = np.zeros_like(time)
+    level, awake = 1e-6, 0.0
+    for index, moment in enumerate(time):
+        if moment >= 10e-6:
+            if awake < delay:
+                awake += step
+            else:
+                change = (0.9 + offset - level) * step / tau
+                level += max(-slew * step, min(slew * step, change))
+        out[index] = level
+    return {"time": time, "v(en)": np.where(time >= 10e-6, 1.8, 0.0), "v(bufout)": out, "v(mid)": np.full_like(time, 0.9)}
+
+
+def test_buffer_start_recovers_the_start_model():
+    values = buffer_start(buffer_record(), 1.8)
+    assert values["BUFFER_DOWN"] == pytest.approx(1e-6)
+    assert values["BUFFER_DELAY_S"] == pytest.approx(8e-6, abs=20e-9)
+    assert values["BUFFER_SLEW"] == pytest.approx(2e6, rel=1e-3)
+    assert values["BUFFER_TAU_S"] == pytest.approx(0.1e-6, rel=0.05)
+    assert values["BUFFER_OFFSET"] == pytest.approx(-30e-6, abs=1e-7)
+
+
+def test_buffer_that_never_starts_fails():
+    record = buffer_record()
+    record["v(bufout)"] = np.full_like(record["time"], 1e-6)
+    with pytest.raises(ValueError):
+        buffer_start(record, 1.8)
+
+
+def test_settling_tau_inverts_settle_duration():
+    for tau in (20e-9, 0.1e-6, 1e-6):
+        duration = settle_duration(tau, 0.09, 2e6)
+        assert settling_tau(0.09, 2e6, duration) == pytest.approx(tau, rel=1e-6)
+    # slewing throughout is the shortest it can take
+    with pytest.raises(ValueError):
+        settling_tau(0.09, 2e6, (0.09 - 3e-3) / 2e6 * 0.9)
+
+
+def test_bias_deck_writes_the_buffer_output():
+    body = bias_body()
+    assert body.count("save v(bufout)") == 1
+    assert body.index("save v(bufout)") < body.index("\ntran ") < body.index("wrdata model_buffer.txt")
