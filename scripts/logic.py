@@ -8,9 +8,12 @@ ROOT = Path(__file__).resolve().parent.parent
 SEQUENCER = ROOT / "rtl" / "rq_seq.sv"
 BENCH = ROOT / "tests" / "logic" / "rq_seq_bench.sv"
 RESET_TEST = ROOT / "tests" / "logic" / "rq_seq_reset.sv"
-MODEL = [ROOT / "model" / "rq_bias.sv", ROOT / "model" / "rq_filter.sv"]
-# The model bench's parameters at tt, which make model-parameters writes.
+# The buffer's static transfer, model/rq_buf.sv, joins this list when it lands.
+MODEL = [ROOT / "model" / "rq_bias.sv", ROOT / "model" / "rq_filter.sv", ROOT / "model" / "rq_buf_start.sv"]
+# The model bench's parameters at tt, which make model-parameters writes, and the slowest wake
+# sample's, which scripts/model_case.py writes.
 MODEL_PARAMETERS = ROOT / "tests" / "cases"
+MARGINS = ["ready_margin_tt_us", "ready_margin_slowest_us"]
 
 BENCH_CASES = [
     "first_wake", "second_wake", "stopped_clock", "reset_with_en_high",
@@ -78,7 +81,7 @@ def simulate(folder):
 def figures(bench_text, reset_text):
     lines, failures = [], 0
     runs = [
-        (bench_text, BENCH_CASES, ["failures", "ready_margin_us"]),
+        (bench_text, BENCH_CASES, ["failures", *MARGINS]),
         (reset_text, RESET_CASES, ["reset_samples", "reset_unknowns"]),
     ]
     for text, cases, names in runs:
@@ -89,10 +92,10 @@ def figures(bench_text, reset_text):
         failures += failed
         lines += [f"case {name}: pass" if results[name] is None else f"case {name}: fail ({results[name]})"
                   for name in cases]
-        if "ready_margin_us" in values:
-            margin = values["ready_margin_us"]
-            lines.append(f"note: READY after the output settled within 3 mV by {margin:.2f} us at the worst wake, "
-                         "on the model with its tt parameters")
+        if "ready_margin_tt_us" in values:
+            lines.append("note: READY minus the model's settling within 3 mV at the worst wake, with the tt "
+                         "parameters and with the slowest wake sample's settling")
+            lines += [f"{name} = {values[name]:.2f}" for name in MARGINS]
         if "reset_unknowns" in values:
             unknowns = int(values["reset_unknowns"])
             lines.append(f"note: {unknowns} unknown outputs in {values['reset_samples']:.0f} points of four outputs")

@@ -9,7 +9,8 @@ def bench_output(failed=(), failures=None):
     lines = [f"case {name}: fail (ready at edge 86, not 88)" if name in failed else f"case {name}: pass"
              for name in BENCH_CASES]
     count = len(failed) if failures is None else failures
-    return "\n".join(lines + ["logic.ready_margin_us = 39.50", f"logic.failures = {count}", FINISH])
+    return "\n".join(lines + ["logic.ready_margin_tt_us = 66.50", "logic.ready_margin_slowest_us = 39.50",
+                              f"logic.failures = {count}", FINISH])
 
 
 RESET = "".join(f"case {name}: pass\n" for name in RESET_CASES) + "logic.reset_samples = 2400\nlogic.reset_unknowns = 0\n"
@@ -54,3 +55,14 @@ def test_count_disagreeing_with_cases_fails():
 def test_missing_figure_fails():
     with pytest.raises(LogicError, match="reset_unknowns"):
         figures(bench_output(), RESET.replace("logic.reset_unknowns = 0\n", ""))
+
+
+def test_margins_printed_as_figures():
+    lines = figures(bench_output(), RESET)
+    assert "ready_margin_tt_us = 66.50" in lines
+    assert "ready_margin_slowest_us = 39.50" in lines
+
+
+def test_missing_margin_fails():
+    with pytest.raises(LogicError, match="ready_margin_slowest_us"):
+        figures(bench_output().replace("logic.ready_margin_slowest_us = 39.50\n", ""), RESET)

@@ -3,12 +3,8 @@
 module rq_seq_bench;
 
   localparam realtime PERIOD = 1000ns;   // the specification's 1 MHz bench clock
-  localparam int N_PRE = 32;             // rq_seq's defaults
-  localparam int N_SETTLE = 54;
   localparam int BIAS_EDGE = 2;          // two-flop synchroniser
   localparam int MODE_EDGE = 1;          // synchronised fsel, one edge before bias_en
-  localparam int PRE_EDGE = BIAS_EDGE + N_PRE;
-  localparam int READY_EDGE = PRE_EDGE + N_SETTLE;
   localparam int SETTLE_EDGES = 150;     // about five ring-down time constants 2Q/w0 after READY
   localparam real TOLERANCE_V = 3.0e-3;  // the specification's settling band
   localparam realtime SAMPLE = 100ns;    // output record step
@@ -19,7 +15,6 @@ module rq_seq_bench;
   logic fsel = 1'b0;
   logic clock_on = 1'b0;
   logic bias_en, pre_n, ready, mode;
-  real out;
 
   int failures = 0;
   int edges = 0;
@@ -27,9 +22,11 @@ module rq_seq_bench;
   int bias_falls = 0;
   bit recording = 1'b0;
   real record_time[$];
-  real record_value[$];
+  real record_tt[$];
+  real record_slowest[$];
   realtime ready_rise = 0;
-  real worst_margin_us = 1.0e9;
+  string model_names[2] = '{"tt", "slowest"};
+  real worst_margin_us[2] = '{1.0e9, 1.0e9};
   int settled_wakes = 0;
   string settle_reasons = "";
   bit trace_bias[$];
@@ -41,7 +38,7 @@ module rq_seq_bench;
   int first_ready_at = -1;
 
   // DESIGN
-  rq_seq #(.N_PRE(N_PRE), .N_SETTLE(N_SETTLE)) sequencer (
+  rq_seq sequencer (
       .clk(clk),
       .rst_n(rst_n),
       .en(en),
@@ -52,28 +49,54 @@ module rq_seq_bench;
       .mode(mode)
   );
 
-  // MODEL AT TT
-  // The model's bias bank and biquad at the mid code, with the parameters that the model
-  // bench measured at tt; the buffer is ideal, so out is bp.
-  `include "rq_model_tt.svh"
-  logic step = 1'b0;
-  real current, lowpass;
-  always #(STEP_S * 1.0e9 / 2) step = ~step;
+  // EXPECTED EDGES
+  // From the instance's own defaults, so that a changed default moves the timing cases with it
+  // and ready_after_settle alone judges whether READY comes late enough.
+  int n_pre = sequencer.N_PRE;
+  int n_settle = sequencer.N_SETTLE;
+  int pre_edge = BIAS_EDGE + n_pre;
+  int ready_edge = pre_edge + n_settle;
 
-  rq_bias #(
-      .UNITS_ON(UNITS_ON), .CODE_MID(CODE_MID), .START_S(START_S), .STEP_S(STEP_S),
-      .MODE_RATIO(MODE_RATIO), .MODE_MEASURED(MODE_MEASURED)
-  ) bias (
-      .step(step), .bias_en(bias_en), .mode(mode), .trim(5'(CODE_MID)), .current(current)
-  );
+  // MODELS
+  // The model's bias bank, biquad and buffer start at the mid code, once with the parameters
+  // that the model bench measured at tt (make model-parameters) and once with the settling of
+  // the slowest wake sample of make mc (scripts/model_case.py). The buffer's static transfer,
+  // model/rq_buf.sv, goes between bp and the start.
+  `define RQ_MODEL_CHAIN \
+    logic step = 1'b0; \
+    real current, bp, lp, out; \
+    always #(STEP_S * 1.0e9 / 2) step = ~step; \
+    rq_bias #( \
+        .UNITS_ON(UNITS_ON), .CODE_MID(CODE_MID), .START_S(START_S), .STEP_S(STEP_S), \
+        .MODE_RATIO(MODE_RATIO), .MODE_MEASURED(MODE_MEASURED) \
+    ) bias ( \
+        .step(step), .bias_en(bias_en), .mode(mode), .trim(5'(CODE_MID)), .current(current) \
+    ); \
+    rq_filter #( \
+        .GM1(GM1), .GM2(GM2), .GM3(GM3), .GM_EXPONENT(GM_EXPONENT), \
+        .IMAX1(IMAX1), .IMAX2(IMAX2), .IMAX3(IMAX3), .TAU1(TAU1), .TAU2(TAU2), \
+        .C1(C1), .C2(C2), .G1(G1), .G2(G2), .VOS1(VOS1), .VOS2(VOS2), \
+        .HELD_BP(HELD_BP), .HELD_LP(HELD_LP), .RELEASE_BP(RELEASE_BP), .RELEASE_LP(RELEASE_LP), \
+        .STEP_S(STEP_S) \
+    ) filter ( \
+        .step(step), .vin(VCM), .vcm(VCM), .current(current), .pre_n(pre_n), .bp(bp), .lp(lp) \
+    ); \
+    rq_buf_start #( \
+        .DOWN(BUFFER_DOWN), .DELAY_S(BUFFER_DELAY_S), .SLEW(BUFFER_SLEW), .TAU_S(BUFFER_TAU_S), \
+        .OFFSET(BUFFER_OFFSET), .STEP_S(STEP_S) \
+    ) buffer ( \
+        .step(step), .bias_en(bias_en), .in(bp), .out(out) \
+    );
 
-  rq_filter #(
-      .GM1(GM1), .GM2(GM2), .GM3(GM3), .GM_EXPONENT(GM_EXPONENT),
-      .IMAX1(IMAX1), .IMAX2(IMAX2), .IMAX3(IMAX3), .TAU1(TAU1), .TAU2(TAU2),
-      .C1(C1), .C2(C2), .G1(G1), .G2(G2), .VOS(VOS), .STEP_S(STEP_S)
-  ) filter (
-      .step(step), .vin(VCM), .vcm(VCM), .current(current), .pre_n(pre_n), .bp(out), .lp(lowpass)
-  );
+  if (1) begin : tt
+    `include "rq_model_tt.svh"
+    `RQ_MODEL_CHAIN
+  end
+
+  if (1) begin : slowest
+    `include "rq_model_slowest.svh"
+    `RQ_MODEL_CHAIN
+  end
 
   // BENCH CLOCK
   // The first rising edge comes half a period after clock_on rises. Clearing clock_on at a
@@ -96,7 +119,8 @@ module rq_seq_bench;
     #(SAMPLE);
     if (recording) begin
       record_time.push_back($realtime);
-      record_value.push_back(out);
+      record_tt.push_back(tt.out);
+      record_slowest.push_back(slowest.out);
     end
   end
 
@@ -188,7 +212,7 @@ module rq_seq_bench;
   // hold was_ready, which is low in the precharge and high after READY.
   task automatic fsel_change(string change, bit was_ready, inout string reason);
     bit mode_before = mode;
-    int count = MODE_EDGE + N_PRE + N_SETTLE + 10;
+    int count = MODE_EDGE + n_pre + n_settle + 10;
     int bias_wrong = -1, mode_wrong = -1, pre_wrong = -1, ready_wrong = -1;
     int falls_before = bias_falls;
     low_phase();
@@ -199,9 +223,9 @@ module rq_seq_bench;
       bit changed = edge_number >= MODE_EDGE;
       if (!trace_bias[edge_number]) bias_wrong = edge_number;
       if (trace_mode[edge_number] != (changed ? !mode_before : mode_before)) mode_wrong = edge_number;
-      if (trace_pre[edge_number] != (changed ? edge_number >= MODE_EDGE + N_PRE : was_ready))
+      if (trace_pre[edge_number] != (changed ? edge_number >= MODE_EDGE + n_pre : was_ready))
         pre_wrong = edge_number;
-      if (trace_ready[edge_number] != (changed ? edge_number >= MODE_EDGE + N_PRE + N_SETTLE : was_ready))
+      if (trace_ready[edge_number] != (changed ? edge_number >= MODE_EDGE + n_pre + n_settle : was_ready))
         ready_wrong = edge_number;
     end
     if (bias_wrong >= 0) reason = add(reason, $sformatf("%s bias_en low at edge %0d", change, bias_wrong));
@@ -213,24 +237,30 @@ module rq_seq_bench;
   function automatic string timing(string wake, int bias_at, int pre_at, int ready_at);
     string reason = "";
     if (bias_at != BIAS_EDGE) reason = add(reason, $sformatf("%s bias_en at edge %0d, not %0d", wake, bias_at, BIAS_EDGE));
-    if (pre_at != PRE_EDGE) reason = add(reason, $sformatf("%s pre_n at edge %0d, not %0d", wake, pre_at, PRE_EDGE));
-    if (ready_at != READY_EDGE) reason = add(reason, $sformatf("%s ready at edge %0d, not %0d", wake, ready_at, READY_EDGE));
+    if (pre_at != pre_edge) reason = add(reason, $sformatf("%s pre_n at edge %0d, not %0d", wake, pre_at, pre_edge));
+    if (ready_at != ready_edge) reason = add(reason, $sformatf("%s ready at edge %0d, not %0d", wake, ready_at, ready_edge));
     return reason;
   endfunction
 
   // The output's final value is its last sample, SETTLE_EDGES after READY with en still high.
-  function automatic void settle_check(string wake, realtime start);
-    real final_value = record_value[record_value.size() - 1];
+  function automatic void settle_model(string wake, realtime start, int model, ref real values[$]);
+    real final_value = values[values.size() - 1];
     real settled = start;
     real margin_us;
-    foreach (record_value[index])
-      if (record_value[index] - final_value > TOLERANCE_V || final_value - record_value[index] > TOLERANCE_V)
+    foreach (values[index])
+      if (values[index] - final_value > TOLERANCE_V || final_value - values[index] > TOLERANCE_V)
         settled = record_time[index];
     margin_us = (ready_rise - settled) * 1.0e-3;
-    settled_wakes++;
-    if (margin_us < worst_margin_us) worst_margin_us = margin_us;
+    if (margin_us < worst_margin_us[model]) worst_margin_us[model] = margin_us;
     if (margin_us < 0)
-      settle_reasons = add(settle_reasons, $sformatf("%s READY %.2f us before the output is within 3 mV", wake, -margin_us));
+      settle_reasons = add(settle_reasons, $sformatf("%s, %s model: READY %.2f us before the output is within 3 mV",
+                                                     wake, model_names[model], -margin_us));
+  endfunction
+
+  function automatic void settle_check(string wake, realtime start);
+    settled_wakes++;
+    settle_model(wake, start, 0, record_tt);
+    settle_model(wake, start, 1, record_slowest);
   endfunction
 
   // A full wake from the rising of en or rst_n, timed and checked against the output's settling.
@@ -238,9 +268,10 @@ module rq_seq_bench;
     int bias_at, pre_at, ready_at;
     realtime start = $realtime;
     record_time.delete();
-    record_value.delete();
+    record_tt.delete();
+    record_slowest.delete();
     recording = 1'b1;
-    watch(READY_EDGE + SETTLE_EDGES, bias_at, pre_at, ready_at, reason);
+    watch(ready_edge + SETTLE_EDGES, bias_at, pre_at, ready_at, reason);
     recording = 1'b0;
     reason = add(reason, timing(name, bias_at, pre_at, ready_at));
     if (ready_at >= 0) settle_check(name, start);
@@ -322,7 +353,7 @@ module rq_seq_bench;
     hold_low(5, reason);
     low_phase();
     en = 1'b1;
-    watch(READY_EDGE + 5, bias_at, pre_at, ready_at, reason);
+    watch(ready_edge + 5, bias_at, pre_at, ready_at, reason);
     reason = add(reason, timing("wake before reset", bias_at, pre_at, ready_at));
     low_phase();
     rst_n = 1'b0;
@@ -372,14 +403,14 @@ module rq_seq_bench;
     low_phase();
     en = 1'b1;
     rises = output_rises;
-    watch(BIAS_EDGE + N_PRE / 2, bias_at, pre_at, ready_at, reason);
+    watch(BIAS_EDGE + n_pre / 2, bias_at, pre_at, ready_at, reason);
     if (bias_at != BIAS_EDGE || pre_at >= 0 || ready_at >= 0)
       reason = add(reason, $sformatf("before the drop bias_en at edge %0d, pre_n %0d, ready %0d", bias_at, pre_at, ready_at));
     low_phase();
     en = 1'b0;
     #1ns;
     if (!outputs_low()) reason = add(reason, "outputs high 1 ns after en fell");
-    hold_low(N_PRE + N_SETTLE, reason);
+    hold_low(n_pre + n_settle, reason);
     if (output_rises != rises + 1) reason = add(reason, "pre_n or ready rose after the drop");
     low_phase();
     en = 1'b1;
@@ -454,7 +485,7 @@ module rq_seq_bench;
     hold_low(5, reason);
     low_phase();
     en = 1'b1;
-    watch(BIAS_EDGE + N_PRE / 2, bias_at, pre_at, ready_at, reason);
+    watch(BIAS_EDGE + n_pre / 2, bias_at, pre_at, ready_at, reason);
     if (bias_at != BIAS_EDGE || pre_at >= 0 || ready_at >= 0)
       reason = add(reason, $sformatf("before the change bias_en at edge %0d, pre_n %0d, ready %0d", bias_at, pre_at, ready_at));
     reason = add(reason, mode_timing("wake before the change", MODE_EDGE));
@@ -484,10 +515,12 @@ module rq_seq_bench;
     report("fsel_with_en", reason);
 
     // READY AFTER SETTLING
-    // Every full wake above: READY rises no earlier than the output's last sample outside 3 mV.
+    // Every full wake above, on both models: READY rises no earlier than the output's last sample
+    // outside 3 mV.
     if (settled_wakes == 0) settle_reasons = add(settle_reasons, "no wake measured");
     report("ready_after_settle", settle_reasons);
-    $display("logic.ready_margin_us = %.2f", worst_margin_us);
+    $display("logic.ready_margin_tt_us = %.2f", worst_margin_us[0]);
+    $display("logic.ready_margin_slowest_us = %.2f", worst_margin_us[1]);
 
     $display("logic.failures = %0d", failures);
     $finish(0);

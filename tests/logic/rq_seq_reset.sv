@@ -8,7 +8,6 @@ module rq_seq_reset;
   localparam int WAKE_CYCLES = 120;      // past READY at 88 cycles
   localparam int MODE_EDGE = 1;          // fsel's synchroniser
   localparam int BIAS_EDGE = 2;          // en's synchroniser
-  localparam int READY_EDGE = 88;        // two synchroniser cycles, N_PRE, N_SETTLE
   localparam int PARTS = 4;
 
   // POWER-UP STATES
@@ -40,6 +39,10 @@ module rq_seq_reset;
         .mode(mode[part])
     );
   end
+
+  // READY EDGE
+  // Two synchroniser cycles, then the instance's own N_PRE and N_SETTLE.
+  int ready_edge = BIAS_EDGE + parts[0].sequencer.N_PRE + parts[0].sequencer.N_SETTLE;
 
   // SAMPLING
   // Four points a cycle, clear of both clock edges, each output counted once for each point at
@@ -98,20 +101,20 @@ module rq_seq_reset;
 
     // The wakes are the test's own check that the flops left their power-up state; READY must
     // rise at its edge, counted from the wake's start (part 1 woke IDLE_CYCLES earlier).
-    if (ready_at[0] == READY_EDGE && mode_at[0] < 0 && mode_asleep[0] == 0) $display("case reset_wake: pass");
+    if (ready_at[0] == ready_edge && mode_at[0] < 0 && mode_asleep[0] == 0) $display("case reset_wake: pass");
     else $display("case reset_wake: fail (READY in cycle %0d, not %0d; mode first high in cycle %0d; %0d samples of mode not low asleep)",
-                  ready_at[0], READY_EDGE, mode_at[0], mode_asleep[0]);
-    if (ready_at[1] == READY_EDGE - IDLE_CYCLES && mode_at[1] < 0 && mode_asleep[1] == 0)
+                  ready_at[0], ready_edge, mode_at[0], mode_asleep[0]);
+    if (ready_at[1] == ready_edge - IDLE_CYCLES && mode_at[1] < 0 && mode_asleep[1] == 0)
       $display("case power_up_en_high_in_reset: pass");
     else $display("case power_up_en_high_in_reset: fail (READY in cycle %0d, not %0d; mode first high in cycle %0d; %0d samples of mode not low asleep)",
-                  ready_at[1], READY_EDGE - IDLE_CYCLES, mode_at[1], mode_asleep[1]);
-    if (ready_at[2] == READY_EDGE && mode_at[2] < 0 && mode_asleep[2] == 0) $display("case power_up_en_low_without_reset: pass");
+                  ready_at[1], ready_edge - IDLE_CYCLES, mode_at[1], mode_asleep[1]);
+    if (ready_at[2] == ready_edge && mode_at[2] < 0 && mode_asleep[2] == 0) $display("case power_up_en_low_without_reset: pass");
     else $display("case power_up_en_low_without_reset: fail (READY in cycle %0d, not %0d; mode first high in cycle %0d; %0d samples of mode not low asleep)",
-                  ready_at[2], READY_EDGE, mode_at[2], mode_asleep[2]);
-    if (ready_at[3] == READY_EDGE && bias_at[3] == BIAS_EDGE && mode_at[3] == MODE_EDGE && mode_asleep[3] == 0)
+                  ready_at[2], ready_edge, mode_at[2], mode_asleep[2]);
+    if (ready_at[3] == ready_edge && bias_at[3] == BIAS_EDGE && mode_at[3] == MODE_EDGE && mode_asleep[3] == 0)
       $display("case power_up_fsel_high: pass");
     else $display("case power_up_fsel_high: fail (READY in cycle %0d, not %0d; bias_en in cycle %0d, not %0d; mode in cycle %0d, not %0d; %0d samples of mode not low asleep)",
-                  ready_at[3], READY_EDGE, bias_at[3], BIAS_EDGE, mode_at[3], MODE_EDGE, mode_asleep[3]);
+                  ready_at[3], ready_edge, bias_at[3], BIAS_EDGE, mode_at[3], MODE_EDGE, mode_asleep[3]);
     $display("logic.reset_samples = %0d", samples);
     $display("logic.reset_unknowns = %0d", unknowns);
     $finish(0);
