@@ -1,7 +1,7 @@
 RTL := rtl/rq_seq.sv rtl/rq_seq_cosim.sv
 BUILD := build
 
-.PHONY: all cosim layout gates figures plots test bins echo logic clean mc crossings error-split doublet sweeps-clean model-trim model-ping model-thd model-parameters model-compare
+.PHONY: all cosim layout gates figures plots test bins echo logic clean mc crossings error-split doublet sweeps-clean model-trim model-ping model-thd model-parameters model-compare model-slowest
 
 all: cosim layout gates
 
@@ -102,6 +102,14 @@ model-compare: cosim layout
 	  done; wait; \
 	done
 	python3 scripts/model_compare.py
+
+# SLOWEST WAKE SAMPLE
+# The logic bench's second model case, tests/cases/rq_model_slowest.svh, from make mc's wake
+# record at tt. A failed sample is left out only by name, and the case file says so: on commit
+# e2319de sample 10028 still rang by 53 uV at the window's end (doc/mismatch.md).
+MODEL_CASE_LEAVE_OUT = tt_fsel_0.0_sample_10028
+model-slowest:
+	python3 scripts/model_case.py $(BUILD)/sweeps/mc/wake_tt.json $(addprefix --leave-out ,$(MODEL_CASE_LEAVE_OUT))
 
 # SWEEPS OUTSIDE CI
 # Each run holds about 1.1 GB with the drawn core, so run one sweep at a time on a 24 GB machine.

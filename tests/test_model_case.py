@@ -85,3 +85,21 @@ def test_case_file_needs_every_settling_parameter(tmp_path):
     sweep = record(24.7)
     with pytest.raises(ValueError, match="HELD_LP"):
         case_text(text, sweep, slowest_sample(sweep), "record.json")
+
+
+def test_failed_sample_left_out_only_by_name():
+    sweep = record(24.7, 47.2, 31.0)
+    sweep["samples"][2]["figures"] = {}
+    with pytest.raises(ValueError):
+        slowest_sample(sweep)
+    failed = sweep["samples"][2]["run"]
+    assert slowest_sample(sweep, [failed])["run"] == "tt_sample_10002"
+    with pytest.raises(ValueError):
+        slowest_sample(sweep, ["tt_sample_99999"])
+
+
+def test_first_mode_folders_of_make_mc_count_as_samples():
+    sweep = record(24.7, 47.2)
+    for sample in sweep["samples"]:
+        sample["run"] = sample["run"].replace("tt_", "tt_fsel_0.0_")
+    assert slowest_sample(sweep)["run"] == "tt_fsel_0.0_sample_10002"
