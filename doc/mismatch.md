@@ -14,6 +14,8 @@ The OTA unit's mismatch by device group comes from the same target. scripts/mism
 
 A sim exits with status 1 when a row of the configuration is missed or reads no value. The second mode's trim cases exit with status 1 for that reason alone: `--at fsel=1` applies every trim row, and the drift row (trim_drift) reads no value there, because the bench prints the drift in the first mode only and the mode's f0 ratio (mode_ratio) in the second; every other row was met. At ff, 1.9 V, 0 C with the passives low the ac case misses q_mc_3sigma: the mean plus three sigma of Q is 4.612 against 4.6 (signoff/pending).
 
+The wake cases run with fsel = 0 given, so the second mode's rows of the wake bench read nothing and the sim exits with status 1; the figures are whole. The wake case at tt on commit e2319de has one failed sample: sample 10028's output still moved 53 uV in the window's last 25 us, over the bench's 50 uV band, so the bench gave no settle time. Read by hand from its waveform with the last value as final, it settles 64.99 us after en, as sample 10017, the slowest of the others; its bp and lp settle 7.22 and -7.40 mV from vcm. The logic bench's slowest-sample case takes sample 10017 (make model-slowest).
+
 Made by make mc; netlists as the configuration gives them (see each rq_core layout key).
 
 ## ac at tt
@@ -159,14 +161,21 @@ Run on commit a26357b, 2026-12-26.
 
 ## wake at tt
 
-Run on commit ac02bec, 2026-12-26.
+Run on commit e2319de, 2026-12-27.
 
 | figure | runs | mean | sigma | mean - 3 sigma | mean + 3 sigma | least | greatest |
 |---|---|---|---|---|---|---|---|
-| code | 30 | 16.4 | 0.855 | 13.83 | 18.97 | 15 | 18 |
-| ready_us | 30 | 88.01 | 4.34e-14 | 88.01 | 88.01 | 88.01 | 88.01 |
-| settle_us | 30 | 24.61 | 11.8 | -10.91 | 60.12 | 11.75 | 47 |
-| ready_margin_us | 30 | 63.4 | 11.8 | 27.88 | 98.93 | 41 | 76.26 |
+| code | 30 | 17.4 | 1.07 | 14.19 | 20.61 | 16 | 19 |
+| ready_us | 29 | 89.01 | 4.34e-14 | 89.01 | 89.01 | 89.01 | 89.01 |
+| settle_us | 29 | 33.55 | 14.3 | -9.246 | 76.34 | 16.16 | 64.99 |
+| ready_margin_us | 29 | 55.46 | 14.3 | 12.66 | 98.26 | 24.01 | 72.84 |
+| held_bp_mv | 29 | -0.2198 | 0.303 | -1.13 | 0.6901 | -1.136 | 0.3763 |
+| release_bp_mv | 29 | -0.06235 | 0.0858 | -0.3199 | 0.1952 | -0.2312 | 0.1423 |
+| final_bp_mv | 29 | 1.711 | 2.39 | -5.465 | 8.888 | -4.638 | 6.451 |
+| final_lp_mv | 29 | -2.292 | 2.3 | -9.178 | 4.594 | -7.613 | 3.124 |
+| buffer_offset_mv | 29 | -0.11 | 1.56 | -4.802 | 4.582 | -4.318 | 2.626 |
+
+The sim exited with status 1; see its run folders.
 
 ## wake at ss_cold
 
