@@ -1,4 +1,4 @@
-// Real-number model of ramquad: sequencer, bias bank and biquad, the buffer taken as ideal.
+// Real-number model of ramquad: sequencer, bias bank, biquad and the buffer's transfer.
 module rq_ramquad #(
     parameter int UNITS_ON = 0,
     parameter int CODE_MID = 0,
@@ -10,6 +10,24 @@ module rq_ramquad #(
     parameter real IMAX1 = 0.0,
     parameter real IMAX2 = 0.0,
     parameter real IMAX3 = 0.0,
+    parameter int SHAPE_TERMS = 1,
+    parameter real SHAPE_SPREAD = 1.0,
+    parameter real SHAPE1 [SHAPE_TERMS] = '{default: 0.0},
+    parameter real SHAPE2 [SHAPE_TERMS] = '{default: 0.0},
+    parameter real SHAPE3 [SHAPE_TERMS] = '{default: 0.0},
+    parameter real SHAPE_RANGE1 = 0.0,
+    parameter real SHAPE_RANGE2 = 0.0,
+    parameter real SHAPE_RANGE3 = 0.0,
+    parameter int CHARGE_TERMS = 1,
+    parameter real CHARGE_OUT1 [CHARGE_TERMS] = '{default: 0.0},
+    parameter real CHARGE_OUT2 [CHARGE_TERMS] = '{default: 0.0},
+    parameter real CHARGE_OUT3 [CHARGE_TERMS] = '{default: 0.0},
+    parameter real CHARGE_IN1 [CHARGE_TERMS] = '{default: 0.0},
+    parameter real CHARGE_IN2 [CHARGE_TERMS] = '{default: 0.0},
+    parameter real CHARGE_IN3 [CHARGE_TERMS] = '{default: 0.0},
+    parameter int BUFFER_TERMS = 1,
+    parameter real BUFFER_SHAPE [BUFFER_TERMS] = '{default: 0.0},
+    parameter real BUFFER_RANGE = 0.0,
     parameter real TAU1 = 0.0,
     parameter real TAU2 = 0.0,
     parameter real C1 = 0.0,
@@ -59,6 +77,10 @@ module rq_ramquad #(
   // BIQUAD
   rq_filter #(
       .GM1(GM1), .GM2(GM2), .GM3(GM3), .GM_EXPONENT(GM_EXPONENT),
+      .SHAPE_TERMS(SHAPE_TERMS), .SHAPE_SPREAD(SHAPE_SPREAD), .SHAPE1(SHAPE1), .SHAPE2(SHAPE2), .SHAPE3(SHAPE3),
+      .SHAPE_RANGE1(SHAPE_RANGE1), .SHAPE_RANGE2(SHAPE_RANGE2), .SHAPE_RANGE3(SHAPE_RANGE3),
+      .CHARGE_TERMS(CHARGE_TERMS), .CHARGE_OUT1(CHARGE_OUT1), .CHARGE_OUT2(CHARGE_OUT2), .CHARGE_OUT3(CHARGE_OUT3),
+      .CHARGE_IN1(CHARGE_IN1), .CHARGE_IN2(CHARGE_IN2), .CHARGE_IN3(CHARGE_IN3),
       .IMAX1(IMAX1), .IMAX2(IMAX2), .IMAX3(IMAX3), .TAU1(TAU1), .TAU2(TAU2),
       .C1(C1), .C2(C2), .G1(G1), .G2(G2), .VOS(VOS), .STEP_S(STEP_S)
   ) filter (
@@ -66,6 +88,10 @@ module rq_ramquad #(
   );
 
   // BUFFER
-  assign out = bp;
+  rq_buf #(
+      .TERMS(BUFFER_TERMS), .SHAPE(BUFFER_SHAPE), .RANGE(BUFFER_RANGE)
+  ) buffer_transfer (
+      .step(step), .in(bp), .vcm(vcm), .out(out)
+  );
 
 endmodule

@@ -9,6 +9,7 @@ import numpy as np
 
 from measure import error_pct, read_columns, thd_dbc, tone_amplitude
 from spice_run import ROOT, corner, need, run_deck
+from thd import AMPLITUDE, PERIODS, SETTLING_PERIODS, SINE_START, analysis_start
 from trim import F0_MEASURE, MODE_HZ, bench_body, set_code
 
 CODE_MID = 16
@@ -17,10 +18,10 @@ CLOCK_S = 1e-6
 EN_RISE_S = 10e-6
 IMPULSE_S = 150e-6
 IMPULSE_END_S = 1.2e-3
-# Small enough that OTA3's tanh stays within 1e-4 of linear.
+# Small enough that OTA3's curve stays within 1e-4 of linear.
 IMPULSE_V = 1e-4
 LARGE_SIGNAL_V = 0.3
-MODEL_SOURCES = ["model/rq_bias.sv", "model/rq_filter.sv", "model/rq_ramquad.sv",
+MODEL_SOURCES = ["model/rq_bias.sv", "model/rq_filter.sv", "model/rq_buf.sv", "model/rq_ramquad.sv",
                  "model/rq_model_bench.sv", "rtl/rq_seq.sv"]
 PARAMETER_NAMES = ["UNITS_ON", "CODE_MID", "START_S", "GM1", "GM2", "GM3", "GM_EXPONENT",
                    "IMAX1", "IMAX2", "IMAX3", "TAU1", "TAU2", "C1", "C2", "G1", "G2", "VOS",
@@ -97,6 +98,242 @@ def unit_body(vdd, currents):
     return "\n".join(lines + [".control", "set num_threads=1", "op"] + control + ac + [".endc"])
 
 
+# OTA TRANSFER
+# Each group's unit at its share of the group's current, output held at mid-supply, swept as the
+# core drives it: OTA1's inverting input (lp) against vcm, OTA2's non-inverting input (bp) against
+# vcm, and OTA3 about a fixed common mode, since vin and bp move together near f0. The sweep
+# reaches the tails' limit well inside its ends at every corner, and OTA1 and OTA2 see about the
+# output's swing, 0.4 V at 800 mVpp.
+SWEEP_V = 0.6
+SWEEP_STEP_V = 0.005
+SWEEP_DRIVES = {"one": ("mid", "-"), "two": ("+", "mid"), "three": ("+/2", "-/2")}
+# The input that the core drives from bp or lp, whose charge loads that node.
+CORE_PINS = {"one": "inn", "two": "inp", "three": "inn"}
+# The fit must hold for at least this much either side of the zero-current input.
+SWEEP_LEAST_V = 0.15
+# The curve is a polynomial in u = y / sqrt(SHAPE_SPREAD^2 + y^2), y = x gm / imax, which
+# saturates as the tails do; a plain polynomial in x needs far more terms to turn flat. 19 terms
+# hold the harmonics of a sine through the curve within 3% of those of the sweep itself from
+# 6 to 400 mV.
+SHAPE_TERMS = 19
+SHAPE_SPREAD = 2.0
+# Weights 1 / (|x| + SHAPE_KNEE_V), so that the few ppm of curvature near the origin that set
+# the THD at small levels are not traded for the knee.
+SHAPE_KNEE_V = 0.02
+SHAPE_WORST_RESIDUAL = 1e-3
+
+# CHARGE
+# At 40 kHz a unit's second harmonic is 2.5 to 7 dB above its DC sweep's at 25 mV: the charge of
+# the tail and the input devices moves with the input as one side turns off, and draws currents
+# in step with dv/dt. The same unit at each point of a coarser sweep gives, from an ac run, the
+# capacitance of its output and of its core-side input against the input. It turns over several
+# times within the sweep, so its fit takes 28 powers of x / SHAPE_RANGE, and the charge, its
+# integral, one more. The linear part is the core's (C1, C2 and the TAUs), so the model takes the
+# charge less its slope at the origin.
+CHARGE_STEP_V = 0.01
+CHARGE_TERMS = 29
+# The weights leave the fit loosest at the sweep's ends, 7% of the largest capacitance at tt; a
+# broken sweep misses by far more.
+CHARGE_WORST_RESIDUAL = 0.15
+TRANSFER_NAMES = ["SHAPE_TERMS", "SHAPE_SPREAD", "SHAPE1", "SHAPE2", "SHAPE3", "SHAPE_RANGE1", "SHAPE_RANGE2",
+                  "SHAPE_RANGE3", "CHARGE_TERMS", "CHARGE_OUT1", "CHARGE_OUT2", "CHARGE_OUT3", "CHARGE_IN1",
+                  "CHARGE_IN2", "CHARGE_IN3", "BUFFER_TERMS", "BUFFER_SHAPE", "BUFFER_RANGE"]
+PARAMETER_NAMES += TRANSFER_NAMES
+INTEGER_PARAMETERS |= {"SHAPE_TERMS", "CHARGE_TERMS", "BUFFER_TERMS"}
+
+
+def transfer_body(vdd, currents, frequency):
+    # Every operating point of the sweep needs gmin stepping, so its direct Newton iteration is
+    # skipped.
+    lines = [".option noopiter", f"vdd vdda 0 {vdd}", f"vmid mid 0 {vdd / 2}", "vsweep sweep 0 dc 0 ac 1"]
+    nodes = {"mid": None, "+": ("sweep", "0", 1), "-": ("0", "sweep", 1), "+/2": ("sweep", "0", 0.5),
+             "-/2": ("0", "sweep", 0.5)}
+    for name, current in currents.items():
+        pins = []
+        for pin, drive in zip(("inp", "inn"), SWEEP_DRIVES[name]):
+            if nodes[drive] is None:
+                pins.append("mid")
+                continue
+            plus, minus, gain = nodes[drive]
+            lines.append(f"e{pin}{name} {pin}{name} mid {plus} {minus} {gain}")
+            pins.append(f"{pin}{name}")
+        lines += [
+            f"i{name} vdda ib{name} dc {current}",
+            f"x{name} vdda 0 {pins[0]} {pins[1]} out{name} ib{name} rq_ota",
+            f"vshort{name} out{name} mid 0",
+        ]
+    columns = " ".join(f"i(vshort{name})" for name in currents)
+    points = int(round(2 * SWEEP_V / CHARGE_STEP_V)) + 1
+    charges = []
+    for name in currents:
+        # capacitance out of the output, and into the core-side input from its source
+        charges += [f"  let output_{name}[k] = imag(i(vshort{name}))/omega",
+                    f"  let input_{name}[k] = -imag(i(e{CORE_PINS[name]}{name}))/omega"]
+    vectors = [f"{kind}_{name}" for name in currents for kind in ("output", "input")]
+    # The record's own vectors take other names, or wrdata finds the const plot's first.
+    return "\n".join(lines + [
+        ".control", "set num_threads=1",
+        "* STATIC", f"dc vsweep {-SWEEP_V} {SWEEP_V} {SWEEP_STEP_V}",
+        "set wr_singlescale", "set wr_vecnames", f"wrdata model_transfer.txt {columns}",
+        "* CHARGE",
+        "* Each point starts from an empty plot list, so a failed operating point leaves nothing behind.",
+        "setplot const", f"let level = vector({points})*{CHARGE_STEP_V} - {SWEEP_V}",
+        *[f"let {vector} = vector({points})*0" for vector in vectors],
+        f"let omega = 2*pi*{frequency}", "let k = 0", f"while k < {points}", "  let point = level[k]",
+        "  alter vsweep dc = $&point", "  destroy all", f"  ac lin 1 {frequency} {frequency}", *charges,
+        "  let k = k + 1", "end",
+        "setplot new", "let charge_sweep = const.level", *[f"let c_{vector} = const.{vector}" for vector in vectors],
+        "setscale charge_sweep", f"wrdata model_charge.txt {' '.join('c_' + vector for vector in vectors)}", ".endc"])
+
+
+def compress(y, spread=SHAPE_SPREAD):
+    return y / np.sqrt(spread**2 + y**2)
+
+
+def shape_current(x, gm, imax, shape, spread=SHAPE_SPREAD):
+    # The model's unit current at the measured bias, x from the zero-current input.
+    u = compress(np.asarray(x, dtype=float) * gm / imax, spread)
+    return imax * u * np.polynomial.polynomial.polyval(u, shape)
+
+
+def fit_transfer(sweep, current, gm, imax, terms=SHAPE_TERMS, spread=SHAPE_SPREAD):
+    # A DC sweep of the unit's output current against its differential input, fitted about the
+    # input of zero current, so that the offset stays out of the curve. Returns the coefficients
+    # of u^1 to u^terms over imax, scaled so that the slope at the origin is gm, the input range
+    # either side of the origin, and the sweep's own slope there.
+    sweep = np.asarray(sweep, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if len(sweep) != len(current) or len(sweep) < 4 * terms:
+        raise ValueError(f"sweep of {len(sweep)} points against {len(current)} currents")
+    if not (np.all(np.isfinite(sweep)) and np.all(np.isfinite(current))):
+        raise ValueError("sweep is not finite")
+    if not (gm > 0 and imax > 0):
+        raise ValueError(f"gm {gm} and imax {imax} must be positive")
+    steps = np.diff(sweep)
+    if steps[0] <= 0 or np.any(np.abs(steps / steps[0] - 1) > 1e-6):
+        raise ValueError("sweep is not evenly spaced: a point is missing or out of order")
+    signs = np.nonzero(np.diff(np.sign(current)) != 0)[0]
+    if len(signs) != 1:
+        raise ValueError(f"output current changes sign {len(signs)} times, not once")
+    below = signs[0]
+    zero = sweep[below] - current[below] * (sweep[below + 1] - sweep[below]) / (current[below + 1] - current[below])
+    reach = min(sweep[-1] - zero, zero - sweep[0])
+    if reach < SWEEP_LEAST_V:
+        raise ValueError(f"sweep reaches {reach * 1e3:.0f} mV from the zero-current input, not {SWEEP_LEAST_V * 1e3:.0f}")
+    if min(current[-1], -current[0]) < 0.9 * imax:
+        raise ValueError("sweep does not reach the output limit at both ends")
+
+    # CURVE
+    # The line between the two points about the zero misses it by the curve's bend; a first fit
+    # with a constant term moves the zero onto the curve's.
+    for constant in (True, False):
+        x = sweep - zero
+        u = compress(x * gm / imax, spread)
+        weight = 1 / (np.abs(x) + SHAPE_KNEE_V)
+        basis = u[:, None] * np.polynomial.chebyshev.chebvander(u, terms - 1)
+        if constant:
+            basis = np.hstack([np.ones((len(u), 1)), basis])
+        solution = np.linalg.lstsq(basis * weight[:, None], current / imax * weight, rcond=None)[0]
+        if constant:
+            slope = np.polynomial.chebyshev.cheb2poly(solution[1:])[0] / spread
+            zero -= solution[0] / slope * imax / gm
+    shape = np.polynomial.chebyshev.cheb2poly(solution)
+    reach = min(sweep[-1] - zero, zero - sweep[0])
+    residual = np.max(np.abs(shape_current(x, gm, imax, shape, spread) - current)) / imax
+    if residual > SHAPE_WORST_RESIDUAL:
+        raise ValueError(f"curve misses the sweep by {residual:.2g} of imax")
+
+    # SLOPE AT THE ORIGIN
+    sweep_gm = gm * shape[0] / spread
+    return {"shape": shape * spread / shape[0], "zero": zero, "range": reach, "sweep_gm": sweep_gm,
+            "residual": residual}
+
+
+def fit_charge(sweep, capacitance, zero, reach, terms=CHARGE_TERMS):
+    # Capacitance against the input from the ac sweep, fitted about the static curve's zero;
+    # returns the coefficients of t^1 to t^terms, t = x / reach, of the charge less its slope at
+    # the origin, so the first is zero, and the fit's worst miss over the largest capacitance.
+    sweep = np.asarray(sweep, dtype=float)
+    capacitance = np.asarray(capacitance, dtype=float)
+    if len(sweep) != len(capacitance) or len(sweep) < 2 * terms:
+        raise ValueError(f"charge sweep of {len(sweep)} points against {len(capacitance)} values")
+    if not (np.all(np.isfinite(sweep)) and np.all(np.isfinite(capacitance))):
+        raise ValueError("charge sweep is not finite")
+    steps = np.diff(sweep)
+    if steps[0] <= 0 or np.any(np.abs(steps / steps[0] - 1) > 1e-6):
+        raise ValueError("charge sweep is not evenly spaced: a point is missing or out of order")
+    if not (reach > 0 and sweep[0] <= zero - reach + 1e-9 and sweep[-1] >= zero + reach - 1e-9):
+        raise ValueError(f"charge sweep does not cover {reach} V about {zero} V")
+    t = (sweep - zero) / reach
+    inside = np.abs(t) <= 1 + 1e-9
+    weight = 1 / (np.abs(sweep[inside] - zero) + SHAPE_KNEE_V)
+    series = np.polynomial.chebyshev.chebfit(t[inside], capacitance[inside], terms - 1, w=weight)
+    residual = np.max(np.abs(np.polynomial.chebyshev.chebval(t[inside], series) - capacitance[inside]))
+    residual /= np.max(np.abs(capacitance[inside]))
+    if residual > CHARGE_WORST_RESIDUAL:
+        raise ValueError(f"charge fit misses the capacitance by {residual:.2g} of its largest value")
+    slope = np.polynomial.chebyshev.cheb2poly(series)
+    slope[0] = 0.0
+    charge = reach * slope / np.arange(1, len(slope) + 1)
+    return np.concatenate([charge, np.zeros(terms - len(charge))]), residual
+
+
+# BUFFER TRANSFER
+# benches/buf.sp reads the buffer's harmonics for sines at the mode's frequency. Its static
+# transfer is far more linear than that, so the model's static polynomial is fitted to those
+# harmonics' magnitudes; their phases are lost, which matters only where the buffer's harmonics
+# come near the core's.
+# At ss_cold the buffer's third harmonic climbs 18 dB from 300 to 400 mV as it nears its input
+# range, which takes powers up to the ninth.
+BUFFER_AMPLITUDES_MV = [50, 100, 200, 300, 400]
+BUFFER_TERMS = 9
+# Harmonics that matter: within the fit's tolerance down to this level.
+BUFFER_FLOOR_DBC = -100
+BUFFER_TOLERANCE_DB = 1.0
+
+
+def harmonic_matrix(amplitude, terms, harmonics=(2, 3), points=256):
+    # Each power's harmonic, projected onto cos for even and sin for odd harmonics.
+    phase = 2 * math.pi * np.arange(points) / points
+    rows = []
+    for harmonic in harmonics:
+        wave = np.cos(harmonic * phase) if harmonic % 2 == 0 else np.sin(harmonic * phase)
+        rows.append([2 * np.mean((amplitude * np.sin(phase)) ** power * wave) for power in range(2, terms + 1)])
+    return np.array(rows)
+
+
+def buffer_harmonics(coefficients, amplitude, points=256):
+    # HD2 and HD3 in dBc of a sine through in + sum(coefficients[k] in^(k + 1)).
+    phase = 2 * math.pi * np.arange(points) / points
+    wave = amplitude * np.sin(phase)
+    spectrum = np.abs(np.fft.rfft(np.polynomial.polynomial.polyval(wave, np.concatenate([[0], coefficients]))))
+    return [20 * math.log10(max(spectrum[k], 1e-300) / spectrum[1]) for k in (2, 3)]
+
+
+def fit_buffer(amplitudes, fundamentals, hd2_dbc, hd3_dbc, terms=BUFFER_TERMS):
+    # Coefficients of in^1 to in^terms, the first one, so that a sine of each amplitude gives
+    # HD2 and HD3 of the measured magnitudes.
+    data = [np.asarray(values, dtype=float) for values in (amplitudes, fundamentals, hd2_dbc, hd3_dbc)]
+    if len({len(values) for values in data}) != 1 or len(data[0]) < 3:
+        raise ValueError("buffer harmonics: unequal or too few amplitudes")
+    if not all(np.all(np.isfinite(values)) for values in data) or np.any(data[0] <= 0) or np.any(data[1] <= 0):
+        raise ValueError("buffer harmonics are not finite and positive")
+    amplitudes, fundamentals, hd2_dbc, hd3_dbc = data
+    rows, targets = [], []
+    for amplitude, fundamental, hd2, hd3 in zip(amplitudes, fundamentals, hd2_dbc, hd3_dbc):
+        # each harmonic's error over its own size, so that the fit holds in dB at every level
+        target = fundamental * 10 ** (np.array([hd2, hd3]) / 20)
+        rows.append(harmonic_matrix(amplitude, terms) / target[:, None])
+        targets.append(np.ones(2))
+    solution = np.linalg.lstsq(np.vstack(rows), np.concatenate(targets), rcond=None)[0]
+    coefficients = np.concatenate([[1.0], solution])
+    for amplitude, hd2, hd3 in zip(amplitudes, hd2_dbc, hd3_dbc):
+        for measured, fitted in zip((hd2, hd3), buffer_harmonics(coefficients, amplitude)):
+            if measured > BUFFER_FLOOR_DBC and abs(fitted - measured) > BUFFER_TOLERANCE_DB:
+                raise ValueError(f"buffer fit gives {fitted:.1f} dBc against {measured:.1f} at {amplitude * 1e3:g} mV")
+    return coefficients
+
+
 # CORE ADMITTANCES
 def probe_body(vdd, frequency):
     # The analog top with bp and lp brought out, each held at mid-supply by a source, at mid code.
@@ -166,6 +403,13 @@ def write_parameters(path, parameters):
     lines = []
     for name in PARAMETER_NAMES:
         value = parameters[name]
+        if isinstance(value, (list, tuple, np.ndarray)):
+            # an unpacked array, as many elements as the curve has terms
+            if len(value) == 0 or not all(math.isfinite(item) for item in value):
+                raise ValueError(f"model parameter {name} is {value}")
+            items = ", ".join(f"{item:.12e}" for item in value)
+            lines.append(f"localparam real {name} [{len(value)}] = '{{{items}}};")
+            continue
         if not math.isfinite(value):
             raise ValueError(f"model parameter {name} is {value}")
         if name in INTEGER_PARAMETERS:
@@ -196,6 +440,10 @@ def run_model(binary, folder, name, **settings):
     (work / "model.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "$finish" not in result.stdout + result.stderr:
         raise RuntimeError(f"model run {name} failed, see {work / 'model.log'}")
+    # The curves hold their ends beyond the measured range, and count the steps spent there.
+    beyond = re.findall(r"beyond the measured (\w+): (\d+) steps", result.stdout)
+    if len(beyond) != 2 or any(int(steps) for _, steps in beyond):
+        raise RuntimeError(f"model run {name} left the measured transfers: {beyond or 'no count'}")
     return read_columns(work / "model_wave.txt", ["time", "vin", "out", "ready"])
 
 
@@ -321,6 +569,39 @@ def measure_blocks(conditions):
         "MODE_MEASURED": conditions["fsel"],
     }
 
+    # OTA TRANSFER
+    groups = {1: "one", 2: "two", 3: "three"}
+    run_deck(folder, "model_transfer", header, netlist,
+             transfer_body(vdd, {name: unit_currents[name] for name in groups.values()}, MODE_HZ[conditions["fsel"]]))
+    sweep = read_columns(folder / "model_transfer.txt", ["v-sweep"] + [f"i(vshort{name})" for name in groups.values()])
+    charges = read_columns(folder / "model_charge.txt", ["charge_sweep"] + [
+        f"c_{kind}_{name}" for name in groups.values() for kind in ("output", "input")])
+    parameters.update({"SHAPE_TERMS": SHAPE_TERMS, "SHAPE_SPREAD": SHAPE_SPREAD, "CHARGE_TERMS": CHARGE_TERMS})
+    for group, name in groups.items():
+        fit = fit_transfer(sweep["v-sweep"], sweep[f"i(vshort{name})"], gm[name], imax[name])
+        # The sweep's slope at zero current and the ac gm at zero input differ by the curvature
+        # over the offset, well under 1%.
+        if error_pct(fit["sweep_gm"], gm[name]) > 2:
+            raise RuntimeError(f"OTA{group} unit: sweep gm {fit['sweep_gm']:.4g} S against ac gm {gm[name]:.4g} S")
+        parameters[f"SHAPE{group}"] = fit["shape"]
+        parameters[f"SHAPE_RANGE{group}"] = fit["range"]
+        parameters[f"SHAPE_RESIDUAL{group}"] = fit["residual"]
+        count = counts[f"OTA{group}"]
+        for kind, key in (("output", "OUT"), ("input", "IN")):
+            charge, residual = fit_charge(charges["charge_sweep"], charges[f"c_{kind}_{name}"], fit["zero"], fit["range"])
+            parameters[f"CHARGE_{key}{group}"] = count * charge
+            parameters[f"CHARGE_RESIDUAL_{key}{group}"] = residual
+
+    # BUFFER TRANSFER
+    figures = run_deck(folder, "model_buffer_sine", header, netlist, deck_body("buf.sp"), klu=False)
+    names = [f"sine_{kind}_{level}" for level in BUFFER_AMPLITUDES_MV for kind in ("h1_mv", "hd2_dbc", "hd3_dbc")]
+    values = np.array(need(figures, names, "buffer bench")).reshape(len(BUFFER_AMPLITUDES_MV), 3)
+    amplitudes = np.array(BUFFER_AMPLITUDES_MV) * 1e-3
+    parameters["BUFFER_SHAPE"] = fit_buffer(amplitudes, values[:, 0] * 1e-3, values[:, 1], values[:, 2])
+    parameters["BUFFER_TERMS"] = BUFFER_TERMS
+    parameters["BUFFER_RANGE"] = amplitudes[-1]
+    parameters["BUFFER_HD2_DBC"] = values[-1, 1]
+
     # CORE NODES
     # At the mode's own f0, where the excess phase matters.
     probe_hz = MODE_HZ[conditions["fsel"]]
@@ -343,6 +624,19 @@ def transistor_band(conditions):
     return f0_khz * 1e3, q
 
 
+# MODEL THD
+# A sine at the transistors' f0 at the corner, from SINE_START after READY, read over PERIODS
+# periods from the SETTLING_PERIODS-th, as scripts/thd.py reads the transistors.
+def model_thd(binary, folder, frequency, level):
+    cycles = SETTLING_PERIODS + PERIODS
+    wave = run_model(binary, folder, f"thd_{level * 1e3:g}", code=CODE_MID, kind=1, amplitude=level / 2,
+                     frequency=frequency, cycles=cycles, start=SINE_START, end=SINE_START + cycles / frequency)
+    ready = wave["time"][np.nonzero(wave["ready"] > 0.5)[0]]
+    if len(ready) == 0 or ready[0] >= SINE_START:
+        raise RuntimeError("model READY did not rise before the sine")
+    return thd_dbc(wave["time"], wave["out"], frequency, analysis_start(frequency), PERIODS)
+
+
 # RECORDS
 # Longer than CI allows; run by make model-trim, model-ping and model-thd, each of which
 # writes its own section of doc/model.md.
@@ -351,7 +645,6 @@ BURST_CYCLES = 24
 BURST_V = 0.025
 SETTLED_CYCLES = 12
 THD_TARGET_DBC = -40
-THD_CYCLES = 40
 THD_LEVELS_V = [0.01, 0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8]
 DOC = ROOT / "doc" / "model.md"
 
@@ -434,14 +727,11 @@ def record_ping(conditions, binary, commit):
 
 
 def record_thd(conditions, binary, commit):
+    frequency = conditions["f0_hz"]
     rows = ["| input (mVpp) | THD (dBc) |", "|---|---|"]
     levels = []
     for level in THD_LEVELS_V:
-        wave = run_model(binary, conditions["dir"], f"thd_{level}", code=CODE_MID, kind=1, amplitude=level / 2,
-                         frequency=BURST_HZ, cycles=THD_CYCLES, start=IMPULSE_S,
-                         end=IMPULSE_S + THD_CYCLES / BURST_HZ)
-        start = IMPULSE_S + (THD_CYCLES - SETTLED_CYCLES) / BURST_HZ
-        thd = thd_dbc(wave["time"], wave["out"], BURST_HZ, start, SETTLED_CYCLES)
+        thd = model_thd(binary, conditions["dir"], frequency, level)
         levels.append((level, thd))
         rows.append(f"| {level * 1e3:g} | {thd:.1f} |")
     crossing = None
@@ -454,9 +744,11 @@ def record_thd(conditions, binary, commit):
     else:
         print(f"thd_level_mvpp = {crossing * 1e3:.4g}")
         note = f"THD reaches {THD_TARGET_DBC} dBc at about {crossing * 1e3:.0f} mVpp in, read between the levels run."
-    write_section("THD record", f"{run_name(conditions, commit)}\n\nEach OTA is a single tanh limited to the "
-                  f"output current that the unit bench reads at +- {LARGE_SIGNAL_V:g} V; the doublet is flatter than "
-                  f"a tanh, so the model's THD is pessimistic. {note}\n\n" + "\n".join(rows))
+    write_section("THD record", f"{run_name(conditions, commit)}\n\nEach OTA group's unit is the curve fitted to its "
+                  f"DC sweep at the corner, odd and even terms, and the buffer the polynomial fitted to its harmonics "
+                  f"at the mode's frequency. The sine runs at the transistors' f0 ({frequency / 1e3:.3f} kHz) from "
+                  f"{SINE_START * 1e6:g} us and is read over periods {SETTLING_PERIODS} to "
+                  f"{SETTLING_PERIODS + PERIODS}, as the thd bench reads the transistors. {note}\n\n" + "\n".join(rows))
 
 
 # TT SNAPSHOT
@@ -465,10 +757,17 @@ def record_thd(conditions, binary, commit):
 # parameters that differ from that file.
 SNAPSHOT = ROOT / "tests" / "cases" / "rq_model_tt.svh"
 PARAMETER_LINE = re.compile(r"localparam (?:int|real) (\w+) = (\S+);")
+ARRAY_LINE = re.compile(r"localparam real (\w+) \[(\d+)\] = '\{([^}]*)\};")
 
 
 def read_parameters(text):
-    return {match.group(1): float(match.group(2)) for match in PARAMETER_LINE.finditer(text)}
+    values = {match.group(1): float(match.group(2)) for match in PARAMETER_LINE.finditer(text)}
+    for match in ARRAY_LINE.finditer(text):
+        items = [float(item) for item in match.group(3).split(",")]
+        if len(items) != int(match.group(2)):
+            raise ValueError(f"{match.group(1)} has {len(items)} elements, not {match.group(2)}")
+        values.update({f"{match.group(1)}[{index}]": item for index, item in enumerate(items)})
+    return values
 
 
 def snapshot_changes(parameters_path):
@@ -501,6 +800,8 @@ def main():
     binary = build_model(folder)
     f0_model, q_model = model_band(binary, folder, CODE_MID)
     f0_transistors, q_transistors = transistor_band(conditions)
+    conditions["f0_hz"] = f0_transistors
+    thd = model_thd(binary, folder, f0_transistors, 2 * AMPLITUDE)
     print(f"gm1_us = {parameters['GM1'] * 1e6:.5g}")
     print(f"gm1_core_us = {parameters['GM1_CORE'] * 1e6:.5g}")
     print(f"gm3_us = {parameters['GM3'] * 1e6:.5g}")
@@ -518,6 +819,12 @@ def main():
     print(f"q_transistors = {q_transistors:.4g}")
     print(f"f0_err_pct = {error_pct(f0_model, f0_transistors):.4g}")
     print(f"q_err_pct = {error_pct(q_model, q_transistors):.4g}")
+    # TRANSFER
+    # The model's THD at 50 mVpp, the fits' worst miss of the sweeps in ppm of the limit, and the
+    # buffer's HD2 at its largest amplitude.
+    print(f"thd_dbc = {thd:.4g}")
+    print(f"shape_residual_ppm = {max(parameters[f'SHAPE_RESIDUAL{group}'] for group in (1, 2, 3)) * 1e6:.3g}")
+    print(f"buffer_hd2_dbc = {parameters['BUFFER_HD2_DBC']:.4g}")
     record = os.environ.get("MODEL_RECORD")
     if record == "model-parameters":
         record_parameters(conditions, binary, commit_name())

@@ -62,13 +62,14 @@ def top_bench():
     return (ROOT / "benches" / "top_bench.inc").read_text().replace("$ROOT", str(ROOT))
 
 
-def run_deck(folder, name, header, netlist, body, cells=("rq_afe", "ramquad"), files=()):
+def run_deck(folder, name, header, netlist, body, cells=("rq_afe", "ramquad"), files=(), klu=True):
     deck = folder / f"{name}.sp"
     paths = [ROOT / "cells" / f"{cell}.spice" for cell in cells] + [Path(path) for path in files]
     includes = "\n".join(f".include {path}" for path in paths)
-    # KLU runs the extracted core about a third faster with the same figures. No scripted deck
-    # runs .noise, which cannot use it.
-    deck.write_text(f"* {name}\n{header}\n.option klu\n.include {netlist}\n{includes}\n{body}\n.end\n")
+    # KLU runs the extracted core about a third faster with the same figures. A deck that runs
+    # .noise, which cannot use it, passes klu=False.
+    solver = ".option klu\n" if klu else ""
+    deck.write_text(f"* {name}\n{header}\n{solver}.include {netlist}\n{includes}\n{body}\n.end\n")
     result = subprocess.run(
         ["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=3000
     )

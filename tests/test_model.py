@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from model import code_current, core_parameters, impulse_band, unit_counts, write_parameters, PARAMETER_NAMES
+from model import (PARAMETER_NAMES, buffer_harmonics, code_current, core_parameters, fit_buffer, fit_charge,
+                   fit_transfer, impulse_band, read_parameters, shape_current, unit_counts, write_parameters)
 
 
 def bandpass_impulse(f0, q, step=2e-8, length=1e-3):
@@ -90,14 +91,26 @@ def test_core_parameters_missing_or_zero_fails():
 # PARAMETERS
 def test_write_parameters(tmp_path):
     values = {name: 1.5 for name in PARAMETER_NAMES}
+    values["SHAPE1"] = np.array([2.0, -0.25, 1e-3])
     write_parameters(tmp_path / "p.svh", values)
     text = (tmp_path / "p.svh").read_text()
     assert "localparam int UNITS_ON = 1;" in text
     assert "localparam real C1 = 1.500000000e+00;" in text
+    assert "localparam real SHAPE1 [3] = '{2.000000000000e+00, -2.500000000000e-01, 1.000000000000e-03};" in text
+    read = read_parameters(text)
+    assert read["SHAPE1[1]"] == -0.25
+    assert read["C1"] == 1.5
 
 
 def test_write_parameters_missing_or_nan_fails(tmp_path):
     values = {name: 1.0 for name in PARAMETER_NAMES}
+    values["SHAPE2"] = [2.0, math.nan]
+    with pytest.raises(ValueError):
+        write_parameters(tmp_path / "p.svh", values)
+    values["SHAPE2"] = []
+    with pytest.raises(ValueError):
+        write_parameters(tmp_path / "p.svh", values)
+    values["SHAPE2"] = [2.0]
     values["C1"] = math.nan
     with pytest.raises(ValueError):
         write_parameters(tmp_path / "p.svh", values)
@@ -110,3 +123,99 @@ def test_cell_counts_of_the_core():
     assert unit_counts() == {"OTA1": 4, "OTA2": 4, "OTA3": 2}
     assert code_current(16, 42) == 1.0
     assert code_current(0, 42) == pytest.approx(42 / 58)
+
+
+# OTA TRANSFER
+# A curve with odd and even terms, zero current at 1.5 mV, reaching the limit at both ends.
+SHAPE = np.array([2.0, 0.02, -1.5, 0.0, 0.4])
+GM, IMAX, ZERO = 1e-6, 1e-7, 1.5e-3
+
+
+def known_sweep(step=0.005):
+    sweep = np.round(np.arange(-0.6, 0.6 + step / 2, step), 9)
+    return sweep, shape_current(sweep - ZERO, GM, IMAX, SHAPE)
+
+
+def test_fit_transfer_recovers_a_known_curve():
+    sweep, current = known_sweep()
+    fit = fit_transfer(sweep, current, GM, IMAX, terms=len(SHAPE))
+    assert fit["shape"] == pytest.approx(SHAPE, abs=1e-6)
+    assert fit["zero"] == pytest.approx(ZERO, abs=1e-9)
+    assert fit["sweep_gm"] == pytest.approx(GM, rel=1e-6)
+    assert fit["range"] == pytest.approx(0.6 - ZERO)
+    # the model's own number of terms leaves the higher ones at zero
+    fit = fit_transfer(sweep, current, GM, IMAX)
+    assert fit["shape"][:len(SHAPE)] == pytest.approx(SHAPE, abs=1e-4)
+    assert np.max(np.abs(fit["shape"][len(SHAPE):])) < 1e-3
+
+
+def test_fit_transfer_keeps_the_gm_it_is_given():
+    sweep, current = known_sweep()
+    fit = fit_transfer(sweep, current, 1.01 * GM, IMAX)
+    slope = (shape_current(1e-7, 1.01 * GM, IMAX, fit["shape"]) - shape_current(-1e-7, 1.01 * GM, IMAX, fit["shape"])) / 2e-7
+    assert slope == pytest.approx(1.01 * GM, rel=1e-6)
+    assert fit["sweep_gm"] == pytest.approx(GM, rel=1e-4)
+
+
+def test_fit_transfer_refuses_a_missing_point():
+    sweep, current = known_sweep()
+    with pytest.raises(ValueError, match="missing"):
+        fit_transfer(np.delete(sweep, 100), np.delete(current, 100), GM, IMAX)
+
+
+def test_fit_transfer_refuses_a_short_or_broken_sweep():
+    sweep, current = known_sweep()
+    inside = np.abs(sweep) <= 0.1
+    with pytest.raises(ValueError):
+        fit_transfer(sweep[inside], current[inside], GM, IMAX)
+    broken = current.copy()
+    broken[30] = math.nan
+    with pytest.raises(ValueError):
+        fit_transfer(sweep, broken, GM, IMAX)
+    with pytest.raises(ValueError, match="sign"):
+        fit_transfer(sweep, np.abs(current) + 1e-9, GM, IMAX)
+
+
+# CHARGE
+def test_fit_charge_recovers_a_known_capacitance():
+    sweep = np.round(np.arange(-0.6, 0.6001, 0.01), 9)
+    reach = 0.5
+    t = (sweep - ZERO) / reach
+    capacitance = 80e-15 + 20e-15 * t - 30e-15 * t**2 + 5e-15 * t**3
+    charge, residual = fit_charge(sweep, capacitance, ZERO, reach, terms=6)
+    assert residual < 1e-9
+    # less the slope at the origin: reach (20 t^2 / 2 - 30 t^3 / 3 + 5 t^4 / 4) fC
+    assert charge == pytest.approx(reach * np.array([0, 10e-15, -10e-15, 1.25e-15, 0, 0]), abs=1e-22)
+
+
+def test_fit_charge_refuses_a_missing_point_or_short_sweep():
+    sweep = np.round(np.arange(-0.6, 0.6001, 0.01), 9)
+    capacitance = 80e-15 + 20e-15 * sweep
+    with pytest.raises(ValueError, match="missing"):
+        fit_charge(np.delete(sweep, 7), np.delete(capacitance, 7), ZERO, 0.5)
+    with pytest.raises(ValueError):
+        fit_charge(sweep, capacitance, ZERO, 0.7)
+
+
+# BUFFER
+def test_fit_buffer_matches_the_harmonics():
+    known = np.array([1.0, 3e-3, 2e-3, -8e-3, 0.02, 0.05, -0.2])
+    amplitudes = np.array([0.05, 0.1, 0.2, 0.3, 0.4])
+    harmonics = np.array([buffer_harmonics(known, amplitude) for amplitude in amplitudes])
+    coefficients = fit_buffer(amplitudes, amplitudes, harmonics[:, 0], harmonics[:, 1])
+    assert coefficients[0] == 1.0
+    for amplitude, measured in zip(amplitudes, harmonics):
+        for fitted, level in zip(buffer_harmonics(coefficients, amplitude), measured):
+            # the fit leaves harmonics below -100 dBc to themselves
+            if level > -100:
+                assert fitted == pytest.approx(level, abs=0.5)
+
+
+def test_fit_buffer_refuses_missing_or_bad_figures():
+    amplitudes = [0.1, 0.2, 0.3, 0.4]
+    with pytest.raises(ValueError):
+        fit_buffer(amplitudes, amplitudes, [-80, -74, -70], [-110, -100, -90, -80])
+    with pytest.raises(ValueError):
+        fit_buffer(amplitudes, amplitudes, [-80, -74, math.nan, -66], [-110, -100, -90, -80])
+    with pytest.raises(ValueError):
+        fit_buffer(amplitudes, [0.1, 0.2, 0.0, 0.4], [-80, -74, -70, -66], [-110, -100, -90, -80])
