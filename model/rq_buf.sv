@@ -17,7 +17,7 @@ module rq_buf #(
   // A polynomial whose harmonics for a sine at the mode's frequency have the buffer's magnitudes.
   // The loop gain there, about 30, leaves far more distortion than the buffer's static transfer
   // shows; the harmonics' phases are not kept. Beyond RANGE the distortion holds its value at the
-  // end, and the steps spent there are counted.
+  // end, and beyond counts the steps spent there.
   always_comb begin
     x = in - vcm;
     if (x > RANGE) x = RANGE;
@@ -29,7 +29,5 @@ module rq_buf #(
 
   // Counted between the core's steps, once bp has its first value.
   always @(negedge step) if (in - vcm > RANGE || in - vcm < -RANGE) beyond++;
-
-  final $display("buffer input beyond the measured range: %0d steps", beyond);
 
 endmodule

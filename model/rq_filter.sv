@@ -53,7 +53,7 @@ module rq_filter #(
   // the thermal voltage, not by the current: with the current at r times the mid code's (trim
   // code, mode, start-up ramp) the output scales by r and the input by r^(1 - GM_EXPONENT), so
   // that the limit follows the tails and gm the measured power law. Beyond its sweep a curve
-  // holds its end, and the steps spent there are counted.
+  // holds its end, and beyond counts the steps spent there.
   function automatic real ota(input real gm, input real imax, input real span, input real shape[SHAPE_TERMS],
                               input real v);
     real x, y, u, sum;
@@ -96,8 +96,6 @@ module rq_filter #(
   endfunction
 
   assign stretch = current > 0.0 ? $pow(current, 1.0 - GM_EXPONENT) : 0.0;
-
-  final $display("OTA inputs beyond the measured curves: %0d steps", beyond);
 
   // INTEGRATORS
   // bp is stepped first and lp takes the new bp, which keeps the loop's amplitude free of the

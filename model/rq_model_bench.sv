@@ -67,6 +67,13 @@ module rq_model_bench;
       .vin(vin), .vcm(VCM), .out(out), .ready(ready)
   );
 
+  // MEASURED RANGE
+  // Steps that the model spent beyond its measured curves, which scripts/model.py holds to none.
+  final begin
+    $display("OTA inputs beyond the measured curves: %0d steps", dut.filter.beyond);
+    $display("buffer input beyond the measured range: %0d steps", dut.buffer_transfer.beyond);
+  end
+
   // RECORD
   always @(negedge step) begin
     // Deviations from vcm, so that a small response keeps its digits.

@@ -745,8 +745,9 @@ def record_thd(conditions, binary, commit):
         print(f"thd_level_mvpp = {crossing * 1e3:.4g}")
         note = f"THD reaches {THD_TARGET_DBC} dBc at about {crossing * 1e3:.0f} mVpp in, read between the levels run."
     write_section("THD record", f"{run_name(conditions, commit)}\n\nEach OTA group's unit is the curve fitted to its "
-                  f"DC sweep at the corner, odd and even terms, and the buffer the polynomial fitted to its harmonics "
-                  f"at the mode's frequency. The sine runs at the transistors' f0 ({frequency / 1e3:.3f} kHz) from "
+                  f"DC sweep at the corner, odd and even terms, with the charge of its output and core-side input from "
+                  f"an ac run at each point of the sweep, and the buffer the polynomial fitted to its harmonics at the "
+                  f"mode's frequency. The sine runs at the transistors' f0 ({frequency / 1e3:.3f} kHz) from "
                   f"{SINE_START * 1e6:g} us and is read over periods {SETTLING_PERIODS} to "
                   f"{SETTLING_PERIODS + PERIODS}, as the thd bench reads the transistors. {note}\n\n" + "\n".join(rows))
 
