@@ -54,6 +54,11 @@ module rq_model_bench;
   rq_ramquad #(
       .UNITS_ON(UNITS_ON), .CODE_MID(CODE_MID), .START_S(START_S),
       .GM1(GM1), .GM2(GM2), .GM3(GM3), .GM_EXPONENT(GM_EXPONENT),
+      .SHAPE_TERMS(SHAPE_TERMS), .SHAPE_SPREAD(SHAPE_SPREAD), .SHAPE1(SHAPE1), .SHAPE2(SHAPE2), .SHAPE3(SHAPE3),
+      .SHAPE_RANGE1(SHAPE_RANGE1), .SHAPE_RANGE2(SHAPE_RANGE2), .SHAPE_RANGE3(SHAPE_RANGE3),
+      .CHARGE_TERMS(CHARGE_TERMS), .CHARGE_OUT1(CHARGE_OUT1), .CHARGE_OUT2(CHARGE_OUT2), .CHARGE_OUT3(CHARGE_OUT3),
+      .CHARGE_IN1(CHARGE_IN1), .CHARGE_IN2(CHARGE_IN2), .CHARGE_IN3(CHARGE_IN3),
+      .BUFFER_TERMS(BUFFER_TERMS), .BUFFER_SHAPE(BUFFER_SHAPE), .BUFFER_RANGE(BUFFER_RANGE),
       .IMAX1(IMAX1), .IMAX2(IMAX2), .IMAX3(IMAX3), .TAU1(TAU1), .TAU2(TAU2),
       .C1(C1), .C2(C2), .G1(G1), .G2(G2), .VOS1(VOS1), .VOS2(VOS2),
       .HELD_BP(HELD_BP), .HELD_LP(HELD_LP), .RELEASE_BP(RELEASE_BP), .RELEASE_LP(RELEASE_LP),
@@ -64,6 +69,13 @@ module rq_model_bench;
       .step(step), .clk(clk), .rst_n(rst_n), .en(en), .fsel(fsel), .trim(trim),
       .vin(vin), .vcm(VCM), .out(out), .ready(ready)
   );
+
+  // MEASURED RANGE
+  // Steps that the model spent beyond its measured curves, which scripts/model.py holds to none.
+  final begin
+    $display("OTA inputs beyond the measured curves: %0d steps", dut.filter.beyond);
+    $display("buffer input beyond the measured range: %0d steps", dut.buffer_transfer.beyond);
+  end
 
   // RECORD
   always @(negedge step) begin

@@ -8,8 +8,8 @@ ROOT = Path(__file__).resolve().parent.parent
 SEQUENCER = ROOT / "rtl" / "rq_seq.sv"
 BENCH = ROOT / "tests" / "logic" / "rq_seq_bench.sv"
 RESET_TEST = ROOT / "tests" / "logic" / "rq_seq_reset.sv"
-# The buffer's static transfer, model/rq_buf.sv, joins this list when it lands.
-MODEL = [ROOT / "model" / "rq_bias.sv", ROOT / "model" / "rq_filter.sv", ROOT / "model" / "rq_buf_start.sv"]
+MODEL = [ROOT / "model" / "rq_bias.sv", ROOT / "model" / "rq_filter.sv", ROOT / "model" / "rq_buf.sv",
+         ROOT / "model" / "rq_buf_start.sv"]
 # The model bench's parameters at tt, which make model-parameters writes, and the slowest wake
 # sample's, which scripts/model_case.py writes.
 MODEL_PARAMETERS = ROOT / "tests" / "cases"

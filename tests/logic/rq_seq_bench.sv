@@ -58,13 +58,12 @@ module rq_seq_bench;
   int ready_edge = pre_edge + n_settle;
 
   // MODELS
-  // The model's bias bank, biquad and buffer start at the mid code, once with the parameters
-  // that the model bench measured at tt (make model-parameters) and once with the settling of
-  // the slowest wake sample of make mc (scripts/model_case.py). The buffer's static transfer,
-  // model/rq_buf.sv, goes between bp and the start.
+  // The model's bias bank, biquad, buffer transfer and buffer start at the mid code, once with
+  // the parameters that the model bench measured at tt (make model-parameters) and once with the
+  // settling of the slowest wake sample of make mc (scripts/model_case.py).
   `define RQ_MODEL_CHAIN \
     logic step = 1'b0; \
-    real current, bp, lp, out; \
+    real current, bp, lp, buffered, out; \
     always #(STEP_S * 1.0e9 / 2) step = ~step; \
     rq_bias #( \
         .UNITS_ON(UNITS_ON), .CODE_MID(CODE_MID), .START_S(START_S), .STEP_S(STEP_S), \
@@ -74,6 +73,10 @@ module rq_seq_bench;
     ); \
     rq_filter #( \
         .GM1(GM1), .GM2(GM2), .GM3(GM3), .GM_EXPONENT(GM_EXPONENT), \
+        .SHAPE_TERMS(SHAPE_TERMS), .SHAPE_SPREAD(SHAPE_SPREAD), .SHAPE1(SHAPE1), .SHAPE2(SHAPE2), .SHAPE3(SHAPE3), \
+        .SHAPE_RANGE1(SHAPE_RANGE1), .SHAPE_RANGE2(SHAPE_RANGE2), .SHAPE_RANGE3(SHAPE_RANGE3), \
+        .CHARGE_TERMS(CHARGE_TERMS), .CHARGE_OUT1(CHARGE_OUT1), .CHARGE_OUT2(CHARGE_OUT2), .CHARGE_OUT3(CHARGE_OUT3), \
+        .CHARGE_IN1(CHARGE_IN1), .CHARGE_IN2(CHARGE_IN2), .CHARGE_IN3(CHARGE_IN3), \
         .IMAX1(IMAX1), .IMAX2(IMAX2), .IMAX3(IMAX3), .TAU1(TAU1), .TAU2(TAU2), \
         .C1(C1), .C2(C2), .G1(G1), .G2(G2), .VOS1(VOS1), .VOS2(VOS2), \
         .HELD_BP(HELD_BP), .HELD_LP(HELD_LP), .RELEASE_BP(RELEASE_BP), .RELEASE_LP(RELEASE_LP), \
@@ -81,11 +84,16 @@ module rq_seq_bench;
     ) filter ( \
         .step(step), .vin(VCM), .vcm(VCM), .current(current), .pre_n(pre_n), .bp(bp), .lp(lp) \
     ); \
+    rq_buf #( \
+        .TERMS(BUFFER_TERMS), .SHAPE(BUFFER_SHAPE), .RANGE(BUFFER_RANGE) \
+    ) buffer_transfer ( \
+        .step(step), .in(bp), .vcm(VCM), .out(buffered) \
+    ); \
     rq_buf_start #( \
         .DOWN(BUFFER_DOWN), .DELAY_S(BUFFER_DELAY_S), .SLEW(BUFFER_SLEW), .TAU_S(BUFFER_TAU_S), \
         .OFFSET(BUFFER_OFFSET), .STEP_S(STEP_S) \
     ) buffer ( \
-        .step(step), .bias_en(bias_en), .in(bp), .out(out) \
+        .step(step), .bias_en(bias_en), .in(buffered), .out(out) \
     );
 
   if (1) begin : tt
