@@ -241,9 +241,9 @@ Review of the landed design
 ---------------------------
 
 A review of the landed design (every binding row met on the extracted core) read the cells,
-benches, model, datasheet and README. The rows below are those taken up so far. V7 and V8 (the
-model's THD and settling) are open and stand in ``signoff/pending``, with the part of V11 that
-is not met.
+benches, model, datasheet and README. The rows below are those taken up so far. The part of V11
+that is not met stands in ``signoff/pending``, and so does the part of V8's agreement that the
+model misses.
 
 .. list-table::
    :header-rows: 1
@@ -261,6 +261,33 @@ is not met.
      - The goal is on ``rq_core.area_um2``, at most 45,000 um2, which signoff measures. The
        width goal, its pending row and scripts/floorplan.py are gone.
      - goals item of ``signoff/rq_core.toml`` (43,189 um2)
+   * - V7
+     - The datasheet called the model's tanh OTAs pessimistic, while at tt and 50 mVpp the model
+       read -60.5 dBc against the transistors' -56.84 dBc (now -58.41, after the thd bench's
+       window was mended), so its -40 dBc level of 263 mVpp was too high.
+     - serious
+     - Each group's unit is swept from -0.6 to 0.6 V at the corner and mode and fitted with odd
+       and even terms about its zero current, with its nonlinear output and input charge from
+       an ac run at each point of the sweep; the buffer's HD2 and HD3 at the mode's frequency
+       come from sines on the buffer bench (model/rq_buf.sv). The DC curves alone left the model
+       at -65.7 dBc: the units' second harmonic at 40 kHz comes mostly from their charge.
+     - ``make model-compare`` (doc/model.md, agreement record): model THD 0.45 to 0.69 dB under
+       the thd bench at three corners in both modes; ``make model-thd``: -40 dBc near 311 mVpp (263 with the tanh)
+   * - V8
+     - The model's output never left 3 mV (precharge held vcm exactly, one offset for every
+       unit), while the transistors settle 23 to 40 us after en, so the logic bench's
+       READY-after-settling case could not fail.
+     - serious
+     - The model takes from block benches at the corner the values at which precharge holds bp
+       and lp, the release step, two effective offsets from the core's offset currents, and the
+       buffer's start and offset. The logic bench runs it also with the settling of the slowest
+       wake sample of ``make mc`` at tt, and takes its expected edges from rq_seq's own
+       defaults. At tt and ss_cold the model still settles about half as long as the
+       transistors, whose OTAs pull bp and vcm during the precharge (doc/failures.md).
+     - ``make model-compare``: model settle time within 2.1% at ff_hot and 45 to 52% short at
+       tt and ss_cold in both modes; planted fault ``seq_settle_zero`` (N_SETTLE = 0)
+       fails ``ready_after_settle`` on the slowest sample's model (READY 21.3 to 30.8 us before
+       settling) while the timing cases pass; ``signoff/pending`` row ``model_settle``
    * - V9
      - CI took 69 to 84 min on a clean clone, about 445 core-minutes, against the 30-minute
        aim.

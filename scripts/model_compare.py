@@ -42,7 +42,8 @@ def figure(record, corner, name):
 def rows_for(fsel):
     model = load("model", fsel)
     transistors = {bench: load(bench, fsel) for bench in PAIRS}
-    rows, misses, commits = [], [], {model["commit"]} | {record["commit"] for record in transistors.values()}
+    rows, misses = [], []
+    commits = {(bench, record["commit"]) for bench, record in [("model", model), *transistors.items()]}
     for corner in CORNERS:
         thd_model = figure(model, corner, PAIRS["thd"][0])
         thd_transistors = figure(transistors["thd"], corner, PAIRS["thd"][1])
@@ -72,8 +73,9 @@ def main():
                f"{SETTLE_AIM_PCT:g}%." if not misses else
                f"Outside the aims (THD within {THD_AIM_DB:g} dB, settle time within {SETTLE_AIM_PCT:g}%): "
                + "; ".join(misses) + ".")
-    text = (f"Made by make model-compare on commit {', '.join(sorted(commits))}: the model bench, the thd bench "
-            f"and the wake bench at each corner in each mode, with the transistors on the extracted core. THD is "
+    runs = ", ".join(f"the {bench} bench on commit {commit}" for bench, commit in sorted(commits))
+    text = (f"Made by make model-compare: {runs}, at each corner in each mode, with the transistors on the "
+            f"extracted core and the schematics of rq_bias and rq_buf. THD is "
             f"at 50 mVpp at the corner's f0 at mid code; the settle time runs from en until the output last "
             f"leaves 3 mV of its final value, the model at mid code and the transistors at the searched code."
             f"\n\n{verdict}\n\n" + "\n".join(rows))

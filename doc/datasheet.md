@@ -142,23 +142,37 @@ The capacitors set most of the untrimmed f0 error, which the trim takes out at 2
 
 ## Figures from the model
 
-The real-number model (model/) takes its parameters from block benches at each corner (the OTA unit, the core's admittances, the bias bank's currents and start-up) and is held against the transistors' ac response at the same corner and code (bench model, rows model_f0 and model_q). The records below run on the model, because they are too long for transistors.
+The real-number model (model/) takes its parameters from block benches at each corner and mode: the OTA units' measured large-signal curves and charges, the core's admittances and offset currents, the precharge's held values and release step, the buffer's harmonics, start and offset, and the bias bank's currents and start-up (doc/model.md). It is held against the transistors' ac response at the same corner and code (bench model, rows model_f0 and model_q). The records below run on the model, because they are too long for transistors.
 
-Runs: `make model-ping` on commit 365bef4, `make model-thd` on e364de1 and `make model-trim` on 42dc217, each at tt (doc/model.md), all with the OTA unit before its 1 um gm fingers; the model's f0 and Q at each corner from the CI run.
+Runs: `make model-compare` (model bench on commit 07aee7e, thd and wake benches on e70ff0d and 07aee7e) and `make model-thd` on 07aee7e at tt; `make model-ping` on commit 365bef4 and `make model-trim` on 42dc217, both at tt with the OTA unit before its 1 um gm fingers and the model before its measured curves and settling (doc/model.md).
+
+| corner | mode | model THD at 50 mVpp (dBc) | transistors (dBc) | model settle (us) | transistors (us) |
+|---|---|---|---|---|---|
+| tt | 40 kHz | -58.88 | -58.41 | 11.89 | 24.74 |
+| ss_cold | 40 kHz | -58.34 | -57.80 | 12.52 | 23.90 |
+| ff_hot | 40 kHz | -59.46 | -59.01 | 38.87 | 39.72 |
+| tt | 58 kHz | -58.85 | -58.28 | 11.90 | 22.94 |
+| ss_cold | 58 kHz | -58.13 | -57.44 | 12.54 | 22.75 |
+| ff_hot | 58 kHz | -59.43 | -58.92 | 37.61 | 38.42 |
+
+The model's THD is 0.45 to 0.69 dB lower than the transistors' (slightly optimistic). Its settle time is within 2.1% at ff_hot, where the ring after the precharge release sets it, and 45 to 52% short at tt and ss_cold, where the transistors' OTAs pull bp and vcm while the precharge still holds them and the model does not (signoff/pending, model_settle).
 
 | record | figure | source |
 |---|---|---|
+| THD against input level at tt | -58.9 dBc at 50 mVpp; -40 dBc near 311 mVpp (transistors: -40.06 dBc at 300 mVpp, from a hand run of the thd bench's deck at tt on commit e16078d, not a make target) | model, measured unit curves and charges, buffer harmonics |
 | trim curve, 32 codes at tt | f0 29.07 to 49.90 kHz; model against transistors within 0.062% in f0 and 1.62% in Q at every code | model, against the transistors' ac at each code |
-| ping at tt, 24 cycles of 50 mVpp at 40 kHz | READY 88.5 us after en; gain 0.15 dB over the last 12 cycles; output back at vcm after power-down | model |
-| THD against input level at tt | -60.5 dBc at 50 mVpp; -40 dBc near 263 mVpp | model, each OTA a tanh, pessimistic against the doublet |
+| ping at tt, 24 cycles of 50 mVpp at 40 kHz | READY 88.5 us after en; gain 0.15 dB over the last 12 cycles | model before its settling and buffer |
 
-| corner | model f0 (kHz) | transistors f0 (kHz) | f0 error (%) | model Q | transistors Q | Q error (%) |
-|---|---|---|---|---|---|---|
-| tt | 39.136 | 39.104 | 0.083 | 4.050 | 4.051 | 0.010 |
-| ss_cold | 34.474 | 34.447 | 0.079 | 4.009 | 4.008 | 0.026 |
-| ff_hot | 44.693 | 44.647 | 0.103 | 4.089 | 4.088 | 0.009 |
+| corner | mode | model f0 (kHz) | transistors f0 (kHz) | f0 error (%) | model Q | transistors Q | Q error (%) |
+|---|---|---|---|---|---|---|---|
+| tt | 40 kHz | 39.139 | 39.106 | 0.085 | 4.046 | 4.051 | 0.105 |
+| ss_cold | 40 kHz | 34.477 | 34.450 | 0.080 | 4.005 | 4.008 | 0.076 |
+| ff_hot | 40 kHz | 44.697 | 44.650 | 0.104 | 4.084 | 4.088 | 0.106 |
+| tt | 58 kHz | 56.752 | 56.700 | 0.092 | 4.067 | 4.070 | 0.072 |
+| ss_cold | 58 kHz | 49.941 | 49.898 | 0.086 | 4.018 | 4.019 | 0.030 |
+| ff_hot | 58 kHz | 64.844 | 64.771 | 0.112 | 4.111 | 4.115 | 0.096 |
 
-Limits: f0 within 2% (model_f0) and the model's Q within 3.4 to 4.6 (model_q). The model is optimistic on settling: it holds bp and lp at vcm in precharge and takes only the unit's systematic offset, while the transistors settle in 21 to 40 us from effects the model leaves out (the switches' charge, the units' own offsets, the OTAs' start). This is review finding V8, open in signoff/pending.
+Limits: f0 within 2% (model_f0, model_f0_58k) and the model's Q within 3.4 to 4.6 (model_q). The logic bench runs the model at tt and with the settling of the slowest wake sample of make mc at tt (sample 10017, 64.99 us on the transistors), and fails READY raised at the precharge release (planted fault seq_settle_zero).
 
 ## Logic and flow
 

@@ -93,3 +93,9 @@ Each entry is a failure that we met while building ramquad, with its cause and t
 - **CI over its 30-minute aim.** A clean-clone CI run took 69 to 84 min, about 445 core-minutes on 8 cores (the table in the README). The trim, wake and echo benches each scanned all 32 codes by AC; the wake, echo and thd transients ran far past what their figures need, with the 1 MHz bench clock's edges throughout; the supply bench's gate-level logic ran 260 us at a 2 ns step; every dac operating point solved the buffer's loop; and the two configurations ran one after another. The trim search is now a bisection of at most seven AC runs that picks the full scan's code, the transients stop at what their rows need with the clock stopped after READY, the logic run is 130 us with its 1 ns edges and 2 ns limit kept, the dac bench loads ibuf with the buffer's bias diode, every deck but the noise decks uses KLU, and `make test` runs the configurations side by side.
 - **Hand runs without the run's init file.** A signoff deck run with plain `ngspice -b` skips the run folder's spice/.spiceinit (ngbehavior=hsa, numdgt=10), took 74 s in place of 15 s and gave a different f0. Hand runs point SPICE_USERINIT_DIR at the run's spice/ folder.
 - **Model snapshot moved with KLU.** The clean-clone CI run of commit e40f1de failed row model_snapshot at tt: with KLU the model bench's block runs gave G1 and VOS 2.5 and 2.8 parts per million away from tests/cases/rq_model_tt.svh, over the 1 ppm that the row allows, and the other parameters within it. The snapshot is written again by `make model-parameters` with the solver that CI runs.
+
+## Model
+
+- **Tanh OTAs optimistic on THD (review finding V7).** At tt and 50 mVpp the model read -60.5 dBc against the transistors' -58.41. Each unit's DC sweep, fitted with odd and even terms, still gave the model -65.7 dBc: a unit driven by a 25 mV sine at 39 kHz shows HD2 of -60.0 (OTA1) and -57.6 dBc (OTA2), against -62.7 and -65.0 from its DC sweep, because the tail's and the inputs' charge move as one side turns off. The model now also takes each unit's nonlinear charge from an ac run at every 10 mV of the sweep, and reads -58.88 dBc at tt (model bench, commit 07aee7e). The buffer's static transfer gives HD2 of only -94.8 dBc at 400 mV, 30 dB under its sines at 40 kHz, so the buffer is fitted to its harmonics at the mode's frequency.
+- **Model's output never left 3 mV (review finding V8).** It held bp and lp at vcm in precharge, every unit had one offset, and the buffer was ideal. It now takes the held values, the release step, two effective offsets and the buffer's start from block benches. It still settles in 11.9 to 12.5 us at tt and ss_cold, where the transistors take 22.8 to 24.7 us: in the transistors the OTAs' start pulls bp by up to -1.6 mV and vcm by -1.2 mV (through the bench's 10 kOhm) while precharge holds them, 12 to 28 us after en, and the model holds bp at a constant level there. We did not model that start; the agreement record says by how much it misses.
+- **One wake sample undecided.** In make mc's wake at tt on commit e2319de, sample 10028 (final bp 7.22 mV, lp -7.40 mV from vcm) still rang by 53 uV over the last 25 us of its 230 us window, over the 50 uV that defines the final value, so the bench gave no settle time. Read by hand with the last value as final it settles 64.99 us after en. The record keeps it as a failed run, and the logic bench's slowest-sample case takes sample 10017 (64.99 us) with 10028 left out by name.
