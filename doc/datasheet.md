@@ -51,7 +51,7 @@ Power-up: en or rst_n must be low while the supply ramps. Each of the two clears
 
 On a wake with fsel high, mode rises one edge before bias_en, so the bias bank starts in its mode; fsel changing in power-down moves no output. fsel rising one edge after en raises mode with bias_en, and the bank then starts in the second mode from its first current.
 
-READY never rises before the output is within 3 mV. The margin is 64.27 / 65.11 / 49.29 us at the searched code and 63.57 / 64.87 / 49.09 us three codes under it (wake_order rows). Over 30 mismatch samples at tt, each at its own searched code, the output settled at 11.75 to 47 us and READY came 41 us or more after it (`make mc` on commit ac02bec, with the earlier OTA unit and AND clock gate). On the unit as built (commit c0d11f8), 30 samples at each searched code settled at 18.42 to 50.49 us at ss_cold and 10.9 to 65.72 us at ff_hot, with READY after them by 38.51 and 23.29 us or more. In power-down the sequencer's clock stops at the first gate of its clock gate (a latch reset by en and rst_n, and an AND), so no cell behind it switches.
+READY never rises before the output is within 3 mV. The margin is 64.27 / 65.11 / 49.29 us at the searched code and 63.57 / 64.87 / 49.09 us three codes under it (wake_order rows). Over 30 mismatch samples at tt, each at its own searched code, the output settled at 16.16 to 64.99 us and READY came 24.01 us or more after it (`make mc` on commit e2319de; one sample, 10028, gave no figure because its output still rang by 53 uV at the window's end, and read by hand settles at 64.99 us too). On the unit as built (commit c0d11f8), 30 samples at each searched code settled at 18.42 to 50.49 us at ss_cold and 10.9 to 65.72 us at ff_hot, with READY after them by 38.51 and 23.29 us or more. In power-down the sequencer's clock stops at the first gate of its clock gate (a latch reset by en and rst_n, and an AND), so no cell behind it switches.
 
 ## Electrical characteristics
 
