@@ -793,10 +793,16 @@ def measure_blocks(conditions):
     return parameters
 
 
+# The model's wake runs four times the wake bench's window, since a model run costs little: with
+# ib3 halved (planted fault ib3_source_half_width) Q is near 8 and the ring still moved 109 uV
+# over the last 25 us of the bench's 230 us, which stopped the bench before it printed Q.
+MODEL_AWAKE = 4 * AWAKE
+
+
 def model_settle(binary, folder):
     # The model's wake at the mid code read as the wake bench reads the transistors: from en until
-    # out last leaves TOLERANCE of its value AWAKE after en.
-    end = EN_RISE_S + AWAKE
+    # out last leaves TOLERANCE of its final value, MODEL_AWAKE after en.
+    end = EN_RISE_S + MODEL_AWAKE
     wave = run_model(binary, folder, "wake", code=CODE_MID, kind=0, amplitude=0.0, end=end)
     window, final = final_value(wave["time"], wave["out"], end, "model wake")
     return settle_time(wave["time"][window], wave["out"][window], EN_RISE_S, TOLERANCE, final)

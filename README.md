@@ -221,6 +221,11 @@ Records on the real-number model at tt, written to doc/model.md (trim curve, a p
     make model-thd
     make model-parameters
 
+The model against the transistors at tt, ss_cold and ff_hot in both modes, THD at 50 mVpp and settle time (doc/model.md, agreement record; about 30 min on 8 cores), and the logic bench's second model case from make mc's wake record at tt (tests/cases/rq_model_slowest.svh):
+
+    make model-compare
+    make model-slowest
+
 The datasheet's plots in doc/figures/ (response, wake, echo and trim curve), from a signoff run folder and the trim record that `make model-trim` writes; COMMIT names the run's commit:
 
     make plots RUN=build/signoff/ramquad COMMIT=e6996ca

@@ -91,6 +91,7 @@ Each entry is a failure that we met while building ramquad, with its cause and t
 - **Power-down current after a wake is not steady.** In the supply bench's logic run at ff_hot, the sequencer's cells drew 4.51 nA 5 to 10 us after en fell, 4.39 nA 20 to 60 us after, and less after a shorter active time, against 3.92 nA from the operating point. Both power-down windows therefore stay before the wake, where the current is static within 0.2% of a 20 us window. The excess after a ping is about 15% of the cells' share, far under the 100 nA row.
 - **Wake bench's final value not settled at 160 us.** With the unit's 1 um gm fingers and doubled out-side cascodes, the unit's systematic offset is about -2 mV, against -0.25 mV before, and the precharge release puts a step of about 2.2 mV on the output at tt. In a clean-clone CI run of commit 63d74a5 the wake bench stopped at tt and ff_hot because the output still rang by 103 to 197 uV over the last period of its 160 us windows, against the 50 uV that defines the final value. The ring decays with the envelope's 2Q/w0 of about 33 us, so the windows are now 230 us (wake bench at tt and ff_hot, READY after settling by 49.09 us or more).
 - **CI over its 30-minute aim.** A clean-clone CI run took 69 to 84 min, about 445 core-minutes on 8 cores (the table in the README). The trim, wake and echo benches each scanned all 32 codes by AC; the wake, echo and thd transients ran far past what their figures need, with the 1 MHz bench clock's edges throughout; the supply bench's gate-level logic ran 260 us at a 2 ns step; every dac operating point solved the buffer's loop; and the two configurations ran one after another. The trim search is now a bisection of at most seven AC runs that picks the full scan's code, the transients stop at what their rows need with the clock stopped after READY, the logic run is 130 us with its 1 ns edges and 2 ns limit kept, the dac bench loads ibuf with the buffer's bias diode, every deck but the noise decks uses KLU, and `make test` runs the configurations side by side.
+- **Echo at ff_hot read -34.34 dB once, cause not found.** The project's CI run of commit 85eb673 failed row function at ff_hot with a gain of -34.34 dB, while tt read 0.3999 dB and every other row passed. The same bench at ff_hot reads 0.3169 dB here: in a clean-clone CI run of 138820b, alone on commit 85eb673, twice with glibc's AVX, AVX2 and FMA code paths turned off, and in the clean-clone CI run of commit 7e7c294. Hand reruns of its deck with KLU off, a 0.08 us step limit, reltol 5e-4, 1.899 V, 70.5 C or gmin 1e-11 read 0.2472 to 0.3178 dB, so the circuit at that corner is not close to a second state in these runs. We did not find what differed in that run; the bench prints the code and READY time beside the gain, but CI's summary shows only the failing figure.
 - **Hand runs without the run's init file.** A signoff deck run with plain `ngspice -b` skips the run folder's spice/.spiceinit (ngbehavior=hsa, numdgt=10), took 74 s in place of 15 s and gave a different f0. Hand runs point SPICE_USERINIT_DIR at the run's spice/ folder.
 - **Model snapshot moved with KLU.** The clean-clone CI run of commit e40f1de failed row model_snapshot at tt: with KLU the model bench's block runs gave G1 and VOS 2.5 and 2.8 parts per million away from tests/cases/rq_model_tt.svh, over the 1 ppm that the row allows, and the other parameters within it. The snapshot is written again by `make model-parameters` with the solver that CI runs.
 
@@ -99,3 +100,4 @@ Each entry is a failure that we met while building ramquad, with its cause and t
 - **Tanh OTAs optimistic on THD (review finding V7).** At tt and 50 mVpp the model read -60.5 dBc against the transistors' -58.41. Each unit's DC sweep, fitted with odd and even terms, still gave the model -65.7 dBc: a unit driven by a 25 mV sine at 39 kHz shows HD2 of -60.0 (OTA1) and -57.6 dBc (OTA2), against -62.7 and -65.0 from its DC sweep, because the tail's and the inputs' charge move as one side turns off. The model now also takes each unit's nonlinear charge from an ac run at every 10 mV of the sweep, and reads -58.88 dBc at tt (model bench, commit 07aee7e). The buffer's static transfer gives HD2 of only -94.8 dBc at 400 mV, 30 dB under its sines at 40 kHz, so the buffer is fitted to its harmonics at the mode's frequency.
 - **Model's output never left 3 mV (review finding V8).** It held bp and lp at vcm in precharge, every unit had one offset, and the buffer was ideal. It now takes the held values, the release step, two effective offsets and the buffer's start from block benches. It still settles in 11.9 to 12.5 us at tt and ss_cold, where the transistors take 22.8 to 24.7 us: in the transistors the OTAs' start pulls bp by up to -1.6 mV and vcm by -1.2 mV (through the bench's 10 kOhm) while precharge holds them, 12 to 28 us after en, and the model holds bp at a constant level there. We did not model that start; the agreement record says by how much it misses.
 - **One wake sample undecided.** In make mc's wake at tt on commit e2319de, sample 10028 (final bp 7.22 mV, lp -7.40 mV from vcm) still rang by 53 uV over the last 25 us of its 230 us window, over the 50 uV that defines the final value, so the bench gave no settle time. Read by hand with the last value as final it settles 64.99 us after en. The record keeps it as a failed run, and the logic bench's slowest-sample case takes sample 10017 (64.99 us) with 10028 left out by name.
+- **Planted fault stopped the model bench.** In the clean-clone CI run of commit 7e7c294 the fault ib3_source_half_width was not caught: with ib3 halved, Q is near 5.9 and the model's own wake still rang by 109 uV over the last 25 us of the wake bench's 230 us window, so the model bench stopped with an error before it printed Q, and model_q read no value rather than a miss. The model's wake now runs four times that window; the fault reads model_q 5.891 (missed) at tt, and the nominal settle time at tt stays 11.89 us (`signoff sim` at tt on the change).
