@@ -45,8 +45,8 @@ The figures below come from the clean-clone CI run of commit 138820b (`bash .ci/
 | OTA unit gain | at least 300 | 1173 | 1148 | 1015 | | extracted unit | met |
 | buffer phase margin (deg) | at least 50 | 93.9 | 97.7 | 89.3 | | schematic | met |
 | bias start-up, each load's gate line within 2% of its current (us) | at most 30 | 24.46 | 27.11 | 21.46 | | schematic bias, extracted units as loads | met |
-| model f0 against the transistors (%) | at most 2 | 0.083 | 0.079 | 0.103 | | model, extracted core | met |
-| model Q | 3.4 to 4.6 | 4.050 | 4.009 | 4.089 | | model | met |
+| model f0 against the transistors (%) | at most 2 | 0.085 | 0.080 | 0.104 | | model, extracted core (CI run of 7a82743) | met |
+| model Q | 3.4 to 4.6 | 4.046 | 4.005 | 4.084 | | model (CI run of 7a82743) | met |
 | logic bench failures, reset test unknowns | 0, 0 | 0, 0 | | | | RTL in Verilator and Icarus | met |
 | flow: routing and antenna violations | 0, 0 | 0, 0 | | | | routed rq_seq | met |
 | flow: setup / hold slack, slow and fast (ns) | at least 0 | slow 298.4 / 0.790, fast 299.3 / 0.090 | | | | routed rq_seq | met |
@@ -73,7 +73,7 @@ fsel high selects 58 kHz with the code chosen at 40 kHz, 27 C and 1.8 V. The row
 | active current (uA) | at most 45 at tt | 18.92 | | | extracted core, sequencer's cells | met |
 | THD at f0, 50 mVpp (dBc) | at most -40 | -58.28 | -57.44 | -58.92 | extracted core | met |
 | output noise, 14.5 to 145 kHz (uVrms) | at most 200 | 95.6 | 85.9 | 108.4 | extracted core | met |
-| model f0 against the transistors (%) | at most 2 | 0.091 | 0.086 | 0.111 | model, extracted core | met |
+| model f0 against the transistors (%) | at most 2 | 0.092 | 0.086 | 0.112 | model, extracted core (CI run of 7a82743) | met |
 
 A settle time of 0 means that the output never left 3 mV of its final value after the flip: the capacitors are held during the bias step, and at tt and ss_cold the release's step is under 3 mV. Over 300 samples in the second mode (`make mc` on commit 1901dd2, doc/mismatch.md), Q's mean minus and plus three sigma are 3.631 to 4.499, 3.564 to 4.465 and 3.710 to 4.509 at tt, ss_cold and ff_hot, inside 3.4 to 4.6, with sigma 3.57, 3.74 and 3.24%. Over 30 samples, each searched at 40 kHz, f0 is 1.13 to 2.60% from 58 kHz at ss_cold and 0.70 to 2.81% at ff_hot.
 
@@ -82,6 +82,8 @@ The THD figures are read from 11 sine periods on, where the output has reached s
 Outside CI, `make crossings` ran every block's shortest bench and the ac and trim benches at the four crossings, and the ac bench at all 16 combinations of process, supply, temperature and passives (doc/crossings.md, commit 63d74a5); every row was met there. Q's nominal value stays within -1.63 to +1.51% of tt's at the 16 combinations. The thinnest margins were the bias start-up of 28.34 us at ss, 1.7 V, 0 C with the passives low (30 us row), the mirror pole of 3.80 MHz at ss_cold and a drift of +1.59% at ff, 1.9 V, 70 C with the passives high. `make mc` results are in doc/mismatch.md: each case names its commit, and the ota, device-group and tt wake cases ran before the OTA unit's change of review finding V11 (signoff/pending); 30 wake samples at ss_cold and ff_hot on the unit as built put READY 23.29 us or more after settling. `make doublet` compares the specification's lvt doublet with the built unit (doc/doublet.md), and `make error-split` is in doc/error_split.md. The open items, with their reasons, are in signoff/pending. The drawn core is 284.7 um by 151.7 um (doc/figures/rq_core_layout.png, from `make figures`).
 
 ### CI time
+
+`bash .ci/run` on a clean clone of commit 7a82743 (the model's measured curves and settling) took 56.6 min (3395 s) and ended in SIGNOFF PASS for both configurations: 53 of 53 spec rows and 4 of 4 faults. That is 3.3 min under the run of 138820b below. The runs sum to 299.5 core-minutes and the faults' reruns to 15.0. The model bench grew from 17.2 to 24.1 core-minutes with its unit sweeps, charge runs, buffer sines and its own wake, and the fault seq_settle_zero adds 0.5. The tables below are still those of the run of 138820b.
 
 `bash .ci/run` on a clean clone of commit 138820b took 59.9 min (3591 s) on this 8-core machine with nothing else running, against the 30 min that the ramquad specification's Check aims at, and ended in SIGNOFF PASS. The spec stage of signoff/ramquad.toml took 53.2 min and its faults 5.7 min, while signoff/rq_core.toml ran beside them on one more worker in under 2 min. The runs sum to 347 core-minutes and the faults' reruns to 10.5; the longest run is the supply bench at ss_cold, 23.0 min. The CI time stands in signoff/pending as `ci_time`.
 

@@ -122,7 +122,7 @@ Runs: CI is the clean-clone CI run of commit 138820b, each row read with `at = {
 | power-down current | worst of en low, rst_n low and after a ping | | 10.31 | | at most 100 | nA | extracted core, routed sequencer's cells | CI, tt |
 | THD at f0 | 50 mVpp in | -58.92 | -58.28 | -57.44 | at most -40 | dBc | extracted core | CI |
 | output noise, 14.5 to 145 kHz | from .noise | 85.9 | 95.6 | 108.4 | at most 200 | uVrms | extracted core | CI |
-| model f0 against the transistors | parameters at the mode's currents | 0.086 | 0.091 | 0.111 | at most 2 | % | model, extracted core | CI |
+| model f0 against the transistors | parameters at the mode's currents | 0.086 | 0.092 | 0.112 | at most 2 | % | model, extracted core | CI run of 7a82743 |
 
 The pfet mirror's pole rises less than the current, so Q is 0.27 to 0.65% above the first mode's at each corner (review finding e1). The envelope time constant 2Q/w0 falls from about 32 to 22 us, and the wake settles as soon as or sooner than in the first mode.
 
