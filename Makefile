@@ -6,14 +6,22 @@ BUILD := build
 all: cosim layout gates
 
 # COSIM LIBRARY
-# vlnggen names its output after a .v source, so with .sv sources alone it writes
-# a bare ".so" in its folder, which is renamed here.
+# Verilator's model of the sequencer with the project's own d_cosim shim, cosim/rq_seq_shim.cpp,
+# in place of the one that ngspice's vlnggen compiles in. That shim frees the model's context when
+# setup returns, and reports an output only when it changes, so an output event lost on ngspice's
+# side would never be posted again (doc/failures.md, echo at ff_hot).
+COSIM_HEADERS := $(dir $(shell command -v ngspice))../share/ngspice/scripts/src
+VERILATOR_INCLUDE := $(shell verilator --getenv VERILATOR_ROOT)/include
+COSIM_DEFINES := -DVM_COVERAGE=0 -DVM_SC=0 -DVM_TIMING=0 -DVM_TRACE=0
+
 cosim: $(BUILD)/rq_seq_cosim.so
 
-$(BUILD)/rq_seq_cosim.so: $(RTL)
+$(BUILD)/rq_seq_cosim.so: $(RTL) cosim/rq_seq_shim.cpp
+	test -f $(COSIM_HEADERS)/ngspice/cosim.h || { echo "no ngspice/cosim.h under $(COSIM_HEADERS)"; exit 1; }
 	rm -rf $(BUILD)/cosim && mkdir -p $(BUILD)/cosim
-	cd $(BUILD)/cosim && ngspice -b vlnggen -- --top-module rq_seq_cosim -Wno-fatal $(addprefix $(CURDIR)/,$(RTL)) > vlnggen.log 2>&1
-	cp $(BUILD)/cosim/.so $@
+	verilator --cc --build -j 1 --Mdir $(BUILD)/cosim --prefix Vrq_seq_cosim --top-module rq_seq_cosim -Wno-fatal -CFLAGS -fpic $(RTL) > $(BUILD)/cosim/verilator.log 2>&1
+	$(CXX) -shared -fpic -Os -faligned-new $(COSIM_DEFINES) -I$(BUILD)/cosim -I$(VERILATOR_INCLUDE) -I$(VERILATOR_INCLUDE)/vltstd -I$(COSIM_HEADERS) \
+	  cosim/rq_seq_shim.cpp $(BUILD)/cosim/Vrq_seq_cosim__ALL.a $(BUILD)/cosim/libverilated.a -pthread -latomic -o $@
 
 # KIT CELLS OF THE GATE-LEVEL SEQUENCER
 # The supply bench runs cells/rq_seq_gates.spice on the kit's own cell netlists, which are read

@@ -1,6 +1,8 @@
 import math
 import sys
 
+import numpy as np
+
 from measure import first_crossing, read_columns, tone_amplitude
 from spice_run import AFTER_READY, CLOCK_CYCLES, EN_RISE, corner, run_deck, whole_circuit
 from trim import search, set_code
@@ -27,12 +29,12 @@ rvin vin_source vin 1k
 .control
 set num_threads=1
 {set_code(code, vdd)}
-save v(vin) v(out) v(ready)
+save v(vin) v(out) v(ready) v(xdut.pre_n)
 * The gain is read within the burst, so the record ends with it.
 tran 0.1u {burst_end + 2e-6} 0 0.1u
 set wr_singlescale
 set wr_vecnames
-wrdata echo.txt v(vin) v(out) v(ready)
+wrdata echo.txt v(vin) v(out) v(ready) v(xdut.pre_n)
 .endc
 """
 
@@ -42,11 +44,19 @@ def main():
     folder = conditions["dir"]
     code, _ = search(conditions, folder)
     run_deck(folder, "echo", conditions["header"], conditions["netlist"], echo_body(code, conditions["vdd"]))
-    columns = read_columns(folder / "echo.txt", ["time", "v(vin)", "v(out)", "v(ready)"])
+    columns = read_columns(folder / "echo.txt", ["time", "v(vin)", "v(out)", "v(ready)", "v(xdut.pre_n)"])
     time = columns["time"]
-    ready = first_crossing(time, columns["v(ready)"], conditions["vdd"] / 2, after=EN_RISE)
+    half = conditions["vdd"] / 2
+    ready = first_crossing(time, columns["v(ready)"], half, after=EN_RISE)
     if ready > BURST_START:
         raise SystemExit(f"READY rose at {ready * 1e6:.1f} us, after the burst began")
+    # SEQUENCER HELD THROUGH THE BURST
+    # READY and the precharge release must hold once up: a filter held in precharge passes the
+    # burst at about -34 dB, which alone reads as a gain.
+    for name, label in (("v(ready)", "READY"), ("v(xdut.pre_n)", "pre_n")):
+        low = np.flatnonzero((time >= ready) & (columns[name] < half))
+        if low.size:
+            raise SystemExit(f"{label} low at {time[low[0]] * 1e6:.2f} us, after READY rose at {ready * 1e6:.2f} us")
     start = BURST_START + (BURST_CYCLES - SETTLED_CYCLES) / BURST_HZ
     gain = tone_amplitude(time, columns["v(out)"], BURST_HZ, start, SETTLED_CYCLES) / tone_amplitude(
         time, columns["v(vin)"], BURST_HZ, start, SETTLED_CYCLES

@@ -238,6 +238,7 @@ The datasheet's plots in doc/figures/ (response, wake, echo and trim curve), fro
 
 - cells/: one block a file, hand-written SPICE, except rq_seq_gates.spice, which flow/run.sh writes from the routed sequencer. `make gates` reads the kit's cells that it uses from the kit into build/cells/, with junctions.
 - rtl/: the sequencer and its d_cosim wrapper.
+- cosim/: the d_cosim shim between ngspice and the sequencer's Verilator model.
 - model/: the real-number SystemVerilog model of the filter (doc/model.md); scripts/model.py is the model bench.
 - flow/: the stock OpenROAD flow for rq_seq on sky130hd (`bash flow/run.sh`, output in build/flow).
 - benches/: ngspice decks of the deck benches of signoff/ramquad.toml.

@@ -78,7 +78,7 @@ Each entry is a failure that we met while building ramquad, with its cause and t
 - **Runs killed for memory.** Each ngspice run with the kit's mismatch models and the extracted core holds about 1.1 GB. With `make mc`, `make crossings` and CI side by side, up to 17 runs at once filled the 24 GB machine, and the kernel killed runs ("ngspice failed: -9"), which signoff counts as failures. The trim search was the worst: it kept every node of the drawn core for all 32 codes and grew to nearly 4 GB, so eight searches in one CI run could not fit even alone. It now saves only the output and drops each code's plot once measured, and holds 1.19 GB with the same code and f0 at tt (`signoff sim signoff/ramquad.toml trim --corner tt`). We run the sweeps alone, or beside CI on one core each.
 - **DAC bench too slow for 300 samples.** Each of the dac bench's 33 operating points needs dynamic gmin stepping, and a sample took about 90 s alone and 2.3 to 3.8 min with eight at once, so 300 samples at three corners would take about 4.4 h. A dc sweep of one code source decoded into the five pins gave the same figures but no speed-up, because Newton failed even from the previous code's solution. The cause was the load on ibuf, not the bias bank: the whole buffer's unity-gain loop took about 900 of the 1090 Newton iterations of each operating point. The netlist itself loads in 2.3 s; the 53 s we had put down to its load was the first operating point. ibuf is a mirror branch of its own, so I1 does not depend on its load, and the bench now loads it with a copy of the buffer's bias diode (XMB), which a test holds equal to the cell's. With `.option noopiter` a run takes about 30 s in place of 3.6 min (one core of a busy machine), 18 s with KLU at ff_hot, and the four figures agree with the old bench to 4.3e-7 relative at tt, ss_cold, ff_hot and three samples at tt (`signoff sim signoff/ramquad.toml dac`, one core). noopiter alone saved only 9%; it halves each operating point once the buffer's loop is gone.
 - **Echo bench timed out in CI.** In a clean-clone CI run of commit bc5755b (empty HOME, with one `make crossings` run beside it on one core), the echo command at tt and at ff_hot had not finished after its 20 minutes, so function and function_tt gave no value and CI failed. Its trim search took 6.6 min and the 770 us transient of the drawn core with the 1 MHz clock 13 min or more; the wake runs took 18 to 19 min. The wake and echo benches, each a trim search and then a transient, now get 30 min; thd (12 min at worst) and supply keep 20.
-- **vlnggen output name.** With SystemVerilog sources only, vlnggen writes a library named `.so` in its folder. The Makefile renames it to build/rq_seq_cosim.so.
+- **vlnggen output name.** With SystemVerilog sources only, vlnggen writes a library named `.so` in its folder, which the Makefile renamed to build/rq_seq_cosim.so. The Makefile no longer uses vlnggen (echo at ff_hot, below).
 - **Cosim library not found in command benches.** The echo script read benches/top_bench.inc as text, so `$ROOT` reached ngspice unexpanded and d_cosim loaded nothing. ngspice reports that without the word "error", so the run went on with the sequencer's outputs stuck at zero and READY never rose. The script now expands `$ROOT`, and every scripted run fails on "failed" or "cannot open" in the log too.
 - **Sequencer registers kept their state.** The flops' clock stops when en falls, so the registers kept their ones and a second wake would have skipped the precharge. Every flop, the synchroniser included, is now cleared asynchronously while en or rst_n is low, and the wake bench wakes twice.
 - **Clock current of the dlclkp gate in power-down.** The glitch-free gate first mapped to sky130_fd_sc_hd__dlclkp_1, whose CLK input drives inverters directly, so the 1 MHz clock still switched them with en or rst_n low. With the bench's 10 ns edges their crowbar current is about 105 fC a cycle. The routed sequencer alone at ff, 70 C and 1.9 V (the kit's ngspice ff corner, not signoff's models) drew 130 nA with en low, against the 40 nA that the budget gives the logic. The gate is now three kit cells: or2b_1 (clk or not run) into the GATE_N of a dlrtn_1 reset by run, then and2_1 with clk. In power-down the or2b output and the latch are held, so the clock stops at the two gates' inputs.
@@ -91,7 +91,11 @@ Each entry is a failure that we met while building ramquad, with its cause and t
 - **Power-down current after a wake is not steady.** In the supply bench's logic run at ff_hot, the sequencer's cells drew 4.51 nA 5 to 10 us after en fell, 4.39 nA 20 to 60 us after, and less after a shorter active time, against 3.92 nA from the operating point. Both power-down windows therefore stay before the wake, where the current is static within 0.2% of a 20 us window. The excess after a ping is about 15% of the cells' share, far under the 100 nA row.
 - **Wake bench's final value not settled at 160 us.** With the unit's 1 um gm fingers and doubled out-side cascodes, the unit's systematic offset is about -2 mV, against -0.25 mV before, and the precharge release puts a step of about 2.2 mV on the output at tt. In a clean-clone CI run of commit 63d74a5 the wake bench stopped at tt and ff_hot because the output still rang by 103 to 197 uV over the last period of its 160 us windows, against the 50 uV that defines the final value. The ring decays with the envelope's 2Q/w0 of about 33 us, so the windows are now 230 us (wake bench at tt and ff_hot, READY after settling by 49.09 us or more).
 - **CI over its 30-minute aim.** A clean-clone CI run took 69 to 84 min, about 445 core-minutes on 8 cores (the table in the README). The trim, wake and echo benches each scanned all 32 codes by AC; the wake, echo and thd transients ran far past what their figures need, with the 1 MHz bench clock's edges throughout; the supply bench's gate-level logic ran 260 us at a 2 ns step; every dac operating point solved the buffer's loop; and the two configurations ran one after another. The trim search is now a bisection of at most seven AC runs that picks the full scan's code, the transients stop at what their rows need with the clock stopped after READY, the logic run is 130 us with its 1 ns edges and 2 ns limit kept, the dac bench loads ibuf with the buffer's bias diode, every deck but the noise decks uses KLU, and `make test` runs the configurations side by side.
-- **Echo at ff_hot read -34.34 dB once, cause not found.** The project's CI run of commit 85eb673 failed row function at ff_hot with a gain of -34.34 dB, while tt read 0.3999 dB and every other row passed. The same bench at ff_hot reads 0.3169 dB here: in a clean-clone CI run of 138820b, alone on commit 85eb673, twice with glibc's AVX, AVX2 and FMA code paths turned off, and in the clean-clone CI run of commit 7e7c294. Hand reruns of its deck with KLU off, a 0.08 us step limit, reltol 5e-4, 1.899 V, 70.5 C or gmin 1e-11 read 0.2472 to 0.3178 dB, so the circuit at that corner is not close to a second state in these runs. We did not find what differed in that run; the bench prints the code and READY time beside the gain, but CI's summary shows only the failing figure.
+- **Echo at ff_hot read -34.34 dB in CI, twice.** The project's CI runs of commits 85eb673 and 7a82743 both failed row function at ff_hot with exactly -34.34 dB, while tt read 0.3999 dB and every other row was met. Every run here reads 0.3169 dB: clean-clone CI runs of 138820b, 7e7c294 and 7a82743, the bench alone on 85eb673, twice with glibc's AVX, AVX2 and FMA code paths turned off, and hand reruns with KLU off, a 0.08 us step limit, reltol 5e-4, 1.899 V, 70.5 C or gmin 1e-11 (0.2472 to 0.3178 dB).
+  - The figure is a filter held in precharge. The echo deck of the clean-clone CI run of 7a82743 at ff_hot, run by hand with pre_n tied to vssa, reads -34.34 dB; with bias_en tied low it reads -178.6 dB, and with mode tied high -10.25 dB. Started from all nodes at zero (uic), or with its operating point begun from bp and lp at 0 or 1.9 V, the deck reads 0.3169 dB, so the circuit shows no second state.
+  - The bench took READY's first rise as proof of the wake. The RTL lowers pre_n only together with READY, so in CI either the sequencer's pre_n output never reached the circuit, or READY and pre_n fell back after READY rose, with the clock already stopped. We did not reproduce it: 55 hand runs of the deck to 130 us, with reltol from 5e-4 to 1.1e-3 and the step limit from 0.07 to 0.13 us, all released pre_n at 44.51 us and held it.
+  - ngspice's Verilator shim, which vlnggen compiled in, frees the model's context when setup returns and reports an output only when it changes. An output event lost on ngspice's side, for instance with a timestep thrown away after it was posted, would then never be posted again.
+  - Fix: the Makefile builds the library with the project's own shim, cosim/rq_seq_shim.cpp. Its context lives as long as the model. It reports a changed output at once, and every output again after each input edge, and d_cosim posts only those that differ from what ngspice holds. The echo bench also fails with the time at which READY or pre_n is low after READY rose, instead of reading a gain. With the new library the echo deck reads 0.3169 dB at ff_hot by hand, as does `signoff sim signoff/ramquad.toml echo --corner ff_hot` (code 11, READY 88.51 us).
 - **Hand runs without the run's init file.** A signoff deck run with plain `ngspice -b` skips the run folder's spice/.spiceinit (ngbehavior=hsa, numdgt=10), took 74 s in place of 15 s and gave a different f0. Hand runs point SPICE_USERINIT_DIR at the run's spice/ folder.
 - **Model snapshot moved with KLU.** The clean-clone CI run of commit e40f1de failed row model_snapshot at tt: with KLU the model bench's block runs gave G1 and VOS 2.5 and 2.8 parts per million away from tests/cases/rq_model_tt.svh, over the 1 ppm that the row allows, and the other parameters within it. The snapshot is written again by `make model-parameters` with the solver that CI runs.
 
