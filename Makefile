@@ -28,13 +28,17 @@ $(BUILD)/cells/rq_seq_kit_cells.spice: cells/rq_seq_gates.spice scripts/gate_net
 # exits 0 after a script error, so the log decides.
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: $(BUILD)/layout/rq_core.gds
+# One run draws every block, so each block's output is listed. A kit generator that clamps a size
+# says "must be" in the log.
+LAYOUT_BLOCKS = rq_ota rq_core rq_buf
 
-$(BUILD)/layout/rq_core.gds: layout/rq_ota.tcl layout/rq_core.tcl
+layout: $(BUILD)/layout/rq_core.gds $(BUILD)/layout/rq_buf.gds
+
+$(BUILD)/layout/rq_core.gds $(BUILD)/layout/rq_buf.gds &: $(addprefix layout/,$(addsuffix .tcl,$(LAYOUT_BLOCKS)))
 	rm -rf $(BUILD)/layout && mkdir -p $(BUILD)/layout
-	for block in rq_ota rq_core; do \
+	for block in $(LAYOUT_BLOCKS); do \
 	  $(MAGIC) layout/$$block.tcl > $(BUILD)/layout/$$block.log 2>&1 < /dev/null || exit 1; \
-	  if grep -iE "error|must be at least|invalid|can't|unknown" $(BUILD)/layout/$$block.log; then exit 1; fi; \
+	  if grep -iE "error|must be|invalid|can't|unknown" $(BUILD)/layout/$$block.log; then exit 1; fi; \
 	  test -s $(BUILD)/layout/$$block.gds || { echo "no $$block.gds"; exit 1; }; \
 	done
 
