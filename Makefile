@@ -51,9 +51,10 @@ $(BUILD)/layout/rq_core.gds $(BUILD)/layout/rq_buf.gds &: $(addprefix layout/,$(
 	done
 
 # FIGURES
-# The committed picture of the drawn core, made from the layout just built.
+# The committed pictures of the drawn blocks, made from the layouts just built.
 figures: layout
 	python3 scripts/layout_png.py $(BUILD)/layout/rq_core.gds doc/figures/rq_core_layout.png
+	python3 scripts/layout_png.py $(BUILD)/layout/rq_buf.gds doc/figures/rq_buf_layout.png
 
 # PLOTS
 # The datasheet's plots from a signoff run folder and doc/model.md's trim record. COMMIT names
