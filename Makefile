@@ -24,15 +24,16 @@ $(BUILD)/cells/rq_seq_kit_cells.spice: cells/rq_seq_gates.spice scripts/gate_net
 	python3 scripts/gate_netlist.py cells $< $@
 
 # LAYOUT
-# The unit first: the core's script loads it before generating its own devices. Magic's batch run
-# exits 0 after a script error, so the log decides.
+# The unit first: the core's script loads it before generating its own devices. The bias bank
+# loads neither and writes only its GDS. Magic's batch run exits 0 after a script error, so the
+# log decides.
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: $(BUILD)/layout/rq_core.gds
+layout: $(BUILD)/layout/rq_core.gds $(BUILD)/layout/rq_bias.gds
 
-$(BUILD)/layout/rq_core.gds: layout/rq_ota.tcl layout/rq_core.tcl
+$(BUILD)/layout/rq_core.gds $(BUILD)/layout/rq_bias.gds &: layout/rq_ota.tcl layout/rq_core.tcl layout/rq_bias.tcl
 	rm -rf $(BUILD)/layout && mkdir -p $(BUILD)/layout
-	for block in rq_ota rq_core; do \
+	for block in rq_ota rq_core rq_bias; do \
 	  $(MAGIC) layout/$$block.tcl > $(BUILD)/layout/$$block.log 2>&1 < /dev/null || exit 1; \
 	  if grep -iE "error|must be at least|invalid|can't|unknown" $(BUILD)/layout/$$block.log; then exit 1; fi; \
 	  test -s $(BUILD)/layout/$$block.gds || { echo "no $$block.gds"; exit 1; }; \
