@@ -108,7 +108,7 @@ proc line {layer x1 x2 y {half 0.15}} {
     rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
 }
 
-proc column {layer x y1 y2 {half 0.2}} {
+proc column {layer x y1 y2 half} {
     rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
 }
 
@@ -252,6 +252,71 @@ proc sink_unit {name dummy} {
 sink_unit bias_sink_unit 0
 sink_unit bias_sink_dummy 1
 
+# ARRAYS
+# One array from its map: units, taps and rails, each switch gate up to its gate track, drains to
+# their drain tracks, the gate bar joined over the live units and led out on a met2 jumper, and
+# every track to its trunk. Gate tracks run from their trunks to the last switch on them, drain
+# tracks from the first unit on them. Returns the tracks' heights on each trunk.
+proc unit_array {prefix map x0 y0 spec} {
+    global rail
+    dict with spec {}
+    set columns [string length [lindex $map 0]]
+    set tracks [dict create]
+    set row 0
+    foreach units [lreverse $map] {
+        set y [expr {$y0 + $row * $height}]
+        rect m1 [lindex $rail_span 0] $y [lindex $rail_span 1] [expr {$y + $rail}]
+        row_tap $tap_kind [expr {$x0 + 0.3}] [expr {$x0 + $columns * $width - 0.3}] $y
+        set live {}
+        set gate_ends [dict create]
+        set drain_ends [dict create]
+        for {set c 0} {$c < $columns} {incr c} {
+            set unit [string index $units $c]
+            set x [expr {$x0 + $c * $width}]
+            place X${prefix}_${row}_$c [dict get $cell $unit] $x $y
+            if {$unit eq "D"} continue
+            lappend live $x
+            if {[dict exists $gate $unit]} {
+                set net [dict get $gate $unit]
+                set y_track [expr {$y + [dict get $gate_y $net]}]
+                strip m1 [expr {$x + $x_gate}] [expr {$y + $y_gate - 0.1}] $y_track
+                via via1 [expr {$x + $x_gate}] $y_track
+                dict lappend gate_ends $net [expr {$x + $x_gate}]
+            }
+            set net [dict get $drain $unit]
+            foreach xd $x_drains {stack [expr {$x + $xd}] [expr {$y + [dict get $drain_y $net]}]}
+            dict lappend drain_ends $net [expr {$x + [lindex $x_drains 0]}]
+        }
+        incr row
+        if {[llength $live] == 0} continue
+
+        lassign $bar left right y_bar
+        foreach x [lrange $live 0 end-1] {
+            rect li [expr {$x + $right - 0.1}] [expr {$y + $y_bar - 0.085}] [expr {$x + $width + $left + 0.1}] [expr {$y + $y_bar + 0.085}]
+        }
+        set x_jumper [expr {[lindex $live end] + $x_pad}]
+        via via1 $x_jumper [expr {$y + $y_bar}]
+        line m2 [expr {$x_jumper - 0.13}] [expr {[dict get $trunks $jumper] + 0.2}] [expr {$y + $y_bar}]
+        dict lappend tracks $jumper [expr {$y + $y_bar}]
+
+        dict for {net ends} $gate_ends {
+            set y_track [expr {$y + [dict get $gate_y $net]}]
+            set x_trunk [dict get $trunks $net]
+            line m2 [expr {$x_trunk - 0.2}] [expr {[lindex $ends end] + 0.13}] $y_track
+            via via2 $x_trunk $y_track
+            dict lappend tracks $net $y_track
+        }
+        dict for {net ends} $drain_ends {
+            set y_track [expr {$y + [dict get $drain_y $net]}]
+            set x_trunk [dict get $trunks $net]
+            line m3 [expr {[lindex $ends 0] - 0.2}] [expr {$x_trunk + 0.2}] $y_track
+            via via2 $x_trunk $y_track
+            dict lappend tracks $net $y_track
+        }
+    }
+    return $tracks
+}
+
 # SINK ARRAY
 # One character per unit: R reference (iref), A always-on DAC unit, 4 to 0 the trim bits, B the
 # buffer's bias (pbuf), D a dummy. Every group is point-symmetric about the centre unit (trim0),
@@ -311,76 +376,20 @@ foreach net {nref iref sum pbuf} {
 set x_sink_strap_left [expr {-1.0 - 6 * $trunk_pitch - 0.5 - $strap}]
 set x_sink_strap_right [expr {$sink_array_width + 1.0 + 4 * $trunk_pitch}]
 
-set x_sink_drains [list [strip_x sink_top $x_sink_top 1] [strip_x sink_top $x_sink_top 3]]
-set x_sink_pad [expr {[strip_x sink_top $x_sink_top 3] + [dict get $pitch sink_top] / 2.0}]
-set sink_low [dict create]
-set gate_ends [dict create]
-set drain_ends [dict create]
-proc lower {name net y} {
-    upvar $name ends
-    if {![dict exists $ends $net] || [dict get $ends $net] > $y} {dict set ends $net $y}
+set sink_cell [dict create D bias_sink_dummy]
+set sink_gate_y [dict create en $sink_enable_y]
+dict for {unit net} $sink_gate {
+    dict set sink_cell $unit bias_sink_unit
+    if {$net ne "en"} {dict set sink_gate_y $net $sink_trim_y}
 }
-
-set row 0
-foreach units [lreverse $sink_map] {
-    set y [expr {$row * $sink_height}]
-    rect m1 $x_sink_strap_left $y [expr {$x_sink_strap_right + $strap}] [expr {$y + $rail}]
-    row_tap psc 0.3 [expr {$sink_array_width - 0.3}] $y
-    set live {}
-    for {set c 0} {$c < $sink_columns} {incr c} {
-        set unit [string index $units $c]
-        set x [expr {$c * $sink_width}]
-        if {$unit eq "D"} {
-            place XDUMMY_${row}_$c bias_sink_dummy $x $y
-            continue
-        }
-        place XSINK_${row}_$c bias_sink_unit $x $y
-        lappend live $c
-
-        # Switch gate up to its track, drains to theirs
-        set gate [dict get $sink_gate $unit]
-        set y_gate [expr {$y + ($gate eq "en" ? $sink_enable_y : $sink_trim_y)}]
-        set x_gate [expr {$x + $x_sink_switch}]
-        strip m1 $x_gate [expr {$y + $y_sink_switch_gate - 0.1}] $y_gate
-        via via1 $x_gate $y_gate
-        dict lappend gate_ends $row,$gate $x_gate
-        set drain [dict get $sink_drain $unit]
-        foreach xd $x_sink_drains {stack [expr {$x + $xd}] [expr {$y + [dict get $sink_drain_y $drain]}]}
-        dict lappend drain_ends $row,$drain [expr {$x + [lindex $x_sink_drains 0]}]
-    }
-    if {[llength $live] == 0} {incr row; continue}
-
-    # nref: the bar joins the live units and leaves the last one on a met2 jumper.
-    foreach c [lrange $live 0 end-1] {
-        set x [expr {$c * $sink_width}]
-        rect li [expr {$x + $x_sink_bar_right - 0.1}] [expr {$y + $y_sink_bar - 0.085}] [expr {$x + $sink_width + $x_sink_bar_left + 0.1}] [expr {$y + $y_sink_bar + 0.085}]
-    }
-    set x_pad [expr {[lindex $live end] * $sink_width + $x_sink_pad}]
-    via via1 $x_pad [expr {$y + $y_sink_bar}]
-    line m2 [expr {$x_pad - 0.13}] [expr {[dict get $x_sink_trunk nref] + 0.2}] [expr {$y + $y_sink_bar}]
-    lower sink_low nref [expr {$y + $y_sink_bar}]
-
-    # Gate tracks from their trunks to the last switch on them
-    foreach gate {en trim0 trim1 trim2 trim3 trim4} {
-        if {![dict exists $gate_ends $row,$gate]} continue
-        set y_gate [expr {$y + ($gate eq "en" ? $sink_enable_y : $sink_trim_y)}]
-        set x_trunk [dict get $x_sink_trunk $gate]
-        line m2 [expr {$x_trunk - 0.2}] [expr {[lindex [dict get $gate_ends $row,$gate] end] + 0.13}] $y_gate
-        via via2 $x_trunk $y_gate
-        lower sink_low $gate $y_gate
-    }
-
-    # Drain tracks from the first unit on them to their trunks
-    foreach drain {iref sum pbuf} {
-        if {![dict exists $drain_ends $row,$drain]} continue
-        set y_drain [expr {$y + [dict get $sink_drain_y $drain]}]
-        set x_trunk [dict get $x_sink_trunk $drain]
-        line m3 [expr {[lindex [dict get $drain_ends $row,$drain] 0] - 0.2}] [expr {$x_trunk + 0.2}] $y_drain
-        via via2 $x_trunk $y_drain
-        lower sink_low $drain $y_drain
-    }
-    incr row
-}
+set sink_spec [dict create width $sink_width height $sink_height cell $sink_cell \
+    drain $sink_drain gate $sink_gate drain_y $sink_drain_y gate_y $sink_gate_y \
+    x_gate $x_sink_switch y_gate $y_sink_switch_gate \
+    x_drains [list [strip_x sink_top $x_sink_top 1] [strip_x sink_top $x_sink_top 3]] \
+    x_pad [expr {[strip_x sink_top $x_sink_top 3] + [dict get $pitch sink_top] / 2.0}] \
+    bar [list $x_sink_bar_left $x_sink_bar_right $y_sink_bar] jumper nref trunks $x_sink_trunk \
+    rail_span [list $x_sink_strap_left [expr {$x_sink_strap_right + $strap}]] tap_kind psc]
+set sink_tracks [unit_array SINK $sink_map 0 0 $sink_spec]
 foreach x [list $x_sink_strap_left $x_sink_strap_right] {
     rect m1 $x 0 [expr {$x + $strap}] $sink_array_height
 }
@@ -498,7 +507,7 @@ proc drop {layer x net} {
     via via3 $x $y
 }
 
-# A terminal at x y on met1 up to met3, and down on met3 to its track
+# A terminal's via1 at x y on to met3, and down on met3 to its track
 proc riser {x y net} {
     global y_track
     via via2 $x $y
@@ -509,7 +518,7 @@ proc riser {x y net} {
 # Sink trunks and straps up to the channel
 dict for {net x} $x_sink_trunk {
     set layer [expr {$net in {nref iref sum pbuf} ? "m2" : "m3"}]
-    column $layer $x [expr {[dict get $sink_low $net] - 0.2}] [expr {[dict get $y_track $net] + 0.2}]
+    column $layer $x [expr {[tcl::mathfunc::min {*}[dict get $sink_tracks $net]] - 0.2}] [expr {[dict get $y_track $net] + 0.2}] [expr {$trunk / 2.0}]
     drop $layer $x $net
 }
 foreach x [list $x_sink_strap_left $x_sink_strap_right] {
@@ -529,73 +538,21 @@ foreach net {pdac sum ib1 ib2 ib3} {
 }
 set x_source_strap_left [expr {$x_source - 2.0 - $strap}]
 set x_source_strap_right [expr {$x_source + $source_array_width + 6.0}]
-set x_source_pad [expr {[strip_x source_top_unit $x_source_top 1] + [dict get $pitch source_top_unit] / 2.0}]
-set x_source_out [strip_x source_top_unit $x_source_top 1]
-set source_high [dict create]
-set mode_ends [dict create]
-set source_ends [dict create]
-proc higher {name net y} {
-    upvar $name ends
-    if {![dict exists $ends $net] || [dict get $ends $net] < $y} {dict set ends $net $y}
-}
-
+set source_spec [dict create width $source_width height $source_height cell $source_cell \
+    drain $source_drain gate [dict create M mode X mode] drain_y $source_drain_y \
+    gate_y [dict create mode $source_mode_y] x_gate $x_source_switch y_gate $y_source_switch_gate \
+    x_drains [list [strip_x source_top_unit $x_source_top 1]] \
+    x_pad [expr {[strip_x source_top_unit $x_source_top 1] + [dict get $pitch source_top_unit] / 2.0}] \
+    bar [list $x_source_bar_left $x_source_bar_right $y_source_bar] jumper pdac \
+    trunks $x_source_trunk rail_span [list $x_source_strap_left [expr {$x_source_strap_right + $strap}]] \
+    tap_kind nsc]
 rect nwell [expr {$x_source - 0.6}] [expr {$y_band - 0.5}] [expr {$x_source + $source_array_width + 0.6}] [expr {$y_band + $source_array_height + 0.3}]
-set row 0
-foreach units [lreverse $source_map] {
-    set y [expr {$y_band + $row * $source_height}]
-    rect m1 $x_source_strap_left $y [expr {$x_source_strap_right + $strap}] [expr {$y + $rail}]
-    row_tap nsc [expr {$x_source + 0.3}] [expr {$x_source + $source_array_width - 0.3}] $y
-    set live {}
-    for {set c 0} {$c < $source_columns} {incr c} {
-        set unit [string index $units $c]
-        set x [expr {$x_source + $c * $source_width}]
-        place XSOURCE_${row}_$c [dict get $source_cell $unit] $x $y
-        if {$unit eq "D"} continue
-        lappend live $c
-        if {$unit in {M X}} {
-            set x_gate [expr {$x + $x_source_switch}]
-            strip m1 $x_gate [expr {$y + $y_source_switch_gate - 0.1}] [expr {$y + $source_mode_y}]
-            via via1 $x_gate [expr {$y + $source_mode_y}]
-            dict lappend mode_ends $row $x_gate
-        }
-        set drain [dict get $source_drain $unit]
-        stack [expr {$x + $x_source_out}] [expr {$y + [dict get $source_drain_y $drain]}]
-        dict lappend source_ends $row,$drain [expr {$x + $x_source_out}]
-    }
-    if {[llength $live] == 0} {incr row; continue}
-
-    # pdac: the bar joins the live units and leaves the last one on a met2 jumper.
-    foreach c [lrange $live 0 end-1] {
-        set x [expr {$x_source + $c * $source_width}]
-        rect li [expr {$x + $x_source_bar_right - 0.1}] [expr {$y + $y_source_bar - 0.085}] [expr {$x + $source_width + $x_source_bar_left + 0.1}] [expr {$y + $y_source_bar + 0.085}]
-    }
-    set x_pad [expr {$x_source + [lindex $live end] * $source_width + $x_source_pad}]
-    via via1 $x_pad [expr {$y + $y_source_bar}]
-    line m2 [expr {$x_pad - 0.13}] [expr {[dict get $x_source_trunk pdac] + 0.2}] [expr {$y + $y_source_bar}]
-    higher source_high pdac [expr {$y + $y_source_bar}]
-
-    if {[dict exists $mode_ends $row]} {
-        set y_gate [expr {$y + $source_mode_y}]
-        set x_trunk [dict get $x_source_trunk mode]
-        line m2 [expr {$x_trunk - 0.2}] [expr {[lindex [dict get $mode_ends $row] end] + 0.13}] $y_gate
-        via via2 $x_trunk $y_gate
-        higher source_high mode $y_gate
-    }
-    foreach drain {sum ib1 ib2 ib3} {
-        if {![dict exists $source_ends $row,$drain]} continue
-        set y_drain [expr {$y + [dict get $source_drain_y $drain]}]
-        set x_trunk [dict get $x_source_trunk $drain]
-        line m3 [expr {[lindex [dict get $source_ends $row,$drain] 0] - 0.2}] [expr {$x_trunk + 0.2}] $y_drain
-        via via2 $x_trunk $y_drain
-        higher source_high $drain $y_drain
-    }
-    incr row
-}
+set source_tracks [unit_array SOURCE $source_map $x_source $y_band $source_spec]
 
 # Source trunks and straps down to the channel
 dict for {net x} $x_source_trunk {
     set layer [expr {$net eq "mode" ? "m3" : "m2"}]
-    column $layer $x [expr {[dict get $y_track $net] - 0.2}] [expr {[dict get $source_high $net] + 0.2}]
+    column $layer $x [expr {[dict get $y_track $net] - 0.2}] [expr {[tcl::mathfunc::max {*}[dict get $source_tracks $net]] + 0.2}] [expr {$trunk / 2.0}]
     drop $layer $x $net
 }
 foreach x [list $x_source_strap_left $x_source_strap_right] {
