@@ -32,17 +32,18 @@ $(BUILD)/cells/rq_seq_kit_cells.spice: cells/rq_seq_gates.spice scripts/gate_net
 	python3 scripts/gate_netlist.py cells $< $@
 
 # LAYOUT
-# The unit first: the core's script loads it before generating its own devices. Magic's batch run
-# exits 0 after a script error, so the log decides.
+# The unit first: the core's script loads it before generating its own devices. The bias bank
+# loads neither and writes only its GDS. Magic's batch run exits 0 after a script error, so the
+# log decides.
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # One run draws every block, so each block's output is listed. A kit generator that clamps a size
 # says "must be" in the log.
-LAYOUT_BLOCKS = rq_ota rq_core rq_buf
+LAYOUT_BLOCKS = rq_ota rq_core rq_buf rq_bias
 
-layout: $(BUILD)/layout/rq_core.gds $(BUILD)/layout/rq_buf.gds
+layout: $(BUILD)/layout/rq_core.gds $(BUILD)/layout/rq_buf.gds $(BUILD)/layout/rq_bias.gds
 
-$(BUILD)/layout/rq_core.gds $(BUILD)/layout/rq_buf.gds &: $(addprefix layout/,$(addsuffix .tcl,$(LAYOUT_BLOCKS)))
+$(BUILD)/layout/rq_core.gds $(BUILD)/layout/rq_buf.gds $(BUILD)/layout/rq_bias.gds &: $(addprefix layout/,$(addsuffix .tcl,$(LAYOUT_BLOCKS)))
 	rm -rf $(BUILD)/layout && mkdir -p $(BUILD)/layout
 	for block in $(LAYOUT_BLOCKS); do \
 	  $(MAGIC) layout/$$block.tcl > $(BUILD)/layout/$$block.log 2>&1 < /dev/null || exit 1; \
