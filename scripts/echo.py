@@ -1,9 +1,7 @@
 import math
 import sys
 
-import numpy as np
-
-from measure import first_crossing, read_columns, tone_amplitude
+from measure import first_crossing, first_low, read_columns, tone_amplitude
 from spice_run import AFTER_READY, CLOCK_CYCLES, EN_RISE, corner, run_deck, whole_circuit
 from trim import search, set_code
 
@@ -53,10 +51,9 @@ def main():
     # SEQUENCER HELD THROUGH THE BURST
     # READY and the precharge release must hold once up: a filter held in precharge passes the
     # burst at about -34 dB, which alone reads as a gain.
-    for name, label in (("v(ready)", "READY"), ("v(xdut.pre_n)", "pre_n")):
-        low = np.flatnonzero((time >= ready) & (columns[name] < half))
-        if low.size:
-            raise SystemExit(f"{label} low at {time[low[0]] * 1e6:.2f} us, after READY rose at {ready * 1e6:.2f} us")
+    low = first_low(time, {"READY": columns["v(ready)"], "pre_n": columns["v(xdut.pre_n)"]}, half, ready)
+    if low:
+        raise SystemExit(f"{low[0]} low at {low[1] * 1e6:.2f} us, after READY rose at {ready * 1e6:.2f} us")
     start = BURST_START + (BURST_CYCLES - SETTLED_CYCLES) / BURST_HZ
     gain = tone_amplitude(time, columns["v(out)"], BURST_HZ, start, SETTLED_CYCLES) / tone_amplitude(
         time, columns["v(vin)"], BURST_HZ, start, SETTLED_CYCLES

@@ -46,6 +46,17 @@ def first_crossing(time, value, level, rising=True, after=0.0):
     raise ValueError(f"no {'rising' if rising else 'falling'} crossing of {level} after {after}")
 
 
+def first_low(time, columns, level, after):
+    # The first of the named signals to be under level at or after `after`, as (name, time), or None.
+    time = np.asarray(time, dtype=float)
+    found = None
+    for name, value in columns.items():
+        low = np.flatnonzero((time >= after) & (np.asarray(value, dtype=float) < level))
+        if low.size and (found is None or time[low[0]] < found[1]):
+            found = (name, float(time[low[0]]))
+    return found
+
+
 def settle_time(time, value, start, tolerance, final):
     # Time from start until value last leaves final +- tolerance; zero if it never does.
     time = np.asarray(time, dtype=float)

@@ -1,6 +1,6 @@
 import sys
 
-from measure import first_crossing, read_columns, thd_dbc
+from measure import first_crossing, first_low, read_columns, thd_dbc
 from spice_run import AFTER_READY, CLOCK_CYCLES, EN_RISE, corner, run_deck, whole_circuit
 from trim import F0_MEASURE, bench_body
 
@@ -30,11 +30,11 @@ rvin vin_source vin 1k
 
 .control
 set num_threads=1
-save v(out) v(ready)
+save v(out) v(ready) v(xdut.pre_n)
 tran 0.1u {stop} 0 0.1u
 set wr_singlescale
 set wr_vecnames
-wrdata thd.txt v(out) v(ready)
+wrdata thd.txt v(out) v(ready) v(xdut.pre_n)
 .endc
 """
 
@@ -54,10 +54,15 @@ def main():
 
     # SINE AT F0
     run_deck(folder, "thd", conditions["header"], conditions["netlist"], sine_body(frequency, conditions["vdd"]))
-    columns = read_columns(folder / "thd.txt", ["time", "v(out)", "v(ready)"])
-    ready = first_crossing(columns["time"], columns["v(ready)"], conditions["vdd"] / 2, after=EN_RISE)
+    columns = read_columns(folder / "thd.txt", ["time", "v(out)", "v(ready)", "v(xdut.pre_n)"])
+    half = conditions["vdd"] / 2
+    ready = first_crossing(columns["time"], columns["v(ready)"], half, after=EN_RISE)
     if ready > SINE_START:
         raise SystemExit(f"READY rose at {ready * 1e6:.1f} us, after the sine began")
+    # A filter held in precharge would read a THD of its feedthrough.
+    low = first_low(columns["time"], {"READY": columns["v(ready)"], "pre_n": columns["v(xdut.pre_n)"]}, half, ready)
+    if low:
+        raise SystemExit(f"{low[0]} low at {low[1] * 1e6:.2f} us, after READY rose at {ready * 1e6:.2f} us")
     print(f"f0_khz = {frequency / 1e3:.5g}")
     print(f"thd_dbc = {thd_dbc(columns['time'], columns['v(out)'], frequency, analysis_start(frequency), PERIODS):.4g}")
 

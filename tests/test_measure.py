@@ -7,6 +7,7 @@ from measure import (
     bisect_code,
     error_pct,
     first_crossing,
+    first_low,
     parse_figures,
     pick_code,
     read_columns,
@@ -222,3 +223,12 @@ def test_bisect_code_missing_or_garbled_fails():
 def test_error_pct_both_sides():
     assert error_pct(41.6e3, 40e3) == pytest.approx(4.0)
     assert error_pct(38.4e3, 40e3) == pytest.approx(4.0)
+
+
+def test_first_low_names_the_earliest_signal_under_the_level():
+    time = np.arange(10.0)
+    ready = np.array([0, 0, 1, 1, 1, 1, 1, 0, 1, 1.0])
+    pre_n = np.array([0, 1, 1, 1, 1, 0, 1, 1, 1, 1.0])
+    assert first_low(time, {"READY": ready, "pre_n": pre_n}, 0.5, 2.0) == ("pre_n", 5.0)
+    assert first_low(time, {"READY": ready}, 0.5, 2.0) == ("READY", 7.0)
+    assert first_low(time, {"READY": ready, "pre_n": pre_n}, 0.5, 8.0) is None
