@@ -56,6 +56,7 @@ $(BUILD)/layout/rq_core.gds $(BUILD)/layout/rq_buf.gds $(BUILD)/layout/rq_bias.g
 figures: layout
 	python3 scripts/layout_png.py $(BUILD)/layout/rq_core.gds doc/figures/rq_core_layout.png
 	python3 scripts/layout_png.py $(BUILD)/layout/rq_buf.gds doc/figures/rq_buf_layout.png
+	python3 scripts/layout_png.py $(BUILD)/layout/rq_bias.gds doc/figures/rq_bias_layout.png
 
 # PLOTS
 # The datasheet's plots from a signoff run folder and doc/model.md's trim record. COMMIT names
