@@ -398,9 +398,8 @@ Review of the second centre frequency
 -------------------------------------
 
 The plan of the second centre frequency (fsel, 58 kHz) was reviewed before it was built. The
-rows below are held by the second mode's project rows, each read with ``at = {fsel = [1]}``.
-e3 (the bias bank's size) belongs to the drawing of the bias bank and stands in
-``signoff/pending`` until then.
+rows below are held by the second mode's project rows, each read with ``at = {fsel = [1]}``,
+except e3, which the drawing of the bias bank holds.
 
 .. list-table::
    :header-rows: 1
@@ -431,6 +430,17 @@ e3 (the bias bank's size) belongs to the drawing of the bias bank and stands in
      - row ``f0_58k`` at three corners (CI run of commit 138820b: 0.60 / 1.06 / 2.28 %, at the code chosen at 40 kHz);
        ``make mc`` trim at ss_cold and ff_hot in the second mode, 30 samples each: 1.13 to 2.60 and
        0.70 to 2.81 % (doc/mismatch.md, commit 1901dd2)
+   * - e3
+     - The bias bank as built is about 95,000 to 110,000 um2, twice the core, not about as large.
+     - minor
+     - Reviewed before drawing and drawn as built: 137 sink units at l = 20 um, 25 source units
+       and 4.4 mm of poly resistor. The unit's 160 um2 of gate sets its current mismatch, and
+       the largest trim step over 300 dac samples is already 1.944% of the 2% row at worst
+       (doc/mismatch.md), so a smaller or fewer unit would not hold the dac rows. The drawn
+       bank is 632.71 by 174.20 um, 110,220 um2, 2.55 times the core's 43,189; its ring of
+       dummy units takes about 24,000 um2 of it.
+     - ``signoff/rq_bias.toml``: DRC, LVS, goal ``rq_bias.area_um2`` at most 115,000 and row
+       ``trim_step`` on the extracted bank at three corners (1.723% at worst)
    * - e4
      - The second mode had no function row, though Bandpass II's peak gain follows Q.
      - minor

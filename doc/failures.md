@@ -38,6 +38,8 @@ Each entry is a failure that we met while building ramquad, with its cause and t
 
 - **Mirror pole under 3.6 MHz on the drawn unit.** The mirror node carried 5.5 fF of metal, and ota.fp_mhz at ss_cold read 3.53 MHz on the extracted unit. The mirror-side cascodes now join their drains on li under the diode device, and the pfet pair's gates meet through a poly bridge with one contact each at the outer ends. The node holds 3.70 fF, and the pole reads 3.67 MHz at ss_cold (`signoff sim` ota on the extracted unit).
 - **ota bench stopped on the extracted unit.** The transient for the supply current stopped at 6 ns with "timestep too small" at tt, from the 1e12 H loop inductor. The unit holds no dynamic current, so the bench reads idd_ua from the operating point: 0.1889, 0.1713 and 0.2166 uA at tt, ss_cold and ff_hot, as the transient read where it ran.
+- **Drawn bias bank starts too slowly.** With rq_bias extracted, the bias bench's start-up read 31.71 / 34.59 / 27.52 us at tt / ss_cold / ff_hot, against the bias_start row's 30 us and the schematic's 24.46 / 27.11 / 21.46 us (`signoff sim` of the bias bench with the bank's layout key, commit 3518fd6). Magic's extraction puts 5.5 pF of wiring on the gate line nref, 2.1 pF on sum and 1.7 pF on iref, and splits every finger into a device of its own (2167 devices, 504 after LVS merges them). The cause is not yet shown by a run. The bank is drawn and signed off alone (signoff/rq_bias.toml), and the whole filter keeps its schematic until the start-up holds.
+- **Kit MIM generator clamps at 30 um.** The buffer's Miller capacitor is 35 x 35 um. The kit's generator draws anything over 30 um a side at 30 um, and says only "Capacitor width must be <= 30.0" (a batch Magic run here), which the Makefile's log check, looking for "must be at least", let pass. The buffer's script raises the generator's limits to draw it at 35 um; both DRC decks pass it, it extracts at w = 35, l = 35, and the log check now stops on any "must be".
 
 ## Bias bank
 
