@@ -290,10 +290,12 @@ def fit_charge(sweep, capacitance, zero, reach, terms=CHARGE_TERMS):
 # transfer is far more linear than that, so the model's static polynomial is fitted to those
 # harmonics' magnitudes; their phases are lost, which matters only where the buffer's harmonics
 # come near the core's.
-# At ss_cold the buffer's third harmonic climbs 18 dB from 300 to 400 mV as it nears its input
-# range, which takes powers up to the ninth.
+# At ss_cold the buffer's third harmonic climbs steeply as it nears its input range: on the
+# drawn buffer in the second mode by 23 dB from 200 to 300 mV and 20 dB more to 400 mV, which
+# powers up to the ninth missed by 1.3 dB at 300 mV. Powers up to the eleventh give ten
+# coefficients for the ten measured harmonics.
 BUFFER_AMPLITUDES_MV = [50, 100, 200, 300, 400]
-BUFFER_TERMS = 9
+BUFFER_TERMS = 11
 # Harmonics that matter: within the fit's tolerance down to this level.
 BUFFER_FLOOR_DBC = -100
 BUFFER_TOLERANCE_DB = 1.0

@@ -195,7 +195,7 @@ Main job, the echo bench at tt (wake, trim search, a 40 kHz 50 mVpp burst; print
 
     make echo
 
-Layout of the drawn cells (Magic, on the kit's device generators, into build/layout/), and the committed picture of the core, doc/figures/rq_core_layout.png:
+Layout of the drawn cells (Magic, on the kit's device generators, into build/layout/), and the committed pictures of the core, the buffer and the bias bank in doc/figures/:
 
     make layout
     make figures
@@ -244,7 +244,7 @@ The datasheet's plots in doc/figures/ (response, wake, echo and trim curve), fro
 - benches/: ngspice decks of the deck benches of signoff/ramquad.toml.
 - scripts/: the command benches (trim search, wake, echo, thd, supply, model, logic), the kit bin check, the gate netlist, the datasheet's plots and the CI time table (bench_times.py), with tests in tests/.
 - tests/logic/: the sequencer's Verilator bench and Icarus reset test.
-- layout/: one Magic script for each drawn cell, rq_ota and rq_core.
+- layout/: one Magic script for each drawn cell: rq_ota, rq_core, rq_buf and rq_bias.
 - sweeps/: the crossing and error-split corners and the text of the sweep results.
 - tests/faults/: planted faults, each a patch that signoff applies to a copy.
 - doc/design_review.rst: the design review tables. doc/failures.md: design failures with cause and fix. doc/mismatch.md, doc/crossings.md and doc/error_split.md: sweep results. doc/model.md and doc/logic.md: the model and the logic bench. doc/datasheet.md: the datasheet. doc/figures/: pictures, made by `make figures` and `make plots`.

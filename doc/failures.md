@@ -107,3 +107,4 @@ Each entry is a failure that we met while building ramquad, with its cause and t
 - **Model's output never left 3 mV (review finding V8).** It held bp and lp at vcm in precharge, every unit had one offset, and the buffer was ideal. It now takes the held values, the release step, two effective offsets and the buffer's start from block benches. It still settles in 11.9 to 12.5 us at tt and ss_cold, where the transistors take 22.8 to 24.7 us: in the transistors the OTAs' start pulls bp by up to -1.6 mV and vcm by -1.2 mV (through the bench's 10 kOhm) while precharge holds them, 12 to 28 us after en, and the model holds bp at a constant level there. We did not model that start; the agreement record says by how much it misses.
 - **One wake sample undecided.** In make mc's wake at tt on commit e2319de, sample 10028 (final bp 7.22 mV, lp -7.40 mV from vcm) still rang by 53 uV over the last 25 us of its 230 us window, over the 50 uV that defines the final value, so the bench gave no settle time. Read by hand with the last value as final it settles 64.99 us after en. The record keeps it as a failed run, and the logic bench's slowest-sample case takes sample 10017 (64.99 us) with 10028 left out by name.
 - **Planted fault stopped the model bench.** In the clean-clone CI run of commit 7e7c294 the fault ib3_source_half_width was not caught: with ib3 halved, Q is near 5.9 and the model's own wake still rang by 109 uV over the last 25 us of the wake bench's 230 us window, so the model bench stopped with an error before it printed Q, and model_q read no value rather than a miss. The model's wake now runs four times that window; the fault reads model_q 5.891 (missed) at tt, and the nominal settle time at tt stays 11.89 us (`signoff sim` at tt on the change).
+- **Buffer fit missed on the drawn buffer.** With rq_buf extracted, a clean-clone CI run of commit fdc6447 gave no value for row model_f0_58k at ss_cold: the model bench stopped because its polynomial for the buffer, with powers up to the ninth, read HD3 at 300 mV as -72.7 dBc against the buffer's -74.0, over the fit's 1 dB. There the drawn buffer's HD3 climbs by 23 dB from 200 to 300 mV and 20 dB more to 400 mV. Powers up to the eleventh give ten coefficients for the ten measured harmonics and fit all six corners and modes of that run within 1 dB. The model bench at ss_cold in the second mode then reads model_f0 0.088% (`signoff sim`), and the tt snapshot is written again by `make model-parameters`.
