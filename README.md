@@ -16,64 +16,68 @@ The filter is Malvar's three-OTA two-integrator loop wired as Bandpass II, with 
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 138820b (`bash .ci/run` with an empty HOME on 8 cores), which took 59.9 min and ended in SIGNOFF PASS for signoff/ramquad.toml (53 of 53 spec rows, 3 of 3 faults) and for signoff/rq_core.toml. The second centre frequency's rows follow in their own table. rq_core and rq_ota are drawn, and every bench that holds them simulates their extraction. rq_bias and rq_buf are schematics, so signoff labels every row that holds them "on the schematic". Mismatch rows use 30 fixed seeds. doc/datasheet.md gathers these with the crossings, the mismatch sweeps and the model's records.
+The figures below come from the clean-clone CI run of commit d20a6d3 (`bash .ci/run` with an empty HOME on 8 cores), which ended in SIGNOFF PASS for signoff/ramquad.toml (53 of 53 spec rows, 4 of 4 faults) and for signoff/rq_core.toml, signoff/rq_buf.toml and signoff/rq_bias.toml. The second centre frequency's rows follow in their own table. rq_ota, rq_core and rq_buf are drawn, and every bench that holds them simulates their extraction. rq_bias is drawn and signed off alone, but the whole filter still simulates its schematic, because the extracted bank starts too slowly (signoff/pending, `bias_in_filter`); signoff therefore labels every whole-filter row "on the schematic". Mismatch rows use 30 fixed seeds. doc/datasheet.md gathers these with the crossings, the mismatch sweeps and the model's records.
 
 | row | limit | tt | ss_cold | ff_hot | 30 samples at tt | source | status |
 |---|---|---|---|---|---|---|---|
-| f0 after trim (%) | at most 4 | 0.59 | 0.91 | 2.22 | 0.81 at worst | extracted core | met |
-| f0 drift from 27 C, 1.8 V at the searched code (%) | -2 to 2 | 0 | -1.585 | +1.588 | | extracted core | met; over 30 samples (`make mc`) -1.87 to -1.42 at ss_cold, +1.29 to +1.97 at ff_hot |
-| trim code picked | 2 to 29 | 17 | 25 | 11 | | extracted core | met; over 30 samples (`make mc`) 23 to 27 at ss_cold, 10 to 12 at ff_hot |
-| f0 untrimmed (%), stretch | at most 20 | 2.24 | 13.88 | 11.63 | 5.55 at worst | extracted core | met |
-| Q, untrimmed | 3.4 to 4.6 | 4.051 | 4.008 | 4.088 | 3.845 to 4.481 | extracted core | met |
-| Q mean minus and plus 3 sigma, 30 samples at each corner | 3.4 to 4.6 | 3.586 to 4.562 | 3.523 to 4.541 | 3.660 to 4.558 | | extracted core | met |
-| READY after en (us) | at most 120 (stretch 90) | 89.01 | 89.01 | 89.01 | | extracted core | met |
-| output settled within 3 mV (us) | at most 120 (stretch 90) | 24.74 | 23.90 | 39.72 | | extracted core | met |
-| READY minus settle, searched code (us) | at least 0 | 64.27 | 65.11 | 49.29 | | extracted core | met |
-| the same, three codes under the searched one (us) | at least 0 | 63.57 | 64.87 | 49.09 | | extracted core | met |
-| echo gain at 40 kHz after wake and trim (dB) | -1 to 1 | 0.400 | 0.329 | 0.317 | | extracted core | met |
-| power-down current, worst of en low, rst_n low and after a ping (nA) | at most 100 | 10.29 | 8.40 | 17.01 | | extracted core, sequencer's cells | met |
-| of it before a wake, en low / rst_n low (nA) | | 2.60 / 2.62 | 2.14 / 2.16 | 6.60 / 6.62 | | extracted core, sequencer's cells | |
+| f0 after trim (%) | at most 4 | 0.60 | 0.92 | 2.20 | 0.82 at worst | extracted core and buffer | met |
+| f0 drift from 27 C, 1.8 V at the searched code (%) | -2 to 2 | 0 | -1.585 | +1.589 | | extracted core and buffer | met; over 30 samples (`make mc`) -1.87 to -1.42 at ss_cold, +1.29 to +1.97 at ff_hot |
+| trim code picked | 2 to 29 | 17 | 25 | 11 | | extracted core and buffer | met; over 30 samples (`make mc`) 23 to 27 at ss_cold, 10 to 12 at ff_hot |
+| f0 untrimmed (%), stretch | at most 20 | 2.25 | 13.89 | 11.61 | 5.56 at worst | extracted core and buffer | met |
+| Q, untrimmed | 3.4 to 4.6 | 4.051 | 4.009 | 4.089 | 3.846 to 4.482 | extracted core and buffer | met |
+| Q mean minus and plus 3 sigma, 30 samples at each corner | 3.4 to 4.6 | 3.586 to 4.563 | 3.524 to 4.542 | 3.661 to 4.559 | | extracted core and buffer | met |
+| READY after en (us) | at most 120 (stretch 90) | 89.01 | 89.01 | 89.01 | | extracted core and buffer | met |
+| output settled within 3 mV (us) | at most 120 (stretch 90) | 24.74 | 23.76 | 39.72 | | extracted core and buffer | met |
+| READY minus settle, searched code (us) | at least 0 | 64.27 | 65.25 | 49.29 | | extracted core and buffer | met |
+| the same, three codes under the searched one (us) | at least 0 | 63.57 | 64.90 | 49.09 | | extracted core and buffer | met |
+| echo gain at 40 kHz after wake and trim (dB) | -1 to 1 | 0.400 | 0.328 | 0.319 | | extracted core and buffer | met |
+| power-down current, worst of en low, rst_n low and after a ping (nA) | at most 100 | 10.28 | 8.42 | 17.08 | | extracted core and buffer, sequencer's cells | met |
+| of it before a wake, en low / rst_n low (nA) | | 2.61 / 2.64 | 2.15 / 2.17 | 6.61 / 6.64 | | extracted core and buffer, sequencer's cells | |
 | of it the sequencer's cells (nA) | | 1.01 to 1.04 | 0.81 to 0.83 | 4.36 to 4.39 | | routed cells at transistor level | |
-| charge from en's fall after a ping to the window 20 us later (pC) | | 3.94 | 3.69 | 4.67 | | extracted core, sequencer's cells | |
-| active current (uA) | at most 45 at tt | 18.11 | 16.53 | 20.72 | | extracted core, sequencer's cells | met |
+| charge from en's fall after a ping to the window 20 us later (pC) | | 3.99 | 3.75 | 4.69 | | extracted core and buffer, sequencer's cells | |
+| active current (uA) | at most 45 at tt | 18.11 | 16.49 | 20.76 | | extracted core and buffer, sequencer's cells | met |
 | READY of the cells against the RTL's (us) | at most 0.5 | 0.009 | 0.008 | 0.010 | | routed cells at transistor level | met |
-| THD at f0, 50 mVpp (dBc) | at most -40 | -58.41 | -57.80 | -59.01 | | extracted core | met |
-| output noise, 10 to 100 kHz (uVrms) | at most 200 | 96.5 | 86.8 | 109.4 | | extracted core | met |
+| THD at f0, 50 mVpp (dBc) | at most -40 | -58.39 | -57.80 | -59.01 | | extracted core and buffer | met |
+| output noise, 10 to 100 kHz (uVrms) | at most 200 | 96.5 | 86.8 | 109.3 | | extracted core and buffer | met |
 | trim range down / up (%) | at least 25 | 27.58 / 25.85 | 27.58 / 25.85 | 27.58 / 25.85 | | schematic bias | met |
 | largest trim step (%) | at most 2 | 1.724 | 1.724 | 1.724 | 1.822 at worst | schematic bias | met |
 | OTA mirror pole (MHz) | at least 3.6 | 3.96 | 3.80 | 4.07 | | extracted unit | met |
 | OTA unit gain | at least 300 | 1173 | 1148 | 1015 | | extracted unit | met |
-| buffer phase margin (deg) | at least 50 | 93.9 | 97.7 | 89.3 | | schematic | met |
+| buffer phase margin (deg) | at least 50 | 92.0 | 95.8 | 87.4 | | extracted buffer | met |
 | bias start-up, each load's gate line within 2% of its current (us) | at most 30 | 24.46 | 27.11 | 21.46 | | schematic bias, extracted units as loads | met |
-| model f0 against the transistors (%) | at most 2 | 0.085 | 0.080 | 0.104 | | model, extracted core (CI run of 7a82743) | met |
+| model f0 against the transistors (%) | at most 2 | 0.084 | 0.081 | 0.104 | | model, extracted core and buffer | met |
 | model Q | 3.4 to 4.6 | 4.046 | 4.005 | 4.084 | | model (CI run of 7a82743) | met |
 | logic bench failures, reset test unknowns | 0, 0 | 0, 0 | | | | RTL in Verilator and Icarus | met |
 | flow: routing and antenna violations | 0, 0 | 0, 0 | | | | routed rq_seq | met |
 | flow: setup / hold slack, slow and fast (ns) | at least 0 | slow 298.4 / 0.790, fast 299.3 / 0.090 | | | | routed rq_seq | met |
 | Q of the core alone (signoff/rq_core.toml) | 3.4 to 4.6 | 4.037 | 3.997 | 4.075 | | extracted core | met, with DRC clean and LVS matched |
 | core area (signoff/rq_core.toml goal, um2) | at most 45,000 | 43,189 | | | | drawn core | met |
+| buffer phase margin on the buffer alone (signoff/rq_buf.toml) | at least 50 | 92.0 | 95.8 | 87.4 | | extracted buffer | met, with DRC clean and LVS matched |
+| buffer area (signoff/rq_buf.toml goal, um2) | at most 4,000 | 3,362 | | | | drawn buffer | met |
+| largest trim step on the bank alone (signoff/rq_bias.toml, %) | at most 2 | 1.723 | 1.723 | 1.723 | | extracted bank | met, with DRC clean and LVS matched |
+| bias bank area (signoff/rq_bias.toml goal, um2) | at most 115,000 | 110,220 | | | | drawn bank | met |
 
 The 30 mismatch samples of this run read differently from those of the run of c0d11f8, while every nominal figure held to three or four digits. rq_bias gained the mode's devices, which we take to have moved each sample's random draws; we did not trace it further. Q over the samples reads 3.845 to 4.481 against 3.898 to 4.317 then, and its mean plus three sigma 4.562 at tt, inside the 4.6 row; Q's sigma over 300 samples is in doc/mismatch.md.
 
 ### Second centre frequency
 
-fsel high selects 58 kHz with the code chosen at 40 kHz, 27 C and 1.8 V. The rows are project rows of signoff/ramquad.toml, each read with `at = {fsel = [1]}` and the limit of the specification row that it matches, from the same CI run of commit 138820b.
+fsel high selects 58 kHz with the code chosen at 40 kHz, 27 C and 1.8 V. The rows are project rows of signoff/ramquad.toml, each read with `at = {fsel = [1]}` and the limit of the specification row that it matches, from the same CI run of commit d20a6d3.
 
 | row | limit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|
-| f0 against 58 kHz at the code chosen at 40 kHz (%) | at most 4 | 0.60 | 1.06 | 2.28 | extracted core | met |
-| f0 in the second mode over f0 at 27 C, 1.8 V in the first, at that code | | 1.4498 | 1.4248 | 1.4739 | extracted core | |
-| Q, untrimmed | 3.4 to 4.6 | 4.070 | 4.019 | 4.115 | extracted core | met |
-| peak gain (dB) | -1 to 1 | 0.47 | 0.38 | 0.56 | extracted core | met |
-| READY after en (us) | at most 120 | 89.01 | 89.01 | 89.01 | extracted core | met |
-| output settled within 3 mV (us) | at most 120 | 22.94 | 22.75 | 38.42 | extracted core | met |
-| READY minus settle (us) | at least 0 | 66.07 | 66.26 | 50.59 | extracted core | met |
-| mode flipped while awake and back: edge to settled (us) | at most 120 | 0 | 0 | 38.02 | extracted core | met |
-| the same: READY minus settle (us) | at least 0 | 87.31 | 87.31 | 49.29 | extracted core | met |
-| active current (uA) | at most 45 at tt | 18.92 | | | extracted core, sequencer's cells | met |
-| THD at f0, 50 mVpp (dBc) | at most -40 | -58.28 | -57.44 | -58.92 | extracted core | met |
-| output noise, 14.5 to 145 kHz (uVrms) | at most 200 | 95.6 | 85.9 | 108.4 | extracted core | met |
-| model f0 against the transistors (%) | at most 2 | 0.092 | 0.086 | 0.112 | model, extracted core (CI run of 7a82743) | met |
+| f0 against 58 kHz at the code chosen at 40 kHz (%) | at most 4 | 0.62 | 1.07 | 2.26 | extracted core and buffer | met |
+| f0 in the second mode over f0 at 27 C, 1.8 V in the first, at that code | | 1.4498 | 1.4248 | 1.4739 | extracted core and buffer | |
+| Q, untrimmed | 3.4 to 4.6 | 4.071 | 4.020 | 4.115 | extracted core and buffer | met |
+| peak gain (dB) | -1 to 1 | 0.47 | 0.38 | 0.56 | extracted core and buffer | met |
+| READY after en (us) | at most 120 | 89.01 | 89.01 | 89.01 | extracted core and buffer | met |
+| output settled within 3 mV (us) | at most 120 | 22.94 | 22.76 | 38.42 | extracted core and buffer | met |
+| READY minus settle (us) | at least 0 | 66.07 | 66.25 | 50.59 | extracted core and buffer | met |
+| mode flipped while awake and back: edge to settled (us) | at most 120 | 0 | 0 | 38.02 | extracted core and buffer | met |
+| the same: READY minus settle (us) | at least 0 | 87.31 | 87.31 | 49.29 | extracted core and buffer | met |
+| active current (uA) | at most 45 at tt | 18.92 | | | extracted core and buffer, sequencer's cells | met |
+| THD at f0, 50 mVpp (dBc) | at most -40 | -58.28 | -57.44 | -58.92 | extracted core and buffer | met |
+| output noise, 14.5 to 145 kHz (uVrms) | at most 200 | 95.6 | 86.0 | 108.4 | extracted core and buffer | met |
+| model f0 against the transistors (%) | at most 2 | 0.091 | 0.088 | 0.111 | model, extracted core and buffer | met |
 
 A settle time of 0 means that the output never left 3 mV of its final value after the flip: the capacitors are held during the bias step, and at tt and ss_cold the release's step is under 3 mV. Over 300 samples in the second mode (`make mc` on commit 1901dd2, doc/mismatch.md), Q's mean minus and plus three sigma are 3.631 to 4.499, 3.564 to 4.465 and 3.710 to 4.509 at tt, ss_cold and ff_hot, inside 3.4 to 4.6, with sigma 3.57, 3.74 and 3.24%. Over 30 samples, each searched at 40 kHz, f0 is 1.13 to 2.60% from 58 kHz at ss_cold and 0.70 to 2.81% at ff_hot.
 
@@ -83,7 +87,9 @@ Outside CI, `make crossings` ran every block's shortest bench and the ac and tri
 
 ### CI time
 
-`bash .ci/run` on a clean clone of commit 7a82743 (the model's measured curves and settling) took 56.6 min (3395 s) and ended in SIGNOFF PASS for both configurations: 53 of 53 spec rows and 4 of 4 faults. That is 3.3 min under the run of 138820b below. The runs sum to 299.5 core-minutes and the faults' reruns to 15.0. The model bench grew from 17.2 to 24.1 core-minutes with its unit sweeps, charge runs, buffer sines and its own wake, and the fault seq_settle_zero adds 0.5. The tables below are still those of the run of 138820b.
+`bash .ci/run` on a clean clone of commit d20a6d3 (the drawn buffer in every bench, the drawn bias bank's own configuration, the project's d_cosim shim) took 69.4 min (4165 s) and ended in SIGNOFF PASS for all four configurations. It is no clean timing: a helper's three ngspice runs on the drawn bias bank ran beside it throughout. The runs sum to 395.9 core-minutes and the faults' reruns to 14.4; signoff/rq_bias.toml, new in this run, took about 19 min on its one worker beside signoff/ramquad.toml. The tables below are still those of the run of 138820b.
+
+`bash .ci/run` on a clean clone of commit 7a82743 (the model's measured curves and settling) took 56.6 min (3395 s) and ended in SIGNOFF PASS for both configurations: 53 of 53 spec rows and 4 of 4 faults. That is 3.3 min under the run of 138820b below. The runs sum to 299.5 core-minutes and the faults' reruns to 15.0. The model bench grew from 17.2 to 24.1 core-minutes with its unit sweeps, charge runs, buffer sines and its own wake, and the fault seq_settle_zero adds 0.5.
 
 `bash .ci/run` on a clean clone of commit 138820b took 59.9 min (3591 s) on this 8-core machine with nothing else running, against the 30 min that the ramquad specification's Check aims at, and ended in SIGNOFF PASS. The spec stage of signoff/ramquad.toml took 53.2 min and its faults 5.7 min, while signoff/rq_core.toml ran beside them on one more worker in under 2 min. The runs sum to 347 core-minutes and the faults' reruns to 10.5; the longest run is the supply bench at ss_cold, 23.0 min. The CI time stands in signoff/pending as `ci_time`.
 

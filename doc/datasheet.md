@@ -33,13 +33,13 @@ The filter is Malvar's three-OTA two-integrator loop wired as Bandpass II. Each 
 
 ## Wake-up sequence
 
-Clock edges count from the first rising edge of clk that samples en high. The times are from the wake bench at the code that each corner's trim search picks (transistors with the sequencer in d_cosim, drawn core extracted; run: the clean-clone CI run of commit 138820b).
+Clock edges count from the first rising edge of clk that samples en high. The times are from the wake bench at the code that each corner's trim search picks (transistors with the sequencer in d_cosim, drawn core and buffer extracted; run: the clean-clone CI run of commit d20a6d3).
 
 | event | edge | time after en (us) | note |
 |---|---|---|---|
 | bias_en and ref_en rise | 2 | 3 | after the two-flop synchroniser on en |
 | every load's gate line within 2% of its current | | 24.46 / 27.11 / 21.46 (tt / ss_cold / ff_hot) | bias bench, schematic bias with the extracted units as loads; ib3's two units are the slowest |
-| output within 3 mV of its final value, for good | | 24.74 / 23.90 / 39.72 | wake bench; at tt and ss_cold while the capacitors are still held, at ff_hot after the release, whose step from the units' offset rings down with 2Q/w0 |
+| output within 3 mV of its final value, for good | | 24.74 / 23.76 / 39.72 | wake bench; at tt and ss_cold while the capacitors are still held, at ff_hot after the release, whose step from the units' offset rings down with 2Q/w0 |
 | pre_n rises, capacitors released | 34 (N_PRE = 32 later) | 35 | the units' offset puts a step of a few millivolts on bp |
 | READY rises | 88 (N_SETTLE = 54 later) | 89.01 | at every corner; en rose while clk was high, so edge 0 came 1 us after en |
 | en or rst_n falls | | 0 | every output low at once, every flop cleared |
@@ -51,40 +51,40 @@ Power-up: en or rst_n must be low while the supply ramps. Each of the two clears
 
 On a wake with fsel high, mode rises one edge before bias_en, so the bias bank starts in its mode; fsel changing in power-down moves no output. fsel rising one edge after en raises mode with bias_en, and the bank then starts in the second mode from its first current.
 
-READY never rises before the output is within 3 mV. The margin is 64.27 / 65.11 / 49.29 us at the searched code and 63.57 / 64.87 / 49.09 us three codes under it (wake_order rows). Over 30 mismatch samples at tt, each at its own searched code, the output settled at 16.16 to 64.99 us and READY came 24.01 us or more after it (`make mc` on commit e2319de; one sample, 10028, gave no figure because its output still rang by 53 uV at the window's end, and read by hand settles at 64.99 us too). On the unit as built (commit c0d11f8), 30 samples at each searched code settled at 18.42 to 50.49 us at ss_cold and 10.9 to 65.72 us at ff_hot, with READY after them by 38.51 and 23.29 us or more. In power-down the sequencer's clock stops at the first gate of its clock gate (a latch reset by en and rst_n, and an AND), so no cell behind it switches.
+READY never rises before the output is within 3 mV. The margin is 64.27 / 65.25 / 49.29 us at the searched code and 63.57 / 64.90 / 49.09 us three codes under it (wake_order rows). Over 30 mismatch samples at tt, each at its own searched code, the output settled at 16.16 to 64.99 us and READY came 24.01 us or more after it (`make mc` on commit e2319de; one sample, 10028, gave no figure because its output still rang by 53 uV at the window's end, and read by hand settles at 64.99 us too). On the unit as built (commit c0d11f8), 30 samples at each searched code settled at 18.42 to 50.49 us at ss_cold and 10.9 to 65.72 us at ff_hot, with READY after them by 38.51 and 23.29 us or more. In power-down the sequencer's clock stops at the first gate of its clock gate (a latch reset by en and rst_n, and an AND), so no cell behind it switches.
 
 ## Electrical characteristics
 
-Each figure names where it comes from: the extracted core (with the bias bank and the buffer as schematics), the schematic, or the model. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, passives high) and ff_hot (ff, 1.9 V, 70 C, passives low). Min and max run over the three corners, the four crossings (doc/crossings.md) and the mismatch runs (30 samples in CI, 300 in doc/mismatch.md) where the row says so.
+Each figure names where it comes from: the extracted core and buffer (with the bias bank as a schematic; the bank is drawn and signed off alone, see Plots), the schematic, or the model. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, passives high) and ff_hot (ff, 1.9 V, 70 C, passives low). Min and max run over the three corners, the four crossings (doc/crossings.md) and the mismatch runs (30 samples in CI, 300 in doc/mismatch.md) where the row says so.
 
-Runs: CI is the clean-clone CI run of commit 138820b (`signoff run`, three corners, 30 samples at seed 1 where a row says so); crossings are `make crossings` on commit 63d74a5 (doc/crossings.md: every block's bench at four crossings, and ac at all 16 combinations of process, supply, temperature and passives); mc is `make mc` (doc/mismatch.md, 300 samples of ac and dac, 30 of trim and wake, seed 1; each case names its commit, and the ota and wake cases ran on the earlier unit). Typical is tt in CI.
+Runs: CI is the clean-clone CI run of commit d20a6d3 (`signoff run`, three corners, 30 samples at seed 1 where a row says so), whose benches hold the drawn buffer extracted; the crossings and mc runs hold the buffer's schematic; crossings are `make crossings` on commit 63d74a5 (doc/crossings.md: every block's bench at four crossings, and ac at all 16 combinations of process, supply, temperature and passives); mc is `make mc` (doc/mismatch.md, 300 samples of ac and dac, 30 of trim and wake, seed 1; each case names its commit, and the ota and wake cases ran on the earlier unit). Typical is tt in CI.
 
 | parameter | conditions | min | typ | max | limit | unit | source | runs |
 |---|---|---|---|---|---|---|---|---|
 | f0, untrimmed | mid code 16 | 33.03 | 39.10 | 45.82 | | kHz | extracted core | CI, crossings, mc |
-| f0 error after trim | code searched at 27 C, 1.8 V, then held | | 0.60 | 2.46 | at most 4 | % | extracted core | CI 0.59 / 0.91 / 2.22; crossings 0.34 to 1.37; mc trim at ss_cold and ff_hot |
-| f0 drift from 27 C, 1.8 V at the searched code | | -1.87 | 0 | +1.97 | -2 to 2 | % | extracted core | CI -1.585 / +1.588; crossings -1.56 to +1.59; mc -1.87 to +1.97 |
+| f0 error after trim | code searched at 27 C, 1.8 V, then held | | 0.60 | 2.46 | at most 4 | % | extracted core | CI 0.60 / 0.92 / 2.20; crossings 0.34 to 1.37; mc trim at ss_cold and ff_hot |
+| f0 drift from 27 C, 1.8 V at the searched code | | -1.87 | 0 | +1.97 | -2 to 2 | % | extracted core | CI -1.585 / +1.589; crossings -1.56 to +1.59; mc -1.87 to +1.97 |
 | trim code picked | | 10 | 17 | 27 | 2 to 29 | | extracted core | CI 17 / 25 / 11; mc 23 to 27 at ss_cold, 10 to 12 at ff_hot |
 | trim range, code 0 / code 31 against code 16 | | -27.58 | | +25.85 | at least 25 each | % | schematic bias | CI, three corners |
 | trim step, largest, of the mid-code current | | | 1.724 | 1.944 | at most 2 | % | schematic bias | CI, 30 samples at tt (1.822); mc 300 samples at each corner, 1.927 / 1.944 / 1.904 |
 | trim step, largest, of its own code's current | | | 2.380 | 2.424 | | % | schematic bias | mc 300 samples at each corner; largest at code 0 |
-| Q, untrimmed | mid code | 3.533 | 4.051 | 4.529 | 3.4 to 4.6 | | extracted core | CI 4.051 / 4.008 / 4.088; crossings 3.985 to 4.112; mc 300 samples at the three corners and two crossings |
+| Q, untrimmed | mid code | 3.533 | 4.051 | 4.529 | 3.4 to 4.6 | | extracted core | CI 4.051 / 4.009 / 4.089; crossings 3.985 to 4.112; mc 300 samples at the three corners and two crossings |
 | Q, mean minus and plus three sigma | 300 samples | 3.537 | | 4.612 | 3.4 to 4.6 | | extracted core | mc; 3.537 to 4.485 at the three corners; 4.612 at ff, 1.9 V, 0 C, passives low, over the row (signoff/pending) |
 | Q's mismatch sigma | 300 samples | 3.09 | 3.64 | 4.14 | | % | extracted core | mc: 3.64 / 3.85 / 3.31 at the corners, 3.09 and 4.14 at the two crossings |
 | gain at f0 | mid code | 0.22 | 0.40 | 0.59 | | dB | extracted core | CI, mc |
-| echo gain at 40 kHz after wake and trim | 50 mVpp burst | 0.317 | 0.400 | 0.400 | -1 to 1 | dB | extracted core, d_cosim sequencer | CI |
+| echo gain at 40 kHz after wake and trim | 50 mVpp burst | 0.319 | 0.400 | 0.400 | -1 to 1 | dB | extracted core, d_cosim sequencer | CI |
 | en to READY | input at mid-supply | 89.01 | 89.01 | 89.01 | at most 120 (stretch 90) | us | extracted core, d_cosim sequencer | CI |
-| en to output within 3 mV | at the searched code and three under it | 10.9 | 24.74 | 65.72 | at most 120 (stretch 90) | us | extracted core, d_cosim sequencer | CI 24.74 / 23.90 / 39.72; mc 30 samples at ss_cold and ff_hot |
-| READY minus output settled | searched code and three under it | 23.29 | 64.27 | | at least 0 | us | extracted core, d_cosim sequencer | CI 64.27 / 65.11 / 49.29; mc 30 samples at ss_cold and ff_hot, 38.51 and 23.29 at worst |
+| en to output within 3 mV | at the searched code and three under it | 10.9 | 24.74 | 65.72 | at most 120 (stretch 90) | us | extracted core, d_cosim sequencer | CI 24.74 / 23.76 / 39.72; mc 30 samples at ss_cold and ff_hot |
+| READY minus output settled | searched code and three under it | 23.29 | 64.27 | | at least 0 | us | extracted core, d_cosim sequencer | CI 64.27 / 65.25 / 49.29; mc 30 samples at ss_cold and ff_hot, 38.51 and 23.29 at worst |
 | bias start-up, en to each load's gate line within 2% of its current | | 21.46 | 24.46 | 28.34 | at most 30 | us | schematic bias, extracted units as loads | CI, crossings |
-| power-down current, worst of en low, rst_n low and 20 to 40 us after a ping | | 8.40 | 10.29 | 17.01 | at most 100 at ff_hot | nA | extracted core, routed sequencer's cells | CI |
+| power-down current, worst of en low, rst_n low and 20 to 40 us after a ping | | 8.42 | 10.28 | 17.08 | at most 100 at ff_hot | nA | extracted core, routed sequencer's cells | CI |
 | of it before a wake (en low or rst_n low) | | 2.14 | 2.62 | 6.62 | | nA | extracted core, routed sequencer's cells | CI |
 | of it the sequencer's cells | | 0.81 | 1.04 | 4.39 | 40 budgeted | nA | routed sequencer's cells | CI |
 | charge from en's fall after a ping to the window 20 us later | | 3.69 | 3.94 | 4.67 | | pC | extracted core, routed sequencer's cells | CI |
-| active current | after READY | 16.53 | 18.11 | 20.72 | at most 45 at tt | uA | extracted core, routed sequencer's cells | CI |
-| THD at f0 | 50 mVpp in, from 11 periods after the sine's start | -59.01 | -58.41 | -57.80 | at most -40 | dBc | extracted core | CI |
-| output noise, 10 to 100 kHz | from .noise | 86.8 | 96.5 | 109.4 | at most 200 | uVrms | extracted core | CI |
-| buffer phase margin | unity gain, 2 pF | 84.2 | 93.9 | 104.5 | at least 50 | deg | schematic | CI, crossings |
+| active current | after READY | 16.49 | 18.11 | 20.76 | at most 45 at tt | uA | extracted core, routed sequencer's cells | CI |
+| THD at f0 | 50 mVpp in, from 11 periods after the sine's start | -59.01 | -58.39 | -57.80 | at most -40 | dBc | extracted core | CI |
+| output noise, 10 to 100 kHz | from .noise | 86.8 | 96.5 | 109.3 | at most 200 | uVrms | extracted core | CI |
+| buffer phase margin | unity gain, 2 pF | 84.2 | 92.0 | 104.5 | at least 50 | deg | extracted buffer (CI), schematic (crossings) | CI 92.0 / 95.8 / 87.4, also in signoff/rq_buf.toml; crossings 84.2 to 104.5 |
 | buffer unity-gain bandwidth | 2 pF | 1.48 | 1.65 | 1.85 | | MHz | schematic | CI, crossings |
 | OTA unit gm | one unit at 62.5 nA at 27 C (PTAT), an OTA1 or OTA2 unit's share of I1 at mid code | 1.055 | 1.073 | 1.090 | | uS | extracted unit | CI, crossings; sigma 3.4% over 300 schematic samples (doc/doublet.md) |
 | OTA unit gain | | 904 | 1173 | 1273 | at least 300 | | extracted unit | CI, crossings |
@@ -98,21 +98,21 @@ The noise figure is from .noise on the filter awake at its operating point. ngsp
 
 fsel high opens std-Vt switches inside 5 of the 16 source units of the bias bank's sum diode, so ib1, ib2 and ib3 rise together by 1.4644 and f0 by 1.4499 at tt; ibuf keeps its own branch. One always-on unit is drawn at 0.875 and one switched unit at 1.12 of the unit width, which centres the ratio on the simulated f0 (16 / 11 alone read 0.7% low, review finding e2). The same trim code serves both modes, and I3 stays a fixed share of I1, so Q holds by geometry. In power-down mode is low and the switches closed, so the power-down current is as in the first mode.
 
-Runs: CI is the clean-clone CI run of commit 138820b, each row read with `at = {fsel = [1]}`; mc is `make mc`'s second-mode cases on commit 1901dd2 (doc/mismatch.md, seed 1); bias is the bias and dac benches on the branch that landed as commit 8901386 (schematic bias, extracted units as loads).
+Runs: CI is the clean-clone CI run of commit d20a6d3 (drawn buffer extracted), each row read with `at = {fsel = [1]}`; mc is `make mc`'s second-mode cases on commit 1901dd2 (doc/mismatch.md, seed 1); bias is the bias and dac benches on the branch that landed as commit 8901386 (schematic bias, extracted units as loads).
 
 | parameter | conditions | min | typ | max | limit | unit | source | runs |
 |---|---|---|---|---|---|---|---|---|
 | f0, untrimmed | mid code 16 | 49.90 | 56.70 | 64.77 | | kHz | extracted core | CI |
 | f0 over the first mode's f0 | mid code, same corner | 1.4484 | 1.4499 | 1.4506 | | | extracted core | CI ac in both modes |
 | bias current over the first mode's | mid code | 1.4613 | 1.4644 | 1.4681 | | | schematic bias | bias, three corners and 30 samples at tt (sigma 0.11%) |
-| f0 error against 58 kHz | code searched at 40 kHz, 27 C, 1.8 V, then held | | 0.60 | 2.28 | at most 4 | % | extracted core | CI 0.60 / 1.06 / 2.28 |
+| f0 error against 58 kHz | code searched at 40 kHz, 27 C, 1.8 V, then held | | 0.62 | 2.26 | at most 4 | % | extracted core | CI 0.62 / 1.07 / 2.26 |
 | Q, untrimmed | mid code | 4.019 | 4.070 | 4.115 | 3.4 to 4.6 | | extracted core | CI 4.070 / 4.019 / 4.115 |
 | Q, mean minus and plus three sigma | 300 samples | 3.564 | | 4.509 | 3.4 to 4.6 | | extracted core | mc: 3.631 to 4.499 / 3.564 to 4.465 / 3.710 to 4.509 at tt / ss_cold / ff_hot |
 | Q's mismatch sigma | 300 samples | 3.24 | 3.57 | 3.74 | | % | extracted core | mc: 3.57 / 3.74 / 3.24 |
 | f0 error against 58 kHz over mismatch | each sample searched at 40 kHz, 27 C, 1.8 V | 0.70 | | 2.81 | at most 4 | % | extracted core | mc, 30 samples: 1.13 to 2.60 at ss_cold (codes 23 to 27), 0.70 to 2.81 at ff_hot (codes 9 to 12) |
 | gain at f0 | mid code | 0.38 | 0.47 | 0.56 | -1 to 1 | dB | extracted core | CI |
 | en to READY | input at mid-supply | 89.01 | 89.01 | 89.01 | at most 120 | us | extracted core, d_cosim sequencer | CI |
-| en to output within 3 mV | searched code | 22.75 | 22.94 | 38.42 | at most 120 | us | extracted core, d_cosim sequencer | CI |
+| en to output within 3 mV | searched code | 22.76 | 22.94 | 38.42 | at most 120 | us | extracted core, d_cosim sequencer | CI |
 | READY minus output settled | searched code | 50.59 | 66.07 | | at least 0 | us | extracted core, d_cosim sequencer | CI |
 | mode flipped while awake, edge to output within 3 mV | to the first mode and back | 0 | 0 | 38.02 | at most 120 | us | extracted core, d_cosim sequencer | CI, its own run after the wake |
 | READY after a mode flip minus output settled | to the first mode and back | 49.29 | 87.31 | | at least 0 | us | extracted core, d_cosim sequencer | CI |
@@ -121,8 +121,8 @@ Runs: CI is the clean-clone CI run of commit 138820b, each row read with `at = {
 | active current | after READY | | 18.92 | | at most 45 at tt | uA | extracted core, routed sequencer's cells | CI, tt |
 | power-down current | worst of en low, rst_n low and after a ping | | 10.31 | | at most 100 | nA | extracted core, routed sequencer's cells | CI, tt |
 | THD at f0 | 50 mVpp in | -58.92 | -58.28 | -57.44 | at most -40 | dBc | extracted core | CI |
-| output noise, 14.5 to 145 kHz | from .noise | 85.9 | 95.6 | 108.4 | at most 200 | uVrms | extracted core | CI |
-| model f0 against the transistors | parameters at the mode's currents | 0.086 | 0.092 | 0.112 | at most 2 | % | model, extracted core | CI run of 7a82743 |
+| output noise, 14.5 to 145 kHz | from .noise | 86.0 | 95.6 | 108.4 | at most 200 | uVrms | extracted core | CI |
+| model f0 against the transistors | parameters at the mode's currents | 0.088 | 0.091 | 0.111 | at most 2 | % | model, extracted core and buffer | CI |
 
 The pfet mirror's pole rises less than the current, so Q is 0.27 to 0.65% above the first mode's at each corner (review finding e1). The envelope time constant 2Q/w0 falls from about 32 to 22 us, and the wake settles as soon as or sooner than in the first mode.
 
@@ -176,18 +176,18 @@ Limits: f0 within 2% (model_f0, model_f0_58k) and the model's Q within 3.4 to 4.
 
 ## Logic and flow
 
-The sequencer (rtl/rq_seq.sv) is synthesised and routed by the stock OpenROAD flow on sky130hd (`bash flow/run.sh`), and checked in Verilator and Icarus around the model (doc/logic.md). Figures from the CI run of commit 138820b.
+The sequencer (rtl/rq_seq.sv) is synthesised and routed by the stock OpenROAD flow on sky130hd (`bash flow/run.sh`), and checked in Verilator and Icarus around the model (doc/logic.md). Figures from the CI run of commit d20a6d3.
 
 | figure | value | limit | run |
 |---|---|---|---|
 | logic bench failed cases (12 cases: the five of fsel and mode, READY against the model's settling) | 0 | 0 | CI |
 | reset test, unknown outputs from power-up, four cases (Icarus) | 0 of 2400 points | 0 | CI |
-| planted faults caught (DAC MSB unit, ib3 source width, synchroniser clear) | 3 of 3 | all | CI |
+| planted faults caught (DAC MSB unit, ib3 source width, synchroniser clear, settle count zero) | 4 of 4 | all | CI |
 | routing and antenna violations | 0 and 0 | 0 | CI |
 | setup slack, slow / fast, 5% derate | 298.4 / 299.3 ns | at least 0 | CI |
 | hold slack, slow / fast, 5% derate | 0.790 / 0.090 ns | at least 0 | CI |
 
-The flow maps the clock gate to or2b_1, dlrtn_1 and and2_1, builds the clock tree behind the gate only, and keeps dlygate4sd cells out of hold repair. The layout fault of rq_core (signoff/rq_core.toml) was caught by its lvs item in the same CI run.
+The flow maps the clock gate to or2b_1, dlrtn_1 and and2_1, builds the clock tree behind the gate only, and keeps dlygate4sd cells out of hold repair. The layout faults of rq_core, rq_buf and rq_bias (each in its own configuration) were caught by their lvs items in the same CI run.
 
 ## Plots
 
@@ -197,6 +197,8 @@ The flow maps the clock gate to or2b_1, dlrtn_1 and and2_1, builds the clock tre
 - doc/figures/wake.png: en, pre_n, READY and out at tt.
 - doc/figures/echo.png: the 40 kHz echo burst in and out at tt.
 - doc/figures/rq_core_layout.png: the drawn core, 284.7 um by 151.7 um, 43,189 um2 against the 45,000 um2 goal of signoff/rq_core.toml.
+- doc/figures/rq_buf_layout.png: the drawn buffer, 70.00 um by 47.99 um, 3,361.5 um2 against the 4,000 um2 goal of signoff/rq_buf.toml; the input quad in common centroid with dummies, the pfet row with the bias diode at its centre, the cascodes in wells of their own, the 35 um Miller MIM and the zero resistor beside the second stage.
+- doc/figures/rq_bias_layout.png: the drawn bias bank, 632.71 um by 174.20 um, 110,220 um2 against the 115,000 um2 goal of signoff/rq_bias.toml (design review e3); the reference and every DAC bit in one common-centroid array of sink units with a ring of dummies, the source units in a second array, the resistors as serpentines.
 
 Each plot names its run in its caption. `make plots` and `make figures` make them.
 
@@ -214,7 +216,9 @@ Every device in cells/ is one of the specification's three (nfet_01v8, nfet_01v8
 - f0 drift over mismatch holds within 2% over 30 samples at ss_cold and ff_hot (-1.87 to +1.97%), with a thin margin; about half of it is the body effect of the OTA unit's input devices, whose sources follow the mid-supply common mode (doc/failures.md).
 - `make mc`'s ota, device-group and tt wake cases ran before the OTA unit's 1 um gm fingers and have not run again.
 - The noise figure leaves out the switches' and the sequencer's noise, as above.
+- The whole filter's benches run the bias bank's schematic. The drawn bank meets its own row (trim step) with DRC and LVS clean, but extracted it starts in 31.71 / 34.59 / 27.52 us at tt / ss_cold / ff_hot against the bias_start row's 30 us (`signoff sim` on commit 3518fd6; doc/failures.md).
+- `make crossings` and `make mc` have not run with the drawn buffer or bias bank; their records are of the schematics.
 - The second mode has not run at the crossings (`make crossings`) or in `make mc`'s wake and dac cases; its rows hold at the three corners in CI, and its ac and trim mismatch cases are in doc/mismatch.md. Q's sigma in the second mode is 3.24 to 3.74% over 300 samples, over the 3% aim as in the first mode.
-- CI took 59.9 min on a clean clone of commit 138820b, over the 30-minute aim (README, CI time; signoff/pending).
+- CI took 69.4 min on a clean clone of commit d20a6d3 with a helper's runs beside it, and 56.6 min on commit 7a82743 with nothing beside it, over the 30-minute aim (README, CI time; signoff/pending).
 
 signoff/pending lists the open items with their figures.
