@@ -97,7 +97,7 @@ Each entry is a failure that we met while building ramquad, with its cause and t
   - The figure is a filter held in precharge. The echo deck of the clean-clone CI run of 7a82743 at ff_hot, run by hand with pre_n tied to vssa, reads -34.34 dB; with bias_en tied low it reads -178.6 dB, and with mode tied high -10.25 dB. Started from all nodes at zero (uic), or with its operating point begun from bp and lp at 0 or 1.9 V, the deck reads 0.3169 dB, so the circuit shows no second state.
   - The bench took READY's first rise as proof of the wake. The RTL lowers pre_n only together with READY, so in CI either the sequencer's pre_n output never reached the circuit, or READY and pre_n fell back after READY rose, with the clock already stopped. We did not reproduce it: 55 hand runs of the deck to 130 us, with reltol from 5e-4 to 1.1e-3 and the step limit from 0.07 to 0.13 us, all released pre_n at 44.51 us and held it.
   - ngspice's Verilator shim, which vlnggen compiled in, frees the model's context when setup returns and reports an output only when it changes. An output event lost on ngspice's side, for instance with a timestep thrown away after it was posted, would then never be posted again.
-  - Fix: the Makefile builds the library with the project's own shim, cosim/rq_seq_shim.cpp. Its context lives as long as the model. It reports a changed output at once, and every output again after each input edge, and d_cosim posts only those that differ from what ngspice holds. The echo bench also fails with the time at which READY or pre_n is low after READY rose, instead of reading a gain. With the new library the echo deck reads 0.3169 dB at ff_hot by hand, as does `signoff sim signoff/ramquad.toml echo --corner ff_hot` (code 11, READY 88.51 us).
+  - Fix: the Makefile builds the library with the project's own shim, cosim/rq_seq_shim.cpp. Its context lives as long as the model. It reports a changed output at once, and every output again after each input edge, and d_cosim posts only those that differ from what ngspice holds. The echo bench also fails with the time at which READY or pre_n is low after READY rose, instead of reading a gain. With the new library the echo deck reads 0.3169 dB at ff_hot by hand, as does `signoff sim signoff/ramquad.toml echo --corner ff_hot` (code 11, READY 88.51 us); the clean-clone CI run of commit d20a6d3, with the buffer extracted, read 0.3189 dB there. Whether the shim removes what failed in the project's CI is shown only by that CI.
 - **Hand runs without the run's init file.** A signoff deck run with plain `ngspice -b` skips the run folder's spice/.spiceinit (ngbehavior=hsa, numdgt=10), took 74 s in place of 15 s and gave a different f0. Hand runs point SPICE_USERINIT_DIR at the run's spice/ folder.
 - **Model snapshot moved with KLU.** The clean-clone CI run of commit e40f1de failed row model_snapshot at tt: with KLU the model bench's block runs gave G1 and VOS 2.5 and 2.8 parts per million away from tests/cases/rq_model_tt.svh, over the 1 ppm that the row allows, and the other parameters within it. The snapshot is written again by `make model-parameters` with the solver that CI runs.
 
