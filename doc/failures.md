@@ -38,7 +38,12 @@ Each entry is a failure that we met while building ramquad, with its cause and t
 
 - **Mirror pole under 3.6 MHz on the drawn unit.** The mirror node carried 5.5 fF of metal, and ota.fp_mhz at ss_cold read 3.53 MHz on the extracted unit. The mirror-side cascodes now join their drains on li under the diode device, and the pfet pair's gates meet through a poly bridge with one contact each at the outer ends. The node holds 3.70 fF, and the pole reads 3.67 MHz at ss_cold (`signoff sim` ota on the extracted unit).
 - **ota bench stopped on the extracted unit.** The transient for the supply current stopped at 6 ns with "timestep too small" at tt, from the 1e12 H loop inductor. The unit holds no dynamic current, so the bench reads idd_ua from the operating point: 0.1889, 0.1713 and 0.2166 uA at tt, ss_cold and ff_hot, as the transient read where it ran.
-- **Drawn bias bank starts too slowly.** With rq_bias extracted, the bias bench's start-up read 31.71 / 34.59 / 27.52 us at tt / ss_cold / ff_hot, against the bias_start row's 30 us and the schematic's 24.46 / 27.11 / 21.46 us (`signoff sim` of the bias bench with the bank's layout key, commit 3518fd6). Magic's extraction puts 5.5 pF of wiring on the gate line nref, 2.1 pF on sum and 1.7 pF on iref, and splits every finger into a device of its own (2167 devices, 504 after LVS merges them). The cause is not yet shown by a run. The bank is drawn and signed off alone (signoff/rq_bias.toml), and the whole filter keeps its schematic until the start-up holds.
+- **Drawn bias bank starts too slowly.** With rq_bias extracted, the bias bench's start-up read 31.71 / 34.59 / 27.52 us at tt / ss_cold / ff_hot, against the bias_start row's 30 us and the schematic's 24.46 / 27.11 / 21.46 us (`signoff sim` of the bias bench with the bank's layout key, commit 3518fd6).
+  - Cause: the sink units' drains ran on met3 tracks 0.35 um apart along all 29 live rows, about 17 mm a net. They put 2.1 pF of wiring on sum (against about 0.2 pF of devices), 0.94 pF of it to iref, 1.7 pF on iref and 0.54 pF on pbuf, all high-impedance nodes slewed by about 1 uA or less. At en, sum is pumped to 2.1 V and then falls at about 0.2 V/us in place of 3 V/us, and sum drives pdac's helper. Hand reruns of the bias deck cut to 72 us show it: the schematic with every extracted capacitor reads 31.49 us at tt, with only the iref-sum capacitor 36.83, and with every capacitor but those on sum, iref and pbuf 25.74; the extraction with every capacitor removed reads 24.43. The split fingers' junction areas equal the schematic's.
+  - The attempts below read the bias bench with the bank's layout key at tt / ss_cold / ff_hot; attempts 1 and 2 ran on uncommitted trees over commit 3518fd6.
+  - Attempt 1: drains on met3 stubs to a met4 column a net, 1 um apart, meeting in the top dummy row (sum 0.54 pF, iref 0.40 pF): 26.35 / 31.68 / 23.03 us. Dropped.
+  - Attempt 2: columns 2 um apart, pbuf's in the bottom row, the channel's tracks reordered and cut at their last drops: 26.91 / 30.04 / 23.42 us. Dropped; layout alone stalled near 30 us at ss_cold.
+  - Attempt 3: attempt 2's layout with iref's column clear of other stubs and sum's source-array track beside ib3 alone, and XRREF 4400 um (about 4.3 MOhm, from 3.3) and XRSUM 900 um (about 0.9 MOhm, from 1.0), the quickest at ss_cold in a sweep of both on the extracted netlist: 25.37 / 28.03 / 22.41 us, with signoff/rq_bias.toml passing (trim step 1.7235%, area 110,044 um2) and the dac bench on the new schematic unchanged (trim step 1.724%). It is commit caa6bb6 on branch bias-start, not yet on main, and the whole filter's benches have not run with it.
 - **Kit MIM generator clamps at 30 um.** The buffer's Miller capacitor is 35 x 35 um. The kit's generator draws anything over 30 um a side at 30 um, and says only "Capacitor width must be <= 30.0" (a batch Magic run here), which the Makefile's log check, looking for "must be at least", let pass. The buffer's script raises the generator's limits to draw it at 35 um; both DRC decks pass it, it extracts at w = 35, l = 35, and the log check now stops on any "must be".
 
 ## Bias bank
